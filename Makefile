@@ -1,0 +1,41 @@
+PYTHON ?= python3
+export PYTHONPATH := $(CURDIR)
+export PIP_BREAK_SYSTEM_PACKAGES := 1
+TOOL = $(PYTHON) -m mosaic_gain.cli
+CELLS = pga2_input_pair pga2_mirror
+
+.PHONY: all setup views gds check-rings signoff test pictures
+
+# MAIN JOB
+all: setup views check-rings signoff
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+views:
+	$(TOOL) build
+
+gds:
+	$(TOOL) build --views gds
+
+check-rings:
+	$(TOOL) check-rings
+
+# The verdict is signoff's last line. OPEN exits 0 with every failure on the pending list.
+signoff:
+	@echo "Open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending
+	signoff run signoff/pga2.toml
+
+# TESTS
+test: setup
+	$(PYTHON) -m pytest -q
+
+# PICTURES
+pictures: views
+	for cell in $(CELLS); do \
+	  klayout -zz -r scripts/picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/$$cell.png || exit 1; \
+	done

@@ -1,0 +1,237 @@
+PGA2 design review
+==================
+
+PGA2 is the 2 to 18 dB programmable-gain stage of the GNSS low-IF receiver, a
+gm-boosted source-degenerated amplifier on SKY130 at 1.5 V, described in "PGA2
+and its sizing tool". Its plan was reviewed before any design work by reviewers
+who had no part in it and who were given only the customer requirements and the
+plan. Concrete cases were worked through the plan at the worst corner, with real
+loads and parasitics, and a fault was reported only when a failing case could be
+shown. In the first review (DR1 to DR10) the device figures were taken from
+single-device ngspice runs on the kit (tt, ss, ff and tt_mm), and the rest is
+hand calculation. No whole stage was simulated. The plan was changed as the
+table shows, and no requirement was eased.
+
+A second review of the same plan added cases SR1 to SR3. It was made by reading
+only, and nothing was simulated for it. The figures of SR1 and SR2 come from
+the small-signal half circuit given with each case and are not yet confirmed on
+the stage. At this step the project contains its skeleton, the two matched-group
+cells pga2_input_pair (the M1 quad) and pga2_mirror (the M2 and M3 row), which
+signoff run checks in DRC and LVS, and our guard-ring check. No bench, sizing,
+gm/ID table or model exists yet. None of the tests in the last column has been
+built or run. Each one belongs to the step of the work given in parentheses,
+numbered as in the section "Order of work" of "PGA2 and its sizing tool".
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - DR1
+     - A fixed input common mode of 0.55 V leaves no operating window. VSG1
+       runs from 0.04 V (ff_125) to 0.61 V (ss_m40) while VGS2 stays at 0.64
+       to 0.77 V. M1 is in triode at tt_125 and ff_125 (VSD1 of 0.07 and
+       0.00 V), and MI1 has 0.34 V against 0.31 V of VDSsat at ss_m40.
+     - serious
+     - VCM is made on chip by a replica of the input branch and brought out
+       on the VCM pin. The CMFB holds the output at it, and M2 runs in weak
+       inversion to lower VGS2. The tool refuses a sizing with less than
+       100 mV of saturation margin on any device at any corner or crossing run.
+     - Margin check at the seven corners with a unit case that must refuse a
+       fixed 0.55 V (step 3). The op bench printing VSD of M1 and of MI1
+       (step 4).
+   * - DR2
+     - The starting sizing fails the gm-boost refusal about six times over.
+       With M1 at L = 0.35 um, gm1 ro1 is 8 to 11 and 1/(gm1 gm2 ro1) is
+       613 Ohm at tt_27 and 720 Ohm at ss_125 against RS/10 = 100 Ohm. With
+       rD of ro1 in parallel with 80 kOhm the gain is 6.4 dB low.
+     - serious
+     - M1 at L of 1 um or more (gm ro near 54), M2 at gm/ID of 14 or more,
+       and MI2 cascoded or degenerated to keep rD near ro1. The refusal is
+       evaluated at all corners, the rD term is reported beside it, and the
+       nominal Zs is folded into RL.
+     - Unit case with the first budget, which the tool must refuse (step 3).
+       The ac bench, gain_error at all codes (step 4).
+   * - DR3
+     - Noise at 125 C is 17 to 19 nV/rtHz against 15 nV/rtHz. nfet_01v8_lvt
+       has a gamma of 1.4 to 2.6 at 4 MHz rather than 0.8, and the MI2 term
+       grows with (1/gm1 + RS)^2. The noise bracket reaches 13.4 kOhm at
+       ss_125.
+     - serious
+     - The tables carry the drain noise from .noise at each bias, and the
+       model sums all sources by nodal analysis. MI2 is degenerated and the
+       current saved goes into M1. The plan no longer claims that the budget
+       closes, and the sizing must show it.
+     - The noise bench at tt_125 and ss_125, compared with the predicted
+       noise (step 4).
+   * - DR4
+     - Offset 3 sigma is about 14 mV against 5 mV. With the kit's threshold
+       mismatch (10.89 mV um for pfet_01v8_lvt), M1 at 40/0.35 has a sigma of
+       2.6 to 2.9 mV in 40- and 60-sample tt_mm runs, and the pair alone
+       gives 11 to 12 mV at 3 sigma.
+     - serious
+     - The tool predicts the offset over all devices from the kit's
+       coefficients and refuses a sizing above the limit. M1 gets 100 to
+       240 um2 of gate area per side, and each current source is sized for a
+       sigma(dI) RS below 0.5 mV.
+     - The 40-sample offset bench, compared with the predicted offset
+       (step 4).
+   * - DR5
+     - The open switches of the load array load the output 3.5 times more
+       than planned. Sized for 2% of RL at 2 dB and ff_125 they are 186 um
+       wide, and at 18 dB the four open ones add about 210 fF per output
+       (CL near 290 fF). With RL 35% high at ss_m40 the bandwidth falls to
+       about 48 MHz against 51 MHz.
+     - serious
+     - The load array is segmented so that the high codes, where RL is
+       largest, have no large open switch on the outputs. Switches are sized
+       from the spread of Ron over the corners, and the extracted output
+       capacitance goes back into the model.
+     - The ac bench after extraction at ss_m40 and 18 dB (step 6, arrays
+       drawn in step 5).
+   * - DR6
+     - The local loop is slowest at ff_125, and devices sized for offset slow
+       it further. Its pole gm1 gm2 RS/(2 pi CD) is 116 MHz at tt_27 with
+       CD = 80 fF. At ff_125 RS drops to 0.68 and gm1 gm2 to 0.74 of those
+       values, which puts the pole at 58 MHz and band_flatness at -0.19 dB.
+       With the gate areas of DR4, CD nears 200 fF and flatness nears -1 dB.
+     - serious
+     - The loop is sized at its slowest corner without counting on CS. CD has
+       a budget per device in the model. The extra offset area goes into M1
+       and not into M2 and M3, because they load D.
+     - The ac bench at ff_125 and ss_m40 at all codes, on the schematic
+       (step 4) and after extraction (step 6).
+   * - DR7
+     - An unstable or peaking stage could pass all rows. Above
+       1/(2 pi RS CS) the loop gain has two integrators. With that zero near
+       the 120 MHz crossover the phase margin is at most 45 deg and about
+       35 deg at ss with high R and C. The peak near 100 MHz is not seen by
+       bw_mhz, the CMFB loop had no bench, and a common-mode oscillation
+       cancels in the differential FFT.
+     - serious
+     - Three binding rows were added to the specification (peaking of at most
+       1 dB, and pm_local and pm_cm of at least 45 deg, at all codes).
+     - The stb bench at all corners, on the schematic (step 4) and on the
+       extracted netlist (step 6). The doubled-CS fault, which must fail
+       pm_local or peaking (step 6).
+   * - DR8
+     - Two planted faults would not be caught as first written. RS is
+       derived, and a patch of RS in the design file moves RL with it and
+       leaves the gain unchanged. A MIM plate has dozens of via3 cuts, and
+       LVS does not see one missing.
+     - moderate
+     - The RS fault patches the derived RS after RL is fixed, rebuilds the
+       views on relative paths and must fail gain_error. The CS via fault
+       removes all via3 cuts of one CS plate and must fail LVS.
+     - The fault check of signoff run on each landing, with the RS fault
+       (step 4) and the CS via fault (step 5).
+   * - DR9
+     - The CMFB sense node CMS floats when no code is asserted. A one-hot
+       code at all zeros (at reset or during a break-before-make change)
+       opens all load switches, and the common mode of the chain drifts on
+       leakage.
+     - moderate
+     - The code is a 3-bit binary word decoded inside the stage by our
+       transistor-level decoder, which always closes one load branch. Codes
+       4 to 7 select 18 dB.
+     - An op run at all eight codes, and a transient stepping through the
+       codes that must hold the output common mode within 50 mV (step 5).
+   * - DR10
+     - HD3 at 2, 6 and 10 dB (and nearly at 14 dB) is out of reach by hard
+       clipping. At 300 mVpp the peak current per half is 75 mV/RL (59.5,
+       37.6 and 23.7 uA at 2, 6 and 10 dB) against about 17 uA in M2 and M3.
+       Keeping the modulation index of the 18 dB code would take about 490 uA
+       at 2 dB.
+     - serious
+     - None in the circuit, because the topology is the one the customer
+       named and the current budget is fixed. The hd3 row stays binding. The
+       clipping bound is the analysis, and three recorded attempts decide
+       whether the row is declared out of reach. hd3_max_gain is a bench of
+       its own, so a failed run at a low code cannot void hd3_18db. A rival
+       with RS switched per code (RL fixed near 7.94 kOhm) runs as a stretch
+       variant. The input setting is amended by SR3.
+     - The hd3 bench printing the amplitude reached and the hd3_max_gain
+       bench (step 4). The study report with its three attempts and the rival
+       (step 7).
+   * - SR1
+     - The code of the load stage xnext is undefined, yet it changes the
+       response of the DUT. The source of xnext lags its gate at high
+       frequency, and its Cgs then presents a negative conductance that grows
+       with its CS. With the DUT at 18 dB (RL 7.94 kOhm, 0.33 pF of other
+       load) and xnext at gm1 = gm2 = 0.3 mS, RS = 1 kOhm, CD = 0.15 pF and
+       Cgs = 0.7 pF, the load lifts the gain at 35 MHz by about 1.5 dB with
+       a half-circuit CS of 1.6 pF and by 2.7 dB with 2.65 pF. The 1.2 dB
+       between them exceeds the 1 dB peaking limit.
+     - serious
+     - The model loads the output with the input admittance of the next
+       stage at each of its codes, in place of a fixed capacitance, and the
+       sizing must hold the ac rows at the worst of them.
+     - Not built yet. The ac bench with xnext on its own code (step 4),
+       following the first rule below.
+   * - SR2
+     - pm_local can pass while the common-mode local loop has half the
+       margin. RS and CS carry only differential current. In common mode the
+       signal current of M2 can return only through M1, and the crossover
+       rises. With gm1 = gm2 = 0.3 mS, CD = 0.15 pF, 1 pF from S to AC
+       ground, RS = 1 kOhm and a half-circuit CS of 2.65 pF, the differential
+       loop has 47 deg and one half broken with the other closed also reads
+       about 47 deg. The common-mode loop crosses at 119 MHz with 22 deg.
+     - serious
+     - The model computes the local loop in common mode too, with the
+       capacitance from S to ground (the M1 n-well is tied to S) in the
+       budget, and the sizing must hold 45 deg in both modes.
+     - Not built yet. The stb bench breaking both halves together (step 4),
+       following the second rule below.
+   * - SR3
+     - The HD3 benches test below 300 mVpp whenever the gain is low, because
+       the input is set from the nominal gain. At a corner where the 18 dB
+       code has 17.4 dB (within gain_error) the output is 280 mVpp. HD3 rises
+       2 dB per dB of output, and -50.5 dBc there is about -49.3 dBc at
+       300 mVpp, which fails hd3_18db.
+     - moderate
+     - No change to the circuit. The benches correct the input until the
+       output reaches 300 mVpp before HD3 is judged.
+     - Not built yet. The hd3_max_gain and hd3 benches (step 4), following
+       the third rule below.
+
+Rules for the later benches
+---------------------------
+
+None of the three cases of the second review is covered yet. The benches of
+step 4 must follow these rules.
+
+- The load stage xnext is driven from code sources of its own, apart from
+  those of xdut. The ac bench runs each DUT code with xnext at each of its five
+  gains and prints the figures of all 25 pairs, and each ac row is held at all
+  of them. A smaller set of xnext codes may be used only where the model shows
+  it to be the worst at all corners, and the reason is then written in the
+  bench. The stb bench takes the same xnext codes for pm_cm, because the CMFB
+  loop contains the output node that xnext loads.
+- The stb bench breaks the M1-M2 loop in both halves at once, in a copy of the
+  netlist, and measures the loop gain once with differential and once with
+  common-mode injection. pm_local is the smaller of the two, at each code and
+  corner. A break in one half with the other closed reads only the
+  differential margin and is not used.
+- Each HD3 bench starts from the input given by the nominal gain and then
+  scales it by the ratio of 300 mVpp to the measured differential fundamental.
+  It makes exactly three transient runs and then judges. The output is close
+  to linear at -50 dBc, and each correction cuts the amplitude error from the
+  0.7 dB of gain_error to well below 1%. The bench prints the fundamental
+  reached beside hd3_dbc. A code whose fundamental is not within 1% of 300 mVpp
+  after the last run fails the run of its bench.
+
+DR10 kept the input level free of a search because a failed measure in a
+search voids the run, and with it hd3_18db. The correction above does not
+reopen that case. It has a fixed count of runs, none of its measures is
+expected to fail, and the bench therefore lists nothing under may_fail. The
+hd3_max_gain bench carries only the 18 dB code, so a failed run there is a
+failure of hd3_18db itself. The hd3 bench fails at the codes that clip, which
+leaves only the hd3 row open, as DR10 expects. Its best figures at those codes
+are taken from the study of step 7.

@@ -1,0 +1,91 @@
+# mosaic-gain
+
+We design PGA2, the 2 to 18 dB programmable-gain stage of a GNSS low-IF receiver, on SKY130 at 1.5 V, together with `mosaic_gain`, the Python tool that sizes the stage, draws it and hands it over. The stage is the gm-boosted, source-degenerated amplifier of "A 2-mW 50-dB DR wideband hybrid AGC for a GNSS receiver in 65 nm CMOS" (section 3.1.1, Fig. 3), moved to the low-threshold devices nfet_01v8_lvt and pfet_01v8_lvt. One description, designs/pga2.toml, gives the SPICE netlist, the GDS (drawn with gdstk) and the LEF of every cell.
+
+## Getting started
+
+On a fresh machine with the kit under `PDK_ROOT` and the tools below, two commands do everything:
+
+    make        # builds every layout and netlist from source, runs our guard-ring check and the sign-off
+    make test   # runs the tests
+
+Both first install the Python packages of requirements.txt into the `python3` on the path (set `PYTHON` to use another). CI runs `.ci/run`, which makes the same targets and prints the time of each.
+
+The project needs these tools on the machine:
+
+- `signoff`, the project's sign-off command, installed and tested on the machine (`signoff help`). It runs the kit's DRC (the KLayout deck and Magic's full rules), LVS (Magic and Netgen), parasitic extraction, the LEF check, the planted faults and the specification's benches, and compares our copy of the locked limits with the lock. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending, and the run exits 0.
+- Magic, Netgen, KLayout and ngspice, which signoff drives, and KLayout's batch mode for the pictures.
+- Python 3.11 or newer, with gdstk, klayout, numpy and pytest from requirements.txt.
+
+## Cells
+
+The matched groups of the stage are drawn first, each as a cell of its own with a closed p+ guard ring to VSS. The whole stage, pga2, is listed in the sign-off configuration but has no netlist or layout yet.
+
+| Cell | Devices | Size (um) | Sign-off |
+|---|---|---|---|
+| pga2_input_pair | M1 of both halves, pfet_01v8_lvt, W = 120 um, L = 1 um, 20 fingers per half | 40.38 x 23.87 | DRC, LVS, PEX and LEF pass |
+| pga2_mirror | M2 and M3 of both halves, nfet_01v8_lvt, W = 10 um, L = 0.5 um, 4 fingers each | 18.17 x 9.87 | DRC, LVS, PEX and LEF pass |
+| pga2 | the whole stage | not drawn | every specification row is open |
+
+The sizes are the bounding boxes that `make views` prints. Sizes of the devices are starting points (review findings DR2 and DR4) that the sizing step will replace.
+
+### pga2_input_pair
+
+| Pin | Layer | Connection |
+|---|---|---|
+| INP, INN | met3 | gates of M1P and M1N |
+| SP, SN | met3 | sources and n-wells of M1P and M1N |
+| DP, DN | met3 | drains of M1P and M1N |
+| VSS | met1 | guard ring |
+
+Each half is split over two n-wells, placed A B over B A, so the two halves share a centroid. Every well is tied to its half's source by n+ taps at both ends of its diffusion. Each row of fingers ends in a dummy finger at both sides, with gate, source and drain on the source net. The wells of one half are joined by met2 buses and one met3 trunk per net.
+
+![pga2_input_pair](doc/pga2_input_pair.png)
+
+### pga2_mirror
+
+| Pin | Layer | Connection |
+|---|---|---|
+| DP, DN | met2 | gates of M2P and M3P, and of M2N and M3N |
+| SP, SN | met2 | drains of M2P and M2N |
+| OUTP, OUTN | met2 | drains of M3P and M3N |
+| VSS | met1 | sources, dummies and guard ring |
+
+The four devices are interdigitated in one row as A B C D D C B A (M2P, M3P, M3N, M2N), two fingers per unit, with a dummy finger at each end.
+
+![pga2_mirror](doc/pga2_mirror.png)
+
+The pictures are written by `make pictures` (KLayout in batch, scripts/picture.py).
+
+## Our own checks
+
+Signoff makes every check of the kit's rules, LVS and the specification. We add the checks that it does not make:
+
+- `mosaic-gain check-rings` (`make check-rings`) reads the GDS of every matched group and fails unless all gates lie inside one closed ring of p+ tap, with licon and mcon along its whole length (no gap longer than 0.5 um) and closed li1 and met1 rings over it.
+- The design and the drawing refuse a description that cannot be drawn, such as a pfet_01v8_lvt below 0.35 um, fingers that do not split evenly over the common-centroid places, or a finger width off the 5 nm grid.
+
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project before it rebuilds the views there.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| input pair W cut by 40% | pair_width.patch | lvs of pga2_input_pair |
+| guard ring deleted | guard_ring.patch | `make check-rings` |
+
+The faults named for later steps (RS one code step off, a removed CS array via, a doubled CS array) are on the pending list.
+
+## Files
+
+| Path | Content |
+|---|---|
+| designs/pga2.toml | the choices that the sizing does not derive |
+| mosaic_gain/ | the tool: spec and design reading, matched groups, netlist, layout (rules, primitives, MOS strips, group placement), LEF, checks, command line |
+| signoff/pga2.toml | sign-off configuration, which includes the locked signoff/pga2.limits.toml |
+| signoff/pending | the one list of what is not met or not built yet |
+| tests/ | tests, own test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review table, CI budget, pictures |
+
+## Status
+
+The run ends in SIGNOFF OPEN: drc, lvs, pex, lef, lock and faults pass, and every row of the specification is open because the whole stage and its benches are not built yet. signoff/pending lists each open item with its reason, and `make signoff` prints it before the run.
