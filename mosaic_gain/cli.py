@@ -27,7 +27,7 @@ def build(design_path: Path, out: Path, views: tuple[str, ...] = VIEWS) -> None:
         if "gds" in views:
             write_gds(canvas, out / "gds" / f"{group.cell}.gds")
         if "spice" in views:
-            (out / "spice" / f"{group.cell}.spice").write_text(subcircuit(group))
+            (out / "spice" / f"{group.cell}.spice").write_text(subcircuit(group, design_path.as_posix()))
         if "lef" in views:
             (out / "lef" / f"{group.cell}.lef").write_text(macro(group, canvas))
         outline = canvas.bbox()

@@ -1,6 +1,8 @@
 from __future__ import annotations
 
+import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -50,8 +52,8 @@ def _read_toml(path: Path) -> dict:
     if not path.is_file():
         raise SpecError(f"{path}: no such file")
     try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
+        return tomllib.loads(path.read_text(encoding="utf-8"))
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpecError(f"{path}: {error}") from None
 
 
@@ -64,11 +66,13 @@ def _group(path: Path, name: str, table: object) -> GroupChoice:
     if missing := sorted(set(expected) - set(table)):
         raise SpecError(f"{path}: [{name}] lacks {missing}")
     choice = GroupChoice(**table)
+    if not isinstance(choice.cell, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", choice.cell):
+        raise SpecError(f"{path}: [{name}] cell must be a SPICE and GDS name, not {choice.cell!r}")
     if choice.model not in MODELS:
         raise SpecError(f"{path}: [{name}] model '{choice.model}' is not one of {MODELS}")
     for key in ("width", "length"):
         value = getattr(choice, key)
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
             raise SpecError(f"{path}: [{name}] {key} must be a positive number of um, not {value!r}")
     for key in ("fingers", "dummies"):
         value = getattr(choice, key)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from mosaic_gain.layout import rules as r
 from mosaic_gain.layout.primitives import (
-    RISER_WIDTH, Box, Canvas, LayoutError, Plate, Riser, contact_column, contact_row, draw_riser, snap,
+    Box, Canvas, LayoutError, Plate, Riser, contact_column, contact_row, draw_riser, snap,
 )
 
 # The contacted source and drain regions are drawn wider than licon.11 asks, so that
@@ -44,8 +44,10 @@ class Strip:
         if self.width % r.GRID or self.length % r.GRID:
             raise LayoutError("finger width and length must lie on the 5 nm grid")
         for index, gate in enumerate(self.gates):
+            if gate.dummy and index not in (0, len(self.gates) - 1):
+                raise LayoutError("only one dummy finger is drawn at each end of a strip")
             if gate.dummy and gate.net != self.diffusions[0 if index == 0 else -1]:
-                raise LayoutError("a dummy gate sits at a strip end and is tied to the outer region's net")
+                raise LayoutError("a dummy gate is tied to the net of the outer region beside it")
 
     @property
     def pitch(self) -> int:
@@ -63,14 +65,12 @@ class Strip:
 
 
 TAP_WIDTH = r.LICON_SIZE + 2 * r.TAP_ENCLOSE_LICON
-HEAD_MCON_TOP = HEAD_GAP + r.LICON_SIZE  # head contacts lie this far below the diffusion
 
 
 @dataclass
 class DrawnStrip:
     risers: list[Riser]
     plates: list[Plate]
-    outline: Box
 
 
 def _column(canvas: Canvas, x: int, y0: int, y1: int, enclosure: int, net: str, riser_top: int,
@@ -165,8 +165,4 @@ def draw_strip(canvas: Canvas, strip: Strip, x0: int, y0: int, riser_top: int, p
         canvas.rect(implant, diffusion.grown(r.IMPLANT_ENCLOSE_DIFF))
     canvas.rect(r.LVTN, diffusion.grown(r.LVTN_ENCLOSE_GATE))
 
-    outline = canvas.bbox()
-    return DrawnStrip(risers, plates, Box(x0, min(plate_bottom, head_li[0]), x0 + strip.span, riser_top))
-
-
-__all__ = ["Gate", "Strip", "DrawnStrip", "draw_strip", "RISER_WIDTH", "SD_LENGTH", "END_LENGTH", "TAP_WIDTH"]
+    return DrawnStrip(risers, plates)

@@ -194,11 +194,6 @@ def draw_bus(canvas: Canvas, bus: Bus) -> Box:
     return canvas.rect(r.MET2, Box(bus.x0, bus.y - BUS_WIDTH // 2, bus.x1, bus.y + BUS_WIDTH // 2))
 
 
-def draw_trunk(canvas: Canvas, trunk: Trunk) -> Box:
-    half = TRUNK_WIDTH // 2
-    return canvas.rect(r.MET3, Box(trunk.x - half, trunk.y0, trunk.x + half, trunk.y1))
-
-
 def connect(canvas: Canvas, risers: list[Riser], plates: list[Plate], buses: list[Bus],
             trunks: list[Trunk] = ()) -> None:
     """Drop a via wherever a riser, plate or trunk crosses a bus of its own net."""

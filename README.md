@@ -62,7 +62,7 @@ The pictures are written by `make pictures` (KLayout in batch, scripts/picture.p
 Signoff makes every check of the kit's rules, LVS and the specification. We add the checks that it does not make:
 
 - `mosaic-gain check-rings` (`make check-rings`) reads the GDS of every matched group and fails unless all gates lie inside one closed ring of p+ tap, with licon and mcon along its whole length (no gap longer than 0.5 um) and closed li1 and met1 rings over it.
-- The design and the drawing refuse a description that cannot be drawn, such as a pfet_01v8_lvt below 0.35 um, fingers that do not split evenly over the common-centroid places, or a finger width off the 5 nm grid.
+- The design reader and the drawing refuse a description that cannot be drawn as asked, with a one-line error: a pfet_01v8_lvt below 0.35 um, fingers that do not split evenly over the common-centroid places, a finger width off the 5 nm grid, a model other than the one the group is drawn in, or more than one dummy finger at a row end.
 
 ## Planted faults
 
