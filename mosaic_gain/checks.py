@@ -60,14 +60,15 @@ def _loop_around(region: db.Region, gates: db.Region) -> db.Region | None:
     """The innermost polygon of the region with one hole that holds every gate."""
     best: tuple[int, db.Polygon] | None = None
 
-    # Corner-touching pieces stay apart, so a ring that only kisses at a corner is open.
-    for polygon in region.merged(True, 0).each():
+    # Boolean results join pieces that touch at a corner, so a one-unit shrink is taken
+    # to part them again and leave such a ring open.
+    for polygon in region.sized(-1).merged(True, 0).each():
         for hole in db.Region(polygon).holes().each():
             holds_all = gates.not_inside(db.Region(hole)).is_empty()
             if holds_all and (best is None or hole.area() < best[0]):
                 best = (hole.area(), polygon)
 
-    return None if best is None else db.Region(best[1])
+    return None if best is None else region.merged().interacting(db.Region(best[1]))
 
 
 def _um(region: db.Region, dbu: float) -> str:

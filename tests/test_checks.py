@@ -1,8 +1,9 @@
 from pathlib import Path
 
+import gdstk
 import pytest
 
-from cases.guard_ring import GROUP_CELL, Ring, write_garbled, write_group, write_truncated
+from cases.guard_ring import GROUP_CELL, LAYERS, TAP_WIDTH_UM, Ring, write_garbled, write_group, write_truncated
 from mosaic_gain.checks import RING_CONTACT_GAP_UM, LayoutCheckError, check_guard_rings, guard_ring_problems
 
 GRID_STEP = 0.005
@@ -60,6 +61,24 @@ def test_gap_around_a_corner_counts_both_legs(tmp_path: Path, pitch: float, expe
     problems = problems_for(tmp_path, [Ring(pitch=pitch, steps=steps, dropped=(steps[0],))])
 
     assert [problem.split(" along ")[0] for problem in problems] == [f"{GROUP_CELL}: {layer}" for layer in expected]
+
+
+# The top and right arms touch at one point only, so the tap ring stays open there.
+def test_ring_joined_only_at_a_corner_fails(tmp_path: Path) -> None:
+    path = write_group(tmp_path / "group.gds", [Ring(omit=("tap",))])
+    library = gdstk.read_gds(str(path))
+    cell = next(cell for cell in library.cells if cell.name == GROUP_CELL)
+    left, bottom, right, top = Ring().outer
+    inner_right, inner_top = right - TAP_WIDTH_UM, top - TAP_WIDTH_UM
+    layer, datatype = LAYERS["tap"]
+    for arm in ((left, bottom, right, bottom + TAP_WIDTH_UM), (left, bottom, left + TAP_WIDTH_UM, top),
+                (left, inner_top, inner_right, top), (inner_right, bottom, right, inner_top)):
+        cell.add(gdstk.rectangle(arm[:2], arm[2:], layer=layer, datatype=datatype))
+    library.write_gds(str(path))
+
+    problems = guard_ring_problems(path, GROUP_CELL)
+
+    assert len(problems) == 1 and "p+ tap" in problems[0]
 
 
 @pytest.mark.parametrize("layer", ["li1", "met1"])
