@@ -16,7 +16,7 @@ TOP_BUS_OFFSET = 600  # diffusion top to the first source and drain bus
 GATE_BUS_OFFSET = 800  # diffusion bottom to the first gate bus
 BUS_OVERHANG = 200
 ROW_GAP = 600
-WELL_GAP = r.NWELL_SPACE + 2 * r.NWELL_ENCLOSE_NTAP + 360
+WELL_GAP = r.NWELL_SPACE + 2 * r.NWELL_ENCLOSE_NTAP + 360  # nwell.2a between neighbouring wells, with room to spare
 RING_CLEARANCE = 500  # keeps the ring's p+ implant off every device implant and n-well
 
 

@@ -155,9 +155,9 @@ def draw_strip(canvas: Canvas, strip: Strip, x0: int, y0: int, riser_top: int, p
                 Box(diffusion.x1 + TAP_GAP, y0, diffusion.x1 + TAP_GAP + TAP_WIDTH, top)]
         for tap, inner in zip(taps, (diffusion.x0 - half_gap, diffusion.x1 + half_gap)):
             canvas.rect(r.TAP, tap)
-            outer = tap.x0 - r.IMPLANT_ENCLOSE_DIFF if inner > tap.x1 else tap.x1 + r.IMPLANT_ENCLOSE_DIFF
-            canvas.rect(r.NSDM, Box(min(outer, inner), y0 - r.IMPLANT_ENCLOSE_DIFF,
-                                    max(outer, inner), top + r.IMPLANT_ENCLOSE_DIFF))
+            far = tap.x0 - r.IMPLANT_ENCLOSE_DIFF if inner > tap.x1 else tap.x1 + r.IMPLANT_ENCLOSE_DIFF
+            canvas.rect(r.NSDM, Box(min(far, inner), y0 - r.IMPLANT_ENCLOSE_DIFF,
+                                    max(far, inner), top + r.IMPLANT_ENCLOSE_DIFF))
             risers.append(_column(canvas, (tap.x0 + tap.x1) // 2, y0, top, r.TAP_ENCLOSE_LICON, strip.well,
                                   riser_top))
         canvas.rect(r.NWELL, Box(taps[0].x0, y0, taps[1].x1, top).grown(r.NWELL_ENCLOSE_NTAP))
