@@ -145,7 +145,7 @@ def via2(canvas: Canvas, x: int, y: int) -> None:
 
 @dataclass(frozen=True)
 class Riser:
-    """Vertical met1 from a contact column up or down through the buses."""
+    """Vertical met1 from a contact column up through the buses."""
 
     net: str
     x: int
