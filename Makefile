@@ -4,10 +4,10 @@ export PIP_BREAK_SYSTEM_PACKAGES := 1
 TOOL = $(PYTHON) -m mosaic_gain.cli
 CELLS = pga2_input_pair pga2_mirror
 
-.PHONY: all setup views gds check-rings signoff test pictures
+.PHONY: all setup spec tables check-tables facts views gds check-rings signoff test pictures
 
 # MAIN JOB
-all: setup views check-rings signoff
+all: setup spec check-tables views check-rings signoff
 
 setup: build/.setup
 
@@ -15,6 +15,24 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
+spec:
+	$(TOOL) spec
+
+# gm/ID TABLES
+# Only stale tables are simulated again. JOBS sets the number of parallel ngspice runs.
+JOBS ?=
+JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS))
+
+tables:
+	$(TOOL) tables $(JOBS_FLAG)
+
+check-tables: tables
+	$(TOOL) check-tables $(JOBS_FLAG)
+
+facts: setup tables
+	$(TOOL) facts $(JOBS_FLAG)
+
+# VIEWS
 views:
 	$(TOOL) build
 
@@ -31,7 +49,7 @@ signoff:
 	signoff run signoff/pga2.toml
 
 # TESTS
-test: setup
+test: setup tables
 	$(PYTHON) -m pytest -q
 
 # PICTURES

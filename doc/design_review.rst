@@ -17,9 +17,11 @@ only, and nothing was simulated for it. The figures of SR1 and SR2 come from
 the small-signal half circuit given with each case and are not yet confirmed on
 the stage. At this step the project contains its skeleton, the two matched-group
 cells pga2_input_pair (the M1 quad) and pga2_mirror (the M2 and M3 row), which
-signoff run checks in DRC and LVS, and our guard-ring check. No bench, sizing,
-gm/ID table or model exists yet. None of the tests in the last column has been
-built or run. Each one belongs to the step of the work given in parentheses,
+signoff run checks in DRC and LVS, our guard-ring check, and the gm/ID tables
+of both devices at the seven corners. The device figures of DR1 to DR3 are set
+beside those of the tables in "Device facts from the gm/ID tables". No bench,
+sizing or model of the stage exists yet. None of the tests in the last column
+has been built or run. Each one belongs to the step of the work given in parentheses,
 numbered as in the section "Order of work" of "PGA2 and its sizing tool".
 
 Findings

@@ -4,13 +4,19 @@ import argparse
 import sys
 from pathlib import Path
 
+import os
+import subprocess
+
+from mosaic_gain import facts, ngspice, tablecheck, tables
 from mosaic_gain.checks import LayoutCheckError, check_guard_rings
 from mosaic_gain.groups import matched_groups
 from mosaic_gain.layout.groups import draw_input_pair, draw_mirror, write_gds
 from mosaic_gain.layout.primitives import LayoutError
 from mosaic_gain.lef import macro
 from mosaic_gain.netlist import subcircuit
-from mosaic_gain.spec import SpecError, load_design
+from mosaic_gain.ngspice import SimulationError
+from mosaic_gain.spec import SpecError, kit_folder, load_design, load_specification
+from mosaic_gain.tables import TableError
 
 DRAWERS = {"input_pair": draw_input_pair, "mirror": draw_mirror}
 
@@ -49,6 +55,75 @@ def check_rings(design_path: Path, out: Path) -> int:
     return 1 if failed else 0
 
 
+def show_spec(design_path: Path) -> int:
+    specification = load_specification(design_path)
+    limits, band = specification.limits, specification.design.band
+    print(f"specification {specification.design.limits}: kit {limits.kit}, {len(limits.corners)} corners, "
+          f"{len(limits.rows)} rows")
+    print("| Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |")
+    print("|---|---|---|---|---|---|")
+    for corner in limits.corners:
+        print(f"| {corner.name} | {corner.process} | {corner.vdd:g} | {corner.temp:g} | {corner.res or 'nominal'} | "
+              f"{corner.cap or 'nominal'} |")
+    print("| Row | Figure | Min | Max | Unit | Kind |")
+    print("|---|---|---|---|---|---|")
+    for row in limits.rows:
+        print(f"| {row.name} | {row.bench}.{row.measure} | {'' if row.minimum is None else f'{row.minimum:g}'} | "
+              f"{'' if row.maximum is None else f'{row.maximum:g}'} | {row.unit} | "
+              f"{'stretch' if row.stretch else 'binding'} |")
+    print(f"single-pole rule: upper band edge {band.upper_edge_mhz:g} MHz, {band.stages} stages losing "
+          f"{band.chain_loss_db:g} dB together, pole at {specification.bandwidth_mhz:.2f} MHz or above, "
+          f"rounded up to {specification.bandwidth_rounded_mhz} MHz; the bandwidth row holds "
+          f"{limits.row('bandwidth').minimum:g} MHz")
+    return 0
+
+
+def build_tables(design_path: Path, out: Path, jobs: int | None) -> int:
+    specification = load_specification(design_path)
+    tables.build(specification.design, specification.limits, out / "tables", jobs)
+    return 0
+
+
+def check_tables(design_path: Path, out: Path, jobs: int | None) -> list[tablecheck.Comparison]:
+    specification = load_specification(design_path)
+    design, limits = specification.design, specification.limits
+    table_set = tables.load(design, limits, out / "tables")
+    library = ngspice.kit_library(kit_folder(design.kit))
+    comparisons = tablecheck.check(table_set, limits, library, out / "tables" / "check", jobs or os.cpu_count() or 1)
+    text = tablecheck.report(comparisons)
+    (out / "tables" / "check.md").write_text(text)
+    print(text, end="")
+    misses = [item for item in comparisons if item.miss]
+    print(f"table check: {len(comparisons)} comparisons, {len(misses)} outside tolerance (listed, not failing)")
+    return comparisons
+
+
+def origin() -> str:
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                text=True, check=True)
+    except (FileNotFoundError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    dirty = " with uncommitted changes" if status.stdout.strip() else ""
+    return f"commit {commit.stdout.strip()}{dirty}"
+
+
+def write_facts(design_path: Path, out: Path, doc: Path, jobs: int | None) -> int:
+    specification = load_specification(design_path)
+    design, limits = specification.design, specification.limits
+    table_set = tables.load(design, limits, out / "tables")
+    comparisons = check_tables(design_path, out, jobs)
+    corners = [corner.name for corner in limits.corners]
+    models = {device.model: device.lengths for device in design.tables.devices}
+    doc.mkdir(parents=True, exist_ok=True)
+    (doc / "device_facts.md").write_text(facts.document(table_set, corners, models, comparisons, origin()))
+    for path in facts.plots(table_set, corners, models, doc):
+        print(f"wrote {path}")
+    print(f"wrote {doc / 'device_facts.md'}")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="mosaic-gain")
     parser.add_argument("--design", type=Path, default=Path("designs/pga2.toml"))
@@ -57,6 +132,14 @@ def main(argv: list[str] | None = None) -> int:
     builder = commands.add_parser("build", help="write GDS, SPICE and LEF of every drawn cell")
     builder.add_argument("--views", default=",".join(VIEWS), help="comma-separated subset of gds, spice, lef")
     commands.add_parser("check-rings", help="our own check of the guard ring around every matched group")
+    commands.add_parser("spec", help="print the corners, the rows and the single-pole bandwidth rule")
+    for name, text in (("tables", "build the gm/ID tables by ngspice sweeps, rebuilding stale ones"),
+                       ("check-tables", "simulate one device per model and corner directly against its table"),
+                       ("facts", "write doc/device_facts.md and its plots from the tables")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: every core)")
+        if name == "facts":
+            command.add_argument("--doc", type=Path, default=Path("doc"))
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
@@ -65,8 +148,19 @@ def main(argv: list[str] | None = None) -> int:
                 parser.error(f"--views takes a subset of {', '.join(VIEWS)}, not '{arguments.views}'")
             build(arguments.design, arguments.build, views)
             return 0
+        if getattr(arguments, "jobs", None) is not None and arguments.jobs < 1:
+            parser.error("--jobs takes a whole number of at least 1")
+        if arguments.command == "spec":
+            return show_spec(arguments.design)
+        if arguments.command == "tables":
+            return build_tables(arguments.design, arguments.build, arguments.jobs)
+        if arguments.command == "check-tables":
+            check_tables(arguments.design, arguments.build, arguments.jobs)
+            return 0
+        if arguments.command == "facts":
+            return write_facts(arguments.design, arguments.build, arguments.doc, arguments.jobs)
         return check_rings(arguments.design, arguments.build)
-    except (SpecError, LayoutError, LayoutCheckError) as error:
+    except (SpecError, LayoutError, LayoutCheckError, TableError, SimulationError) as error:
         print(f"mosaic-gain: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,72 @@
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+SEED = 12345
+TIME_LIMIT = 900  # s, a hung run is an error, never a result
+SPICEINIT = f"""set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set rndseed={SEED}
+"""
+
+# Lines that void a run. ngspice keeps going after most of them and still exits 0.
+FAILURES = re.compile(r"error|abort|singular matrix|timestep too small|no convergence|"
+                      r"no such (vector|variable|plot|command)|is not available|cannot compute|not found",
+                      re.IGNORECASE)
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_library(kit_folder: Path) -> Path:
+    library = kit_folder / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise SimulationError(f"the kit's combined model library is missing: {library}")
+    return library
+
+
+def run(deck: str, folder: Path, name: str = "deck") -> str:
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.iterdir():
+        if stale.is_file():
+            stale.unlink()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=TIME_LIMIT)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice ran past {TIME_LIMIT} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited with {result.returncode}, see {name}.log")
+    if failure := next((line for line in log.splitlines() if FAILURES.search(line)), None):
+        raise SimulationError(f"{path}: ngspice says '{failure.strip()}', see {name}.log")
+    return log
+
+
+def read_values(text: str, names: tuple[str, ...], source: str) -> dict[str, float]:
+    values: dict[str, float] = {}
+    for line in text.splitlines():
+        if match := VALUE.match(line):
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise SimulationError(f"{source}: '{line.strip()}' is not a number") from None
+    if missing := [name for name in names if name not in values]:
+        raise SimulationError(f"{source}: no value printed for {', '.join(missing)}")
+    if bad := [name for name in names if not math.isfinite(values[name])]:
+        raise SimulationError(f"{source}: {', '.join(bad)} is not finite")
+    return {name: values[name] for name in names}
