@@ -1,11 +1,10 @@
 from __future__ import annotations
 
 import argparse
-import sys
-from pathlib import Path
-
 import os
 import subprocess
+import sys
+from pathlib import Path
 
 from mosaic_gain import facts, ngspice, tablecheck, tables
 from mosaic_gain.checks import LayoutCheckError, check_guard_rings
@@ -15,7 +14,7 @@ from mosaic_gain.layout.primitives import LayoutError
 from mosaic_gain.lef import macro
 from mosaic_gain.netlist import subcircuit
 from mosaic_gain.ngspice import SimulationError
-from mosaic_gain.spec import SpecError, kit_folder, load_design, load_specification
+from mosaic_gain.spec import SpecError, Specification, kit_folder, load_design, load_specification
 from mosaic_gain.tables import TableError
 
 DRAWERS = {"input_pair": draw_input_pair, "mirror": draw_mirror}
@@ -84,10 +83,9 @@ def build_tables(design_path: Path, out: Path, jobs: int | None) -> int:
     return 0
 
 
-def check_tables(design_path: Path, out: Path, jobs: int | None) -> list[tablecheck.Comparison]:
-    specification = load_specification(design_path)
+def check_tables(specification: Specification, table_set: tables.TableSet, out: Path,
+                 jobs: int | None) -> list[tablecheck.Comparison]:
     design, limits = specification.design, specification.limits
-    table_set = tables.load(design, limits, out / "tables")
     library = ngspice.kit_library(kit_folder(design.kit))
     comparisons = tablecheck.check(table_set, limits, library, out / "tables" / "check", jobs or os.cpu_count() or 1)
     text = tablecheck.report(comparisons)
@@ -113,7 +111,7 @@ def write_facts(design_path: Path, out: Path, doc: Path, jobs: int | None) -> in
     specification = load_specification(design_path)
     design, limits = specification.design, specification.limits
     table_set = tables.load(design, limits, out / "tables")
-    comparisons = check_tables(design_path, out, jobs)
+    comparisons = check_tables(specification, table_set, out, jobs)
     corners = [corner.name for corner in limits.corners]
     models = {device.model: device.lengths for device in design.tables.devices}
     doc.mkdir(parents=True, exist_ok=True)
@@ -155,7 +153,9 @@ def main(argv: list[str] | None = None) -> int:
         if arguments.command == "tables":
             return build_tables(arguments.design, arguments.build, arguments.jobs)
         if arguments.command == "check-tables":
-            check_tables(arguments.design, arguments.build, arguments.jobs)
+            specification = load_specification(arguments.design)
+            table_set = tables.load(specification.design, specification.limits, arguments.build / "tables")
+            check_tables(specification, table_set, arguments.build, arguments.jobs)
             return 0
         if arguments.command == "facts":
             return write_facts(arguments.design, arguments.build, arguments.doc, arguments.jobs)

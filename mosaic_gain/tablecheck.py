@@ -7,7 +7,7 @@ from pathlib import Path
 
 from mosaic_gain import ngspice
 from mosaic_gain.ngspice import SimulationError
-from mosaic_gain.tables import DevicePoint, TableSet, instance, say
+from mosaic_gain.tables import DevicePoint, TableSet, instance, polarity, say
 
 # One bias per device, off the table's grid in VGS and VDS, near where the stage will run.
 CHECK_POINTS = {
@@ -52,7 +52,7 @@ def sized_point(tables: TableSet, model: str, corner: str) -> tuple[DevicePoint,
 
 
 def direct_deck(point: DevicePoint, fingers: int, library: Path, process: str) -> str:
-    sign = -1 if point.model.startswith("pfet") else 1
+    sign = polarity(point.model)
     omega = 2 * math.pi * AC_HZ
     lines = [
         f"* table check {point.model} {point.corner}",

@@ -17,6 +17,7 @@ import numpy as np
 from mosaic_gain import ngspice
 from mosaic_gain.layout.mos import SD_LENGTH
 from mosaic_gain.ngspice import SimulationError
+from mosaic_gain.spec import kit_folder
 
 FORMAT = 1  # raise when the stored arrays or their meaning change
 BOLTZMANN = 1.380649e-23
@@ -46,6 +47,10 @@ def instance(name: str, model: str, nodes: str, length: float, width: float, fin
     return (f"x{name} {nodes} {KIT_PREFIX}{model} l={length:.6g} w={width:.6g} nf={fingers} {geometry}")
 
 
+def polarity(model: str) -> int:
+    return -1 if model.startswith("pfet") else 1
+
+
 def device_vector(name: str, model: str) -> str:
     return f"m.x{name}.m{KIT_PREFIX}{model}"
 
@@ -69,7 +74,7 @@ class Run:
 
     @property
     def sign(self) -> int:
-        return -1 if self.model.startswith("pfet") else 1
+        return polarity(self.model)
 
 
 def grid(step: float, start: float, stop: float) -> tuple[float, ...]:
@@ -235,6 +240,22 @@ def run_key(text: str, kit: str, version: str) -> str:
     return hashlib.sha256(json.dumps([FORMAT, text, kit, version]).encode()).hexdigest()
 
 
+@dataclass(frozen=True)
+class Inputs:
+    library: Path
+    kit: str  # digest of the kit's model files
+    ngspice: str
+    runs: list[Run]
+    keys: dict[str, str]  # by run name
+
+
+def planned_inputs(design, limits) -> Inputs:
+    library = ngspice.kit_library(kit_folder(design.kit))
+    kit, version = kit_digest(library), ngspice_version()
+    runs = plan_runs(design, limits)
+    return Inputs(library, kit, version, runs, {run.name: run_key(deck(run, library), kit, version) for run in runs})
+
+
 def table_path(folder: Path, run: Run) -> Path:
     return folder / run.model / run.corner / f"L{run.length:g}.npz"
 
@@ -273,15 +294,10 @@ def say(message: str) -> None:
 
 
 def build(design, limits, folder: Path, jobs: int | None = None, echo=say) -> list[Run]:
-    from mosaic_gain.spec import kit_folder
-
-    library = ngspice.kit_library(kit_folder(design.kit))
-    kit = kit_digest(library)
-    version = ngspice_version()
-    runs = plan_runs(design, limits)
+    inputs = planned_inputs(design, limits)
+    library, runs, keys = inputs.library, inputs.runs, inputs.keys
     manifest = read_manifest(folder)
     recorded = manifest.get("runs", {})
-    keys = {run.name: run_key(deck(run, library), kit, version) for run in runs}
     stale = [run for run in runs
              if recorded.get(run.name, {}).get("key") != keys[run.name] or not table_path(folder, run).is_file()]
     jobs = jobs or os.cpu_count() or 1
@@ -296,7 +312,8 @@ def build(design, limits, folder: Path, jobs: int | None = None, echo=say) -> li
         return run
 
     def record() -> None:
-        data = {"format": FORMAT, "library": str(library), "kit": kit, "ngspice": version, "runs": entries}
+        data = {"format": FORMAT, "library": str(library), "kit": inputs.kit, "ngspice": inputs.ngspice,
+                "runs": entries}
         write_atomic(folder / "manifest.json", lambda stream: stream.write(json.dumps(data, indent=1).encode()))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -477,16 +494,13 @@ def load(design, limits, folder: Path) -> TableSet:
     manifest = read_manifest(folder)
     if not manifest:
         raise TableError(f"no tables in {folder}; run 'mosaic-gain tables' first")
-    from mosaic_gain.spec import kit_folder
-
-    runs = plan_runs(design, limits)
+    inputs = planned_inputs(design, limits)
+    runs, keys = inputs.runs, inputs.keys
     recorded = manifest["runs"]
     if missing := [run.name for run in runs if run.name not in recorded or not table_path(folder, run).is_file()]:
         raise TableError(f"{len(missing)} tables in {folder} are missing (first {missing[0]}); "
                          "run 'mosaic-gain tables'")
-    library = ngspice.kit_library(kit_folder(design.kit))
-    kit, version = kit_digest(library), ngspice_version()
-    if stale := [run.name for run in runs if recorded[run.name].get("key") != run_key(deck(run, library), kit, version)]:
+    if stale := [run.name for run in runs if recorded[run.name].get("key") != keys[run.name]]:
         raise TableError(f"{len(stale)} tables in {folder} are stale (first {stale[0]}); run 'mosaic-gain tables'")
     groups: dict[tuple[str, str], list[Run]] = {}
     for run in runs:

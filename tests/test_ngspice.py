@@ -1,11 +1,7 @@
-import shutil
-
 import pytest
 
 from mosaic_gain import ngspice
 from mosaic_gain.ngspice import FAILURES, SimulationError
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 DIVIDER = """* divider
 vin in 0 dc 1
@@ -22,8 +18,14 @@ print out
 
 
 # REAL RUNS
+# A machine without ngspice fails these, because the tables can't be built there either.
 
-@needs_ngspice
+def test_missing_ngspice_is_an_error(tmp_path, monkeypatch) -> None:
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(SimulationError, match="ngspice is not installed"):
+        ngspice.run(DIVIDER.format(command=""), tmp_path / "run", "divider")
+
+
 def test_divider_runs(tmp_path) -> None:
     (tmp_path / "stale.txt").write_text("left over")
     log = ngspice.run(DIVIDER.format(command=""), tmp_path, "divider")
@@ -34,7 +36,6 @@ def test_divider_runs(tmp_path) -> None:
     assert not (tmp_path / "stale.txt").exists()
 
 
-@needs_ngspice
 def test_unknown_element(tmp_path) -> None:
     deck = DIVIDER.format(command="").replace("rbottom out 0 3k", "zbottom out 0 3k")
     with pytest.raises(SimulationError, match="exited with") as caught:
@@ -42,7 +43,6 @@ def test_unknown_element(tmp_path) -> None:
     assert str(tmp_path / "unknown.sp") in str(caught.value)
 
 
-@needs_ngspice
 def test_failing_control_command(tmp_path) -> None:
     with pytest.raises(SimulationError, match="no such device"):
         ngspice.run(DIVIDER.format(command="alter vnone dc = 2"), tmp_path, "alter")
