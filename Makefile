@@ -4,10 +4,10 @@ export PIP_BREAK_SYSTEM_PACKAGES := 1
 TOOL = $(PYTHON) -m mosaic_gain.cli
 CELLS = pga2_input_pair pga2_mirror
 
-.PHONY: all setup spec tables check-tables facts views gds check-rings signoff test pictures
+.PHONY: all setup spec tables check-tables facts size sizing-doc check-op views refresh-views gds check-rings signoff test pictures
 
 # MAIN JOB
-all: setup spec check-tables views check-rings signoff
+all: setup spec check-tables size check-op views check-rings signoff
 
 setup: build/.setup
 
@@ -18,7 +18,7 @@ build/.setup: requirements.txt
 spec:
 	$(TOOL) spec
 
-# gm/ID TABLES
+# gm/ID TABLES AND KIT FACTS
 # Only stale tables are simulated again. JOBS sets the number of parallel ngspice runs.
 JOBS ?=
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS))
@@ -32,12 +32,27 @@ check-tables: tables
 facts: setup tables
 	$(TOOL) facts $(JOBS_FLAG)
 
+# SIZING
+# The search runs again only when the design, the limits, the tables, the kit facts or the sizing code change.
+size: tables
+	$(TOOL) size $(JOBS_FLAG)
+
+sizing-doc: size
+	$(TOOL) size --doc doc/sizing.md
+
+check-op: size
+	$(TOOL) check-op $(JOBS_FLAG)
+
 # VIEWS
-views:
+views: size
 	$(TOOL) build
 
-gds:
+gds: size
 	$(TOOL) build --views gds
+
+# The committed netlist of the whole stage, which signoff holds equal to the one built.
+refresh-views: views
+	cp build/spice/pga2.spice views/pga2.spice
 
 check-rings:
 	$(TOOL) check-rings

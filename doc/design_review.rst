@@ -20,9 +20,15 @@ cells pga2_input_pair (the M1 quad) and pga2_mirror (the M2 and M3 row), which
 signoff run checks in DRC and LVS, our guard-ring check, and the gm/ID tables
 of both devices at the seven corners. The device figures of DR1 to DR3 are set
 beside those of the tables in "Device facts from the gm/ID tables". No bench,
-sizing or model of the stage exists yet. None of the tests in the last column
-has been built or run. Each one belongs to the step of the work given in parentheses,
-numbered as in the section "Order of work" of "PGA2 and its sizing tool".
+The sizing, its nodal model and the netlist of the whole stage exist (step 3),
+and no bench of the stage exists yet. Of the tests in the last column, only the
+step 3 parts are built: the margin and gm-boost refusals at the seven corners
+with the unit case of the first hand budget (DR1, DR2), and the model's loading
+of the output by a full copy of the next stage at each of its codes and its
+common-mode local loop (SR1, SR2), which the sizing holds at every code. The
+other tests belong to the step of the work given in parentheses, numbered as in
+the section "Order of work" of "PGA2 and its sizing tool", and have not been
+built or run.
 
 Findings
 --------
@@ -175,8 +181,9 @@ Findings
      - The model loads the output with the input admittance of the next
        stage at each of its codes, in place of a fixed capacitance, and the
        sizing must hold the ac rows at the worst of them.
-     - Not built yet. The ac bench with xnext on its own code (step 4),
-       following the first rule below.
+     - The model loads the DUT with a copy of the next stage at each of its
+       five codes (step 3). The ac bench with xnext on its own code (step 4),
+       following the first rule below, is not built yet.
    * - SR2
      - pm_local can pass while the common-mode local loop has half the
        margin. RS and CS carry only differential current. In common mode the
@@ -189,8 +196,10 @@ Findings
      - The model computes the local loop in common mode too, with the
        capacitance from S to ground (the M1 n-well is tied to S) in the
        budget, and the sizing must hold 45 deg in both modes.
-     - Not built yet. The stb bench breaking both halves together (step 4),
-       following the second rule below.
+     - The model's return ratio of the M2 pair with differential and
+       common-mode injection, the M1 n-well capacitance in the budget (step 3).
+       The stb bench breaking both halves together (step 4), following the
+       second rule below, is not built yet.
    * - SR3
      - The HD3 benches test below 300 mVpp whenever the gain is low, because
        the input is set from the nominal gain. At a corner where the 18 dB
@@ -206,7 +215,7 @@ Findings
 Rules for the later benches
 ---------------------------
 
-None of the three cases of the second review is covered yet. The benches of
+No bench of the second review's cases is built yet. The benches of
 step 4 must follow these rules.
 
 - The load stage xnext is driven from code sources of its own, apart from

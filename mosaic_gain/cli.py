@@ -6,7 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from mosaic_gain import facts, ngspice, tablecheck, tables
+import hashlib
+import json
+
+from mosaic_gain import facts, kitfacts, model, netlist, ngspice, opcheck, report, search, sizing, tablecheck, tables
+from mosaic_gain.kitfacts import KitFactsError
+from mosaic_gain.model import ModelError
+from mosaic_gain.sizing import SizingError
 from mosaic_gain.checks import LayoutCheckError, check_guard_rings
 from mosaic_gain.groups import matched_groups
 from mosaic_gain.layout.groups import draw_input_pair, draw_mirror, write_gds
@@ -24,10 +30,12 @@ VIEWS = ("gds", "spice", "lef")
 
 
 def build(design_path: Path, out: Path, views: tuple[str, ...] = VIEWS) -> None:
-    design = load_design(design_path)
+    stage, specification, _, _ = sized_stage(design_path, out)
+    design = specification.design
     for view in views:
         (out / view).mkdir(parents=True, exist_ok=True)
-    for kind, group in zip(("input_pair", "mirror"), matched_groups(design)):
+    groups = netlist.sized_groups(stage, design)
+    for kind, group in zip(("input_pair", "mirror"), groups):
         canvas = DRAWERS[kind](group).moved_to_origin()
         if "gds" in views:
             write_gds(canvas, out / "gds" / f"{group.cell}.gds")
@@ -38,6 +46,24 @@ def build(design_path: Path, out: Path, views: tuple[str, ...] = VIEWS) -> None:
         outline = canvas.bbox()
         print(f"built {group.cell} ({', '.join(views)}): {outline.width / 1000:.2f} x {outline.height / 1000:.2f} um, "
               f"{len(group.devices)} devices")
+    if "spice" in views:
+        text = netlist.stage_netlist(stage, design_path.as_posix(), design=design)
+        (out / "spice" / "pga2.spice").write_text(text)
+        print(f"built pga2 (spice): {len(stage.devices)} devices, {sum(r.units for r in stage.resistors.resistors)} "
+              f"load-array resistor units, {len(stage.capacitors.capacitors)} MIM plates")
+
+
+def check_operating(design_path: Path, out: Path, jobs: int | None) -> int:
+    stage, specification, table_set, kit = sized_stage(design_path, out)
+    comparisons = opcheck.check(stage, table_set, kit, specification.limits, out / "opcheck",
+                                min(jobs or opcheck.MOST_RUNS, opcheck.MOST_RUNS), design=specification.design)
+    print(opcheck.report(comparisons), end="")
+    misses = [item for item in comparisons if item.misses]
+    failing = opcheck.gating(comparisons)
+    print(f"operating-point check: {len(comparisons)} comparisons at {len(specification.limits.corners)} corners, "
+          f"{len(misses)} outside tolerance, {len(failing)} of them on the supply current, an M1 margin or a sign "
+          f"(these fail the check; the others are listed)")
+    return 1 if failing else 0
 
 
 def check_rings(design_path: Path, out: Path) -> int:
@@ -81,6 +107,88 @@ def build_tables(design_path: Path, out: Path, jobs: int | None) -> int:
     specification = load_specification(design_path)
     tables.build(specification.design, specification.limits, out / "tables", jobs)
     return 0
+
+
+def build_kit_facts(specification: Specification, out: Path, jobs: int | None) -> kitfacts.KitFacts:
+    return kitfacts.build(specification.design, specification.limits, out, jobs)
+
+
+# SIZING
+SIZING_SOURCES = ("sizing.py", "model.py", "search.py", "decoder.py", "tables.py")
+
+
+def sizing_key(design_path: Path, specification: Specification, kit: kitfacts.KitFacts) -> str:
+    """Digest of every input of the sizing: design and limits files, tables, kit facts and the sizing code."""
+    digest = hashlib.sha256()
+    digest.update(design_path.read_bytes())
+    digest.update(specification.design.limits.read_bytes())
+    digest.update(json.dumps(tables.planned_inputs(specification.design, specification.limits).keys,
+                             sort_keys=True).encode())
+    digest.update(kit.key.encode())
+    for name in SIZING_SOURCES:
+        digest.update((Path(__file__).parent / name).read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def sized_stage(design_path: Path, out: Path) -> tuple[sizing.Stage, Specification, tables.TableSet, kitfacts.KitFacts]:
+    """The stage of the recorded sizing, rebuilt from its chosen point."""
+    specification = load_specification(design_path)
+    table_set = tables.load(specification.design, specification.limits, out / "tables")
+    kit = kitfacts.load(specification.design, specification.limits, out)
+    choice = report.read(out / "sizing" / "pga2.json", sizing_key(design_path, specification, kit))
+    stage = search.settle(choice, table_set, kit, specification.limits.corners)
+    return stage, specification, table_set, kit
+
+
+def size(design_path: Path, out: Path, jobs: int | None) -> int:
+    specification = load_specification(design_path)
+    design, limits = specification.design, specification.limits
+    table_set = tables.load(design, limits, out / "tables")
+    kit = kitfacts.load(design, limits, out)
+    key = sizing_key(design_path, specification, kit)
+    folder = out / "sizing"
+    try:
+        report.read(folder / "pga2.json", key)
+    except SizingError:
+        pass
+    else:
+        if (folder / "pga2.md").is_file():
+            print((folder / "pga2.md").read_text(), end="")
+            print(f"sizing: {folder / 'pga2.json'} is up to date")
+            return 0
+    edge = design.band.upper_edge_mhz
+    chosen, screened = search.run(design, limits, table_set, kit, edge, jobs or os.cpu_count() or 1)
+    stage, prediction = chosen.stage, chosen.prediction
+    typical = next(op for op in prediction.operating if op.corner == sizing.DESIGN_CORNER)
+    reasons: dict[str, int] = {}
+    for candidate in screened:
+        for reason in candidate.reasons:
+            kind = reason.split(" of ")[0] if reason.startswith("saturation") else reason.split(" at ")[0]
+            reasons[kind] = reasons.get(kind, 0) + 1
+    text = sizing_text(stage, prediction, limits, typical, reasons, len(screened), chosen, origin())
+    folder.mkdir(parents=True, exist_ok=True)
+    report.save(folder / "pga2.json", chosen, key)
+    (folder / "pga2.md").write_text(text)
+    print(text, end="")
+    print(f"wrote {folder / 'pga2.json'} and {folder / 'pga2.md'}")
+    return 0
+
+
+def sizing_text(stage, prediction, limits, typical, reasons, count, chosen, made_by) -> str:
+    choice = stage.choice
+    lines = [f"Sizing of PGA2 from {made_by}: best of {count} candidates, score {chosen.score:.3f}\n",
+             "Chosen point\n",
+             report.table(("Parameter", "Value"), [(name, value) for name, value in report.choice_record(choice).items()]),
+             "Devices\n", report.devices_table(stage, typical),
+             "Passives\n", report.passives_table(stage, typical),
+             "Gm-boost term and common mode\n", report.boost_table(prediction),
+             "Least saturation margin per device\n", report.margins_table(prediction),
+             "Predicted rows (worst over every corner, DUT code/next-stage code)\n",
+             report.table(("Row", "Limit", "Predicted", "Corner", "Code", "Margin", "Verdict"),
+                          report.predicted_rows(prediction, limits)),
+             "Refusals among the candidates\n",
+             report.table(("Reason", "Candidates"), sorted(reasons.items())) if reasons else "None.\n"]
+    return "\n".join(lines)
 
 
 def check_tables(specification: Specification, table_set: tables.TableSet, out: Path,
@@ -131,13 +239,17 @@ def main(argv: list[str] | None = None) -> int:
     builder.add_argument("--views", default=",".join(VIEWS), help="comma-separated subset of gds, spice, lef")
     commands.add_parser("check-rings", help="our own check of the guard ring around every matched group")
     commands.add_parser("spec", help="print the corners, the rows and the single-pole bandwidth rule")
-    for name, text in (("tables", "build the gm/ID tables by ngspice sweeps, rebuilding stale ones"),
+    for name, text in (("tables", "build the gm/ID tables and the kit facts by ngspice, rebuilding stale ones"),
+                       ("size", "size the whole stage from the tables and print the predicted rows"),
+                       ("check-op", "simulate the written netlist's operating point at every corner against the model"),
                        ("check-tables", "simulate one device per model and corner directly against its table"),
                        ("facts", "write doc/device_facts.md and its plots from the tables")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: every core)")
         if name == "facts":
             command.add_argument("--doc", type=Path, default=Path("doc"))
+        if name == "size":
+            command.add_argument("--doc", type=Path, default=None, help="also write this document of the sizing")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
@@ -151,7 +263,18 @@ def main(argv: list[str] | None = None) -> int:
         if arguments.command == "spec":
             return show_spec(arguments.design)
         if arguments.command == "tables":
-            return build_tables(arguments.design, arguments.build, arguments.jobs)
+            build_tables(arguments.design, arguments.build, arguments.jobs)
+            build_kit_facts(load_specification(arguments.design), arguments.build, arguments.jobs)
+            return 0
+        if arguments.command == "check-op":
+            return check_operating(arguments.design, arguments.build, arguments.jobs)
+        if arguments.command == "size":
+            status = size(arguments.design, arguments.build, arguments.jobs)
+            if arguments.doc:
+                text = (arguments.build / "sizing" / "pga2.md").read_text()
+                arguments.doc.write_text(report.document(text, "make sizing-doc", origin()))
+                print(f"wrote {arguments.doc}")
+            return status
         if arguments.command == "check-tables":
             specification = load_specification(arguments.design)
             table_set = tables.load(specification.design, specification.limits, arguments.build / "tables")
@@ -160,7 +283,8 @@ def main(argv: list[str] | None = None) -> int:
         if arguments.command == "facts":
             return write_facts(arguments.design, arguments.build, arguments.doc, arguments.jobs)
         return check_rings(arguments.design, arguments.build)
-    except (SpecError, LayoutError, LayoutCheckError, TableError, SimulationError) as error:
+    except (SpecError, LayoutError, LayoutCheckError, TableError, SimulationError, KitFactsError, SizingError,
+            ModelError, netlist.NetlistError, opcheck.OpCheckError) as error:
         print(f"mosaic-gain: {error}", file=sys.stderr)
         return 2
 

@@ -4,7 +4,8 @@ import math
 import os
 import re
 import tomllib
-from dataclasses import dataclass, fields
+from collections.abc import Mapping
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 KITS = {"sky130": "sky130A"}  # kit name in our files: its folder under PDK_ROOT
@@ -91,6 +92,7 @@ class Design:
     limits: Path
     band: Band
     tables: TablePlan
+    sizing: Mapping[str, object] = field(default_factory=dict)  # the search grid, read by the sizing
 
     @property
     def groups(self) -> tuple[GroupChoice, ...]:
@@ -270,10 +272,16 @@ def _tables(path: Path, table: object) -> TablePlan:
     return TablePlan(float(table["vgs_step"]), float(table["vds_step"]), float(noise), devices)
 
 
+def _sizing(path: Path, table: object) -> dict:
+    if not isinstance(table, dict):
+        raise SpecError(f"{path}: [sizing] must be a table")
+    return dict(table)
+
+
 def load_design(path: Path | str) -> Design:
     path = Path(path)
     data = _read_toml(path)
-    if unknown := sorted(set(data) - {"kit", "limits", "input_pair", "mirror", "band", "tables"}):
+    if unknown := sorted(set(data) - {"kit", "limits", "input_pair", "mirror", "band", "tables", "sizing"}):
         raise SpecError(f"{path}: unknown tables or keys {unknown}")
     kit = data.get("kit")
     if not isinstance(kit, str):
@@ -283,7 +291,8 @@ def load_design(path: Path | str) -> Design:
     if not isinstance(limits, str) or not limits:
         raise SpecError(f"{path}: limits is missing (the path of the limits file, relative to this file)")
     return Design(kit, _group(path, "input_pair", data.get("input_pair")), _group(path, "mirror", data.get("mirror")),
-                  (path.parent / limits).resolve(), _band(path, data.get("band")), _tables(path, data.get("tables")))
+                  (path.parent / limits).resolve(), _band(path, data.get("band")), _tables(path, data.get("tables")),
+                  _sizing(path, data.get("sizing", {})))
 
 
 # LIMITS FILE

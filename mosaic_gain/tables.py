@@ -462,15 +462,45 @@ class DeviceTable:
         curves = self.curves(length, vds)
         if gm_id is not None:
             vgs = self.gate_voltage(curves, gm_id, length, vds)
-        index, weight = _position(self.vgs, vgs, "VGS", self.where)
-        values = {name: float(_blend(curves[name][index], curves[name][index + 1], weight)) for name in QUANTITIES}
+        values = self._values(curves, vgs)
         if values["id"] <= 0:
             raise TableError(f"{self.where} carries no current at VGS = {vgs:g} V")
-        width = current / values["id"]
+        return self._point(values, length, current / values["id"], vgs, vds, current)
+
+    def operating(self, length: float, width: float, vds: float, current: float) -> DevicePoint:
+        """The point of a drawn device that carries a given current."""
+        if not math.isfinite(current) or current <= 0:
+            raise TableError(f"the current of {self.where} must be a positive number of A, not {current!r}")
+        if not math.isfinite(width) or width <= 0:
+            raise TableError(f"the width of {self.where} must be a positive number of um, not {width!r}")
+        curves = self.curves(length, vds)
+        density = curves["id"]
+        wanted = current / width
+        if not density[0] < wanted < density[-1]:
+            raise TableError(f"{self.where} at L = {length:g} um cannot carry {wanted:.3g} A/um at VDS = {vds:g} V "
+                             f"({density[0]:.3g} to {density[-1]:.3g} A/um in the table)")
+        rising = np.maximum.accumulate(np.log(np.maximum(density, 1e-30)))
+        vgs = float(np.interp(math.log(wanted), rising, self.vgs))
+        return self._point(self._values(curves, vgs), length, width, vgs, vds, current)
+
+    def biased(self, length: float, width: float, vds: float, vgs: float) -> DevicePoint:
+        """The point of a drawn device at given terminal voltages, for switches."""
+        if not math.isfinite(width) or width <= 0:
+            raise TableError(f"the width of {self.where} must be a positive number of um, not {width!r}")
+        values = self._values(self.curves(length, vds), vgs)
+        return self._point(values, length, width, vgs, vds, max(values["id"] * width, 1e-30))
+
+    def _values(self, curves: Mapping[str, np.ndarray], vgs: float) -> dict[str, float]:
+        index, weight = _position(self.vgs, vgs, "VGS", self.where)
+        return {name: float(_blend(curves[name][index], curves[name][index + 1], weight)) for name in QUANTITIES}
+
+    def _point(self, values: Mapping[str, float], length: float, width: float, vgs: float, vds: float,
+               current: float | None = None) -> DevicePoint:
         scaled = {name: values[name] * width for name in PER_WIDTH}
-        return DevicePoint(self.model, self.corner, self.temp, length, width, vgs, vds, current,
+        return DevicePoint(self.model, self.corner, self.temp, length, width, vgs, vds,
+                           scaled["id"] if current is None else current,
                            scaled["gm"], scaled["gds"], scaled["gmb"], scaled["cgg"], scaled["cgs"], scaled["cgd"],
-                           scaled["cdb"], scaled["csb"], values["vth"], values["vdsat"], math.sqrt(scaled["noise"]),
+                           scaled["cdb"], scaled["csb"], values["vth"], values["vdsat"], math.sqrt(max(scaled["noise"], 0.0)),
                            self.noise_mhz)
 
 

@@ -6,14 +6,14 @@ import gdstk
 import pytest
 
 from mosaic_gain.checks import guard_ring_problems
-from mosaic_gain.cli import main
+from mosaic_gain.cli import main, sized_stage
 from mosaic_gain.groups import input_pair, matched_groups, mirror
 from mosaic_gain.layout import rules as r
 from mosaic_gain.layout.groups import draw_input_pair, draw_mirror, write_gds
 from mosaic_gain.layout.mos import Gate, Strip, draw_strip
 from mosaic_gain.layout.primitives import RING_WIDTH, Box, Canvas, LayoutError, cut_positions, guard_ring
 from mosaic_gain.lef import macro
-from mosaic_gain.netlist import KIT_PREFIX, subcircuit
+from mosaic_gain.netlist import KIT_PREFIX, sized_groups, subcircuit
 from mosaic_gain.spec import SpecError, load_design
 
 REAL_DESIGN = Path(__file__).resolve().parents[1] / "designs" / "pga2.toml"
@@ -347,20 +347,34 @@ def test_lef_port_without_pin_fails(drawn, port: str) -> None:
 
 @pytest.fixture
 def design_copy(tmp_path: Path) -> Path:
-    copy = tmp_path / "pga2.toml"
+    """The design and limits files in a fresh tree, whose build folder takes the project's tables, kit facts
+    and sizing, so the copy builds without a search of its own."""
+    folder = tmp_path / "designs"
+    folder.mkdir()
+    copy = folder / "pga2.toml"
     copy.write_text(REAL_DESIGN.read_text())
+    (tmp_path / "signoff").mkdir()
+    limits = REAL_DESIGN.parent.parent / "signoff" / "pga2.limits.toml"
+    (tmp_path / "signoff" / "pga2.limits.toml").write_text(limits.read_text())
+    build = tmp_path / "build"
+    build.mkdir()
+    real = REAL_DESIGN.parent.parent / "build"
+    for name in ("tables", "kitfacts.json", "sizing"):
+        (build / name).symlink_to(real / name)
     return copy
 
 
-def test_build_writes_every_view(design_copy: Path, tmp_path: Path, design) -> None:
+def test_build_writes_every_view(design_copy: Path, tmp_path: Path) -> None:
     build = tmp_path / "build"
 
     assert main(["--design", str(design_copy), "--build", str(build), "build"]) == 0
-    for group in matched_groups(design):
+    stage, specification, _, _ = sized_stage(design_copy, build)
+    for group in sized_groups(stage, specification.design):
         library = gdstk.read_gds(str(build / "gds" / f"{group.cell}.gds"))
         assert [cell.name for cell in library.cells] == [group.cell]
         assert (build / "spice" / f"{group.cell}.spice").read_text() == subcircuit(group, design_copy.as_posix())
         assert f"MACRO {group.cell}\n" in (build / "lef" / f"{group.cell}.lef").read_text()
+    assert (build / "spice" / "pga2.spice").read_text().startswith("* pga2")
 
 
 def test_check_rings_on_fresh_build(design_copy: Path, tmp_path: Path) -> None:

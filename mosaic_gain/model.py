@@ -1,0 +1,593 @@
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from mosaic_gain.sizing import DESIGN_CORNER, GAINS, NFET, PFET, Device, SizingError, Stage
+from mosaic_gain.tables import BOLTZMANN, KELVIN, DevicePoint, TableError
+
+NWELL_CAPACITANCE = 0.12e-15  # F/um2 to substrate, the figure of the kit's Magic extraction rules
+WIRING = 10e-15  # F on each output, until the layout is extracted
+SATURATION_MARGIN = 0.1  # V, least VDS - VDSAT of every biased device
+BOOST_SHARE = 0.1  # the gm-boost term may reach RS times this
+GMIN = 1e-12  # S, from every node to ground in the DC solve
+SWITCH_VDS = 0.05  # V, lowest VDS of the tables
+REFERENCE_MHZ = 1.0
+GAIN_MHZ = 4.0
+NOISE_MHZ = 4.0
+SWEEP_HZ = (1e5, 3e9)
+POINTS_PER_DECADE = 40
+GROUNDS = ("VDD", "VSS")
+INPUTS = ("INP", "INN")
+
+
+class ModelError(ValueError):
+    pass
+
+
+# OPERATING POINT
+@dataclass(frozen=True)
+class Operating:
+    corner: str
+    temp: float  # C
+    vdd: float
+    voltages: dict[str, float]
+    points: dict[str, DevicePoint]  # every biased device
+    switches: dict[tuple[str, bool], DevicePoint]  # (name, on)
+    resistance: dict[str, float]  # Ohm, each resistor whole
+    capacitance: dict[str, float]  # F, each MIM plate
+    supply: float  # A, from VDD plus IBIAS
+    body: dict[str, float] = field(default_factory=dict)  # F, each resistor string to substrate
+
+    def margin(self, name: str) -> float:
+        return self.points[name].saturation_margin
+
+    @property
+    def margins(self) -> dict[str, float]:
+        return {name: point.saturation_margin for name, point in self.points.items()}
+
+
+def _diode(table, device: Device, current: float) -> DevicePoint:
+    vds = 0.5
+    for _ in range(4):
+        point = table.operating(device.length, device.width, vds, current)
+        vds = min(max(point.vgs, SWITCH_VDS), 1.5)
+    return point
+
+
+def _biased(table, device: Device, vds: float, current: float | None = None) -> DevicePoint:
+    if vds < SWITCH_VDS:
+        raise ModelError(f"{device.name} at {table.corner} has VDS = {vds:.3f} V, out of saturation and of the table")
+    return table.operating(device.length, device.width, min(vds, 1.5), current or device.current)
+
+
+def operating(stage: Stage, tables, facts, corner) -> Operating:
+    """Bias of every device at a corner. Currents follow the mirror ratios; the CMFB holds the outputs at VCM."""
+    name, vdd = corner.name, corner.vdd
+    c = stage.choice
+    n, p = tables.table(NFET, name), tables.table(PFET, name)
+    table = {NFET: n, PFET: p}
+    device = stage.device
+    points: dict[str, DevicePoint] = {}
+    v: dict[str, float] = {"VDD": vdd, "VSS": 0.0}
+
+    resistance = {resistor.name: resistor.units * facts.resistance(name, resistor.width, resistor.length)
+                  for resistor in (*stage.resistors.resistors, *stage.degeneration, stage.headroom)}
+    capacitance = {capacitor.name: facts.capacitance(name, capacitor.width, capacitor.length)
+                   for capacitor in stage.capacitors.capacitors}
+    body = {resistor.name: resistor.units * facts.resistor(name, resistor.width).capacitance(resistor.length)
+            for resistor in (*stage.resistors.resistors, *stage.degeneration, stage.headroom)}
+
+    # REPLICA AND COMMON MODE
+    if c.common_mode is None:
+        mirror_replica = _diode(n, device("MR2"), device("MR2").current)
+        v["REPD"] = mirror_replica.vgs
+        v["REPS"] = v["REPD"] + device("MR2").current * resistance["RHEAD"]
+        input_replica = _diode(p, device("MR3"), device("MR3").current)
+        v["VCM"] = v["REPS"] - input_replica.vgs
+        points.update(MR2=mirror_replica, MR3=input_replica)
+        points["MR1"] = _biased(p, device("MR1"), vdd - v["REPS"])
+        points["MR4"] = _biased(n, device("MR4"), v["VCM"])
+    else:
+        v["VCM"] = c.common_mode
+
+    # INPUT BRANCH
+    source = v["VCM"] + 0.5
+    for _ in range(6):
+        mirror = _biased(n, device("M2P"), source)
+        drain = mirror.vgs
+        if source - drain < SWITCH_VDS:
+            source = drain + SWITCH_VDS
+        follower = _biased(p, device("M1P"), source - drain)
+        source = v["VCM"] + follower.vgs
+    for side in "PN":
+        v[f"S{side}"], v[f"D{side}"], v[f"OUT{side}"] = source, drain, v["VCM"]
+        points[f"M1{side}"] = _biased(p, device(f"M1{side}"), source - drain)
+        points[f"M2{side}"] = _biased(n, device(f"M2{side}"), source)
+        points[f"M3{side}"] = _biased(n, device(f"M3{side}"), v["VCM"])
+        points[f"MI1{side}"] = _biased(p, device(f"MI1{side}"), vdd - source)
+        v[f"SINK{side}"] = device(f"MI2{side}").current * resistance[f"RDEG{side}"]
+        points[f"MI2{side}"] = _biased(n, device(f"MI2{side}"), drain - v[f"SINK{side}"])
+        points[f"ML{side}"] = _biased(p, device(f"ML{side}"), vdd - v["VCM"])
+    v["SCM"] = source
+    v["CMS"] = v["VCM"]
+
+    # BIAS
+    points["MB0"] = _diode(n, device("MB0"), device("MB0").current)
+    v["IBIAS"] = points["MB0"].vgs
+    points["MBP"] = _diode(p, device("MBP"), device("MBP").current)
+    v["BP"] = vdd - points["MBP"].vgs
+    points["MB1"] = _biased(n, device("MB1"), v["BP"])
+    points["MB2"] = _diode(n, device("MB2"), device("MB2").current)
+    v["SINKB"] = device("MB2").current * resistance["RDEGB"]
+    v["BN"] = v["SINKB"] + points["MB2"].vgs
+    points["MBN"] = _biased(p, device("MBN"), vdd - v["BN"])
+
+    # CMFB
+    pair = device("MC1")
+    points["MCA"] = _diode(n, device("MCA"), device("MCA").current)
+    points["MCB"] = _diode(n, device("MCB"), device("MCB").current)
+    v["CA"] = v["CB"] = points["MCA"].vgs
+    tail_side = 0.5
+    for _ in range(4):
+        pair_point = _biased(p, pair, tail_side)
+        v["CT"] = v["VCM"] + pair_point.vgs
+        tail_side = max(v["CT"] - v["CA"], SWITCH_VDS)
+    points["MC1"] = _biased(p, pair, v["CT"] - v["CA"])
+    points["MC2"] = _biased(p, device("MC2"), v["CT"] - v["CB"])
+    points["MCT"] = _biased(p, device("MCT"), vdd - v["CT"])
+    points["MCP"] = _diode(p, device("MCP"), device("MCP").current)
+    v["CMG"] = vdd - points["MCP"].vgs
+    points["MCN"] = _biased(n, device("MCN"), v["CMG"])
+
+    # SWITCHES
+    switches: dict[tuple[str, bool], DevicePoint] = {}
+    for item in stage.devices:
+        if item.kind != "switch":
+            continue
+        model = table[item.model]
+        if item.model == NFET:
+            drive = vdd - v["CMS"]
+        else:
+            drive = v["SCM"]
+        switches[(item.name, True)] = model.biased(item.length, item.width, SWITCH_VDS, min(drive, 1.5))
+        switches[(item.name, False)] = model.biased(item.length, item.width, SWITCH_VDS, 0.0)
+    for gain in GAINS:
+        v[f"L{gain}P"] = v[f"L{gain}N"] = v["CMS"]
+        v[f"C{gain}P"] = v[f"C{gain}N"] = v["SCM"]
+
+    supply = c.reference + sum(item.current for item in stage.devices
+                               if item.model == PFET and item.source == "VDD" and item.kind != "switch")
+    return Operating(name, corner.temp, vdd, v, points, switches, resistance, capacitance, supply, body)
+
+
+# SMALL-SIGNAL CIRCUIT
+@dataclass
+class Circuit:
+    """Conductance and capacitance matrices over the unknown nodes, with the inputs as sources."""
+    nodes: dict[str, int]
+    conductance: np.ndarray
+    capacitance: np.ndarray
+    drive: dict[str, np.ndarray] = field(default_factory=dict)  # input node: its column (G and C parts)
+    noise: list[tuple[str, str, float]] = field(default_factory=list)  # (node, node, A^2/Hz)
+    transconductors: dict[str, tuple[str, str, str, float]] = field(default_factory=dict)  # name: d, g, s, gm
+
+    def index(self, node: str) -> int | None:
+        return self.nodes.get(node)
+
+
+class _Builder:
+    def __init__(self, fixed: set[str]):
+        self.fixed = fixed
+        self.nodes: dict[str, int] = {}
+        self.entries: list[tuple[str, str, str, str, float, str]] = []  # out+, out-, ctl+, ctl-, value, kind
+
+    def node(self, name: str) -> None:
+        if name not in self.fixed and name not in self.nodes:
+            self.nodes[name] = len(self.nodes)
+
+    def add(self, kind: str, out_plus: str, out_minus: str, control_plus: str, control_minus: str, value: float):
+        for name in (out_plus, out_minus, control_plus, control_minus):
+            self.node(name)
+        self.entries.append((out_plus, out_minus, control_plus, control_minus, value, kind))
+
+    def admittance(self, a: str, b: str, value: float, kind: str) -> None:
+        self.add(kind, a, b, a, b, value)
+
+
+def _stamp_device(builder: _Builder, prefix, rename, device: Device, point: DevicePoint, noise, transconductors,
+                  gm_on: bool = True) -> None:
+    d, g, s, b = (rename(prefix, node) for node in (device.drain, device.gate, device.source, device.bulk))
+    # A switch sits at VDS = 0, where the gate and bulk move no channel current.
+    if device.kind != "switch":
+        if gm_on:
+            builder.add("G", d, s, g, s, point.gm)
+        builder.add("G", d, s, b, s, point.gmb)
+    builder.admittance(d, s, point.gds, "G")
+    gate_bulk = max(point.cgg - point.cgs - point.cgd, 0.0)
+    for a, z, value in ((g, s, point.cgs), (g, d, point.cgd), (g, b, gate_bulk), (d, b, point.cdb), (s, b, point.csb)):
+        builder.admittance(a, z, max(value, 0.0), "C")
+    noise.append((d, s, point.noise ** 2))
+    transconductors[prefix + device.name] = (d, g, s, point.gm)
+
+
+def circuit(stage: Stage, op: Operating, gain: int, next_gain: int | None = None, next_op: Operating | None = None,
+            broken: tuple[str, ...] = (), fixed_inputs: bool = True) -> Circuit:
+    """The DUT at a code, loaded by a copy of itself at next_gain (the next stage's input), or unloaded.
+    broken names devices whose gm is left out, for return ratios."""
+    fixed = {"VDD", "VSS", *(f"SEL{g}" for g in GAINS), *(f"SELB{g}" for g in GAINS), "G0", "G1", "G2"}
+    if fixed_inputs:
+        fixed |= set(INPUTS)
+    if stage.choice.common_mode is not None:
+        fixed.add("VCM")
+    builder = _Builder(fixed)
+    noise: list[tuple[str, str, float]] = []
+    transconductors: dict[str, tuple[str, str, str, float]] = {}
+
+    def rename(prefix: str, node: str) -> str:
+        if not prefix or node in ("VDD", "VSS") or node.startswith("SEL"):
+            return node
+        if node == "INP":
+            return "OUTP"
+        if node == "INN":
+            return "OUTN"
+        return prefix + node
+
+    stages = [("", gain, op)]
+    if next_gain is not None:
+        stages.append(("X.", next_gain, next_op or op))
+    for prefix, code, bias in stages:
+        temperature = bias.temp + KELVIN
+        for device in stage.devices:
+            if device.kind == "switch":
+                on = device.name[3:-1] == str(code) if device.name.startswith(("MSL", "MSK")) \
+                    else device.name[3:] == str(code)
+                point = bias.switches[(device.name, on)]
+            elif device.name in bias.points:
+                point = bias.points[device.name]
+            else:
+                continue
+            _stamp_device(builder, prefix, rename, device, point, noise, transconductors,
+                          gm_on=not (prefix == "" and device.name in broken))
+        for resistor in (*stage.resistors.resistors, *stage.degeneration, stage.headroom):
+            ohms = bias.resistance[resistor.name]
+            a, z = rename(prefix, resistor.plus), rename(prefix, resistor.minus)
+            builder.admittance(a, z, 1 / ohms, "G")
+            noise.append((a, z, 4 * BOLTZMANN * temperature / ohms))
+            # The body's capacitance to substrate, half at each end of the string.
+            body = bias.body.get(resistor.name, 0.0)
+            builder.admittance(a, "VSS", body / 2, "C")
+            builder.admittance(z, "VSS", body / 2, "C")
+        for capacitor in stage.capacitors.capacitors:
+            builder.admittance(rename(prefix, capacitor.top), rename(prefix, capacitor.bottom),
+                               bias.capacitance[capacitor.name], "C")
+        for side in "PN":
+            builder.admittance(rename(prefix, f"S{side}"), "VSS", NWELL_CAPACITANCE * stage.well_area, "C")
+            builder.admittance(rename(prefix, f"OUT{side}"), "VSS", WIRING, "C")
+
+    size = len(builder.nodes)
+    matrices = {"G": np.zeros((size, size)), "C": np.zeros((size, size))}
+    drive = {name: np.zeros((2, size)) for name in INPUTS}
+    for out_plus, out_minus, control_plus, control_minus, value, kind in builder.entries:
+        matrix = matrices[kind]
+        part = 0 if kind == "G" else 1
+        for out, out_sign in ((out_plus, 1.0), (out_minus, -1.0)):
+            row = builder.nodes.get(out)
+            if row is None:
+                continue
+            for control, control_sign in ((control_plus, 1.0), (control_minus, -1.0)):
+                column = builder.nodes.get(control)
+                if column is not None:
+                    matrix[row, column] += out_sign * control_sign * value
+                elif control in drive:
+                    drive[control][part, row] -= out_sign * control_sign * value
+    return Circuit(dict(builder.nodes), matrices["G"], matrices["C"], drive, noise, transconductors)
+
+
+def frequencies(low: float = SWEEP_HZ[0], high: float = SWEEP_HZ[1], per_decade: int = POINTS_PER_DECADE) -> np.ndarray:
+    count = int(round(math.log10(high / low) * per_decade)) + 1
+    marks = [REFERENCE_MHZ * 1e6, GAIN_MHZ * 1e6]
+    return np.unique(np.concatenate([np.logspace(math.log10(low), math.log10(high), count), marks]))
+
+
+def _system(net: Circuit, hertz: np.ndarray) -> np.ndarray:
+    omega = 2 * math.pi * np.asarray(hertz, dtype=float)
+    return net.conductance[None, :, :] + 1j * omega[:, None, None] * net.capacitance[None, :, :]
+
+
+def differential_gain(net: Circuit, hertz: np.ndarray) -> np.ndarray:
+    """(OUTP - OUTN) over (INP - INN)."""
+    omega = 2 * math.pi * np.asarray(hertz, dtype=float)
+    rhs = np.zeros((len(omega), len(net.nodes)), dtype=complex)
+    for name, sign in (("INP", 0.5), ("INN", -0.5)):
+        rhs += sign * (net.drive[name][0][None, :] + 1j * omega[:, None] * net.drive[name][1][None, :])
+    solution = np.linalg.solve(_system(net, hertz), rhs[..., None])[..., 0]
+    return solution[:, net.nodes["OUTP"]] - solution[:, net.nodes["OUTN"]]
+
+
+def return_ratio(net: Circuit, hertz: np.ndarray, injections: dict[str, float], probe: str) -> np.ndarray:
+    """Return ratio of the transconductors that net leaves out: a test current replaces each one (weighted by
+    injections), and the control voltage of probe brings it back."""
+    rhs = np.zeros(len(net.nodes), dtype=complex)
+    for name, weight in injections.items():
+        drain, _, source, _ = net.transconductors[name]
+        for node, sign in ((drain, -1.0), (source, 1.0)):
+            if node in net.nodes:
+                rhs[net.nodes[node]] += sign * weight
+    solution = np.linalg.solve(_system(net, hertz), np.broadcast_to(rhs, (len(hertz), len(rhs)))[..., None])[..., 0]
+    _, gate, source, gm = net.transconductors[probe]
+
+    def voltage(node: str) -> np.ndarray:
+        return solution[:, net.nodes[node]] if node in net.nodes else np.zeros(len(hertz))
+
+    return -gm * (voltage(gate) - voltage(source)) / injections[probe]
+
+
+def output_noise(net: Circuit, hertz: float) -> tuple[float, list[tuple[str, str, float]]]:
+    """Differential output noise density (V^2/Hz) and each source's share."""
+    omega = 2 * math.pi * hertz
+    system = net.conductance + 1j * omega * net.capacitance
+    select = np.zeros(len(net.nodes))
+    select[net.nodes["OUTP"]], select[net.nodes["OUTN"]] = 1.0, -1.0
+    adjoint = np.linalg.solve(system.T, select)
+    shares = []
+    for a, z, density in net.noise:
+        transfer = (adjoint[net.nodes[a]] if a in net.nodes else 0) - (adjoint[net.nodes[z]] if z in net.nodes else 0)
+        shares.append((a, z, float(abs(transfer) ** 2 * density)))
+    return sum(share for *_, share in shares), shares
+
+
+# MEASURES
+def _finite(values: np.ndarray) -> None:
+    if not np.all(np.isfinite(values)):
+        raise ModelError("the response holds a value that is not finite")
+
+
+def _at(hertz: np.ndarray, values: np.ndarray, frequency: float) -> complex:
+    index = int(np.argmin(abs(hertz - frequency)))
+    if abs(hertz[index] - frequency) > 1e-6 * frequency:
+        raise ModelError(f"the sweep has no point at {frequency / 1e6:g} MHz")
+    return values[index]
+
+
+def bandwidth(hertz: np.ndarray, gain: np.ndarray, reference: float = REFERENCE_MHZ * 1e6) -> float:
+    """First frequency above the reference where the gain is 3 dB below it, in Hz."""
+    _finite(gain)
+    level = abs(_at(hertz, gain, reference)) / math.sqrt(2)
+    magnitude = abs(gain)
+    above = np.nonzero((hertz > reference) & (magnitude < level))[0]
+    if not len(above):
+        raise ModelError(f"the gain stays within 3 dB up to {hertz[-1] / 1e6:g} MHz, the end of the sweep")
+    index = int(above[0])
+    low, high = magnitude[index - 1], magnitude[index]
+    weight = (math.log(low) - math.log(level)) / (math.log(low) - math.log(high))
+    return float(10 ** (math.log10(hertz[index - 1]) + weight * (math.log10(hertz[index]) - math.log10(hertz[index - 1]))))
+
+
+def peaking(hertz: np.ndarray, gain: np.ndarray, reference: float = REFERENCE_MHZ * 1e6) -> float:
+    """Highest gain above the reference less the gain there, in dB (0 for a falling response)."""
+    _finite(gain)
+    base = abs(_at(hertz, gain, reference))
+    return float(20 * math.log10(max(abs(gain[hertz >= reference]).max(), base) / base))
+
+
+def flatness(hertz: np.ndarray, gain: np.ndarray, edge: float, reference: float = REFERENCE_MHZ * 1e6) -> float:
+    """Gain at the band edge less the gain at the reference, in dB."""
+    _finite(gain)
+    if not hertz[0] <= edge <= hertz[-1]:
+        raise ModelError(f"the band edge {edge / 1e6:g} MHz lies outside the sweep")
+    magnitude = abs(gain)
+    log_edge = math.log10(edge)
+    logs = np.log10(hertz)
+    value = np.interp(log_edge, logs, 20 * np.log10(magnitude))
+    return float(value - 20 * math.log10(abs(_at(hertz, gain, reference))))
+
+
+def phase_margin(hertz: np.ndarray, ratio: np.ndarray) -> float:
+    """Least phase margin in degrees over every unity crossing of a return ratio. A loop whose DC return ratio
+    is not positive feeds back the wrong way and has none."""
+    if not np.all(np.isfinite(ratio)):
+        raise ModelError("the return ratio holds a value that is not finite")
+    if ratio[0].real <= 0 or abs(ratio[0].imag) > abs(ratio[0].real):
+        raise ModelError(f"the loop feeds back positively at {hertz[0]:g} Hz (return ratio {ratio[0]:.3g})")
+    magnitude = abs(ratio)
+    if magnitude[0] <= 1:
+        raise ModelError(f"the return ratio is below one at {hertz[0]:g} Hz, so the loop has no gain to judge")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if not len(crossings) or magnitude[-1] >= 1:
+        raise ModelError(f"the return ratio stays above one up to {hertz[-1] / 1e6:g} MHz, the end of the sweep")
+    margins = []
+    for index in crossings:
+        weight = math.log(magnitude[index]) / (math.log(magnitude[index]) - math.log(magnitude[index + 1]))
+        margins.append(180 + phase[index] + weight * (phase[index + 1] - phase[index]))
+    return float(min(margins))
+
+
+def output_load(stage: Stage, op: Operating) -> float:
+    """Capacitance on each output at a corner, the next stage's input included, for sizing CS. The next stage's
+    gate-source capacitance is bootstrapped by its own loop, so a tenth of it is counted."""
+    m3, load, follower = op.points["M3P"], op.points["MLP"], op.points["M1P"]
+    return m3.cgd + m3.cdb + load.cgd + load.cdb + follower.cgd + 0.1 * follower.cgs + WIRING
+
+
+# REFUSALS
+@dataclass(frozen=True)
+class Boost:
+    corner: str
+    term: float  # Ohm, 1/(gm1 gm2 ro1)
+    zs: float  # Ohm, 1/(gm1 gm2 rD)
+    rs: float  # Ohm at the corner
+
+
+def boost(stage: Stage, op: Operating) -> Boost:
+    m1, m2, sink = op.points["M1P"], op.points["M2P"], op.points["MI2P"]
+    degeneration = op.resistance["RDEGP"]
+    sink_resistance = (1 + (sink.gm + sink.gmb) * degeneration) / sink.gds + degeneration
+    rd = 1 / (m1.gds + 1 / sink_resistance)
+    rs = op.resistance["RSP"]
+    return Boost(op.corner, 1 / (m1.gm * m2.gm / m1.gds), 1 / (m1.gm * m2.gm * rd), rs)
+
+
+def refusals(stage: Stage, operating_points: list[Operating]) -> list[str]:
+    """Every reason to refuse a sizing, worst first within each kind. A diode-connected device has VDS = VGS, so
+    it cannot leave saturation and its margin is reported but not held to the limit."""
+    reasons = []
+    diodes = {device.name for device in stage.devices if device.kind == "diode"}
+    short = [(op.margin(name), name, op.corner) for op in operating_points for name in op.points
+             if name not in diodes and op.margin(name) < SATURATION_MARGIN]
+    for margin, name, corner in sorted(short):
+        point = next(op for op in operating_points if op.corner == corner).points[name]
+        reasons.append(f"saturation margin of {name} at {corner} is {margin * 1000:.0f} mV (VDS {point.vds:.3f} V, "
+                       f"VDSAT {point.vdsat:.3f} V), under {SATURATION_MARGIN * 1000:.0f} mV")
+    terms = [boost(stage, op) for op in operating_points]
+    for item in sorted(terms, key=lambda item: item.rs * BOOST_SHARE - item.term):
+        if item.term > BOOST_SHARE * item.rs:
+            reasons.append(f"gm-boost term 1/(gm1 gm2 ro1) at {item.corner} is {item.term:.0f} Ohm, over RS/10 = "
+                           f"{BOOST_SHARE * item.rs:.0f} Ohm (with rD in place of ro1: {item.zs:.0f} Ohm)")
+    return reasons
+
+
+def operating_points(stage: Stage, tables, facts, corners) -> tuple[list[Operating], list[str]]:
+    """The bias at every corner, and the corners where a device could not be biased at all."""
+    found, failures = [], []
+    for corner in corners:
+        try:
+            found.append(operating(stage, tables, facts, corner))
+        except (ModelError, TableError) as error:
+            failures.append(f"no operating point at {corner.name}: {error}")
+    return found, failures
+
+
+# PREDICTION
+@dataclass(frozen=True)
+class Figure:
+    row: str
+    value: float
+    corner: str
+    code: str  # gain of the DUT, and of the next stage where it matters
+
+    def worse(self, other: Figure | None, sense: str) -> bool:
+        """Whether this figure is worse than other, for a row held from below (min), above (max) or both (abs)."""
+        if other is None:
+            return True
+        if sense == "min":
+            return self.value < other.value
+        if sense == "max":
+            return self.value > other.value
+        return abs(self.value) > abs(other.value)
+
+
+SENSE = {"gain_error": "abs", "bandwidth": "min", "band_flatness": "abs", "peaking": "max", "pm_local": "min",
+         "pm_cm": "min", "noise": "max", "supply_current": "max", "offset": "max", "hd3_18db": "max", "hd3": "max"}
+
+
+class Worst:
+    def __init__(self) -> None:
+        self.figures: dict[str, Figure] = {}
+
+    def offer(self, figure: Figure) -> None:
+        if not math.isfinite(figure.value):
+            raise ModelError(f"{figure.row} at {figure.corner}, code {figure.code}, is not a number")
+        if figure.worse(self.figures.get(figure.row), SENSE[figure.row]):
+            self.figures[figure.row] = figure
+
+
+def mismatch_sigma(stage: Stage, op: Operating, facts, gain: int) -> float:
+    """Input-referred offset sigma (V) from the threshold and current-factor mismatch of every biased device."""
+    net = circuit(stage, op, gain)
+    hertz = np.array([0.0])
+    dc = differential_gain(net, hertz)[0].real
+    system = net.conductance + GMIN * np.eye(len(net.nodes))
+    select = np.zeros(len(net.nodes))
+    select[net.nodes["OUTP"]], select[net.nodes["OUTN"]] = 1.0, -1.0
+    adjoint = np.linalg.solve(system.T, select)
+    total = 0.0
+    for device in stage.devices:
+        if device.name not in op.points:
+            continue
+        point = op.points[device.name]
+        spread = facts.mismatch(device.model)
+        current = math.hypot(point.gm * spread.sigma_vth(device.width, device.length),
+                             point.current * spread.sigma_beta(device.width, device.length))
+        transfer = sum(sign * adjoint[net.nodes[node]] for node, sign in ((device.drain, 1.0), (device.source, -1.0))
+                       if node in net.nodes)
+        total += (transfer * current / dc) ** 2
+    return math.sqrt(total)
+
+
+def clipping_hd3(stage: Stage, op: Operating, gain: int, swing: float = 0.3) -> float:
+    """HD3 (dBc) of the half circuits at a differential output of swing Vpp, from the loop's finite gain in
+    M2 and hard clipping once M2 runs out of current. Other sources of distortion are left out."""
+    rl = op.resistance[f"RL{gain}P"]
+    rs = op.resistance["RSP"]
+    bias = stage.device("M2P").current
+    m1, m2 = op.points["M1P"], op.points["M2P"]
+    slope = m2.current / m2.gm  # n UT in weak inversion
+    term = boost(stage, op).zs * m2.gm  # 1/(gm1 rD)
+    peak = swing / 2 / (2 * rl)
+    limit = 0.999 * bias
+
+    def input_of(current: np.ndarray) -> np.ndarray:
+        return 2 * rs * current + term * slope * (np.log1p(current / bias) - np.log1p(-current / bias))
+
+    # The input that makes the wanted peak current, then the current of a sine input of that size. Past the
+    # clipping point the nominal input is applied and the current is held at the bias.
+    amplitude = float(input_of(np.array([peak]))[0]) if peak < limit else 2 * rs * peak
+    phase = 2 * math.pi * np.arange(256) / 256
+    grid = np.linspace(-limit, limit, 4001)
+    current = np.interp(amplitude * np.sin(phase), input_of(grid), grid)
+    spectrum = np.fft.rfft(2 * rl * current)
+    return float(20 * math.log10(max(abs(spectrum[3]), 1e-30) / abs(spectrum[1])))
+
+
+@dataclass
+class Prediction:
+    figures: dict[str, Figure]
+    operating: list[Operating]
+    boosts: list[Boost]
+    details: dict[str, list[Figure]]  # every figure per row, for the tables of the report
+
+
+def predict(stage: Stage, operating_list: list[Operating], facts, band_edge: float, next_gains=GAINS,
+            per_decade: int = POINTS_PER_DECADE, gains=GAINS) -> Prediction:
+    worst = Worst()
+    details: dict[str, list[Figure]] = {}
+    hertz = frequencies(per_decade=per_decade)
+
+    def record(figure: Figure) -> None:
+        worst.offer(figure)
+        details.setdefault(figure.row, []).append(figure)
+
+    for op in operating_list:
+        record(Figure("supply_current", op.supply * 1e6, op.corner, "all"))
+        for gain in gains:
+            sides = ("M2P", "M2N")
+            for next_gain in next_gains:
+                code = f"{gain}/{next_gain}"
+                net = circuit(stage, op, gain, next_gain)
+                response = differential_gain(net, hertz)
+                record(Figure("gain_error", 20 * math.log10(abs(_at(hertz, response, GAIN_MHZ * 1e6))) - gain,
+                              op.corner, code))
+                record(Figure("bandwidth", bandwidth(hertz, response) / 1e6, op.corner, code))
+                record(Figure("band_flatness", flatness(hertz, response, band_edge * 1e6), op.corner, code))
+                record(Figure("peaking", peaking(hertz, response), op.corner, code))
+                broken = circuit(stage, op, gain, next_gain, broken=sides)
+                differential = phase_margin(hertz, return_ratio(broken, hertz, {"M2P": 1.0, "M2N": -1.0}, "M2P"))
+                common = phase_margin(hertz, return_ratio(broken, hertz, {"M2P": 1.0, "M2N": 1.0}, "M2P"))
+                record(Figure("pm_local", min(differential, common), op.corner,
+                              code + (" common mode" if common < differential else " differential")))
+                loop = circuit(stage, op, gain, next_gain, broken=("MC1",))
+                record(Figure("pm_cm", phase_margin(hertz, return_ratio(loop, hertz, {"MC1": 1.0}, "MC1")),
+                              op.corner, code))
+                if gain == GAINS[-1]:
+                    density, _ = output_noise(net, NOISE_MHZ * 1e6)
+                    at = abs(_at(hertz, response, NOISE_MHZ * 1e6))
+                    record(Figure("noise", math.sqrt(density) / at * 1e9, op.corner, code))
+            record(Figure("offset", 3 * mismatch_sigma(stage, op, facts, gain) * 1e3, op.corner, str(gain)))
+            record(Figure("hd3", clipping_hd3(stage, op, gain), op.corner, str(gain)))
+            if gain == GAINS[-1]:
+                record(Figure("hd3_18db", clipping_hd3(stage, op, gain), op.corner, str(gain)))
+    return Prediction(worst.figures, operating_list, [boost(stage, op) for op in operating_list], details)

@@ -1,0 +1,165 @@
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import asdict, fields
+from pathlib import Path
+
+from mosaic_gain.model import Prediction
+from mosaic_gain.search import SCALE, Candidate, margin
+from mosaic_gain.sizing import GAINS, Choice, SizingError, Stage
+
+ROWS_NOT_PREDICTED = {
+    "psrr": "the model is symmetric, so it sees no supply-to-differential gain without mismatch samples",
+    "area": "the whole stage is not drawn yet",
+}
+UNITS = {"gain_error": "dB", "bandwidth": "MHz", "band_flatness": "dB", "peaking": "dB", "pm_local": "deg",
+         "pm_cm": "deg", "noise": "nV/rtHz", "hd3_18db": "dBc", "hd3": "dBc", "supply_current": "uA",
+         "offset": "mV"}
+
+
+def limit_text(row) -> str:
+    if row.minimum is not None and row.maximum is not None:
+        return f"{row.minimum:g} to {row.maximum:g}"
+    if row.minimum is not None:
+        return f">= {row.minimum:g}"
+    return f"<= {row.maximum:g}"
+
+
+def predicted_rows(prediction: Prediction, limits) -> list[tuple[str, str, str, str, str, str, str]]:
+    """(row, limit, predicted, corner, code, margin, verdict) for every row of the specification."""
+    rows = []
+    for row in limits.rows:
+        if row.name in ROWS_NOT_PREDICTED:
+            rows.append((row.name, limit_text(row), "not predicted", "", "", "", ROWS_NOT_PREDICTED[row.name]))
+            continue
+        figure = prediction.figures.get(row.name)
+        if figure is None:
+            raise SizingError(f"the prediction has no figure for row {row.name}")
+        value = margin(figure, row) * SCALE.get(row.name, 1.0)
+        verdict = "meets" if value >= 0 else "predicted miss"
+        if row.stretch:
+            verdict += " (stretch)"
+        rows.append((row.name, limit_text(row), f"{figure.value:.3g} {row.unit}", figure.corner, figure.code,
+                     f"{value:+.3g} {row.unit}", verdict))
+    return rows
+
+
+def table(headers: tuple[str, ...], rows) -> str:
+    lines = ["| " + " | ".join(headers) + " |", "|" + "---|" * len(headers)]
+    lines += ["| " + " | ".join(str(item) for item in row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def devices_table(stage: Stage, typical) -> str:
+    rows = []
+    for device in stage.devices:
+        point = typical.points.get(device.name)
+        rows.append((device.name, device.model, f"{device.width:.3f}", f"{device.length:g}", device.fingers,
+                     f"{device.current * 1e6:.2f}" if device.current else "switch",
+                     f"{point.gm_id:.1f}" if point else "", f"{point.saturation_margin * 1000:.0f}" if point else ""))
+    return table(("Device", "Model", "W (um)", "L (um)", "Fingers", "I (uA)", "gm/ID at tt_27", "Margin at tt_27 (mV)"),
+                 rows)
+
+
+def passives_table(stage: Stage, typical) -> str:
+    rows = []
+    for resistor in (*stage.resistors.resistors, *stage.degeneration, stage.headroom):
+        rows.append((resistor.name, f"{resistor.plus}-{resistor.minus}", f"res_xhigh_po {resistor.width:g} x "
+                     f"{resistor.length:g} um", resistor.units, f"{typical.resistance[resistor.name]:.0f} Ohm"))
+    for capacitor in stage.capacitors.capacitors:
+        rows.append((capacitor.name, f"{capacitor.top}-{capacitor.bottom}", f"cap_mim_m3_1 {capacitor.width:g} x "
+                     f"{capacitor.length:g} um", 1, f"{typical.capacitance[capacitor.name] * 1e15:.0f} fF"))
+    return table(("Element", "Nodes", "Unit", "Units", "Value at tt_27"), rows)
+
+
+def margins_table(prediction: Prediction) -> str:
+    names = sorted({name for op in prediction.operating for name in op.points})
+    rows = []
+    for name in names:
+        values = [op.points[name].saturation_margin * 1000 for op in prediction.operating if name in op.points]
+        least = min(values)
+        corner = [op.corner for op in prediction.operating if name in op.points][values.index(least)]
+        rows.append((name, f"{least:.0f}", corner))
+    return table(("Device", "Least margin (mV)", "Corner"), rows)
+
+
+def boost_table(prediction: Prediction) -> str:
+    return table(("Corner", "1/(gm1 gm2 ro1) (Ohm)", "Zs with rD (Ohm)", "RS/10 (Ohm)", "VCM (V)"),
+                 [(item.corner, f"{item.term:.0f}", f"{item.zs:.0f}", f"{item.rs / 10:.0f}",
+                   f"{op.voltages['VCM']:.3f}") for item, op in zip(prediction.boosts, prediction.operating)])
+
+
+def choice_record(choice: Choice) -> dict:
+    return asdict(choice)
+
+
+def _number(value: object) -> bool:
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def choice_from(record: object, source: str) -> Choice:
+    known = {item.name for item in fields(Choice)}
+    if not isinstance(record, dict) or set(record) != known:
+        keys = sorted(record) if isinstance(record, dict) else record
+        raise SizingError(f"{source}: the chosen point is garbled (it holds {keys!r})")
+    values = dict(record)
+    scale = values["capacitance_scale"]
+    if not isinstance(scale, list) or len(scale) != len(GAINS) or not all(_number(item) for item in scale):
+        raise SizingError(f"{source}: the chosen point is garbled (capacitance_scale is {scale!r})")
+    values["capacitance_scale"] = tuple(scale)
+    for name, value in values.items():
+        if name == "capacitance_scale" or (name == "common_mode" and value is None):
+            continue
+        if not _number(value):
+            raise SizingError(f"{source}: the chosen point is garbled ({name} is not a number but {value!r})")
+    return Choice(**values)
+
+
+def save(path: Path, candidate: Candidate, key: str) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps({"key": key, "choice": choice_record(candidate.choice),
+                                     "score": candidate.score}, indent=1) + "\n")
+    temporary.replace(path)
+
+
+def read(path: Path, key: str) -> Choice:
+    if not path.is_file():
+        raise SizingError(f"no sizing in {path}; run 'mosaic-gain size' first")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path} is garbled ({error}); run 'mosaic-gain size' again") from None
+    if not isinstance(data, dict) or "choice" not in data:
+        raise SizingError(f"{path} is garbled; run 'mosaic-gain size' again")
+    if data.get("key") != key:
+        raise SizingError(f"{path} is stale (the design, the tables or the kit facts changed); run 'mosaic-gain size'")
+    return choice_from(data["choice"], str(path))
+
+
+DOCUMENT = """# PGA2 sizing
+
+This file is generated by `{command}` from {origin}. Do not edit it by hand; run the command again.
+
+The sizing searches the grid of the [sizing] table of designs/pga2.toml. Every candidate is built twice: the
+second pass folds the typical Zs and load-switch resistance into RL and sizes each CS on the load that the first
+pass sees. It is biased from the gm/ID tables at the seven corners of the specification and refused for less than
+100 mV of saturation margin on any biased device or for a gm-boost term 1/(gm1 gm2 ro1) above RS/10 at any
+corner. The survivors are scored on their least margin against the specification, each row in units of its own
+limit. The best one gets its CS sized code by code, and is then predicted at every code of the DUT against every
+code of the next stage, which loads the output with its own input.
+
+The nodal model holds every device of both stages with gm, gds, gmb, its five capacitances and its drain noise from
+the tables, the resistors with their body capacitance from the kit facts, the MIM plates, an estimate of the M1
+n-well capacitance (0.12 fF/um2, the figure of the kit's extraction rules, on an estimate of the drawn well) and
+10 fF of wiring on each output. Phase margins come from return ratios with the gm of M2 (both halves, differential
+and common mode) or of the CMFB pair left out. Offset sums the threshold mismatch of every biased device of the
+DUT from the kit facts. HD3 counts only the loop's finite gain in M2 and hard clipping, so it is a bound on the
+named mechanism and not a full prediction. PSRR and area are not predicted.
+
+{body}"""
+
+
+def document(text: str, command: str, origin: str) -> str:
+    return DOCUMENT.format(command=command, origin=origin, body=text)

@@ -1,0 +1,190 @@
+from __future__ import annotations
+
+import itertools
+import math
+from dataclasses import MISSING, dataclass, fields, replace
+
+from mosaic_gain import model, sizing
+from mosaic_gain.model import Figure, ModelError, Prediction
+from mosaic_gain.sizing import GAINS, Choice, SizingError, Stage
+from mosaic_gain.spec import SpecError
+from mosaic_gain.kitfacts import KitFactsError
+from mosaic_gain.tables import TableError
+
+# Rows that the score weighs, with the size of one unit of margin. hd3 is left out, because clipping puts it
+# out of reach at the low codes whatever the sizing (review finding DR10); it is still predicted.
+SCALE = {"gain_error": 0.7, "bandwidth": 51.0, "band_flatness": 0.25, "peaking": 1.0, "pm_local": 45.0,
+         "pm_cm": 45.0, "noise": 15.0, "supply_current": 150.0, "offset": 5.0, "hd3_18db": 50.0}
+CAPACITANCE_SCALES = (0.2, 0.35, 0.5, 0.65, 0.8, 1.0)
+SCREEN_GAINS = (2, 18)
+
+
+@dataclass(frozen=True)
+class Candidate:
+    choice: Choice
+    stage: Stage | None
+    reasons: tuple[str, ...]  # refusals
+    prediction: Prediction | None
+    score: float  # least margin over the scored rows, in units of SCALE; -inf when refused
+
+
+def margin(figure: Figure, row) -> float:
+    """Margin of a predicted figure against its row, positive when met, in units of SCALE."""
+    scale = SCALE.get(row.name, 1.0)
+    margins = []
+    if row.minimum is not None:
+        margins.append((figure.value - row.minimum) / scale)
+    if row.maximum is not None:
+        margins.append((row.maximum - figure.value) / scale)
+    if not margins:
+        raise SizingError(f"row {row.name} has no limit")
+    return min(margins)
+
+
+def score(prediction: Prediction, limits) -> float:
+    values = [margin(prediction.figures[name], limits.row(name)) for name in SCALE if name in prediction.figures]
+    if not values:
+        raise SizingError("the prediction holds none of the scored rows")
+    return min(values)
+
+
+def grid(design) -> list[Choice]:
+    """Every candidate of the design file's [sizing] table; a list is searched, a number is fixed."""
+    table = design.sizing
+    known = {item.name: item for item in fields(Choice)}
+    if unknown := sorted(set(table) - set(known)):
+        raise SpecError(f"[sizing] has unknown keys {unknown}; it takes {', '.join(sorted(known))}")
+    values: dict[str, list] = {}
+    for key, value in table.items():
+        items = value if isinstance(value, list) else [value]
+        if key == "capacitance_scale":
+            if not isinstance(value, list) or not value:
+                raise SpecError(f"[sizing] capacitance_scale takes a list of {len(GAINS)} numbers, one per gain")
+            items = [tuple(value)] if not isinstance(value[0], list) else [tuple(item) for item in value]
+            if any(len(item) != len(GAINS) for item in items):
+                raise SpecError(f"[sizing] capacitance_scale takes {len(GAINS)} numbers, one per gain, not {value!r}")
+        if not items:
+            raise SpecError(f"[sizing] {key} is an empty list")
+        for item in items:
+            numbers = item if isinstance(item, tuple) else (item,)
+            if not all(isinstance(number, (int, float)) and not isinstance(number, bool) and math.isfinite(number)
+                       and number > 0 for number in numbers):
+                raise SpecError(f"[sizing] {key} takes positive numbers, not {item!r}")
+        values[key] = items
+    required = [item.name for item in fields(Choice) if item.default is MISSING]
+    if missing := sorted(name for name in required if name not in values):
+        raise SpecError(f"[sizing] lacks {missing}")
+    keys = list(values)
+    choices = []
+    for combination in itertools.product(*(values[key] for key in keys)):
+        arguments = dict(zip(keys, combination))
+        for key in ("rs",):
+            arguments[key] = float(arguments[key])
+        for key in ("input_current", "mirror_current", "reference", "bias_current", "replica_input",
+                    "replica_mirror", "tail", "follower"):
+            if key in arguments:
+                arguments[key] = arguments[key] * 1e-6  # uA in the design file
+        choices.append(Choice(**arguments))
+    return choices
+
+
+def settle(choice: Choice, tables, facts, corners) -> Stage:
+    """Build the stage twice: the second pass folds the typical Zs and switch resistance into RL and sizes CS
+    on the load that the first pass sees."""
+    stage = sizing.build(choice, tables, facts)
+    typical = model.operating(stage, tables, facts, next(corner for corner in corners
+                                                        if corner.name == sizing.DESIGN_CORNER))
+    zs = model.boost(stage, typical).zs
+    resistance = []
+    for gain in GAINS:
+        on = typical.switches[(f"MSL{gain}P", True)]
+        resistance.append(1 / on.gds)
+    load = model.output_load(stage, typical)
+    output = 1 / (typical.points["M3P"].gds + typical.points["MLP"].gds)
+    return sizing.build(choice, tables, facts, load=load, zs=zs, switch_resistance=tuple(resistance),
+                        output_resistance=output)
+
+
+def evaluate(choice: Choice, tables, facts, limits, band_edge: float, gains=SCREEN_GAINS, next_gains=(18,),
+             per_decade: int = 15) -> Candidate:
+    try:
+        stage = settle(choice, tables, facts, limits.corners)
+    except (SizingError, ModelError, TableError, KitFactsError) as error:
+        return Candidate(choice, None, (f"cannot be built: {error}",), None, -math.inf)
+    points, failures = model.operating_points(stage, tables, facts, limits.corners)
+    reasons = tuple(failures) + tuple(model.refusals(stage, points))
+    if reasons:
+        return Candidate(choice, stage, reasons, None, -math.inf)
+    try:
+        prediction = model.predict(stage, points, facts, band_edge, next_gains=next_gains, per_decade=per_decade,
+                                   gains=gains)
+    except ModelError as error:
+        return Candidate(choice, stage, (f"the model cannot judge it: {error}",), None, -math.inf)
+    return Candidate(choice, stage, (), prediction, score(prediction, limits))
+
+
+def best(candidates: list[Candidate]) -> Candidate:
+    """Highest score; the earliest of equal ones, so the result does not hang on float noise."""
+    if not candidates:
+        raise SizingError("no candidate to choose from")
+    return max(enumerate(candidates), key=lambda item: (item[1].score, -item[0]))[1]
+
+
+def tune_capacitors(candidate: Candidate, tables, facts, limits, band_edge: float, echo=print) -> Candidate:
+    """CS of each code on its own, from CAPACITANCE_SCALES, for the best least margin of that code."""
+    scales = list(candidate.choice.capacitance_scale)
+    for position, gain in enumerate(GAINS):
+        trials = []
+        for scale in CAPACITANCE_SCALES:
+            trial = replace(candidate.choice, capacitance_scale=tuple(scales[:position] + [scale] + scales[position + 1:]))
+            trials.append(evaluate(trial, tables, facts, limits, band_edge, gains=(gain,)))
+        chosen = best(trials)
+        scales[position] = chosen.choice.capacitance_scale[position]
+        echo(f"  CS at {gain} dB: {scales[position]:g} of the cancelling value (score {chosen.score:.3f})")
+    return evaluate(replace(candidate.choice, capacitance_scale=tuple(scales)), tables, facts, limits, band_edge)
+
+
+# WHOLE SEARCH
+_SHARED: dict = {}
+
+
+def _screen(choice: Choice) -> Candidate:
+    shared = _SHARED
+    return evaluate(choice, shared["tables"], shared["facts"], shared["limits"], shared["edge"])
+
+
+def run(design, limits, tables, facts, band_edge: float, jobs: int = 1, echo=print) -> tuple[Candidate, list[Candidate]]:
+    """Screen every candidate of the grid, take the best, size its CS code by code and predict it whole."""
+    import multiprocessing
+    from concurrent.futures import ProcessPoolExecutor
+
+    choices = grid(design)
+    echo(f"sizing: {len(choices)} candidates on {jobs} processes")
+    _SHARED.update(tables=tables, facts=facts, limits=limits, edge=band_edge)
+    screened: list[Candidate] = []
+    if jobs > 1:
+        with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+            for candidate in pool.map(_screen, choices, chunksize=1):
+                screened.append(candidate)
+                if len(screened) % 10 == 0 or len(screened) == len(choices):
+                    echo(f"  screened {len(screened)} of {len(choices)}")
+    else:
+        for choice in choices:
+            screened.append(_screen(choice))
+            if len(screened) % 10 == 0 or len(screened) == len(choices):
+                echo(f"  screened {len(screened)} of {len(choices)}")
+    _SHARED.clear()
+    admitted = [candidate for candidate in screened if not candidate.reasons]
+    echo(f"  {len(admitted)} admitted, {len(screened) - len(admitted)} refused")
+    if not admitted:
+        raise SizingError("every candidate is refused; first reasons: " +
+                          "; ".join(reason for candidate in screened[:3] for reason in candidate.reasons[:1]))
+    chosen = best(admitted)
+    echo(f"  best screened score {chosen.score:.3f}; sizing CS code by code")
+    tuned = tune_capacitors(chosen, tables, facts, limits, band_edge, echo)
+    echo("  predicting every code against every code of the next stage at every corner")
+    final = evaluate(tuned.choice, tables, facts, limits, band_edge, gains=GAINS, next_gains=GAINS,
+                     per_decade=model.POINTS_PER_DECADE)
+    if final.reasons:
+        raise SizingError("the chosen point is refused in its final prediction: " + "; ".join(final.reasons))
+    return final, screened

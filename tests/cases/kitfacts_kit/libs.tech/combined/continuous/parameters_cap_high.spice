@@ -1,0 +1,1 @@
+* parameters_cap_high

@@ -1,0 +1,1 @@
+* parameters_res_high

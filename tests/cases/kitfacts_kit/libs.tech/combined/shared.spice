@@ -1,0 +1,4 @@
+* Shared models for the tests of the kit facts
+.lib models
+.include continuous/models.spice
+.endl models

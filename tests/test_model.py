@@ -1,0 +1,379 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mosaic_gain import kitfacts, model, search, sizing, tables
+from mosaic_gain.model import Figure, ModelError, Worst
+from mosaic_gain.spec import load_specification
+from mosaic_gain.tables import BOLTZMANN, KELVIN
+
+ROOT = Path(__file__).resolve().parents[1]
+TYPICAL_POINT = {"rs": 900.0, "input_current": 26e-6, "input_length": 1.5, "input_area": 200, "mirror_length": 0.75}
+
+
+@pytest.fixture(scope="module")
+def real():
+    specification = load_specification(ROOT / "designs" / "pga2.toml")
+    design, limits = specification.design, specification.limits
+    # A missing or stale build fails here: 'make test' builds the tables and kit facts first.
+    table_set = tables.load(design, limits, ROOT / "build" / "tables")
+    facts = kitfacts.load(design, limits, ROOT / "build")
+    return specification, table_set, facts
+
+
+def typical_choice(design) -> sizing.Choice:
+    """A grid point that the sizing admits, with the design file's starting CS."""
+    for choice in search.grid(design):
+        if all(math.isclose(getattr(choice, name), value) for name, value in TYPICAL_POINT.items()):
+            return choice
+    raise AssertionError(f"the [sizing] grid no longer holds the point {TYPICAL_POINT}")
+
+
+@pytest.fixture(scope="module")
+def typical(real):
+    specification, table_set, facts = real
+    corners = specification.limits.corners
+    stage = search.settle(typical_choice(specification.design), table_set, facts, corners)
+    operating = {name: model.operating(stage, table_set, facts, specification.limits.corner(name))
+                 for name in ("tt_27", "ss_125")}
+    return stage, operating, facts
+
+
+def with_point(op: model.Operating, name: str, **changes) -> model.Operating:
+    return replace(op, points={**op.points, name: replace(op.points[name], **changes)})
+
+
+def with_margin(op: model.Operating, name: str, margin: float) -> model.Operating:
+    return with_point(op, name, vds=op.points[name].vdsat + margin)
+
+
+def with_boost(op: model.Operating, share: float) -> model.Operating:
+    """M1P and M2P set so that 1/(gm1 gm2 ro1) is share times RS/10."""
+    gm1, gm2 = 400e-6, 250e-6
+    term = share * op.resistance["RSP"] * model.BOOST_SHARE
+    op = with_point(op, "M2P", gm=gm2)
+    return with_point(op, "M1P", gm=gm1, gds=term * gm1 * gm2)
+
+
+# BANDWIDTH, PEAKING AND FLATNESS
+def single_pole(pole: float) -> tuple[np.ndarray, np.ndarray]:
+    hertz = model.frequencies()
+    return hertz, 1 / (1 + 1j * hertz / pole)
+
+
+def test_bandwidth_of_single_pole() -> None:
+    hertz, gain = single_pole(60e6)
+    assert model.bandwidth(hertz, gain) == pytest.approx(60e6, rel=0.01)
+
+
+def test_bandwidth_of_flat_gain_is_refused() -> None:
+    hertz = model.frequencies()
+    with pytest.raises(ModelError, match="stays within 3 dB"):
+        model.bandwidth(hertz, np.ones(len(hertz), dtype=complex))
+
+
+def test_bandwidth_without_reference_point_is_refused() -> None:
+    hertz = model.frequencies()
+    hertz = hertz[abs(hertz - 1e6) > 1e4]
+    with pytest.raises(ModelError, match="no point at 1 MHz"):
+        model.bandwidth(hertz, 1 / (1 + 1j * hertz / 60e6))
+
+
+def test_peaking_of_falling_response_is_zero() -> None:
+    assert model.peaking(*single_pole(60e6)) == pytest.approx(0, abs=1e-9)
+
+
+def test_peaking_of_second_order_response() -> None:
+    hertz = model.frequencies()
+    s, natural, quality = 2j * math.pi * hertz, 2 * math.pi * 100e6, 1.0
+    gain = natural ** 2 / (s ** 2 + s * natural / quality + natural ** 2)
+    analytic = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+    assert analytic == pytest.approx(1.25, abs=0.01)
+    assert model.peaking(hertz, gain) == pytest.approx(analytic, abs=0.05)
+
+
+def test_flatness_at_band_edge() -> None:
+    expected = -10 * math.log10(1 + (12.33 / 51) ** 2)
+    assert model.flatness(*single_pole(51e6), 12.33e6) == pytest.approx(expected, abs=0.01)
+
+
+def test_flatness_past_sweep_is_refused() -> None:
+    with pytest.raises(ModelError):
+        model.flatness(*single_pole(51e6), 5e9)
+
+
+@pytest.mark.parametrize("measure", [
+    pytest.param(model.bandwidth, id="bandwidth"),
+    pytest.param(model.peaking, id="peaking"),
+    pytest.param(lambda hertz, gain: model.flatness(hertz, gain, 12.33e6), id="flatness"),
+])
+def test_response_with_nan_is_refused(measure) -> None:
+    hertz, gain = single_pole(60e6)
+    gain[100] = np.nan
+    with pytest.raises(ModelError):
+        measure(hertz, gain)
+
+
+# PHASE MARGIN
+def two_pole_margin(dc: float, first: float, second: float) -> float:
+    # |T|^2 = 1 is a quadratic in f^2
+    a, b, c = 1 / (first * second) ** 2, 1 / first ** 2 + 1 / second ** 2, 1 - dc ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(crossing / first) + math.atan(crossing / second))
+
+
+def two_pole(dc: float, first: float, second: float) -> tuple[np.ndarray, np.ndarray]:
+    hertz = model.frequencies()
+    return hertz, dc / ((1 + 1j * hertz / first) * (1 + 1j * hertz / second))
+
+
+@pytest.mark.parametrize("second", [650e6, 700e6, 750e6])
+def test_phase_margin_of_two_poles(second: float) -> None:
+    expected = two_pole_margin(1000, 1e6, second)
+    assert 43 < expected < 47
+    assert model.phase_margin(*two_pole(1000, 1e6, second)) == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_cases_straddle_45_degrees() -> None:
+    margins = [two_pole_margin(1000, 1e6, second) for second in (650e6, 700e6, 750e6)]
+    assert margins[0] < 45 < margins[2]
+
+
+def shaped(levels: list[tuple[float, float]], phases: list[tuple[float, float]]) -> tuple[np.ndarray, np.ndarray]:
+    """Return ratio from (log10 f, dB) and (log10 f, deg) corner points."""
+    hertz = model.frequencies()
+    logs = np.log10(hertz)
+    level = np.interp(logs, *zip(*levels))
+    phase = np.interp(logs, *zip(*phases))
+    return hertz, 10 ** (level / 20) * np.exp(1j * np.radians(phase))
+
+
+def two_crossings(first: float, second: float) -> tuple[np.ndarray, np.ndarray]:
+    levels = [(5, 20), (6.8, 20), (7.2, -6), (7.6, -6), (8.0, 6), (8.4, 6), (8.8, -20), (9.5, -20)]
+    phases = [(5, 0), (6.0, 0), (6.6, first), (7.4, first), (8.2, second), (9.5, second)]
+    return shaped(levels, phases)
+
+
+@pytest.mark.parametrize("first, second", [(-120, -150), (-150, -120)])
+def test_phase_margin_takes_least_crossing(first: float, second: float) -> None:
+    assert model.phase_margin(*two_crossings(first, second)) == pytest.approx(30, abs=0.5)
+
+
+def test_phase_margin_of_positive_feedback_is_refused() -> None:
+    hertz, ratio = two_pole(-1000, 1e6, 700e6)
+    with pytest.raises(ModelError, match="positively"):
+        model.phase_margin(hertz, ratio)
+
+
+def test_phase_margin_without_crossing_is_refused() -> None:
+    hertz = model.frequencies()
+    with pytest.raises(ModelError, match="stays above one"):
+        model.phase_margin(hertz, 1e7 / (1 + 1j * hertz / 1e6))
+
+
+def test_phase_margin_below_one_at_dc_is_refused() -> None:
+    with pytest.raises(ModelError, match="below one"):
+        model.phase_margin(*two_pole(0.5, 1e6, 700e6))
+
+
+def test_phase_margin_with_nan_is_refused() -> None:
+    hertz, ratio = two_pole(1000, 1e6, 700e6)
+    ratio[50] = np.nan
+    with pytest.raises(ModelError, match="not finite"):
+        model.phase_margin(hertz, ratio)
+
+
+def test_phase_margin_above_one_at_sweep_end_is_refused() -> None:
+    levels = [(5, 20), (6.8, 20), (7.2, -6), (7.6, -6), (8.0, 6), (9.5, 6)]
+    phases = [(5, 0), (6.0, 0), (6.6, -120), (9.5, -120)]
+    with pytest.raises(ModelError):
+        model.phase_margin(*shaped(levels, phases))
+
+
+# WORST FIGURES
+@pytest.mark.parametrize("row, worse, better", [
+    ("bandwidth", 40.0, 60.0),
+    ("pm_local", 44.0, 46.0),
+    ("noise", 16.0, 14.0),
+    ("peaking", 1.1, 0.9),
+    ("gain_error", -0.5, 0.3),
+    ("band_flatness", 0.3, -0.2),
+])
+def test_worst_figure_in_both_orders(row: str, worse: float, better: float) -> None:
+    bad, good = Figure(row, worse, "ss_125", "18/18"), Figure(row, better, "tt_27", "2/2")
+    sense = model.SENSE[row]
+    assert bad.worse(good, sense) and not good.worse(bad, sense)
+    for order in ((bad, good), (good, bad)):
+        worst = Worst()
+        for figure in order:
+            worst.offer(figure)
+        assert worst.figures[row] is bad
+
+
+def test_first_figure_is_taken() -> None:
+    worst = Worst()
+    worst.offer(Figure("noise", 14.0, "tt_27", "18/18"))
+    assert worst.figures["noise"].value == 14.0
+
+
+def test_figure_that_is_not_a_number_is_refused() -> None:
+    for order in ((math.nan, 40.0), (40.0, math.nan)):
+        worst = Worst()
+        with pytest.raises(ModelError):
+            for value in order:
+                worst.offer(Figure("bandwidth", value, "tt_27", "18/18"))
+
+
+# REFUSALS
+def test_typical_point_is_accepted(typical) -> None:
+    stage, operating, _ = typical
+    assert model.refusals(stage, list(operating.values())) == []
+
+
+def test_saturation_margin_just_under_limit_is_refused(typical) -> None:
+    stage, operating, _ = typical
+    reasons = model.refusals(stage, [with_margin(operating["tt_27"], "M1P", 0.099)])
+    print(*reasons, sep="\n")
+    assert len(reasons) == 1
+    assert reasons[0].startswith("saturation margin of M1P at tt_27 is 99 mV")
+
+
+def test_saturation_margin_just_over_limit_is_accepted(typical) -> None:
+    stage, operating, _ = typical
+    assert model.refusals(stage, [with_margin(operating["tt_27"], "M1P", 0.101)]) == []
+
+
+def test_boost_term_just_over_limit_is_refused(typical) -> None:
+    stage, operating, _ = typical
+    op = with_boost(operating["tt_27"], 1.01)
+    term = model.boost(stage, op).term
+    assert term == pytest.approx(1.01 * op.resistance["RSP"] / 10)
+    reasons = model.refusals(stage, [op])
+    print(*reasons, sep="\n")
+    assert len(reasons) == 1
+    assert reasons[0].startswith(f"gm-boost term 1/(gm1 gm2 ro1) at tt_27 is {term:.0f} Ohm")
+
+
+def test_boost_term_just_under_limit_is_accepted(typical) -> None:
+    stage, operating, _ = typical
+    assert model.refusals(stage, [with_boost(operating["tt_27"], 0.99)]) == []
+
+
+@pytest.mark.parametrize("margins, worst", [((0.05, 0.08), "tt_27"), ((0.08, 0.05), "ss_125")])
+@pytest.mark.parametrize("reverse", [False, True], ids=["tt first", "ss first"])
+def test_least_saturation_margin_comes_first(typical, margins, worst: str, reverse: bool) -> None:
+    stage, operating, _ = typical
+    points = [with_margin(operating[name], "M1P", margin) for name, margin in zip(("tt_27", "ss_125"), margins)]
+    reasons = model.refusals(stage, points[::-1] if reverse else points)
+    assert len(reasons) == 2
+    assert reasons[0].startswith(f"saturation margin of M1P at {worst} is 50 mV")
+
+
+@pytest.mark.parametrize("shares, worst", [((4.0, 1.5), "tt_27"), ((1.5, 4.0), "ss_125")])
+@pytest.mark.parametrize("reverse", [False, True], ids=["tt first", "ss first"])
+def test_largest_boost_term_comes_first(typical, shares, worst: str, reverse: bool) -> None:
+    stage, operating, _ = typical
+    points = [with_boost(operating[name], share) for name, share in zip(("tt_27", "ss_125"), shares)]
+    reasons = model.refusals(stage, points[::-1] if reverse else points)
+    assert len(reasons) == 2
+    assert reasons[0].startswith(f"gm-boost term 1/(gm1 gm2 ro1) at {worst}")
+
+
+# HAND CHECKS AT THE TYPICAL CORNER
+def low_frequency_gain(stage, op, gain: int) -> float:
+    response = model.differential_gain(model.circuit(stage, op, gain), np.array([1e3]))[0]
+    assert abs(response.imag) < 1e-3 * abs(response.real)
+    return float(response.real)
+
+
+def load(op, gain: int) -> float:
+    """RL of one half with its closed switch."""
+    return op.resistance[f"RL{gain}P"] + 1 / op.switches[(f"MSL{gain}P", True)].gds
+
+
+@pytest.mark.xfail(strict=True, reason="the model loads RL with the output resistance of M3 and ML (near "
+                                       "120 kOhm at tt_27), which RL/(RS + Zs) leaves out, so the high codes sit "
+                                       "several percent under it")
+def test_gain_against_load_over_degeneration(typical) -> None:
+    stage, operating, _ = typical
+    op = operating["tt_27"]
+    zs, rs = model.boost(stage, op).zs, op.resistance["RSP"]
+    ratios = {gain: low_frequency_gain(stage, op, gain) / (load(op, gain) / (rs + zs)) for gain in sizing.GAINS}
+    print(ratios)
+    assert all(ratio == pytest.approx(1, rel=0.02) for ratio in ratios.values())
+
+
+@pytest.mark.parametrize("gain", sizing.GAINS)
+def test_gain_against_load_with_output_resistance(typical, gain: int) -> None:
+    stage, operating, _ = typical
+    op = operating["tt_27"]
+    zs, rs = model.boost(stage, op).zs, op.resistance["RSP"]
+    output = op.points["M3P"].gds + op.points["MLP"].gds
+    expected = 1 / (1 / load(op, gain) + output) / (rs + zs)
+    assert low_frequency_gain(stage, op, gain) == pytest.approx(expected, rel=0.02)
+
+
+def test_noise_against_hand_formula(typical) -> None:
+    stage, operating, _ = typical
+    op = operating["tt_27"]
+    net = model.circuit(stage, op, 18)
+    density, _ = model.output_noise(net, 4e6)
+    predicted = math.sqrt(density) / abs(model.differential_gain(net, np.array([4e6]))[0])
+
+    thermal = 4 * BOLTZMANN * (op.temp + KELVIN)
+    m1, m2, m3, mi1, mi2, ml = (op.points[name] for name in ("M1P", "M2P", "M3P", "MI1P", "MI2P", "MLP"))
+    rs, rl = op.resistance["RSP"], load(op, 18)
+
+    # MI2 as seen at D: its own noise and that of its resistor R, both divided down by its degeneration
+    resistor = op.resistance["RDEGP"]
+    feedback = mi2.gm * resistor
+    sink = thermal * mi2.gamma * mi2.gm / (1 + feedback) ** 2 + thermal / resistor * (feedback / (1 + feedback)) ** 2
+
+    hand = (thermal * 2 * rs + thermal * 2 * m1.gamma / m1.gm + 2 * sink * (1 / m1.gm + rs) ** 2
+            + 2 * rs ** 2 * thermal * sum(point.gamma * point.gm for point in (mi1, m2, m3, ml))
+            + thermal * 2 * rs ** 2 / rl)
+    print(f"noise at 4 MHz, 18 dB: model {predicted * 1e9:.2f} nV/rtHz, hand {math.sqrt(hand) * 1e9:.2f} nV/rtHz")
+    assert predicted == pytest.approx(math.sqrt(hand), rel=0.3)
+
+
+def test_offset_against_hand_sum(typical) -> None:
+    stage, operating, facts = typical
+    op = operating["tt_27"]
+    predicted = 3 * model.mismatch_sigma(stage, op, facts, 18)
+
+    def threshold(name: str) -> float:
+        device = stage.device(name)
+        return facts.mismatch(device.model).avt / math.sqrt(device.width * device.length)
+
+    # Threshold mismatch only, each half on its own, referred through RS or 1/gm1 + RS
+    points, rs = op.points, op.resistance["RSP"]
+    sink = points["MI2P"]
+    degeneration = 1 + sink.gm * op.resistance["RDEGP"]
+    sigmas = {
+        "M1": threshold("M1P"),
+        "M2": points["M2P"].gm * threshold("M2P") * rs,
+        "M3": points["M3P"].gm * threshold("M3P") * rs,
+        "MI1": points["MI1P"].gm * threshold("MI1P") * rs,
+        "MI2": sink.gm * threshold("MI2P") / degeneration * (1 / points["M1P"].gm + rs),
+        "ML": points["MLP"].gm * threshold("MLP") * rs,
+    }
+    hand = 3 * math.sqrt(2) * math.sqrt(sum(sigma ** 2 for sigma in sigmas.values()))
+    print(f"offset 3 sigma: model {predicted * 1e3:.2f} mV, hand {hand * 1e3:.2f} mV")
+    assert predicted == pytest.approx(hand, rel=0.3)
+
+
+def test_supply_current_is_sum_of_branches(typical) -> None:
+    stage, operating, _ = typical
+    op = operating["tt_27"]
+    biased = [device for device in stage.devices if device.kind != "switch"]
+    assert all(device.name in op.points for device in biased)
+    fed = sum(op.points[device.name].current for device in biased if device.source == "VDD")
+    assert op.supply == pytest.approx(fed + stage.choice.reference, rel=1e-12)
+
+    # Every branch ends in an nfet at VSS, directly or through its degeneration resistor
+    sunk = sum(op.points[device.name].current for device in biased
+               if device.model == sizing.NFET and (device.source == "VSS" or device.source.startswith("SINK")))
+    assert op.supply == pytest.approx(sunk, rel=1e-12)

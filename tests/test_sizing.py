@@ -1,0 +1,201 @@
+import math
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from mosaic_gain import kitfacts, model, report, search, sizing, tables
+from mosaic_gain.model import Figure, Prediction
+from mosaic_gain.sizing import SizingError
+from mosaic_gain.spec import SpecError, load_specification
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+KEY = "0f3c9a7e21b4d856"  # key of the sizing cases
+TYPICAL_POINT = {"rs": 900.0, "input_current": 26e-6, "input_length": 1.5, "input_area": 200, "mirror_length": 0.75}
+
+# M1 40/0.35 um at 25 uA, M2 at 17 uA and gm/ID 9, a fixed VCM of 0.55 V (review findings DR1 and DR2)
+FIRST_BUDGET = sizing.Choice(rs=1000, input_current=25e-6, mirror_current=17e-6, input_length=0.35,
+                             input_area=40 * 0.35, mirror_gm_id=9, mirror_length=0.5, common_mode=0.55)
+
+
+@pytest.fixture(scope="module")
+def real():
+    specification = load_specification(ROOT / "designs" / "pga2.toml")
+    design, limits = specification.design, specification.limits
+    # A missing or stale build fails here: 'make test' builds the tables and kit facts first.
+    table_set = tables.load(design, limits, ROOT / "build" / "tables")
+    facts = kitfacts.load(design, limits, ROOT / "build")
+    return specification, table_set, facts
+
+
+def typical_choice(design) -> sizing.Choice:
+    for choice in search.grid(design):
+        if all(math.isclose(getattr(choice, name), value) for name, value in TYPICAL_POINT.items()):
+            return choice
+    raise AssertionError(f"the [sizing] grid no longer holds the point {TYPICAL_POINT}")
+
+
+# FIRST BUDGET OF THE DESIGN REVIEW
+def test_first_budget_is_refused(real) -> None:
+    specification, table_set, facts = real
+    stage = sizing.build(FIRST_BUDGET, table_set, facts)
+    points, failures = model.operating_points(stage, table_set, facts, specification.limits.corners)
+    reasons = failures + model.refusals(stage, points)
+    print("first budget refused for:", *reasons, sep="\n  ")
+
+    typical = next(op for op in points if op.corner == "tt_27")
+    boost = model.boost(stage, typical)
+    assert boost.term > 3 * boost.rs / 10
+    assert any(reason.startswith("gm-boost term 1/(gm1 gm2 ro1) at tt_27 ") for reason in reasons)
+    assert any(re.match(r"saturation margin of M1[PN] at (tt|ss|ff)_125 ", reason) for reason in reasons)
+
+
+def test_first_budget_evaluation_is_refused(real) -> None:
+    specification, table_set, facts = real
+    candidate = search.evaluate(FIRST_BUDGET, table_set, facts, specification.limits,
+                                specification.design.band.upper_edge_mhz)
+    print("evaluation refused for:", *candidate.reasons, sep="\n  ")
+    assert candidate.reasons
+    assert candidate.score == -math.inf
+    assert candidate.prediction is None
+
+
+def test_corner_without_operating_point_is_refused(real) -> None:
+    specification, table_set, facts = real
+    corners = specification.limits.corners
+    # A fixed 0.8 V common mode leaves MI1 no VDS at the cold corners while tt_27 still biases.
+    choice = replace(typical_choice(specification.design), common_mode=0.8)
+    points, failures = model.operating_points(sizing.build(choice, table_set, facts), table_set, facts, corners)
+    print("corners without an operating point:", *failures, sep="\n  ")
+    assert failures
+    assert "tt_27" in {op.corner for op in points}
+
+    candidate = search.evaluate(choice, table_set, facts, specification.limits, specification.design.band.upper_edge_mhz)
+    assert candidate.score == -math.inf
+    for failure in failures:
+        assert any(reason.startswith(failure.split(":")[0] + ":") for reason in candidate.reasons)
+
+
+# SEARCH GRID
+def design_with(specification, **changes):
+    table = {**specification.design.sizing, **changes}
+    return replace(specification.design, sizing={key: value for key, value in table.items() if value is not None})
+
+
+def test_grid_of_design_file(real) -> None:
+    specification, _, _ = real
+    table = specification.design.sizing
+    choices = search.grid(specification.design)
+    assert len(choices) == math.prod(len(value) for key, value in table.items()
+                                     if isinstance(value, list) and key != "capacitance_scale")
+    assert {choice.mirror_current for choice in choices} == {table["mirror_current"] * 1e-6}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"output_swing": 0.3}, "unknown keys"),
+    ({"rs": None}, "lacks"),
+    ({"rs": [-900, 1000]}, "positive"),
+    ({"rs": 0}, "positive"),
+    ({"mirror_gm_id": "16"}, "positive"),
+    ({"input_area": []}, "empty list"),
+], ids=["unknown key", "missing rs", "negative rs", "zero rs", "text", "empty list"])
+def test_grid_refuses_bad_sizing_table(real, changes: dict, message: str) -> None:
+    specification, _, _ = real
+    with pytest.raises(SpecError, match=message):
+        search.grid(design_with(specification, **changes))
+
+
+@pytest.mark.parametrize("scale", [
+    pytest.param(0.5, id="number"),
+    pytest.param([0.5, 0.5, 0.5], id="three codes"),
+])
+def test_grid_refuses_bad_capacitance_scale(real, scale) -> None:
+    specification, _, _ = real
+    with pytest.raises(SpecError):
+        search.grid(design_with(specification, capacitance_scale=scale))
+
+
+# BEST CANDIDATE
+def candidate(score: float) -> search.Candidate:
+    return search.Candidate(sizing.Choice(900, 26e-6, 16e-6, 1.5, 200, 16, 0.75), None, (), None, score)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["low first", "high first"])
+def test_best_takes_higher_score(reverse: bool) -> None:
+    low, high = candidate(-0.5), candidate(0.2)
+    assert search.best([high, low] if reverse else [low, high]) is high
+
+
+def test_best_of_equal_scores_is_earlier() -> None:
+    first, second = candidate(0.1), candidate(0.1)
+    assert search.best([first, second]) is first
+    assert search.best([second, first]) is second
+
+
+def test_best_of_nothing_is_refused() -> None:
+    with pytest.raises(SizingError, match="no candidate"):
+        search.best([])
+
+
+# RECORDED SIZING
+def test_read_missing_sizing(tmp_path: Path) -> None:
+    with pytest.raises(SizingError, match="no sizing"):
+        report.read(tmp_path / "pga2.json", KEY)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("sizing_garbled.json", "garbled"),
+    ("sizing_unknown_field.json", "garbled"),
+    ("sizing_stale.json", "stale"),
+])
+def test_read_bad_sizing(name: str, message: str) -> None:
+    with pytest.raises(SizingError, match=message):
+        report.read(CASES / name, KEY)
+
+
+@pytest.mark.parametrize("name", [
+    "sizing_null_choice.json",
+    "sizing_text_value.json",
+])
+def test_read_garbled_chosen_point(name: str) -> None:
+    with pytest.raises(SizingError, match="garbled"):
+        report.read(CASES / name, KEY)
+
+
+def test_sizing_round_trip(tmp_path: Path) -> None:
+    choice = replace(candidate(0.0).choice, capacitance_scale=(1.0, 1.0, 0.2, 0.2, 0.2), common_mode=0.55)
+    path = tmp_path / "sizing" / "pga2.json"
+    report.save(path, search.Candidate(choice, None, (), None, -0.25), KEY)
+    assert report.read(path, KEY) == choice
+    assert [item.name for item in path.parent.iterdir()] == ["pga2.json"]
+    with pytest.raises(SizingError, match="stale"):
+        report.read(path, "9d2e4b7a0c6f1835")
+
+
+# PREDICTED ROWS
+def prediction(limits, missing: str | None = None) -> Prediction:
+    figures = {}
+    for row in limits.rows:
+        if row.name in report.ROWS_NOT_PREDICTED or row.name == missing:
+            continue
+        if row.minimum is not None and row.maximum is not None:
+            value = (row.minimum + row.maximum) / 2
+        else:
+            value = row.minimum + 1 if row.minimum is not None else row.maximum - 1
+        figures[row.name] = Figure(row.name, value, "tt_27", "18/18")
+    return Prediction(figures, [], [], {})
+
+
+def test_predicted_rows_cover_every_row(real) -> None:
+    limits = real[0].limits
+    rows = report.predicted_rows(prediction(limits), limits)
+    assert [row[0] for row in rows] == [row.name for row in limits.rows]
+    assert all(row[6].startswith("meets") or row[2] == "not predicted" for row in rows)
+
+
+def test_predicted_rows_refuse_missing_figure(real) -> None:
+    limits = real[0].limits
+    with pytest.raises(SizingError, match="no figure for row noise"):
+        report.predicted_rows(prediction(limits, missing="noise"), limits)
