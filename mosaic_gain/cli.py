@@ -178,7 +178,8 @@ def sizing_text(stage, prediction, limits, typical, reasons, count, chosen, made
     choice = stage.choice
     lines = [f"Sizing of PGA2 from {made_by}: best of {count} candidates, score {chosen.score:.3f}\n",
              "Chosen point\n",
-             report.table(("Parameter", "Value"), [(name, value) for name, value in report.choice_record(choice).items()]),
+             report.table(("Parameter", "Value"), [(name, f"{value:g}" if isinstance(value, float) else value)
+                                                   for name, value in report.choice_record(choice).items()]),
              "Devices\n", report.devices_table(stage, typical),
              "Passives\n", report.passives_table(stage, typical),
              "Gm-boost term and common mode\n", report.boost_table(prediction),
