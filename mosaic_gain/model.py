@@ -481,6 +481,7 @@ class Figure:
 
 
 SENSE = {"gain_error": "abs", "bandwidth": "min", "band_flatness": "abs", "peaking": "max", "pm_local": "min",
+         "pm_differential": "min",
          "pm_cm": "min", "noise": "max", "supply_current": "max", "offset": "max", "hd3_18db": "max", "hd3": "max"}
 
 
@@ -579,6 +580,7 @@ def predict(stage: Stage, operating_list: list[Operating], facts, band_edge: flo
                 common = phase_margin(hertz, return_ratio(broken, hertz, {"M2P": 1.0, "M2N": 1.0}, "M2P"))
                 record(Figure("pm_local", min(differential, common), op.corner,
                               code + (" common mode" if common < differential else " differential")))
+                record(Figure("pm_differential", differential, op.corner, code))
                 loop = circuit(stage, op, gain, next_gain, broken=("MC1",))
                 record(Figure("pm_cm", phase_margin(hertz, return_ratio(loop, hertz, {"MC1": 1.0}, "MC1")),
                               op.corner, code))

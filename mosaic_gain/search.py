@@ -16,6 +16,9 @@ from mosaic_gain.tables import TableError
 SCALE = {"gain_error": 0.7, "bandwidth": 51.0, "band_flatness": 0.25, "peaking": 1.0, "pm_local": 45.0,
          "pm_cm": 45.0, "noise": 15.0, "supply_current": 150.0, "offset": 5.0, "hd3_18db": 50.0}
 CAPACITANCE_SCALES = (0.2, 0.35, 0.5, 0.65, 0.8, 1.0)
+# The rows that CS moves. The common-mode local loop does not see CS, so only its differential margin counts.
+RESPONSE_ROWS = {"gain_error": "gain_error", "bandwidth": "bandwidth", "band_flatness": "band_flatness",
+                 "peaking": "peaking", "pm_differential": "pm_local", "pm_cm": "pm_cm"}  # figure: its row
 SCREEN_GAINS = (2, 18)
 
 
@@ -26,11 +29,12 @@ class Candidate:
     reasons: tuple[str, ...]  # refusals
     prediction: Prediction | None
     score: float  # least margin over the scored rows, in units of SCALE; -inf when refused
+    tiebreak: float = 0.0  # sum of the margins, which decides between equal scores
 
 
 def margin(figure: Figure, row) -> float:
     """Margin of a predicted figure against its row, positive when met, in units of SCALE."""
-    scale = SCALE.get(row.name, 1.0)
+    scale = SCALE[row.name] if row.name in SCALE else 1.0
     margins = []
     if row.minimum is not None:
         margins.append((figure.value - row.minimum) / scale)
@@ -41,8 +45,8 @@ def margin(figure: Figure, row) -> float:
     return min(margins)
 
 
-def score(prediction: Prediction, limits) -> float:
-    values = [margin(prediction.figures[name], limits.row(name)) for name in SCALE if name in prediction.figures]
+def score(prediction: Prediction, limits, rows=tuple(SCALE)) -> float:
+    values = [margin(prediction.figures[name], limits.row(name)) for name in rows if name in prediction.figures]
     if not values:
         raise SizingError("the prediction holds none of the scored rows")
     return min(values)
@@ -124,23 +128,28 @@ def evaluate(choice: Choice, tables, facts, limits, band_edge: float, gains=SCRE
 
 
 def best(candidates: list[Candidate]) -> Candidate:
-    """Highest score; the earliest of equal ones, so the result does not hang on float noise."""
+    """Highest score, then the highest tiebreak; the earliest of equal ones."""
     if not candidates:
         raise SizingError("no candidate to choose from")
-    return max(enumerate(candidates), key=lambda item: (item[1].score, -item[0]))[1]
+    return max(enumerate(candidates), key=lambda item: (round(item[1].score, 6), item[1].tiebreak, -item[0]))[1]
 
 
 def tune_capacitors(candidate: Candidate, tables, facts, limits, band_edge: float, echo=print) -> Candidate:
-    """CS of each code on its own, from CAPACITANCE_SCALES, for the best least margin of that code."""
+    """CS of each code on its own, from CAPACITANCE_SCALES, for the best least margin of that code's response
+    rows. The other rows do not move with CS, so they would only tie the choice."""
     scales = list(candidate.choice.capacitance_scale)
     for position, gain in enumerate(GAINS):
         trials = []
         for scale in CAPACITANCE_SCALES:
             trial = replace(candidate.choice, capacitance_scale=tuple(scales[:position] + [scale] + scales[position + 1:]))
-            trials.append(evaluate(trial, tables, facts, limits, band_edge, gains=(gain,)))
+            result = evaluate(trial, tables, facts, limits, band_edge, gains=(gain,))
+            if result.prediction is not None:
+                margins = [margin(result.prediction.figures[name], limits.row(row)) for name, row in RESPONSE_ROWS.items()]
+                result = replace(result, score=min(margins), tiebreak=sum(margins))
+            trials.append(result)
         chosen = best(trials)
         scales[position] = chosen.choice.capacitance_scale[position]
-        echo(f"  CS at {gain} dB: {scales[position]:g} of the cancelling value (score {chosen.score:.3f})")
+        echo(f"  CS at {gain} dB: {scales[position]:g} of the cancelling value (response score {chosen.score:.3f})")
     return evaluate(replace(candidate.choice, capacitance_scale=tuple(scales)), tables, facts, limits, band_edge)
 
 

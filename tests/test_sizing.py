@@ -134,6 +134,13 @@ def test_best_of_equal_scores_is_earlier() -> None:
     assert search.best([second, first]) is second
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_best_of_equal_scores_takes_higher_tiebreak(reverse: bool) -> None:
+    low, high = replace(candidate(-0.2), tiebreak=0.5), replace(candidate(-0.2), tiebreak=0.6)
+    pair = [high, low] if reverse else [low, high]
+    assert search.best(pair) is high
+
+
 def test_best_of_nothing_is_refused() -> None:
     with pytest.raises(SizingError, match="no candidate"):
         search.best([])

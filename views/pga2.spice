@@ -35,16 +35,16 @@ XMSL14P L14P SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15.015 nf=7
 XMSL14N L14N SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15.015 nf=7
 XMSL18P L18P SEL18 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.14 nf=4
 XMSL18N L18N SEL18 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.14 nf=4
-XMSC2 C2P SELB2 C2N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.76 nf=1
+XMSC2 C2P SELB2 C2N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.795 nf=1
 XMSK2P C2P SELB2 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMSK2N C2N SELB2 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSC6 C6P SELB6 C6N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.195 nf=1
+XMSC6 C6P SELB6 C6N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5.975 nf=1
 XMSK6P C6P SELB6 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMSK6N C6N SELB6 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSC10 C10P SELB10 C10N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.85 nf=1
+XMSC10 C10P SELB10 C10N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=9.23 nf=2
 XMSK10P C10P SELB10 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMSK10N C10N SELB10 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSC14 C14P SELB14 C14N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.035 nf=1
+XMSC14 C14P SELB14 C14N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12.15 nf=3
 XMSK14P C14P SELB14 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMSK14N C14N SELB14 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMSC18 C18P SELB18 C18N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.995 nf=1
@@ -292,14 +292,14 @@ XRHEAD_1 REPS RHEAD_1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.82
 XRHEAD_2 RHEAD_1 RHEAD_2 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.82
 XRHEAD_3 RHEAD_2 RHEAD_3 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.82
 XRHEAD_4 RHEAD_3 REPD VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.82
-XCS2P SP C2P sky130_fd_pr__cap_mim_m3_1 W=2.86 L=2.86
-XCS2N SN C2N sky130_fd_pr__cap_mim_m3_1 W=2.86 L=2.86
-XCS6P SP C6P sky130_fd_pr__cap_mim_m3_1 W=3.62 L=3.62
-XCS6N SN C6N sky130_fd_pr__cap_mim_m3_1 W=3.62 L=3.62
-XCS10P SP C10P sky130_fd_pr__cap_mim_m3_1 W=4.54 L=4.54
-XCS10N SN C10N sky130_fd_pr__cap_mim_m3_1 W=4.54 L=4.54
-XCS14P SP C14P sky130_fd_pr__cap_mim_m3_1 W=5.86 L=5.86
-XCS14N SN C14N sky130_fd_pr__cap_mim_m3_1 W=5.86 L=5.86
+XCS2P SP C2P sky130_fd_pr__cap_mim_m3_1 W=6.57 L=6.57
+XCS2N SN C2N sky130_fd_pr__cap_mim_m3_1 W=6.57 L=6.57
+XCS6P SP C6P sky130_fd_pr__cap_mim_m3_1 W=8.28 L=8.28
+XCS6N SN C6N sky130_fd_pr__cap_mim_m3_1 W=8.28 L=8.28
+XCS10P SP C10P sky130_fd_pr__cap_mim_m3_1 W=10.33 L=10.33
+XCS10N SN C10N sky130_fd_pr__cap_mim_m3_1 W=10.33 L=10.33
+XCS14P SP C14P sky130_fd_pr__cap_mim_m3_1 W=11.87 L=11.87
+XCS14N SN C14N sky130_fd_pr__cap_mim_m3_1 W=11.87 L=11.87
 XCS18P SP C18P sky130_fd_pr__cap_mim_m3_1 W=7.56 L=7.56
 XCS18N SN C18N sky130_fd_pr__cap_mim_m3_1 W=7.56 L=7.56
 .ends
