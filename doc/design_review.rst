@@ -246,3 +246,89 @@ hd3_max_gain bench carries only the 18 dB code, so a failed run there is a
 failure of hd3_18db itself. The hd3 bench fails at the codes that clip, which
 leaves only the hd3 row open, as DR10 expects. Its best figures at those codes
 are taken from the study of step 7.
+
+Review of the stage as the sizing writes it
+-------------------------------------------
+
+The implementation of step 3 (the bias families, the replica, the CMFB, the
+load and CS arrays and the decoder) was reviewed once more by a reviewer who
+had no part in it and who was given the customer requirements, the plan and a
+description of the change. The reviewer simulated single devices and small
+circuits of their own on the kit and worked the rest by hand. The stage itself
+was not simulated for the review. The findings and what each changed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - CR1
+     - ngspice drops the temperature coefficient of the res_xhigh_po body, so
+       one resistor reads the same at -40, 27 and 125 C, where the kit's
+       model asks for 0.795 of its value at ff_125 and 1.18 at ss_m40. The
+       replica's headroom resistor then drops less at ff_125, and the
+       gm-boost term there grows to about 1.8 times RS/10 on the kit's model
+       while it passes in ngspice.
+     - serious
+     - None yet. The tables, the kit facts and the sign-off benches all run
+       in ngspice and agree with each other, but not with the model file. A
+       headroom that does not follow R(T) is left for a later step.
+     - Not built. Listed as pga2_study:resistor_tc on the pending list; a
+       crossing run with the coefficient applied is planned for step 7.
+   * - CR2
+     - A static decoder of minimum pfet_01v8_lvt leaks 4.5 to 6.7 uA at
+       ff_125, which the 150 uA supply row cannot afford.
+     - serious
+     - None needed as built. The decoder's pfets are 1 um long, and its
+       static current is 0.19 uA at ff_125.
+     - The decoder's truth-table test at all 8 codes and 7 corners, which
+       holds its static current under 1 uA.
+   * - CR3
+     - The bias of M2 is the difference of the MI1 and MI2 currents, so the
+       low output resistance of MI1 moves it 2.6 times more. I2 runs from
+       14.3 uA (ss_m40) to 17.1 uA (ff_125), and the supply reaches 152 uA at
+       ff_125.
+     - moderate
+     - The model now copies each mirror's VGS at its own VDS, so it predicts
+       this spread and the supply at every corner. The circuit is unchanged.
+     - The operating-point check of the netlist at 7 corners (supply within
+       10%, every margin listed).
+   * - CR4
+     - Parallel load branches hang every unselected string and its switch on
+       the outputs, about 146 fF more on each output at 18 dB than the
+       selected branch alone.
+     - serious
+     - The load is now one string from each output to CMS, tapped where each
+       lower gain ends, with a switch from each tap to CMS and none at 18 dB.
+     - The model at every code against every code of the next stage; the ac
+       bench of step 4.
+   * - CR5
+     - M2 and M3 sit at different VDS, so M3 copies 0.88 to 0.97 of M2's
+       signal current over the corners, and about 0.66 dB of gain is lost at
+       tt_27 if the model leaves it out.
+     - moderate
+     - The model copies M2's VGS into M3 at its own VDS, and the third pass
+       of the build corrects each RL by what the model's typical gain lacks.
+       The spread over the corners stays in the predicted gain_error.
+     - tests/test_model.py, the gain against RL/(RS + Zs) with the output
+       resistance and gm3/gm2; the ac bench of step 4.
+   * - CR6
+     - In common mode no current flows in RS or CS, so the local loop has 3.9
+       times the differential loop gain and a pole at S near 55 MHz. The
+       common-mode margin is about 25 deg by hand and 34 deg in the model.
+     - serious
+     - None adopted. A 3 to 5 pF capacitor from the RS midpoint to VSS lifts
+       the model's common-mode margin to 43 to 51 deg, but with the CMFB of
+       that sizing it took pm_cm from 65 deg to between 25 and 34 deg
+       (one-off model runs, not kept). pm_local stays a predicted miss.
+     - The model's return ratio of the M2 pair with common-mode injection;
+       the stb bench of step 4.
+
+The reviewer also noted that the CS switch has its highest resistance at
+ff_125 once the resistor coefficient is applied, and that the switch sources
+on CMS add a pole near 190 MHz to the common-mode sense path. The model holds
+every switch's capacitance on CMS; the first note waits on CR1.

@@ -182,6 +182,8 @@ def sizing_text(stage, prediction, limits, typical, reasons, count, chosen, made
                                                    for name, value in report.choice_record(choice).items()]),
              "Devices\n", report.devices_table(stage, typical),
              "Passives\n", report.passives_table(stage, typical),
+             f"Capacitance budget at {sizing.DESIGN_CORNER} and {sizing.GAINS[-1]} dB\n",
+             report.capacitance_table(stage, typical),
              "Gm-boost term and common mode\n", report.boost_table(prediction),
              "Least saturation margin per device\n", report.margins_table(prediction),
              "Predicted rows (worst over every corner, DUT code/next-stage code)\n",

@@ -17,7 +17,7 @@ CELL = "pga2_decoder"
 INPUTS = ("G2", "G1", "G0")
 GAINS = (2, 6, 10, 14, 18)  # dB, in order of the select pairs
 CODES = MappingProxyType({0: 2, 1: 6, 2: 10, 3: 14, 4: 18, 5: 18, 6: 18, 7: 18})  # code: gain in dB
-SELECTS = tuple(f"SEL{gain}" for gain in GAINS)
+SELECTS = tuple(f"SEL{gain}" for gain in GAINS[:-1])  # the highest gain has no load switch to select
 COMPLEMENTS = tuple(f"SELB{gain}" for gain in GAINS)
 OUTPUTS = SELECTS + COMPLEMENTS
 PORTS = INPUTS + OUTPUTS + ("VDD", "VSS")
@@ -91,7 +91,7 @@ class Decoder:
         inverter(f"MINVB{GAINS[-1]}", "G2", f"SELB{GAINS[-1]}")
 
         # SELECT DRIVERS
-        for gain in GAINS:
+        for gain in GAINS[:-1]:
             inverter(f"MINV{gain}", f"SELB{gain}", f"SEL{gain}")
         return tuple(devices)
 
@@ -212,8 +212,12 @@ def faults(results: Iterable[CodeResult], corners: Iterable[str]) -> list[str]:
         for code, gain in CODES.items():
             result = table[(corner, code)]
             high, low = HIGH * result.vdd, LOW * result.vdd
-            for selected, select, complement in zip((step == gain for step in GAINS), SELECTS, COMPLEMENTS):
-                for port, asserted in ((select, selected), (complement, not selected)):
+            for step in GAINS:
+                selected = step == gain
+                ports = [(f"SELB{step}", not selected)]
+                if f"SEL{step}" in SELECTS:
+                    ports.insert(0, (f"SEL{step}", selected))
+                for port, asserted in ports:
                     value = result.outputs[port]
                     if asserted and not value > high:
                         found.append(f"{corner} code {code}: {port} at {value:.4g} V, not above {high:.4g} V")

@@ -57,14 +57,39 @@ def _diode(table, device: Device, current: float) -> DevicePoint:
     return point
 
 
-def _biased(table, device: Device, vds: float, current: float | None = None) -> DevicePoint:
+def _checked(table, device: Device, vds: float) -> float:
     if vds < SWITCH_VDS:
         raise ModelError(f"{device.name} at {table.corner} has VDS = {vds:.3f} V, out of saturation and of the table")
-    return table.operating(device.length, device.width, min(vds, 1.5), current or device.current)
+    return min(vds, 1.5)
+
+
+def _biased(table, device: Device, vds: float, current: float) -> DevicePoint:
+    return table.operating(device.length, device.width, _checked(table, device, vds), current)
+
+
+def _copy(table, device: Device, vgs: float, vds: float) -> DevicePoint:
+    """A mirror output: the reference's VGS at its own VDS."""
+    return table.biased(device.length, device.width, _checked(table, device, vds), vgs)
+
+
+def _degenerated(table, device: Device, gate: float, drain: float, ohms: float) -> DevicePoint:
+    """A device with a source resistor: the current at which the gate, the resistor and the drain agree."""
+    low, high = 1e-9, gate / ohms
+    for _ in range(60):
+        current = math.sqrt(low * high)
+        vgs = gate - current * ohms
+        if vgs <= 0:
+            high = current
+            continue
+        point = _copy(table, device, vgs, drain - current * ohms)
+        low, high = (current, high) if point.current > current else (low, current)
+    return point
 
 
 def operating(stage: Stage, tables, facts, corner) -> Operating:
-    """Bias of every device at a corner. Currents follow the mirror ratios; the CMFB holds the outputs at VCM."""
+    """Bias of every device at a corner. Each mirror copies its reference's VGS at its own VDS, M2 takes what
+    MI1 gives less what MI2 sinks, M3 copies M2's VGS, and the CMFB sets ML to carry M3's current, which
+    moves the outputs off VCM by the pair's imbalance."""
     name, vdd = corner.name, corner.vdd
     c = stage.choice
     n, p = tables.table(NFET, name), tables.table(PFET, name)
@@ -80,67 +105,86 @@ def operating(stage: Stage, tables, facts, corner) -> Operating:
     body = {resistor.name: resistor.units * facts.resistor(name, resistor.width).capacitance(resistor.length)
             for resistor in (*stage.resistors.resistors, *stage.degeneration, stage.headroom)}
 
-    # REPLICA AND COMMON MODE
-    if c.common_mode is None:
-        mirror_replica = _diode(n, device("MR2"), device("MR2").current)
-        v["REPD"] = mirror_replica.vgs
-        v["REPS"] = v["REPD"] + device("MR2").current * resistance["RHEAD"]
-        input_replica = _diode(p, device("MR3"), device("MR3").current)
-        v["VCM"] = v["REPS"] - input_replica.vgs
-        points.update(MR2=mirror_replica, MR3=input_replica)
-        points["MR1"] = _biased(p, device("MR1"), vdd - v["REPS"])
-        points["MR4"] = _biased(n, device("MR4"), v["VCM"])
-    else:
-        v["VCM"] = c.common_mode
-
-    # INPUT BRANCH
-    source = v["VCM"] + 0.5
-    for _ in range(6):
-        mirror = _biased(n, device("M2P"), source)
-        drain = mirror.vgs
-        if source - drain < SWITCH_VDS:
-            source = drain + SWITCH_VDS
-        follower = _biased(p, device("M1P"), source - drain)
-        source = v["VCM"] + follower.vgs
-    for side in "PN":
-        v[f"S{side}"], v[f"D{side}"], v[f"OUT{side}"] = source, drain, v["VCM"]
-        points[f"M1{side}"] = _biased(p, device(f"M1{side}"), source - drain)
-        points[f"M2{side}"] = _biased(n, device(f"M2{side}"), source)
-        points[f"M3{side}"] = _biased(n, device(f"M3{side}"), v["VCM"])
-        points[f"MI1{side}"] = _biased(p, device(f"MI1{side}"), vdd - source)
-        v[f"SINK{side}"] = device(f"MI2{side}").current * resistance[f"RDEG{side}"]
-        points[f"MI2{side}"] = _biased(n, device(f"MI2{side}"), drain - v[f"SINK{side}"])
-        points[f"ML{side}"] = _biased(p, device(f"ML{side}"), vdd - v["VCM"])
-    v["SCM"] = source
-    v["CMS"] = v["VCM"]
-
-    # BIAS
-    points["MB0"] = _diode(n, device("MB0"), device("MB0").current)
+    # REFERENCE
+    points["MB0"] = _diode(n, device("MB0"), c.reference)
     v["IBIAS"] = points["MB0"].vgs
-    points["MBP"] = _diode(p, device("MBP"), device("MBP").current)
-    v["BP"] = vdd - points["MBP"].vgs
-    points["MB1"] = _biased(n, device("MB1"), v["BP"])
-    points["MB2"] = _diode(n, device("MB2"), device("MB2").current)
-    v["SINKB"] = device("MB2").current * resistance["RDEGB"]
-    v["BN"] = v["SINKB"] + points["MB2"].vgs
-    points["MBN"] = _biased(p, device("MBN"), vdd - v["BN"])
+    v.update(BP=vdd - 0.6, BN=0.6, VCM=c.common_mode if c.common_mode is not None else 0.45, SP=1.0, DP=0.55,
+             REPS=1.0, CT=1.0)
+    v["OUTP"] = v["VCM"]
 
-    # CMFB
-    pair = device("MC1")
-    points["MCA"] = _diode(n, device("MCA"), device("MCA").current)
-    points["MCB"] = _diode(n, device("MCB"), device("MCB").current)
-    v["CA"] = v["CB"] = points["MCA"].vgs
-    tail_side = 0.5
-    for _ in range(4):
-        pair_point = _biased(p, pair, tail_side)
-        v["CT"] = v["VCM"] + pair_point.vgs
-        tail_side = max(v["CT"] - v["CA"], SWITCH_VDS)
-    points["MC1"] = _biased(p, pair, v["CT"] - v["CA"])
-    points["MC2"] = _biased(p, device("MC2"), v["CT"] - v["CB"])
-    points["MCT"] = _biased(p, device("MCT"), vdd - v["CT"])
-    points["MCP"] = _diode(p, device("MCP"), device("MCP").current)
-    v["CMG"] = vdd - points["MCP"].vgs
-    points["MCN"] = _biased(n, device("MCN"), v["CMG"])
+    for _ in range(8):
+        # BIAS LINES
+        points["MB1"] = _copy(n, device("MB1"), v["IBIAS"], v["BP"])
+        points["MBP"] = _diode(p, device("MBP"), points["MB1"].current)
+        v["BP"] = vdd - points["MBP"].vgs
+        source_gate = points["MBP"].vgs
+        points["MBN"] = _copy(p, device("MBN"), source_gate, vdd - v["BN"])
+        points["MB2"] = _diode(n, device("MB2"), points["MBN"].current)
+        v["SINKB"] = points["MBN"].current * resistance["RDEGB"]
+        v["BN"] = v["SINKB"] + points["MB2"].vgs
+
+        # REPLICA AND COMMON MODE
+        if c.common_mode is None:
+            points["MR1"] = _copy(p, device("MR1"), source_gate, vdd - v["REPS"])
+            points["MR4"] = _copy(n, device("MR4"), v["IBIAS"], v["VCM"])
+            mirror_current = points["MR1"].current - points["MR4"].current
+            if mirror_current <= 0:
+                raise ModelError(f"the replica's M1 copy takes all of MR1's current at {name}")
+            points["MR2"] = _diode(n, device("MR2"), mirror_current)
+            v["REPD"] = points["MR2"].vgs
+            v["REPS"] = v["REPD"] + mirror_current * resistance["RHEAD"]
+            points["MR3"] = _diode(p, device("MR3"), points["MR4"].current)
+            v["VCM"] = v["REPS"] - points["MR3"].vgs
+
+        # INPUT BRANCH
+        sink = _degenerated(n, device("MI2P"), v["BN"], v["DP"], resistance["RDEGP"])
+        feed = _copy(p, device("MI1P"), source_gate, vdd - v["SP"])
+        mirror_current = feed.current - sink.current
+        if mirror_current <= 0:
+            raise ModelError(f"MI1 gives {feed.current * 1e6:.2f} uA, no more than MI2 sinks "
+                             f"({sink.current * 1e6:.2f} uA), at {name}")
+        for _ in range(4):
+            mirror = _biased(n, device("M2P"), v["SP"], mirror_current)
+            v["DP"] = mirror.vgs
+            follower = _biased(p, device("M1P"), max(v["SP"] - v["DP"], SWITCH_VDS), sink.current)
+            v["SP"] = v["VCM"] + follower.vgs
+        copy = _copy(n, device("M3P"), v["DP"], v["OUTP"])
+
+        # CMFB
+        tail = _copy(p, device("MCT"), source_gate, vdd - v["CT"])
+        load = _biased(p, device("MLP"), vdd - v["OUTP"], copy.current)
+        v["CMG"] = vdd - load.vgs
+        follower_diode = _copy(p, device("MCP"), load.vgs, load.vgs)
+        follower_mirror = _biased(n, device("MCN"), v["CMG"], follower_diode.current)
+        v["CA"] = follower_mirror.vgs
+        sense_diode = _copy(n, device("MCA"), v["CA"], v["CA"])
+        reference_side = tail.current - sense_diode.current
+        if reference_side <= 0:
+            raise ModelError(f"the CMFB pair is driven to one side at {name}: its CMS side needs "
+                             f"{sense_diode.current * 1e6:.2f} uA of a {tail.current * 1e6:.2f} uA tail")
+        reference_diode = _diode(n, device("MCB"), reference_side)
+        v["CB"] = reference_diode.vgs
+        reference_pair = _biased(p, device("MC2"), max(v["CT"] - v["CB"], SWITCH_VDS), reference_side)
+        v["CT"] = v["VCM"] + reference_pair.vgs
+        sense_pair = _biased(p, device("MC1"), max(v["CT"] - v["CA"], SWITCH_VDS), sense_diode.current)
+        v["CMS"] = v["OUTP"] = v["CT"] - sense_pair.vgs
+
+    for side in "PN":
+        v[f"S{side}"], v[f"D{side}"], v[f"OUT{side}"] = v["SP"], v["DP"], v["OUTP"]
+        v[f"SINK{side}"] = sink.current * resistance[f"RDEG{side}"]
+        points[f"M1{side}"] = _biased(p, device(f"M1{side}"), v["SP"] - v["DP"], sink.current)
+        points[f"M2{side}"] = _biased(n, device(f"M2{side}"), v["SP"], mirror_current)
+        points[f"M3{side}"] = _copy(n, device(f"M3{side}"), v["DP"], v["OUTP"])
+        points[f"MI1{side}"] = _copy(p, device(f"MI1{side}"), source_gate, vdd - v["SP"])
+        points[f"MI2{side}"] = _degenerated(n, device(f"MI2{side}"), v["BN"], v["DP"], resistance[f"RDEG{side}"])
+        points[f"ML{side}"] = _biased(p, device(f"ML{side}"), vdd - v["OUTP"], copy.current)
+    points.update(MCT=tail, MCP=follower_diode, MCN=follower_mirror, MCA=sense_diode, MCB=reference_diode,
+                  MC1=_biased(p, device("MC1"), v["CT"] - v["CA"], sense_diode.current),
+                  MC2=_biased(p, device("MC2"), v["CT"] - v["CB"], reference_side))
+    if c.common_mode is not None:
+        for replica in ("MR1", "MR2", "MR3", "MR4"):
+            points.pop(replica, None)
+    v["SCM"] = v["SP"]
 
     # SWITCHES
     switches: dict[tuple[str, bool], DevicePoint] = {}
@@ -148,18 +192,15 @@ def operating(stage: Stage, tables, facts, corner) -> Operating:
         if item.kind != "switch":
             continue
         model = table[item.model]
-        if item.model == NFET:
-            drive = vdd - v["CMS"]
-        else:
-            drive = v["SCM"]
+        drive = vdd - v["CMS"] if item.model == NFET else v["SCM"]
         switches[(item.name, True)] = model.biased(item.length, item.width, SWITCH_VDS, min(drive, 1.5))
         switches[(item.name, False)] = model.biased(item.length, item.width, SWITCH_VDS, 0.0)
     for gain in GAINS:
         v[f"L{gain}P"] = v[f"L{gain}N"] = v["CMS"]
         v[f"C{gain}P"] = v[f"C{gain}N"] = v["SCM"]
 
-    supply = c.reference + sum(item.current for item in stage.devices
-                               if item.model == PFET and item.source == "VDD" and item.kind != "switch")
+    supply = c.reference + sum(points[item.name].current for item in stage.devices
+                               if item.model == PFET and item.source == "VDD" and item.name in points)
     return Operating(name, corner.temp, vdd, v, points, switches, resistance, capacitance, supply, body)
 
 
@@ -242,9 +283,7 @@ def circuit(stage: Stage, op: Operating, gain: int, next_gain: int | None = None
         temperature = bias.temp + KELVIN
         for device in stage.devices:
             if device.kind == "switch":
-                on = device.name[3:-1] == str(code) if device.name.startswith(("MSL", "MSK")) \
-                    else device.name[3:] == str(code)
-                point = bias.switches[(device.name, on)]
+                point = bias.switches[(device.name, _switch_on(device, code))]
             elif device.name in bias.points:
                 point = bias.points[device.name]
             else:
@@ -406,6 +445,55 @@ def phase_margin(hertz: np.ndarray, ratio: np.ndarray) -> float:
     return float(min(margins))
 
 
+def load_ohms(op: Operating, gain: int) -> float:
+    """RL of one half at a code: the string from the output to the code's tap, without the switch."""
+    return sum(op.resistance[f"RL{step}P"] for step in GAINS[:GAINS.index(gain) + 1])
+
+
+def switch_ohms(op: Operating, gain: int) -> float:
+    """On-resistance of the code's load switch; the highest gain has none."""
+    key = (f"MSL{gain}P", True)
+    return 1 / op.switches[key].gds if key in op.switches else 0.0
+
+
+def node_capacitance(stage: Stage, op: Operating, node: str, gain: int) -> list[tuple[str, float]]:
+    """Each element's capacitance on a node of one half at a code, to every other node, largest first. The next
+    stage's input is listed whole, though its loop bootstraps most of its gate-source part."""
+    shares: dict[str, float] = {}
+    for device in stage.devices:
+        if device.kind == "switch":
+            point = op.switches[(device.name, _switch_on(device, gain))]
+        elif device.name in op.points:
+            point = op.points[device.name]
+        else:
+            continue
+        gate_bulk = max(point.cgg - point.cgs - point.cgd, 0.0)
+        pairs = ((device.gate, device.source, point.cgs), (device.gate, device.drain, point.cgd),
+                 (device.gate, device.bulk, gate_bulk), (device.drain, device.bulk, point.cdb),
+                 (device.source, device.bulk, point.csb))
+        total = sum(value for a, b, value in pairs if (a == node) != (b == node))
+        if total > 0:
+            shares[device.name] = total
+    for resistor in (*stage.resistors.resistors, *stage.degeneration, stage.headroom):
+        if node in (resistor.plus, resistor.minus):
+            shares[resistor.name] = op.body[resistor.name] / 2
+    for capacitor in stage.capacitors.capacitors:
+        if node in (capacitor.top, capacitor.bottom):
+            shares[capacitor.name] = op.capacitance[capacitor.name]
+    if node.startswith("OUT"):
+        follower = op.points["M1P"]
+        shares["next stage input (M1 gate)"] = follower.cgg
+        shares["wiring"] = WIRING
+    if node.startswith("S"):
+        shares["M1 n-well"] = NWELL_CAPACITANCE * stage.well_area
+    return sorted(shares.items(), key=lambda item: -item[1])
+
+
+def _switch_on(device: Device, gain: int) -> bool:
+    code = device.name[3:-1] if device.name.startswith(("MSL", "MSK")) else device.name[3:]
+    return code == str(gain)
+
+
 def output_load(stage: Stage, op: Operating) -> float:
     """Capacitance on each output at a corner, the next stage's input included, for sizing CS. The next stage's
     gate-source capacitance is bootstrapped by its own loop, so a tenth of it is counted."""
@@ -522,7 +610,7 @@ def mismatch_sigma(stage: Stage, op: Operating, facts, gain: int) -> float:
 def clipping_hd3(stage: Stage, op: Operating, gain: int, swing: float = 0.3) -> float:
     """HD3 (dBc) of the half circuits at a differential output of swing Vpp, from the loop's finite gain in
     M2 and hard clipping once M2 runs out of current. Other sources of distortion are left out."""
-    rl = op.resistance[f"RL{gain}P"]
+    rl = load_ohms(op, gain)
     rs = op.resistance["RSP"]
     bias = stage.device("M2P").current
     m1, m2 = op.points["M1P"], op.points["M2P"]

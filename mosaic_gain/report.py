@@ -73,6 +73,17 @@ def passives_table(stage: Stage, typical) -> str:
     return table(("Element", "Nodes", "Unit", "Units", "Value at tt_27"), rows)
 
 
+def capacitance_table(stage: Stage, typical, gain: int = GAINS[-1]) -> str:
+    """The budget of D and of one output at the design corner and the highest gain."""
+    from mosaic_gain.model import node_capacitance
+    rows = []
+    for node in ("DP", "SP", "OUTP"):
+        shares = node_capacitance(stage, typical, node, gain)
+        rows += [(node, name, f"{value * 1e15:.1f}") for name, value in shares]
+        rows.append((node, "total", f"{sum(value for _, value in shares) * 1e15:.1f}"))
+    return table(("Node", "Element", "C (fF)"), rows)
+
+
 def margins_table(prediction: Prediction) -> str:
     names = sorted({name for op in prediction.operating for name in op.points})
     rows = []

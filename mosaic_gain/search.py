@@ -2,6 +2,8 @@ from __future__ import annotations
 
 import itertools
 import math
+
+import numpy as np
 from dataclasses import MISSING, dataclass, fields, replace
 
 from mosaic_gain import model, sizing
@@ -20,6 +22,7 @@ CAPACITANCE_SCALES = (0.2, 0.35, 0.5, 0.65, 0.8, 1.0)
 RESPONSE_ROWS = {"gain_error": "gain_error", "bandwidth": "bandwidth", "band_flatness": "band_flatness",
                  "peaking": "peaking", "pm_differential": "pm_local", "pm_cm": "pm_cm"}  # figure: its row
 SCREEN_GAINS = (2, 18)
+FOLD_HZ = np.array([1e3])  # the typical gain that the third pass of the build corrects
 
 
 @dataclass(frozen=True)
@@ -93,20 +96,23 @@ def grid(design) -> list[Choice]:
 
 
 def settle(choice: Choice, tables, facts, corners) -> Stage:
-    """Build the stage twice: the second pass folds the typical Zs and switch resistance into RL and sizes CS
-    on the load that the first pass sees."""
+    """Build the stage three times. The second pass folds the typical Zs, switch resistance and output
+    resistance into RL and sizes CS on the load that the first pass sees. The third scales each RL by what
+    the model's typical gain still lacks, which takes in what the fold leaves out (M3 copying M2 at another
+    VDS, for one)."""
+    typical_corner = next(corner for corner in corners if corner.name == sizing.DESIGN_CORNER)
     stage = sizing.build(choice, tables, facts)
-    typical = model.operating(stage, tables, facts, next(corner for corner in corners
-                                                        if corner.name == sizing.DESIGN_CORNER))
-    zs = model.boost(stage, typical).zs
-    resistance = []
+    typical = model.operating(stage, tables, facts, typical_corner)
+    settings = dict(load=model.output_load(stage, typical), zs=model.boost(stage, typical).zs,
+                    switch_resistance=tuple(model.switch_ohms(typical, gain) for gain in GAINS),
+                    output_resistance=1 / (typical.points["M3P"].gds + typical.points["MLP"].gds))
+    stage = sizing.build(choice, tables, facts, **settings)
+    typical = model.operating(stage, tables, facts, typical_corner)
+    correction = []
     for gain in GAINS:
-        on = typical.switches[(f"MSL{gain}P", True)]
-        resistance.append(1 / on.gds)
-    load = model.output_load(stage, typical)
-    output = 1 / (typical.points["M3P"].gds + typical.points["MLP"].gds)
-    return sizing.build(choice, tables, facts, load=load, zs=zs, switch_resistance=tuple(resistance),
-                        output_resistance=output)
+        low = abs(model.differential_gain(model.circuit(stage, typical, gain), FOLD_HZ)[0])
+        correction.append(10 ** (gain / 20) / low)
+    return sizing.build(choice, tables, facts, correction=tuple(correction), **settings)
 
 
 def evaluate(choice: Choice, tables, facts, limits, band_edge: float, gains=SCREEN_GAINS, next_gains=(18,),

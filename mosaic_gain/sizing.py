@@ -66,7 +66,7 @@ class ResistorArray:
     length: float  # um
     ohms: float  # one unit at the design corner
     source_units: int  # RS of one half
-    load_units: tuple[int, ...]  # RL of one half, per gain
+    load_units: tuple[int, ...]  # RL of one half, per gain: units from the output to the gain's tap
     resistors: tuple[Resistor, ...]
 
     @property
@@ -234,7 +234,7 @@ def plate(farads: float, facts) -> tuple[float, float]:
 
 def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: float = 150e-15,
           zs: float = 0.0, switch_resistance: tuple[float, ...] | None = None,
-          output_resistance: float = math.inf) -> Stage:
+          output_resistance: float = math.inf, correction: tuple[float, ...] | None = None) -> Stage:
     """The stage of a candidate. load, zs, the switch resistances and the output resistance of M3 and ML are
     the typical values that the model returns; the first pass takes rough ones."""
     decoder = decoder or default_decoder()
@@ -335,9 +335,9 @@ def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: f
         unit_ohms = facts.resistance(DESIGN_CORNER, LOAD_UNIT_WIDTH, unit_length)
         rs = count * unit_ohms
         units, error = [], 0.0
-        for gain, ron in zip(GAINS, switch_resistance):
+        for gain, ron, factor in zip(GAINS, switch_resistance, correction or (1.0,) * len(GAINS)):
             effective = 10 ** (gain / 20) * (rs + zs)
-            wanted = 1 / (1 / effective - 1 / output_resistance) - ron
+            wanted = (1 / (1 / effective - 1 / output_resistance) - ron) * factor
             units.append(max(1, round(wanted / unit_ohms)))
             error = max(error, abs(math.log(units[-1] * unit_ohms / wanted)))
         options.append((error, count, unit_length, unit_ohms, rs, units))
@@ -346,14 +346,24 @@ def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: f
     _, source_units, unit_length, unit_ohms, rs, load_units = min(options)
     resistors = [Resistor("RSP", "SP", "SCM", LOAD_UNIT_WIDTH, unit_length, source_units),
                  Resistor("RSN", "SN", "SCM", LOAD_UNIT_WIDTH, unit_length, source_units)]
+    # One string from each output to CMS, tapped where each lower gain ends. A selected tap is switched to CMS,
+    # and at 18 dB no switch is closed, so the highest gain, whose output pole is lowest, carries no
+    # switch in its load and only small open ones hang on the string.
+    for index in range(1, len(load_units)):
+        load_units[index] = max(load_units[index], load_units[index - 1] + 1)
     switch_on = tables.table(NFET, DESIGN_CORNER)
+    conductance = switch_on.biased(SWITCH_LENGTH[NFET], 1.0, 0.05, 0.9).gds
+    previous = 0
     for gain, units in zip(GAINS, load_units):
+        end = "CMS" if gain == GAINS[-1] else "L{gain}{side}"
         for side in "PN":
-            resistors.append(Resistor(f"RL{gain}{side}", f"OUT{side}", f"L{gain}{side}", LOAD_UNIT_WIDTH,
-                                      unit_length, units))
-        # Each side's switch carries the load current to CMS, so its resistance adds to RL.
+            start = f"OUT{side}" if previous == 0 else f"L{GAINS[GAINS.index(gain) - 1]}{side}"
+            resistors.append(Resistor(f"RL{gain}{side}", start, end.format(gain=gain, side=side), LOAD_UNIT_WIDTH,
+                                      unit_length, units - previous))
+        previous = units
+        if gain == GAINS[-1]:
+            break
         target = c.switch_share * units * unit_ohms
-        conductance = switch_on.biased(SWITCH_LENGTH[NFET], 1.0, 0.05, 0.9).gds
         for side in "PN":
             devices.append(mos(f"MSL{gain}{side}", "switch", NFET, f"L{gain}{side} SEL{gain} CMS VSS",
                                max(1 / (target * conductance), MINIMUM_FINGER), SWITCH_LENGTH[NFET], 0.0, "switch"))

@@ -10,9 +10,9 @@ from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.spec import Corner, load_specification
 
 ROOT = Path(__file__).resolve().parents[1]
-PORTS = "G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SEL18 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS"
+PORTS = "G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS"
 CORNERS = ("tt_27", "ss_m40", "ff_125")
-DEVICES = 42  # 3 input inverters, 4 NAND3, 6 output inverters
+DEVICES = 40  # 3 input inverters, 4 NAND3, 5 output inverters
 
 
 def instances(text: str) -> list[list[str]]:
@@ -85,7 +85,7 @@ def ideal(corners=CORNERS, vdd: float = 1.5) -> list[CodeResult]:
     results = []
     for corner in corners:
         for code, gain in decoder.CODES.items():
-            outputs = {f"SEL{step}": vdd if step == gain else 0.0 for step in decoder.GAINS}
+            outputs = {f"SEL{step}": vdd if step == gain else 0.0 for step in decoder.GAINS[:-1]}
             outputs |= {f"SELB{step}": 0.0 if step == gain else vdd for step in decoder.GAINS}
             results.append(CodeResult(corner, code, vdd, outputs, 1e-9))
     return results
@@ -106,10 +106,10 @@ def test_two_selects_high() -> None:
     assert found == ["tt_27 code 1: SEL2 at 1.5 V, not below 0.15 V"]
 
 
-def test_no_select_high() -> None:
-    found = decoder.faults(changed(ideal(), "ff_125", 5, SEL18=0.0), CORNERS)
+def test_no_complement_low() -> None:
+    found = decoder.faults(changed(ideal(), "ff_125", 5, SELB18=1.5), CORNERS)
 
-    assert found == ["ff_125 code 5: SEL18 at 0 V, not above 1.35 V"]
+    assert found == ["ff_125 code 5: SELB18 at 1.5 V, not below 0.15 V"]
 
 
 def test_complement_wrong() -> None:
@@ -145,7 +145,7 @@ def test_thresholds(port: str, code: int, value: float, passes: bool) -> None:
 
 
 def test_thresholds_follow_the_supply() -> None:
-    results = changed(ideal(vdd=1.2), "tt_27", 4, SEL18=1.3)
+    results = changed(ideal(vdd=1.2), "tt_27", 3, SEL14=1.3)
 
     assert decoder.faults(results, CORNERS) == []
 

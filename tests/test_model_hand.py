@@ -82,7 +82,7 @@ def test_hd3_at_small_swing_against_the_cubic_term(stage_at_typical) -> None:
     rs, zs = op.resistance["RSP"], model.boost(stage, op).zs
     bias = stage.device("M2P").current
     swing = 0.1
-    peak = swing / 2 / (2 * op.resistance["RL18P"])
+    peak = swing / 2 / (2 * model.load_ohms(op, 18))
     # Expanding the log terms of the half circuit to third order gives HD3 = zs i^2 / (12 I^2 (RS + zs)).
     expected = 20 * math.log10(zs * peak ** 2 / (12 * bias ** 2 * (rs + zs)))
 
@@ -92,7 +92,7 @@ def test_hd3_at_small_swing_against_the_cubic_term(stage_at_typical) -> None:
 def test_hd3_past_clipping_is_high(stage_at_typical) -> None:
     stage, op = stage_at_typical
     bias = stage.device("M2P").current
-    swing = 4 * 2 * op.resistance["RL2P"] * bias  # twice the current M2 can give
+    swing = 4 * 2 * model.load_ohms(op, 2) * bias  # twice the current M2 can give
 
     assert model.clipping_hd3(stage, op, 2, swing) > -20
 
@@ -113,3 +113,14 @@ def test_shared_devices_do_not_reach_the_differential_output(stage_at_typical) -
     reference = transfer("M3P")
     for name in ("MB0", "MB1", "MBP", "MBN", "MB2", "MR1", "MR2", "MR3", "MR4", "MCT", "MC1", "MC2", "MCN", "MCP"):
         assert transfer(name) < 1e-9 * reference, name
+
+
+@pytest.mark.parametrize("node", ["DP", "SP"])
+def test_capacitance_budget_sums_to_the_model(stage_at_typical, node: str) -> None:
+    stage, op = stage_at_typical
+    net = model.circuit(stage, op, 18)
+    shares = model.node_capacitance(stage, op, node, 18)
+    index = net.nodes[node]
+
+    assert sum(value for _, value in shares) == pytest.approx(net.capacitance[index, index], rel=1e-9)
+    assert [value for _, value in shares] == sorted((value for _, value in shares), reverse=True)

@@ -301,9 +301,6 @@ def test_real_run_passes_the_gate(checked) -> None:
     assert [f"{item.item} at {item.corner}: {'; '.join(item.misses)}" for item in opcheck.gating(comparisons)] == []
 
 
-@pytest.mark.xfail(strict=True, reason="the model holds the outputs at VCM, and the CMFB leaves them up to 150 mV "
-                                       "higher, so the margins of M3, ML and the CMFB devices, and of the devices on "
-                                       "the BP line at 125 C, miss by more than 60 mV")
 def test_real_run_agrees_with_the_model(checked) -> None:
     comparisons, _ = checked
     assert [f"{item.item} at {item.corner}: {'; '.join(item.misses)}" for item in comparisons if not item.passed] == []

@@ -90,7 +90,7 @@ def test_grid_of_design_file(real) -> None:
     choices = search.grid(specification.design)
     assert len(choices) == math.prod(len(value) for key, value in table.items()
                                      if isinstance(value, list) and key != "capacitance_scale")
-    assert {choice.mirror_current for choice in choices} == {table["mirror_current"] * 1e-6}
+    assert {choice.mirror_current for choice in choices} == {value * 1e-6 for value in table["mirror_current"]}
 
 
 @pytest.mark.parametrize("changes, message", [

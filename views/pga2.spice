@@ -2,7 +2,7 @@
 .subckt pga2 VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0
 XPAIR INP INN SP SN DP DN VSS pga2_input_pair
 XMIRROR DP DN SP SN OUTP OUTN VSS pga2_mirror
-XDECODER G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SEL18 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS pga2_decoder
+XDECODER G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS pga2_decoder
 XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=7.5 nf=3
 XMB1 BP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=2
 XMR4 VCM IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1
@@ -11,273 +11,131 @@ XMBN BN BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=2
 XMB2 BN BN SINKB VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1
 XMI2P DP BN SINKP VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=8
 XMI2N DN BN SINKN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=8
-XMI1P SP BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=156 nf=26
-XMI1N SN BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=156 nf=26
+XMI1P SP BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=144 nf=24
+XMI1N SN BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=144 nf=24
 XMR1 REPS BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=18 nf=3
 XMR2 REPD REPD VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2.5 nf=1
 XMR3 VCM VCM REPS REPS sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1
-XMCT CT BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=2
+XMCT CT BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 nf=5
 XMC1 CA CMS CT CT sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1
 XMC2 CB VCM CT CT sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1
 XMCA CA CA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2.5 nf=1
 XMCB CB CB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2.5 nf=1
-XMCN CMG CA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=5 nf=2
+XMCN CMG CA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2.5 nf=1
 XMCP CMG CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1
-XMLP OUTP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=30 nf=5
-XMLN OUTN CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=30 nf=5
-XMSL2P L2P SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=25
-XMSL2N L2N SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=25
-XMSL6P L6P SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=38.16 nf=16
-XMSL6N L6N SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=38.16 nf=16
-XMSL10P L10P SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24.7 nf=10
-XMSL10N L10N SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24.7 nf=10
-XMSL14P L14P SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15.015 nf=7
-XMSL14N L14N SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15.015 nf=7
-XMSL18P L18P SEL18 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.14 nf=4
-XMSL18N L18N SEL18 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9.14 nf=4
-XMSC2 C2P SELB2 C2N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.795 nf=1
+XMLP OUTP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=18 nf=3
+XMLN OUTN CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=18 nf=3
+XMSL2P L2P SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=67.9 nf=28
+XMSL2N L2N SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=67.9 nf=28
+XMSL6P L6P SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40.715 nf=17
+XMSL6N L6N SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40.715 nf=17
+XMSL10P L10P SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=27.115 nf=11
+XMSL10N L10N SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=27.115 nf=11
+XMSL14P L14P SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16.975 nf=7
+XMSL14N L14N SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16.975 nf=7
+XMSC2 C2P SELB2 C2N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.855 nf=1
 XMSK2P C2P SELB2 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMSK2N C2N SELB2 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSC6 C6P SELB6 C6N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5.975 nf=1
+XMSC6 C6P SELB6 C6N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.285 nf=1
 XMSK6P C6P SELB6 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMSK6N C6N SELB6 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSC10 C10P SELB10 C10N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=9.23 nf=2
+XMSC10 C10P SELB10 C10N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=9.63 nf=2
 XMSK10P C10P SELB10 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMSK10N C10N SELB10 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSC14 C14P SELB14 C14N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12.15 nf=3
+XMSC14 C14P SELB14 C14N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5.395 nf=1
 XMSK14P C14P SELB14 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMSK14N C14N SELB14 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSC18 C18P SELB18 C18N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.995 nf=1
+XMSC18 C18P SELB18 C18N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5.14 nf=1
 XMSK18P C18P SELB18 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
 XMSK18N C18N SELB18 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XRSP_1 SP RSP_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRSP_2 RSP_1 RSP_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRSP_3 RSP_2 RSP_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRSP_4 RSP_3 RSP_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRSP_5 RSP_4 SCM VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRSN_1 SN RSN_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRSN_2 RSN_1 RSN_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRSN_3 RSN_2 RSN_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRSN_4 RSN_3 RSN_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRSN_5 RSN_4 SCM VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2P_1 OUTP RL2P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2P_2 RL2P_1 RL2P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2P_3 RL2P_2 RL2P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2P_4 RL2P_3 RL2P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2P_5 RL2P_4 RL2P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2P_6 RL2P_5 RL2P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2P_7 RL2P_6 L2P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2N_1 OUTN RL2N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2N_2 RL2N_1 RL2N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2N_3 RL2N_2 RL2N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2N_4 RL2N_3 RL2N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2N_5 RL2N_4 RL2N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2N_6 RL2N_5 RL2N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL2N_7 RL2N_6 L2N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6P_1 OUTP RL6P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6P_2 RL6P_1 RL6P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6P_3 RL6P_2 RL6P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6P_4 RL6P_3 RL6P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6P_5 RL6P_4 RL6P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6P_6 RL6P_5 RL6P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6P_7 RL6P_6 RL6P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6P_8 RL6P_7 RL6P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6P_9 RL6P_8 RL6P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6P_10 RL6P_9 RL6P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6P_11 RL6P_10 L6P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6N_1 OUTN RL6N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6N_2 RL6N_1 RL6N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6N_3 RL6N_2 RL6N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6N_4 RL6N_3 RL6N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6N_5 RL6N_4 RL6N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6N_6 RL6N_5 RL6N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6N_7 RL6N_6 RL6N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6N_8 RL6N_7 RL6N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6N_9 RL6N_8 RL6N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6N_10 RL6N_9 RL6N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL6N_11 RL6N_10 L6N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_1 OUTP RL10P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_2 RL10P_1 RL10P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_3 RL10P_2 RL10P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_4 RL10P_3 RL10P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_5 RL10P_4 RL10P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_6 RL10P_5 RL10P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_7 RL10P_6 RL10P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_8 RL10P_7 RL10P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_9 RL10P_8 RL10P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_10 RL10P_9 RL10P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_11 RL10P_10 RL10P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_12 RL10P_11 RL10P_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_13 RL10P_12 RL10P_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_14 RL10P_13 RL10P_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_15 RL10P_14 RL10P_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_16 RL10P_15 RL10P_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10P_17 RL10P_16 L10P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_1 OUTN RL10N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_2 RL10N_1 RL10N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_3 RL10N_2 RL10N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_4 RL10N_3 RL10N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_5 RL10N_4 RL10N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_6 RL10N_5 RL10N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_7 RL10N_6 RL10N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_8 RL10N_7 RL10N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_9 RL10N_8 RL10N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_10 RL10N_9 RL10N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_11 RL10N_10 RL10N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_12 RL10N_11 RL10N_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_13 RL10N_12 RL10N_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_14 RL10N_13 RL10N_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_15 RL10N_14 RL10N_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_16 RL10N_15 RL10N_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL10N_17 RL10N_16 L10N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_1 OUTP RL14P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_2 RL14P_1 RL14P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_3 RL14P_2 RL14P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_4 RL14P_3 RL14P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_5 RL14P_4 RL14P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_6 RL14P_5 RL14P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_7 RL14P_6 RL14P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_8 RL14P_7 RL14P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_9 RL14P_8 RL14P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_10 RL14P_9 RL14P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_11 RL14P_10 RL14P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_12 RL14P_11 RL14P_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_13 RL14P_12 RL14P_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_14 RL14P_13 RL14P_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_15 RL14P_14 RL14P_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_16 RL14P_15 RL14P_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_17 RL14P_16 RL14P_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_18 RL14P_17 RL14P_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_19 RL14P_18 RL14P_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_20 RL14P_19 RL14P_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_21 RL14P_20 RL14P_21 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_22 RL14P_21 RL14P_22 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_23 RL14P_22 RL14P_23 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_24 RL14P_23 RL14P_24 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_25 RL14P_24 RL14P_25 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_26 RL14P_25 RL14P_26 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_27 RL14P_26 RL14P_27 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14P_28 RL14P_27 L14P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_1 OUTN RL14N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_2 RL14N_1 RL14N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_3 RL14N_2 RL14N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_4 RL14N_3 RL14N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_5 RL14N_4 RL14N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_6 RL14N_5 RL14N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_7 RL14N_6 RL14N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_8 RL14N_7 RL14N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_9 RL14N_8 RL14N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_10 RL14N_9 RL14N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_11 RL14N_10 RL14N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_12 RL14N_11 RL14N_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_13 RL14N_12 RL14N_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_14 RL14N_13 RL14N_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_15 RL14N_14 RL14N_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_16 RL14N_15 RL14N_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_17 RL14N_16 RL14N_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_18 RL14N_17 RL14N_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_19 RL14N_18 RL14N_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_20 RL14N_19 RL14N_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_21 RL14N_20 RL14N_21 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_22 RL14N_21 RL14N_22 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_23 RL14N_22 RL14N_23 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_24 RL14N_23 RL14N_24 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_25 RL14N_24 RL14N_25 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_26 RL14N_25 RL14N_26 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_27 RL14N_26 RL14N_27 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL14N_28 RL14N_27 L14N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_1 OUTP RL18P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_2 RL18P_1 RL18P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_3 RL18P_2 RL18P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_4 RL18P_3 RL18P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_5 RL18P_4 RL18P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_6 RL18P_5 RL18P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_7 RL18P_6 RL18P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_8 RL18P_7 RL18P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_9 RL18P_8 RL18P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_10 RL18P_9 RL18P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_11 RL18P_10 RL18P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_12 RL18P_11 RL18P_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_13 RL18P_12 RL18P_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_14 RL18P_13 RL18P_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_15 RL18P_14 RL18P_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_16 RL18P_15 RL18P_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_17 RL18P_16 RL18P_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_18 RL18P_17 RL18P_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_19 RL18P_18 RL18P_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_20 RL18P_19 RL18P_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_21 RL18P_20 RL18P_21 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_22 RL18P_21 RL18P_22 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_23 RL18P_22 RL18P_23 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_24 RL18P_23 RL18P_24 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_25 RL18P_24 RL18P_25 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_26 RL18P_25 RL18P_26 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_27 RL18P_26 RL18P_27 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_28 RL18P_27 RL18P_28 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_29 RL18P_28 RL18P_29 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_30 RL18P_29 RL18P_30 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_31 RL18P_30 RL18P_31 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_32 RL18P_31 RL18P_32 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_33 RL18P_32 RL18P_33 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_34 RL18P_33 RL18P_34 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_35 RL18P_34 RL18P_35 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_36 RL18P_35 RL18P_36 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_37 RL18P_36 RL18P_37 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_38 RL18P_37 RL18P_38 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_39 RL18P_38 RL18P_39 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_40 RL18P_39 RL18P_40 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_41 RL18P_40 RL18P_41 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_42 RL18P_41 RL18P_42 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_43 RL18P_42 RL18P_43 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_44 RL18P_43 RL18P_44 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_45 RL18P_44 RL18P_45 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18P_46 RL18P_45 L18P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_1 OUTN RL18N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_2 RL18N_1 RL18N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_3 RL18N_2 RL18N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_4 RL18N_3 RL18N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_5 RL18N_4 RL18N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_6 RL18N_5 RL18N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_7 RL18N_6 RL18N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_8 RL18N_7 RL18N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_9 RL18N_8 RL18N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_10 RL18N_9 RL18N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_11 RL18N_10 RL18N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_12 RL18N_11 RL18N_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_13 RL18N_12 RL18N_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_14 RL18N_13 RL18N_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_15 RL18N_14 RL18N_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_16 RL18N_15 RL18N_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_17 RL18N_16 RL18N_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_18 RL18N_17 RL18N_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_19 RL18N_18 RL18N_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_20 RL18N_19 RL18N_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_21 RL18N_20 RL18N_21 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_22 RL18N_21 RL18N_22 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_23 RL18N_22 RL18N_23 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_24 RL18N_23 RL18N_24 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_25 RL18N_24 RL18N_25 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_26 RL18N_25 RL18N_26 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_27 RL18N_26 RL18N_27 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_28 RL18N_27 RL18N_28 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_29 RL18N_28 RL18N_29 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_30 RL18N_29 RL18N_30 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_31 RL18N_30 RL18N_31 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_32 RL18N_31 RL18N_32 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_33 RL18N_32 RL18N_33 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_34 RL18N_33 RL18N_34 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_35 RL18N_34 RL18N_35 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_36 RL18N_35 RL18N_36 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_37 RL18N_36 RL18N_37 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_38 RL18N_37 RL18N_38 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_39 RL18N_38 RL18N_39 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_40 RL18N_39 RL18N_40 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_41 RL18N_40 RL18N_41 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_42 RL18N_41 RL18N_42 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_43 RL18N_42 RL18N_43 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_44 RL18N_43 RL18N_44 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_45 RL18N_44 RL18N_45 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
-XRL18N_46 RL18N_45 L18N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.53
+XRSP_1 SP RSP_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRSP_2 RSP_1 RSP_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRSP_3 RSP_2 RSP_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRSP_4 RSP_3 SCM VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRSN_1 SN RSN_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRSN_2 RSN_1 RSN_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRSN_3 RSN_2 RSN_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRSN_4 RSN_3 SCM VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2P_1 OUTP RL2P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2P_2 RL2P_1 RL2P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2P_3 RL2P_2 RL2P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2P_4 RL2P_3 RL2P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2P_5 RL2P_4 RL2P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2P_6 RL2P_5 L2P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2N_1 OUTN RL2N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2N_2 RL2N_1 RL2N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2N_3 RL2N_2 RL2N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2N_4 RL2N_3 RL2N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2N_5 RL2N_4 RL2N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL2N_6 RL2N_5 L2N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL6P_1 L2P RL6P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL6P_2 RL6P_1 RL6P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL6P_3 RL6P_2 RL6P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL6P_4 RL6P_3 L6P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL6N_1 L2N RL6N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL6N_2 RL6N_1 RL6N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL6N_3 RL6N_2 RL6N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL6N_4 RL6N_3 L6N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL10P_1 L6P RL10P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL10P_2 RL10P_1 RL10P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL10P_3 RL10P_2 RL10P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL10P_4 RL10P_3 RL10P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL10P_5 RL10P_4 L10P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL10N_1 L6N RL10N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL10N_2 RL10N_1 RL10N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL10N_3 RL10N_2 RL10N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL10N_4 RL10N_3 RL10N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL10N_5 RL10N_4 L10N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14P_1 L10P RL14P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14P_2 RL14P_1 RL14P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14P_3 RL14P_2 RL14P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14P_4 RL14P_3 RL14P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14P_5 RL14P_4 RL14P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14P_6 RL14P_5 RL14P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14P_7 RL14P_6 RL14P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14P_8 RL14P_7 RL14P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14P_9 RL14P_8 L14P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14N_1 L10N RL14N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14N_2 RL14N_1 RL14N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14N_3 RL14N_2 RL14N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14N_4 RL14N_3 RL14N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14N_5 RL14N_4 RL14N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14N_6 RL14N_5 RL14N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14N_7 RL14N_6 RL14N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14N_8 RL14N_7 RL14N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL14N_9 RL14N_8 L14N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_1 L14P RL18P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_2 RL18P_1 RL18P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_3 RL18P_2 RL18P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_4 RL18P_3 RL18P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_5 RL18P_4 RL18P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_6 RL18P_5 RL18P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_7 RL18P_6 RL18P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_8 RL18P_7 RL18P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_9 RL18P_8 RL18P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_10 RL18P_9 RL18P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_11 RL18P_10 RL18P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_12 RL18P_11 RL18P_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_13 RL18P_12 RL18P_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_14 RL18P_13 RL18P_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_15 RL18P_14 RL18P_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18P_16 RL18P_15 CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_1 L14N RL18N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_2 RL18N_1 RL18N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_3 RL18N_2 RL18N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_4 RL18N_3 RL18N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_5 RL18N_4 RL18N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_6 RL18N_5 RL18N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_7 RL18N_6 RL18N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_8 RL18N_7 RL18N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_9 RL18N_8 RL18N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_10 RL18N_9 RL18N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_11 RL18N_10 RL18N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_12 RL18N_11 RL18N_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_13 RL18N_12 RL18N_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_14 RL18N_13 RL18N_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_15 RL18N_14 RL18N_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
+XRL18N_16 RL18N_15 CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
 XRDEGP_1 SINKP VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.78
 XRDEGN_1 SINKN VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.78
 XRDEGB_1 SINKB RDEGB_1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.78
@@ -292,19 +150,19 @@ XRHEAD_1 REPS RHEAD_1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.82
 XRHEAD_2 RHEAD_1 RHEAD_2 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.82
 XRHEAD_3 RHEAD_2 RHEAD_3 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.82
 XRHEAD_4 RHEAD_3 REPD VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.82
-XCS2P SP C2P sky130_fd_pr__cap_mim_m3_1 W=6.57 L=6.57
-XCS2N SN C2N sky130_fd_pr__cap_mim_m3_1 W=6.57 L=6.57
-XCS6P SP C6P sky130_fd_pr__cap_mim_m3_1 W=8.28 L=8.28
-XCS6N SN C6N sky130_fd_pr__cap_mim_m3_1 W=8.28 L=8.28
-XCS10P SP C10P sky130_fd_pr__cap_mim_m3_1 W=10.33 L=10.33
-XCS10N SN C10N sky130_fd_pr__cap_mim_m3_1 W=10.33 L=10.33
-XCS14P SP C14P sky130_fd_pr__cap_mim_m3_1 W=11.87 L=11.87
-XCS14N SN C14N sky130_fd_pr__cap_mim_m3_1 W=11.87 L=11.87
-XCS18P SP C18P sky130_fd_pr__cap_mim_m3_1 W=7.56 L=7.56
-XCS18N SN C18N sky130_fd_pr__cap_mim_m3_1 W=7.56 L=7.56
+XCS2P SP C2P sky130_fd_pr__cap_mim_m3_1 W=6.62 L=6.62
+XCS2N SN C2N sky130_fd_pr__cap_mim_m3_1 W=6.62 L=6.62
+XCS6P SP C6P sky130_fd_pr__cap_mim_m3_1 W=3.76 L=3.76
+XCS6N SN C6N sky130_fd_pr__cap_mim_m3_1 W=3.76 L=3.76
+XCS10P SP C10P sky130_fd_pr__cap_mim_m3_1 W=10.55 L=10.55
+XCS10N SN C10N sky130_fd_pr__cap_mim_m3_1 W=10.55 L=10.55
+XCS14P SP C14P sky130_fd_pr__cap_mim_m3_1 W=7.86 L=7.86
+XCS14N SN C14N sky130_fd_pr__cap_mim_m3_1 W=7.86 L=7.86
+XCS18P SP C18P sky130_fd_pr__cap_mim_m3_1 W=7.67 L=7.67
+XCS18N SN C18N sky130_fd_pr__cap_mim_m3_1 W=7.67 L=7.67
 .ends
 * pga2_decoder, written by mosaic-gain
-.subckt pga2_decoder G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SEL18 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS
+.subckt pga2_decoder G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS
 XMINVG2N G2B G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1
 XMINVG2P G2B G2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1
 XMINVG1N G1B G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1
@@ -345,6 +203,4 @@ XMINV10N SEL10 SELB10 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1
 XMINV10P SEL10 SELB10 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1
 XMINV14N SEL14 SELB14 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1
 XMINV14P SEL14 SELB14 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1
-XMINV18N SEL18 SELB18 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1
-XMINV18P SEL18 SELB18 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1
 .ends

@@ -36,9 +36,21 @@ The look-up (`mosaic_gain.tables`) takes a device, corner, L from the table and 
 
 `mosaic-gain size` (`make size`) sizes the whole stage. It searches the grid of the [sizing] table of designs/pga2.toml, biases each candidate from the gm/ID tables and the kit facts at every corner, and refuses one with less than 100 mV of saturation margin on any biased device that is not diode-connected, or with a gm-boost term 1/(gm1 gm2 ro1) above RS/10, at any corner. The best survivor gets its CS sized code by code and is predicted whole by a nodal model (numpy) at every code, loaded by a full copy of the next stage at each of its codes. The command prints the devices, the passives, the gm-boost term and VCM per corner, the least margin of every device and the predicted table, and writes build/sizing/pga2.json and pga2.md. It runs again only when one of its inputs changes. `make sizing-doc` writes the same tables to doc/sizing.md, which is committed.
 
+The stage as written has these parts besides the matched groups:
+
+| Part | Devices | Role |
+|---|---|---|
+| bias | MB0 (IBIAS diode), MB1, MBP (gate line BP), MBN, MB2 (degenerated diode, gate line BN) | mirrors of IBIAS for every current source |
+| current sources | MI1 (BP) into S, MI2 (BN) from D with a res_xhigh_po source resistor, ML (CMG) into OUT | bias of M1 and M2, high resistance at D |
+| replica | MR1 (BP), RHEAD, MR2 (M2's density), MR3 (M1's density, diode), MR4 | VCM = VGS2 plus the RHEAD drop less VSG1, brought out on VCM |
+| CMFB | pair MC1 (CMS) and MC2 (VCM) on tail MCT, diodes MCA and MCB, MCN into the diode MCP | sets the ML gate line CMG |
+| load array | one res_xhigh_po string from each output to CMS, tapped at 2, 6, 10 and 14 dB, an nfet from each tap to CMS | RL by code; no switch at 18 dB |
+| CS array | per code, a MIM plate from each S to a pfet switch, with two small pfet keepers to SCM | degeneration zero by code |
+| decoder | pga2_decoder, 40 transistors | G2 G1 G0 into SEL2 to SEL14 and SELB2 to SELB18 |
+
 `mosaic-gain tables` also measures the kit facts that the sizing needs (build/kitfacts.json): res_xhigh_po sheet and head resistance and body capacitance per width, cap_mim_m3_1 area and perimeter capacitance, each at every corner, and the threshold mismatch of both devices from 1000 instances of two sizes in the kit's tt_mm models. Every mirror is drawn in whole fingers of the tables' finger width (2.5 um nfet, 6 um pfet) and set by its finger count, because the kit's models are binned by finger width.
 
-`mosaic-gain check-op` (`make check-op`) simulates the written netlist's operating point at the 7 corners (18 dB code) and holds it against the model. The supply current must agree within 10% and the M1 margins within 60 mV, and no margin may change sign. The other margins are printed and listed when they miss.
+`mosaic-gain check-op` (`make check-op`) simulates the written netlist's operating point at the 7 corners (18 dB code) and holds it against the model. The supply current must agree within 10% and the M1 margins within 60 mV, and no margin may change sign. The other margins are printed and counted when they miss by more than 60 mV. The model copies each mirror's VGS at its own VDS and lets the CMFB move the outputs off VCM, because the first model, which held every mirror to its ratio and the outputs at VCM, missed 37 of the 224 margins.
 
 The stage's netlist, build/spice/pga2.spice, is written by `make views` from the sizing, with the matched-group cells and the gain-code decoder (pga2_decoder, static CMOS of our own) as subcircuits. A copy is committed as views/pga2.spice (`make refresh-views`), and signoff fails when the two differ.
 
@@ -128,5 +140,4 @@ These test cases fail and are kept as expected failures. They do not fail CI.
 |---|---|
 | tests/test_spec.py::test_single_pole_hand_value_as_planned | the rule gives 50.653 MHz, not the 50.6 MHz within 0.05 MHz printed in "PGA2 and its sizing tool" (section Bandwidth and stability); the rounded 51 MHz is the same |
 | tests/test_real_tables.py::test_weak_inversion_noise_near_shot_noise[pfet_01v8_lvt] | the kit's pfet_01v8_lvt gives about half of 2qI in weak inversion, where shot noise is expected |
-| tests/test_model.py::test_gain_against_load_over_degeneration | the model's gain is 2 to 9% under RL/(RS + Zs), because the model also loads RL with the output resistance of M3 and ML; a second case with that resistance agrees within 0.6% |
-| tests/test_opcheck.py::test_real_run_agrees_with_the_model | the model holds the outputs at VCM, and the simulated CMFB leaves them up to 150 mV higher, so 37 of 224 margins miss by more than 60 mV |
+| tests/test_model.py::test_gain_against_load_over_degeneration | the model's gain is several percent under RL/(RS + Zs), because the model also loads RL with the output resistance of M3 and ML and copies M2 into M3 by their gm; a second case with both agrees within 2% |
