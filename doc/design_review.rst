@@ -277,8 +277,8 @@ was not simulated for the review. The findings and what each changed:
      - None yet. The tables, the kit facts and the sign-off benches all run
        in ngspice and agree with each other, but not with the model file. A
        headroom that does not follow R(T) is left for a later step.
-     - Not built. Listed as pga2_study:resistor_tc on the pending list; a
-       crossing run with the coefficient applied is planned for step 7.
+     - Not built. It stays open under pga2_study:crossings on the pending
+       list, whose crossing runs of step 7 must apply the coefficient.
    * - CR2
      - A static decoder of minimum pfet_01v8_lvt leaks 4.5 to 6.7 uA at
        ff_125, which the 150 uA supply row cannot afford.

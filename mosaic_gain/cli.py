@@ -1,25 +1,24 @@
 from __future__ import annotations
 
 import argparse
+import hashlib
+import json
 import os
 import subprocess
 import sys
 from pathlib import Path
 
-import hashlib
-import json
-
-from mosaic_gain import facts, kitfacts, model, netlist, ngspice, opcheck, report, search, sizing, tablecheck, tables
-from mosaic_gain.kitfacts import KitFactsError
-from mosaic_gain.model import ModelError
-from mosaic_gain.sizing import SizingError
+from mosaic_gain import facts, kitfacts, netlist, ngspice, opcheck, report, search, sizing, tablecheck, tables
 from mosaic_gain.checks import LayoutCheckError, check_guard_rings
 from mosaic_gain.groups import matched_groups
+from mosaic_gain.kitfacts import KitFactsError
 from mosaic_gain.layout.groups import draw_input_pair, draw_mirror, write_gds
 from mosaic_gain.layout.primitives import LayoutError
 from mosaic_gain.lef import macro
+from mosaic_gain.model import ModelError
 from mosaic_gain.netlist import subcircuit
 from mosaic_gain.ngspice import SimulationError
+from mosaic_gain.sizing import SizingError
 from mosaic_gain.spec import SpecError, Specification, kit_folder, load_design, load_specification
 from mosaic_gain.tables import TableError
 

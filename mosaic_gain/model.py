@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from mosaic_gain.sizing import DESIGN_CORNER, GAINS, NFET, PFET, Device, SizingError, Stage
+from mosaic_gain.sizing import GAINS, NFET, PFET, Device, Stage
 from mosaic_gain.tables import BOLTZMANN, KELVIN, DevicePoint, TableError
 
 NWELL_CAPACITANCE = 0.12e-15  # F/um2 to substrate, the figure of the kit's Magic extraction rules
@@ -214,9 +214,6 @@ class Circuit:
     drive: dict[str, np.ndarray] = field(default_factory=dict)  # input node: its column (G and C parts)
     noise: list[tuple[str, str, float]] = field(default_factory=list)  # (node, node, A^2/Hz)
     transconductors: dict[str, tuple[str, str, str, float]] = field(default_factory=dict)  # name: d, g, s, gm
-
-    def index(self, node: str) -> int | None:
-        return self.nodes.get(node)
 
 
 class _Builder:

@@ -13,9 +13,6 @@ ROWS_NOT_PREDICTED = {
     "psrr": "the model is symmetric, so it sees no supply-to-differential gain without mismatch samples",
     "area": "the whole stage is not drawn yet",
 }
-UNITS = {"gain_error": "dB", "bandwidth": "MHz", "band_flatness": "dB", "peaking": "dB", "pm_local": "deg",
-         "pm_cm": "deg", "noise": "nV/rtHz", "hd3_18db": "dBc", "hd3": "dBc", "supply_current": "uA",
-         "offset": "mV"}
 
 
 def limit_text(row) -> str:

@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass
 
 from mosaic_gain.decoder import Decoder, default_decoder
 from mosaic_gain.spec import MINIMUM_FINGER, MINIMUM_LENGTH
@@ -69,13 +69,6 @@ class ResistorArray:
     load_units: tuple[int, ...]  # RL of one half, per gain: units from the output to the gain's tap
     resistors: tuple[Resistor, ...]
 
-    @property
-    def rs(self) -> float:
-        return self.source_units * self.ohms
-
-    def rl(self, gain: int) -> float:
-        return self.load_units[GAINS.index(gain)] * self.ohms
-
 
 @dataclass(frozen=True)
 class CapacitorArray:
@@ -138,12 +131,6 @@ class Stage:
             if device.name == name:
                 return device
         raise SizingError(f"no device is named {name}")
-
-    @property
-    def supply_current(self) -> float:
-        """Nominal current from VDD plus IBIAS."""
-        return self.choice.reference + sum(device.current for device in self.devices
-                                           if device.model == PFET and device.source == "VDD")
 
 
 # ROUNDING

@@ -1,15 +1,15 @@
 # mosaic-gain
 
-We design PGA2, the 2 to 18 dB programmable-gain stage of a GNSS low-IF receiver, on SKY130 at 1.5 V, together with `mosaic_gain`, the Python tool that sizes the stage, draws it and hands it over. The stage is the gm-boosted, source-degenerated amplifier of "A 2-mW 50-dB DR wideband hybrid AGC for a GNSS receiver in 65 nm CMOS" (section 3.1.1, Fig. 3), moved to the low-threshold devices nfet_01v8_lvt and pfet_01v8_lvt. One description, designs/pga2.toml, gives the SPICE netlist, the GDS (drawn with gdstk) and the LEF of every cell.
+We design PGA2, the 2 to 18 dB programmable-gain stage of a GNSS low-IF receiver, on SKY130 at 1.5 V, together with `mosaic_gain`, the Python tool that sizes the stage, draws it and hands it over. The stage is the gm-boosted, source-degenerated amplifier of "A 2-mW 50-dB DR wideband hybrid AGC for a GNSS receiver in 65 nm CMOS" (section 3.1.1, Fig. 3), moved to the low-threshold devices nfet_01v8_lvt and pfet_01v8_lvt. One description, designs/pga2.toml, and the sizing drawn from it give the SPICE netlist, the GDS (drawn with gdstk) and the LEF of every cell.
 
 ## Getting started
 
 On a fresh machine with the kit under `PDK_ROOT` and the tools below, two commands do everything:
 
-    make        # builds the gm/ID tables, every layout and netlist from source, runs our checks and the sign-off
-    make test   # builds the gm/ID tables if they are missing or stale, and runs the tests
+    make        # builds the gm/ID tables and kit facts, sizes the stage, builds every layout and netlist from source, runs our checks and the sign-off
+    make test   # builds the gm/ID tables and kit facts if they are missing or stale, and runs the tests
 
-Both first install the Python packages of requirements.txt into the `python3` on the path (set `PYTHON` to use another). CI runs `.ci/run`, which makes the same targets and prints the time of each. `JOBS=N` limits the parallel ngspice runs of the tables, which otherwise take every core.
+Both first install the Python packages of requirements.txt into the `python3` on the path (set `PYTHON` to use another). CI runs `.ci/run`, which makes the same targets and prints the time of each. `JOBS=N` limits the parallel ngspice runs of the tables and the processes of the sizing search, which otherwise take every core.
 
 The project needs these tools on the machine:
 
