@@ -609,8 +609,8 @@ def clipping_hd3(stage: Stage, op: Operating, gain: int, swing: float = 0.3) -> 
     M2 and hard clipping once M2 runs out of current. Other sources of distortion are left out."""
     rl = load_ohms(op, gain)
     rs = op.resistance["RSP"]
-    bias = stage.device("M2P").current
-    m1, m2 = op.points["M1P"], op.points["M2P"]
+    m2 = op.points["M2P"]
+    bias = m2.current
     slope = m2.current / m2.gm  # n UT in weak inversion
     term = boost(stage, op).zs * m2.gm  # 1/(gm1 rD)
     peak = swing / 2 / (2 * rl)
