@@ -54,9 +54,10 @@ def devices_table(stage: Stage, typical) -> str:
         point = typical.points.get(device.name)
         rows.append((device.name, device.model, f"{device.width:.3f}", f"{device.length:g}", device.fingers,
                      f"{device.current * 1e6:.2f}" if device.current else "switch",
-                     f"{point.gm_id:.1f}" if point else "", f"{point.saturation_margin * 1000:.0f}" if point else ""))
-    return table(("Device", "Model", "W (um)", "L (um)", "Fingers", "I (uA)", "gm/ID at tt_27", "Margin at tt_27 (mV)"),
-                 rows)
+                     f"{point.current * 1e6:.2f}" if point else "", f"{point.gm_id:.1f}" if point else "",
+                     f"{point.saturation_margin * 1000:.0f}" if point else ""))
+    return table(("Device", "Model", "W (um)", "L (um)", "Fingers", "I by ratio (uA)", "I at tt_27 (uA)",
+                  "gm/ID at tt_27", "Margin at tt_27 (mV)"), rows)
 
 
 def passives_table(stage: Stage, typical) -> str:
