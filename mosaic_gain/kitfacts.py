@@ -16,7 +16,7 @@ import numpy as np
 from mosaic_gain import ngspice
 from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.spec import Corner, kit_folder
-from mosaic_gain.tables import KIT_PREFIX, device_vector, instance, kit_digest, ngspice_version, write_atomic
+from mosaic_gain.tables import KIT_PREFIX, device_vector, instance, kit_digest, ngspice_version, read_rows, write_atomic
 
 FORMAT = 1  # raise when the stored facts or their meaning change
 MOST_JOBS = 4
@@ -411,12 +411,7 @@ def check_scaling(facts: MismatchFacts) -> None:
 
 
 def read_mismatch(path: Path, model: str, width: float, length: float, seed: int) -> MismatchSize:
-    if not path.is_file():
-        raise SimulationError(f"{path}: ngspice wrote no mismatch samples")
-    try:
-        rows = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SimulationError(f"{path}: {error}") from None
+    rows = read_rows(path, "mismatch samples")
     columns = 2 * SAMPLES * len(SAMPLED)
     if rows.shape != (1, columns):
         raise SimulationError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns, expected 1 of {columns}")

@@ -279,11 +279,8 @@ def circuit(stage: Stage, op: Operating, gain: int, next_gain: int | None = None
     for prefix, code, bias in stages:
         temperature = bias.temp + KELVIN
         for device in stage.devices:
-            if device.kind == "switch":
-                point = bias.switches[(device.name, _switch_on(device, code))]
-            elif device.name in bias.points:
-                point = bias.points[device.name]
-            else:
+            point = _point(bias, device, code)
+            if point is None:
                 continue
             _stamp_device(builder, prefix, rename, device, point, noise, transconductors,
                           gm_on=not (prefix == "" and device.name in broken))
@@ -458,11 +455,8 @@ def node_capacitance(stage: Stage, op: Operating, node: str, gain: int) -> list[
     stage's input is listed whole, though its loop bootstraps most of its gate-source part."""
     shares: dict[str, float] = {}
     for device in stage.devices:
-        if device.kind == "switch":
-            point = op.switches[(device.name, _switch_on(device, gain))]
-        elif device.name in op.points:
-            point = op.points[device.name]
-        else:
+        point = _point(op, device, gain)
+        if point is None:
             continue
         gate_bulk = max(point.cgg - point.cgs - point.cgd, 0.0)
         pairs = ((device.gate, device.source, point.cgs), (device.gate, device.drain, point.cgd),
@@ -489,6 +483,14 @@ def node_capacitance(stage: Stage, op: Operating, node: str, gain: int) -> list[
 def _switch_on(device: Device, gain: int) -> bool:
     code = device.name[3:-1] if device.name.startswith(("MSL", "MSK")) else device.name[3:]
     return code == str(gain)
+
+
+def _point(op: Operating, device: Device, gain: int) -> DevicePoint | None:
+    """A device's bias at a code: switches by their state, the rest from the operating point (None for a
+    device that a fixed common mode leaves unbiased)."""
+    if device.kind == "switch":
+        return op.switches[(device.name, _switch_on(device, gain))]
+    return op.points.get(device.name)
 
 
 def output_load(stage: Stage, op: Operating) -> float:

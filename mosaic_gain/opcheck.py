@@ -109,8 +109,8 @@ def deck(stage, design, operating: Operating, corner, models: list[str]) -> str:
     paths = device_paths(stage, design)
     cells = "".join(netlist.subcircuit(group) for group in netlist.sized_groups(stage, design))
     ports = " ".join(netlist.STAGE_PORTS)
-    # The open load branches hang on the outputs through resistor chains that carry no current, and the first
-    # Newton step finds them singular; gmin stepping from the start avoids that step.
+    # Start from gmin stepping. Without it ngspice's direct Newton iteration ends, with no warning, on points
+    # that put the outputs volts outside the rails at ss_125, ff_m40 and ff_125.
     lines = [f"* PGA2 operating point at {corner.name}, 18 dB code", *models, f".option temp={corner.temp:g}",
              ".option noopiter",
              "", cells.rstrip("\n"), "", netlist.stage_netlist(stage, "mosaic_gain.opcheck", design=design).rstrip("\n"),

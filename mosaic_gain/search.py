@@ -1,16 +1,19 @@
 from __future__ import annotations
 
+import contextlib
 import itertools
 import math
-
-import numpy as np
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import MISSING, dataclass, fields, replace
 
+import numpy as np
+
 from mosaic_gain import model, sizing
+from mosaic_gain.kitfacts import KitFactsError
 from mosaic_gain.model import Figure, ModelError, Prediction
 from mosaic_gain.sizing import GAINS, Choice, SizingError, Stage
 from mosaic_gain.spec import SpecError
-from mosaic_gain.kitfacts import KitFactsError
 from mosaic_gain.tables import TableError
 
 # Rows that the score weighs, with the size of one unit of margin. hd3 is left out, because clipping puts it
@@ -170,25 +173,24 @@ def _screen(choice: Choice) -> Candidate:
 
 def run(design, limits, tables, facts, band_edge: float, jobs: int = 1, echo=print) -> tuple[Candidate, list[Candidate]]:
     """Screen every candidate of the grid, take the best, size its CS code by code and predict it whole."""
-    import multiprocessing
-    from concurrent.futures import ProcessPoolExecutor
-
     choices = grid(design)
     echo(f"sizing: {len(choices)} candidates on {jobs} processes")
+    # The workers are forked, so they find the tables here without pickling them.
     _SHARED.update(tables=tables, facts=facts, limits=limits, edge=band_edge)
     screened: list[Candidate] = []
-    if jobs > 1:
-        with ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")) as pool:
-            for candidate in pool.map(_screen, choices, chunksize=1):
+    try:
+        with contextlib.ExitStack() as stack:
+            if jobs > 1:
+                pool = stack.enter_context(ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")))
+                results = pool.map(_screen, choices, chunksize=1)
+            else:
+                results = map(_screen, choices)
+            for candidate in results:
                 screened.append(candidate)
                 if len(screened) % 10 == 0 or len(screened) == len(choices):
                     echo(f"  screened {len(screened)} of {len(choices)}")
-    else:
-        for choice in choices:
-            screened.append(_screen(choice))
-            if len(screened) % 10 == 0 or len(screened) == len(choices):
-                echo(f"  screened {len(screened)} of {len(choices)}")
-    _SHARED.clear()
+    finally:
+        _SHARED.clear()
     admitted = [candidate for candidate in screened if not candidate.reasons]
     echo(f"  {len(admitted)} admitted, {len(screened) - len(admitted)} refused")
     if not admitted:

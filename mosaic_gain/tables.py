@@ -141,13 +141,18 @@ def deck(run: Run, library: Path) -> str:
 
 
 # READING
-def read_operating(path: Path, run: Run) -> dict[str, np.ndarray]:
+def read_rows(path: Path, what: str) -> np.ndarray:
+    """The numbers of a wrdata file, refusing a missing or garbled one."""
     if not path.is_file():
-        raise SimulationError(f"{path}: ngspice wrote no operating points")
+        raise SimulationError(f"{path}: ngspice wrote no {what}")
     try:
-        rows = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SimulationError(f"{path}: {error}") from None
+
+
+def read_operating(path: Path, run: Run) -> dict[str, np.ndarray]:
+    rows = read_rows(path, "operating points")
     columns = 2 * (2 + len(DEVICE_PARAMETERS))
     shape = (len(run.vds), len(run.vgs))
     if rows.shape != (shape[0] * shape[1], columns):

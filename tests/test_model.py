@@ -1,40 +1,19 @@
 import math
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from mosaic_gain import kitfacts, model, search, sizing, tables
+from mosaic_gain import model, search, sizing
 from mosaic_gain.model import Figure, ModelError, Worst
-from mosaic_gain.spec import load_specification
 from mosaic_gain.tables import BOLTZMANN, KELVIN
 
-ROOT = Path(__file__).resolve().parents[1]
-TYPICAL_POINT = {"rs": 900.0, "input_current": 26e-6, "input_length": 1.5, "input_area": 200, "mirror_length": 0.75}
+from conftest import typical_choice
 
 
 @pytest.fixture(scope="module")
-def real():
-    specification = load_specification(ROOT / "designs" / "pga2.toml")
-    design, limits = specification.design, specification.limits
-    # A missing or stale build fails here: 'make test' builds the tables and kit facts first.
-    table_set = tables.load(design, limits, ROOT / "build" / "tables")
-    facts = kitfacts.load(design, limits, ROOT / "build")
-    return specification, table_set, facts
-
-
-def typical_choice(design) -> sizing.Choice:
-    """A grid point that the sizing admits, with the design file's starting CS."""
-    for choice in search.grid(design):
-        if all(math.isclose(getattr(choice, name), value) for name, value in TYPICAL_POINT.items()):
-            return choice
-    raise AssertionError(f"the [sizing] grid no longer holds the point {TYPICAL_POINT}")
-
-
-@pytest.fixture(scope="module")
-def typical(real):
-    specification, table_set, facts = real
+def typical(sizing_inputs):
+    specification, table_set, facts = sizing_inputs
     corners = specification.limits.corners
     stage = search.settle(typical_choice(specification.design), table_set, facts, corners)
     operating = {name: model.operating(stage, table_set, facts, specification.limits.corner(name))

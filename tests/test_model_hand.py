@@ -1,15 +1,12 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from mosaic_gain import kitfacts, model, search, tables
+from mosaic_gain import model, search
 from mosaic_gain.model import Circuit
-from mosaic_gain.spec import load_specification
 from mosaic_gain.tables import BOLTZMANN
 
-ROOT = Path(__file__).resolve().parent.parent
 HERTZ = np.array([1e3, 1e6, 1e8])
 
 
@@ -68,12 +65,10 @@ def test_return_ratio_against_hand(sign: float) -> None:
 
 # THE STAGE
 @pytest.fixture(scope="module")
-def stage_at_typical():
-    specification = load_specification(ROOT / "designs" / "pga2.toml")
-    design, limits = specification.design, specification.limits
-    table_set = tables.load(design, limits, ROOT / "build" / "tables")
-    facts = kitfacts.load(design, limits, ROOT / "build")
-    stage = search.settle(search.grid(design)[0], table_set, facts, limits.corners)
+def stage_at_typical(sizing_inputs):
+    specification, table_set, facts = sizing_inputs
+    limits = specification.limits
+    stage = search.settle(search.grid(specification.design)[0], table_set, facts, limits.corners)
     return stage, model.operating(stage, table_set, facts, limits.corner("tt_27"))
 
 

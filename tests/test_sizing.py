@@ -5,41 +5,24 @@ from pathlib import Path
 
 import pytest
 
-from mosaic_gain import kitfacts, model, report, search, sizing, tables
+from mosaic_gain import model, report, search, sizing
 from mosaic_gain.model import Figure, Prediction
 from mosaic_gain.sizing import SizingError
-from mosaic_gain.spec import SpecError, load_specification
+from mosaic_gain.spec import SpecError
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import typical_choice
+
 CASES = Path(__file__).resolve().parent / "cases"
 KEY = "0f3c9a7e21b4d856"  # key of the sizing cases
-TYPICAL_POINT = {"rs": 900.0, "input_current": 26e-6, "input_length": 1.5, "input_area": 200, "mirror_length": 0.75}
 
 # M1 40/0.35 um at 25 uA, M2 at 17 uA and gm/ID 9, a fixed VCM of 0.55 V (review findings DR1 and DR2)
 FIRST_BUDGET = sizing.Choice(rs=1000, input_current=25e-6, mirror_current=17e-6, input_length=0.35,
                              input_area=40 * 0.35, mirror_gm_id=9, mirror_length=0.5, common_mode=0.55)
 
 
-@pytest.fixture(scope="module")
-def real():
-    specification = load_specification(ROOT / "designs" / "pga2.toml")
-    design, limits = specification.design, specification.limits
-    # A missing or stale build fails here: 'make test' builds the tables and kit facts first.
-    table_set = tables.load(design, limits, ROOT / "build" / "tables")
-    facts = kitfacts.load(design, limits, ROOT / "build")
-    return specification, table_set, facts
-
-
-def typical_choice(design) -> sizing.Choice:
-    for choice in search.grid(design):
-        if all(math.isclose(getattr(choice, name), value) for name, value in TYPICAL_POINT.items()):
-            return choice
-    raise AssertionError(f"the [sizing] grid no longer holds the point {TYPICAL_POINT}")
-
-
 # FIRST BUDGET OF THE DESIGN REVIEW
-def test_first_budget_is_refused(real) -> None:
-    specification, table_set, facts = real
+def test_first_budget_is_refused(sizing_inputs) -> None:
+    specification, table_set, facts = sizing_inputs
     stage = sizing.build(FIRST_BUDGET, table_set, facts)
     points, failures = model.operating_points(stage, table_set, facts, specification.limits.corners)
     reasons = failures + model.refusals(stage, points)
@@ -52,8 +35,8 @@ def test_first_budget_is_refused(real) -> None:
     assert any(re.match(r"saturation margin of M1[PN] at (tt|ss|ff)_125 ", reason) for reason in reasons)
 
 
-def test_first_budget_evaluation_is_refused(real) -> None:
-    specification, table_set, facts = real
+def test_first_budget_evaluation_is_refused(sizing_inputs) -> None:
+    specification, table_set, facts = sizing_inputs
     candidate = search.evaluate(FIRST_BUDGET, table_set, facts, specification.limits,
                                 specification.design.band.upper_edge_mhz)
     print("evaluation refused for:", *candidate.reasons, sep="\n  ")
@@ -62,8 +45,8 @@ def test_first_budget_evaluation_is_refused(real) -> None:
     assert candidate.prediction is None
 
 
-def test_corner_without_operating_point_is_refused(real) -> None:
-    specification, table_set, facts = real
+def test_corner_without_operating_point_is_refused(sizing_inputs) -> None:
+    specification, table_set, facts = sizing_inputs
     corners = specification.limits.corners
     # A fixed 0.8 V common mode leaves MI1 no VDS at the cold corners while tt_27 still biases.
     choice = replace(typical_choice(specification.design), common_mode=0.8)
@@ -84,8 +67,8 @@ def design_with(specification, **changes):
     return replace(specification.design, sizing={key: value for key, value in table.items() if value is not None})
 
 
-def test_grid_of_design_file(real) -> None:
-    specification, _, _ = real
+def test_grid_of_design_file(sizing_inputs) -> None:
+    specification, _, _ = sizing_inputs
     table = specification.design.sizing
     choices = search.grid(specification.design)
     assert len(choices) == math.prod(len(value) for key, value in table.items()
@@ -101,8 +84,8 @@ def test_grid_of_design_file(real) -> None:
     ({"mirror_gm_id": "16"}, "positive"),
     ({"input_area": []}, "empty list"),
 ], ids=["unknown key", "missing rs", "negative rs", "zero rs", "text", "empty list"])
-def test_grid_refuses_bad_sizing_table(real, changes: dict, message: str) -> None:
-    specification, _, _ = real
+def test_grid_refuses_bad_sizing_table(sizing_inputs, changes: dict, message: str) -> None:
+    specification, _, _ = sizing_inputs
     with pytest.raises(SpecError, match=message):
         search.grid(design_with(specification, **changes))
 
@@ -111,8 +94,8 @@ def test_grid_refuses_bad_sizing_table(real, changes: dict, message: str) -> Non
     pytest.param(0.5, id="number"),
     pytest.param([0.5, 0.5, 0.5], id="three codes"),
 ])
-def test_grid_refuses_bad_capacitance_scale(real, scale) -> None:
-    specification, _, _ = real
+def test_grid_refuses_bad_capacitance_scale(sizing_inputs, scale) -> None:
+    specification, _, _ = sizing_inputs
     with pytest.raises(SpecError):
         search.grid(design_with(specification, capacitance_scale=scale))
 
@@ -195,14 +178,14 @@ def prediction(limits, missing: str | None = None) -> Prediction:
     return Prediction(figures, [], [], {})
 
 
-def test_predicted_rows_cover_every_row(real) -> None:
-    limits = real[0].limits
+def test_predicted_rows_cover_every_row(sizing_inputs) -> None:
+    limits = sizing_inputs[0].limits
     rows = report.predicted_rows(prediction(limits), limits)
     assert [row[0] for row in rows] == [row.name for row in limits.rows]
     assert all(row[6].startswith("meets") or row[2] == "not predicted" for row in rows)
 
 
-def test_predicted_rows_refuse_missing_figure(real) -> None:
-    limits = real[0].limits
+def test_predicted_rows_refuse_missing_figure(sizing_inputs) -> None:
+    limits = sizing_inputs[0].limits
     with pytest.raises(SizingError, match="no figure for row noise"):
         report.predicted_rows(prediction(limits, missing="noise"), limits)
