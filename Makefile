@@ -4,10 +4,10 @@ export PIP_BREAK_SYSTEM_PACKAGES := 1
 TOOL = $(PYTHON) -m mosaic_gain.cli
 CELLS = pga2_input_pair pga2_mirror
 
-.PHONY: all setup spec tables check-tables facts size sizing-doc check-op views refresh-views gds check-rings signoff test pictures
+.PHONY: all setup spec tables check-tables facts size sizing-doc check-op prediction prediction-doc check-codes views refresh-views gds check-rings signoff test pictures
 
 # MAIN JOB
-all: setup spec check-tables size check-op views check-rings signoff
+all: setup spec check-tables size check-op views check-rings signoff check-codes prediction
 
 setup: build/.setup
 
@@ -42,6 +42,19 @@ sizing-doc: size
 
 check-op: size
 	$(TOOL) check-op $(JOBS_FLAG)
+
+# PREDICTION AGAINST THE BENCHES
+# Reads the bench logs of the last signoff run. A missing or garbled log fails the target, and a figure outside its
+# tolerance is only listed.
+prediction: size
+	$(TOOL) compare --logs build/signoff/pga2/spec
+
+prediction-doc: size
+	$(TOOL) compare --logs build/signoff/pga2/spec --doc doc/prediction.md
+
+# The output common mode through the op bench's code steps (review finding DR9), from the same logs.
+check-codes:
+	$(TOOL) check-codes
 
 # VIEWS
 views: size

@@ -14,21 +14,20 @@ table shows, and no requirement was eased.
 
 A second review of the same plan added cases SR1 to SR3. It was made by reading
 only, and nothing was simulated for it. The figures of SR1 and SR2 come from
-the small-signal half circuit given with each case and are not yet confirmed on
-the stage. At this step the project contains its skeleton, the two matched-group
+the small-signal half circuit given with each case. On the stage the benches
+confirm the effect of the load stage in SR1, and find the common-mode local
+loop of SR2 with more margin than the differential one. At this step the project contains its skeleton, the two matched-group
 cells pga2_input_pair (the M1 quad) and pga2_mirror (the M2 and M3 row), which
 signoff run checks in DRC and LVS, our guard-ring check, and the gm/ID tables
 of both devices at the seven corners. The device figures of DR1 to DR3 are set
-beside those of the tables in "Device facts from the gm/ID tables". No bench,
-The sizing, its nodal model and the netlist of the whole stage exist (step 3),
-and no bench of the stage exists yet. Of the tests in the last column, only the
-step 3 parts are built: the margin and gm-boost refusals at the seven corners
-with the unit case of the first hand budget (DR1, DR2), and the model's loading
-of the output by a full copy of the next stage at each of its codes and its
-common-mode local loop (SR1, SR2), which the sizing holds at every code. The
-other tests belong to the step of the work given in parentheses, numbered as in
-the section "Order of work" of "PGA2 and its sizing tool", and have not been
-built or run.
+beside those of the tables in "Device facts from the gm/ID tables". The
+sizing, its nodal model and the netlist of the whole stage exist (step 3), and
+so do the ac, stb, noise and op benches of the stage on its schematic (step 4).
+Their figures in the last column come from signoff run at all seven corners,
+as described in "PGA2 testbenches". The HD3, offset and PSRR benches, the
+layout of the whole stage and its extraction are not built, and the other
+tests belong to the step of the work given in parentheses, numbered as in the
+section "Order of work" of "PGA2 and its sizing tool".
 
 Findings
 --------
@@ -53,8 +52,9 @@ Findings
        inversion to lower VGS2. The tool refuses a sizing with less than
        100 mV of saturation margin on any device at any corner or crossing run.
      - Margin check at the seven corners with a unit case that must refuse a
-       fixed 0.55 V (step 3). The op bench printing VSD of M1 and of MI1
-       (step 4).
+       fixed 0.55 V (step 3). The op bench prints VSD of M1 and of MI1 at
+       every code and corner on the schematic. The least VSD is 419 mV for
+       M1 (ff_m40) and 365 mV for MI1 (ss_m40).
    * - DR2
      - The starting sizing fails the gm-boost refusal about six times over.
        With M1 at L = 0.35 um, gm1 ro1 is 8 to 11 and 1/(gm1 gm2 ro1) is
@@ -66,7 +66,9 @@ Findings
        evaluated at all corners, the rD term is reported beside it, and the
        nominal Zs is folded into RL.
      - Unit case with the first budget, which the tool must refuse (step 3).
-       The ac bench, gain_error at all codes (step 4).
+       The ac bench on the schematic gives gain_error from -0.28 to +1.17 dB.
+       The 6 dB code misses at every corner (+1.17 dB at ss_125), and the
+       other codes hold the row.
    * - DR3
      - Noise at 125 C is 17 to 19 nV/rtHz against 15 nV/rtHz. nfet_01v8_lvt
        has a gamma of 1.4 to 2.6 at 4 MHz rather than 0.8, and the MI2 term
@@ -77,8 +79,9 @@ Findings
        model sums all sources by nodal analysis. MI2 is degenerated and the
        current saved goes into M1. The plan no longer claims that the budget
        closes, and the sizing must show it.
-     - The noise bench at tt_125 and ss_125, compared with the predicted
-       noise (step 4).
+     - The noise bench on the schematic gives 15.97 nV/rtHz at tt_125 and
+       16.00 nV/rtHz at ss_125, where the model predicts 18.71 and
+       18.83 nV/rtHz. The row misses, worst at ff_125 (16.08 nV/rtHz).
    * - DR4
      - Offset 3 sigma is about 14 mV against 5 mV. With the kit's threshold
        mismatch (10.89 mV um for pfet_01v8_lvt), M1 at 40/0.35 has a sigma of
@@ -114,8 +117,9 @@ Findings
      - The loop is sized at its slowest corner without counting on CS. CD has
        a budget per device in the model. The extra offset area goes into M1
        and not into M2 and M3, because they load D.
-     - The ac bench at ff_125 and ss_m40 at all codes, on the schematic
-       (step 4) and after extraction (step 6).
+     - The ac bench at all codes and corners on the schematic. band_flatness
+       is +0.31 dB at ff_125 and +0.42 dB at ss_125 (18 dB), so the band now
+       rises instead of falling. After extraction (step 6) not run yet.
    * - DR7
      - An unstable or peaking stage could pass all rows. Above
        1/(2 pi RS CS) the loop gain has two integrators. With that zero near
@@ -126,9 +130,11 @@ Findings
      - serious
      - Three binding rows were added to the specification (peaking of at most
        1 dB, and pm_local and pm_cm of at least 45 deg, at all codes).
-     - The stb bench at all corners, on the schematic (step 4) and on the
-       extracted netlist (step 6). The doubled-CS fault, which must fail
-       pm_local or peaking (step 6).
+     - The stb bench at all corners on the schematic gives pm_local of at
+       least 70.2 deg and pm_cm of at least 58.9 deg (both at ss_m40). The
+       ac bench gives up to 2.43 dB of peaking (ss_m40, 10 dB), which fails
+       its row. The extracted netlist (step 6) and the doubled-CS fault are
+       not run yet.
    * - DR8
      - Two planted faults would not be caught as first written. RS is
        derived, and a patch of RS in the design file moves RL with it and
@@ -138,8 +144,11 @@ Findings
      - The RS fault patches the derived RS after RL is fixed, rebuilds the
        views on relative paths and must fail gain_error. The CS via fault
        removes all via3 cuts of one CS plate and must fail LVS.
-     - The fault check of signoff run on each landing, with the RS fault
-       (step 4) and the CS via fault (step 5).
+     - The RS fault is in place and moves every gain down by 3.7 to 3.9 dB
+       in the ac bench. Because gain_error already misses on the clean
+       schematic, signoff counts no catch, and the fault stays on the
+       pending list until the row passes. The CS via fault (step 5) is not
+       built.
    * - DR9
      - The CMFB sense node CMS floats when no code is asserted. A one-hot
        code at all zeros (at reset or during a break-before-make change)
@@ -149,8 +158,11 @@ Findings
      - The code is a 3-bit binary word decoded inside the stage by our
        transistor-level decoder, which always closes one load branch. Codes
        4 to 7 select 18 dB.
-     - An op run at all eight codes, and a transient stepping through the
-       codes that must hold the output common mode within 50 mV (step 5).
+     - The op bench at all eight codes, and its transient from code 0 to 7
+       and back, 0.5 us a code. From 100 ns after each step the output
+       common mode stays within 0.11 mV at every corner, which our
+       check-codes command holds to 50 mV. The edges themselves give glitches
+       of 156 to 228 mV (BR1).
    * - DR10
      - HD3 at 2, 6 and 10 dB (and nearly at 14 dB) is out of reach by hard
        clipping. At 300 mVpp the peak current per half is 75 mV/RL (59.5,
@@ -182,8 +194,12 @@ Findings
        stage at each of its codes, in place of a fixed capacitance, and the
        sizing must hold the ac rows at the worst of them.
      - The model loads the DUT with a copy of the next stage at each of its
-       five codes (step 3). The ac bench with xnext on its own code (step 4),
-       following the first rule below, is not built yet.
+       five codes (step 3). The ac bench runs all 25 pairs at every corner.
+       At ss_m40 and 10 dB the load stage's code moves peaking from 2.10 to
+       2.43 dB, and each ac row is held at all 25 pairs. In a one-off run
+       without the load stage (not kept) the DUT showed no peaking at any
+       code at tt_27, so the input of the next stage makes the peaking that
+       fails its row.
    * - SR2
      - pm_local can pass while the common-mode local loop has half the
        margin. RS and CS carry only differential current. In common mode the
@@ -198,8 +214,9 @@ Findings
        budget, and the sizing must hold 45 deg in both modes.
      - The model's return ratio of the M2 pair with differential and
        common-mode injection, the M1 n-well capacitance in the budget (step 3).
-       The stb bench breaking both halves together (step 4), following the
-       second rule below, is not built yet.
+       The stb bench breaks both halves together. The common-mode loop has
+       78.8 deg or more and the differential loop 70.2 deg or more at every
+       corner and pair, against 35.4 deg in the model (BR3).
    * - SR3
      - The HD3 benches test below 300 mVpp whenever the gain is low, because
        the input is set from the nominal gain. At a corner where the 18 dB
@@ -215,8 +232,8 @@ Findings
 Rules for the later benches
 ---------------------------
 
-No bench of the second review's cases is built yet. The benches of
-step 4 must follow these rules.
+The ac and stb benches of step 4 follow the first two rules. The HD3
+benches are not built yet and must follow the third.
 
 - The load stage xnext is driven from code sources of its own, apart from
   those of xdut. The ac bench runs each DUT code with xnext at each of its five
@@ -332,3 +349,59 @@ The reviewer also noted that the CS switch has its highest resistance at
 ff_125 once the resistor coefficient is applied, and that the switch sources
 on CMS add a pole near 190 MHz to the common-mode sense path. The model holds
 every switch's capacitance on CMS; the first note waits on CR1.
+
+Findings of the benches
+-----------------------
+
+The benches of step 4 found the following on the schematic. None of them was
+reviewed by a reviewer outside the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - BR1
+     - Each code step puts a common-mode glitch of 156 to 228 mV on the
+       outputs (worst at ff_m40). In a one-off run at tt_27 it stayed more
+       than 50 mV away for up to 12 ns after the edge. The load switches are
+       up to 68 um wide, and their gate charge lands on the output strings.
+     - moderate
+     - None yet. From 100 ns after each step the common mode holds within
+       0.11 mV, which is what DR9 asks. Whether the chain can take the glitch
+       is a question for the gain loop of phase 2.
+     - The op bench prints cm_glitch_mv at every corner, and check-codes
+       lists it.
+   * - BR2
+     - The output common mode sits 59 to 88 mV above VCM at every corner
+       (88 mV at ff_125), so the next stage does not sit at its own replica
+       point and its M1 loses that much of its headroom.
+     - moderate
+     - None yet.
+     - The op bench prints output_cm_mv and vcm_mv at every code and corner.
+   * - BR3
+     - The nodal model is pessimistic where the sizing leans on it. Its
+       bandwidth is 22 to 50% below the ac bench at every pair, its noise 17
+       to 20% above the noise bench, and its common-mode local loop has
+       35.4 deg against at least 78.8 deg in the stb bench. The gain agrees
+       within 0.04 dB. The sizing tuned CS against the lower bandwidth, and
+       the stage shows more peaking than predicted.
+     - serious
+     - None yet. The comparison is kept in "PGA2 model against the
+       benches", and each miss is listed there.
+     - mosaic-gain compare at tt_27, ss_m40 and ff_125 after each signoff
+       run in CI.
+   * - BR4
+     - The stage's netlist gave no source and drain geometry, so ngspice
+       took none of the junction area that the gm/ID tables were swept with.
+       The schematic was faster than the sizing assumed (127 against 144 MHz
+       at tt_27, 2 dB, after and before).
+     - moderate
+     - Fixed. The netlist writer gives ad, as, pd and ps by the rule of the
+       tables. LVS drops these properties.
+     - tests/test_stage_netlist.py and tests/test_views.py check the
+       geometry on every transistor line.

@@ -8,7 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from mosaic_gain import facts, kitfacts, netlist, ngspice, opcheck, report, search, sizing, tablecheck, tables
+from mosaic_gain import (codesteps, facts, kitfacts, netlist, ngspice, opcheck, prediction, report, search, sizing,
+                         tablecheck, tables)
 from mosaic_gain.checks import LayoutCheckError, check_guard_rings
 from mosaic_gain.groups import matched_groups
 from mosaic_gain.kitfacts import KitFactsError
@@ -232,6 +233,37 @@ def write_facts(design_path: Path, out: Path, doc: Path, jobs: int | None) -> in
     return 0
 
 
+def compare_prediction(design_path: Path, out: Path, folders: list[Path], doc: Path | None) -> int:
+    corner_list = prediction.corners(load_specification(design_path).limits)
+    logs = prediction.read_logs(folders, corner_list)
+    stage, specification, table_set, kit = sized_stage(design_path, out)
+    figures = prediction.predicted(stage, table_set, kit, specification, corner_list)
+    comparisons = prediction.compare(figures, logs, [corner.name for corner in corner_list])
+    text = prediction.report(comparisons)
+    print(text, end="")
+    misses = [item for item in comparisons if item.miss]
+    print(f"prediction: {len(comparisons)} comparisons at {len(corner_list)} corners, {len(misses)} outside "
+          f"tolerance (listed, not failing)")
+    if doc:
+        command = " ".join(["mosaic-gain compare", *(f"--logs {folder}" for folder in folders), f"--doc {doc}"])
+        doc.parent.mkdir(parents=True, exist_ok=True)
+        doc.write_text(prediction.document(text, command, origin(), logs))
+        print(f"wrote {doc}")
+    return 0
+
+
+def check_codes(design_path: Path, folder: Path) -> int:
+    limits = load_specification(design_path).limits
+    logs = codesteps.read_op_logs(folder, limits.corners)
+    print(codesteps.report(logs), end="")
+    failed = [log.corner for log in logs if not log.passed]
+    if failed:
+        print(f"code steps FAIL: the output common mode leaves {codesteps.HELD_LIMIT:g} mV at {', '.join(failed)}")
+        return 1
+    print(f"code steps: the output common mode holds within {codesteps.HELD_LIMIT:g} mV at {len(logs)} corners")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="mosaic-gain")
     parser.add_argument("--design", type=Path, default=Path("designs/pga2.toml"))
@@ -252,6 +284,14 @@ def main(argv: list[str] | None = None) -> int:
             command.add_argument("--doc", type=Path, default=Path("doc"))
         if name == "size":
             command.add_argument("--doc", type=Path, default=None, help="also write this document of the sizing")
+    comparer = commands.add_parser("compare", help="hold the model's gain, bandwidth and noise against the bench logs")
+    comparer.add_argument("--logs", type=Path, action="append", default=None,
+                          help="folder of <bench>/<corner>/run.log, once or once per bench "
+                               "(default: signoff/pga2/spec under the build folder)")
+    comparer.add_argument("--doc", type=Path, default=None, help="also write this document of the comparison")
+    stepper = commands.add_parser("check-codes", help="hold the op bench's code-step transient at every corner")
+    stepper.add_argument("--logs", type=Path, default=None,
+                         help="folder of op/<corner>/run.log (default: signoff/pga2/spec under the build folder)")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
@@ -282,11 +322,16 @@ def main(argv: list[str] | None = None) -> int:
             table_set = tables.load(specification.design, specification.limits, arguments.build / "tables")
             check_tables(specification, table_set, arguments.build, arguments.jobs)
             return 0
+        if arguments.command == "compare":
+            folders = arguments.logs or [arguments.build / "signoff" / "pga2" / "spec"]
+            return compare_prediction(arguments.design, arguments.build, folders, arguments.doc)
+        if arguments.command == "check-codes":
+            return check_codes(arguments.design, arguments.logs or arguments.build / "signoff" / "pga2" / "spec")
         if arguments.command == "facts":
             return write_facts(arguments.design, arguments.build, arguments.doc, arguments.jobs)
         return check_rings(arguments.design, arguments.build)
     except (SpecError, LayoutError, LayoutCheckError, TableError, SimulationError, KitFactsError, SizingError,
-            ModelError, netlist.NetlistError, opcheck.OpCheckError) as error:
+            ModelError, netlist.NetlistError, opcheck.OpCheckError, prediction.PredictionError) as error:
         print(f"mosaic-gain: {error}", file=sys.stderr)
         return 2
 

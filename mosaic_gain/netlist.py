@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import replace
 from typing import TYPE_CHECKING
 
-from mosaic_gain import groups
+from mosaic_gain import groups, tables
 from mosaic_gain.groups import MatchedGroup
 from mosaic_gain.spec import Design, GroupChoice
 
@@ -17,11 +17,18 @@ def number(value: float) -> str:
     return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
+def diffusion(width: float, fingers: int) -> str:
+    """Source and drain geometry as the gm/ID tables take it, so the schematic carries the junction capacitance
+    that the sizing counted. LVS drops these properties."""
+    return " ".join(f"{key}={number(value)}" for key, value in tables.diffusion(width, fingers).items())
+
+
 def subcircuit(group: MatchedGroup, origin: str = "designs/pga2.toml") -> str:
     lines = [f"* {group.cell}, written by mosaic-gain from {origin}", f".subckt {group.cell} {' '.join(group.ports)}"]
     for device in group.devices:
         lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {KIT_PREFIX}{device.model} "
-                     f"L={number(device.length)} W={number(device.width)} nf={device.fingers}")
+                     f"L={number(device.length)} W={number(device.width)} nf={device.fingers} "
+                     f"{diffusion(device.width, device.fingers)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -111,7 +118,7 @@ def stage_netlist(stage: Stage, origin: str, *, design: Design) -> str:
         if device.name not in grouped:
             lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
                          f"{KIT_PREFIX}{device.model} L={number(device.length)} W={number(device.width)} "
-                         f"nf={device.fingers}")
+                         f"nf={device.fingers} {diffusion(device.width, device.fingers)}")
 
     # RESISTORS
     # Every unit sits on the substrate, so its body terminal is VSS.

@@ -52,7 +52,8 @@ def run(deck: str, folder: Path, name: str = "deck") -> str:
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exited with {result.returncode}, see {name}.log")
-    if failure := next((line for line in log.splitlines() if FAILURES.search(line)), None):
+    # A printed figure such as gain_error_db = 0.1 is the deck's own output, never an ngspice failure.
+    if failure := next((line for line in log.splitlines() if FAILURES.search(line) and not VALUE.match(line)), None):
         raise SimulationError(f"{path}: ngspice says '{failure.strip()}', see {name}.log")
     return log
 

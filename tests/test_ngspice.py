@@ -48,6 +48,18 @@ def test_failing_control_command(tmp_path) -> None:
         ngspice.run(DIVIDER.format(command="alter vnone dc = 2"), tmp_path, "alter")
 
 
+def test_figure_named_error_runs(tmp_path) -> None:
+    log = ngspice.run(DIVIDER.format(command="let gain_error_db = v(out)\nprint gain_error_db"), tmp_path, "figure")
+
+    assert ngspice.read_values(log, ("gain_error_db",), "figure.log") == {"gain_error_db": pytest.approx(0.75)}
+
+
+def test_error_beside_figure_still_fails(tmp_path) -> None:
+    with pytest.raises(SimulationError, match="vector nothing is not available"):
+        ngspice.run(DIVIDER.format(command="let gain_error_db = v(out)\nprint gain_error_db\nprint nothing"),
+                    tmp_path, "figure")
+
+
 # FAILURE LINES
 # Lines as ngspice-45 prints them.
 

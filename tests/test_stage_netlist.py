@@ -8,6 +8,7 @@ import pytest
 from mosaic_gain import decoder, groups, netlist, sizing, tables
 from mosaic_gain.netlist import KIT_PREFIX, NetlistError, group_choices, stage_netlist
 from mosaic_gain.spec import load_specification
+from mosaic_gain.tables import diffusion
 
 ROOT = Path(__file__).resolve().parents[1]
 ORIGIN = "designs/pga2.toml"
@@ -142,7 +143,10 @@ def test_transistor_lines(text, stage) -> None:
         words = lines[f"X{device.name}"]
         assert words[1:6] == [device.drain, device.gate, device.source, device.bulk, f"{KIT_PREFIX}{device.model}"]
         values = dict(word.split("=") for word in words[6:])
-        assert set(values) == {"L", "W", "nf"}
+        assert set(values) == {"L", "W", "nf", "ad", "as", "pd", "ps"}
+        geometry = diffusion(device.width, device.fingers)
+        for key in ("ad", "as", "pd", "ps"):
+            assert float(values[key]) == pytest.approx(geometry[key], abs=1e-4)
         assert float(values["L"]) == pytest.approx(device.length, abs=1e-4)
         assert float(values["W"]) == pytest.approx(device.width, abs=1e-4)
         assert int(values["nf"]) == device.fingers

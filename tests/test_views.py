@@ -15,6 +15,7 @@ from mosaic_gain.layout.primitives import RING_WIDTH, Box, Canvas, LayoutError, 
 from mosaic_gain.lef import macro
 from mosaic_gain.netlist import KIT_PREFIX, sized_groups, subcircuit
 from mosaic_gain.spec import SpecError, load_design
+from mosaic_gain.tables import diffusion
 
 REAL_DESIGN = Path(__file__).resolve().parents[1] / "designs" / "pga2.toml"
 GARBLED_DESIGN = Path(__file__).resolve().parent / "cases" / "design_garbled.toml"
@@ -63,7 +64,10 @@ def test_subcircuit_lines(design, make) -> None:
         assert words[:6] == [f"X{device.name}", device.drain, device.gate, device.source, device.bulk,
                              f"{KIT_PREFIX}{device.model}"]
         values = dict(word.split("=") for word in words[6:])
-        assert set(values) == {"L", "W", "nf"}
+        assert set(values) == {"L", "W", "nf", "ad", "as", "pd", "ps"}
+        geometry = diffusion(device.width, device.fingers)
+        for key in ("ad", "as", "pd", "ps"):
+            assert float(values[key]) == pytest.approx(geometry[key], abs=1e-4)
         assert float(values["L"]) == device.length
         assert float(values["W"]) == device.width
         assert int(values["nf"]) == device.fingers

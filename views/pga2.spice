@@ -3,51 +3,51 @@
 XPAIR INP INN SP SN DP DN VSS pga2_input_pair
 XMIRROR DP DN SP SN OUTP OUTN VSS pga2_mirror
 XDECODER G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS pga2_decoder
-XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=7.5 nf=3
-XMB1 BP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=2
-XMR4 VCM IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1
-XMBP BP BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=2
-XMBN BN BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=2
-XMB2 BN BN SINKB VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1
-XMI2P DP BN SINKP VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=8
-XMI2N DN BN SINKN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=8
-XMI1P SP BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=144 nf=24
-XMI1N SN BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=144 nf=24
-XMR1 REPS BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=18 nf=3
-XMR2 REPD REPD VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2.5 nf=1
-XMR3 VCM VCM REPS REPS sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1
-XMCT CT BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 nf=5
-XMC1 CA CMS CT CT sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1
-XMC2 CB VCM CT CT sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1
-XMCA CA CA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2.5 nf=1
-XMCB CB CB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2.5 nf=1
-XMCN CMG CA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2.5 nf=1
-XMCP CMG CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1
-XMLP OUTP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=18 nf=3
-XMLN OUTN CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=18 nf=3
-XMSL2P L2P SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=67.9 nf=28
-XMSL2N L2N SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=67.9 nf=28
-XMSL6P L6P SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40.715 nf=17
-XMSL6N L6N SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40.715 nf=17
-XMSL10P L10P SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=27.115 nf=11
-XMSL10N L10N SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=27.115 nf=11
-XMSL14P L14P SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16.975 nf=7
-XMSL14N L14N SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16.975 nf=7
-XMSC2 C2P SELB2 C2N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.855 nf=1
-XMSK2P C2P SELB2 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSK2N C2N SELB2 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSC6 C6P SELB6 C6N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.285 nf=1
-XMSK6P C6P SELB6 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSK6N C6N SELB6 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSC10 C10P SELB10 C10N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=9.63 nf=2
-XMSK10P C10P SELB10 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSK10N C10N SELB10 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSC14 C14P SELB14 C14N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5.395 nf=1
-XMSK14P C14P SELB14 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSK14N C14N SELB14 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSC18 C18P SELB18 C18N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5.14 nf=1
-XMSK18P C18P SELB18 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
-XMSK18N C18N SELB18 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1
+XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=7.5 nf=3 ad=1.35 as=1.35 pd=8.58 ps=8.58
+XMB1 BP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=2 ad=0.9 as=0.9 pd=5.72 ps=5.72
+XMR4 VCM IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.45 as=0.45 pd=2.86 ps=2.86
+XMBP BP BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=2 ad=2.16 as=2.16 pd=12.72 ps=12.72
+XMBN BN BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=12 nf=2 ad=2.16 as=2.16 pd=12.72 ps=12.72
+XMB2 BN BN SINKB VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.45 as=0.45 pd=2.86 ps=2.86
+XMI2P DP BN SINKP VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=8 ad=3.6 as=3.6 pd=22.88 ps=22.88
+XMI2N DN BN SINKN VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=20 nf=8 ad=3.6 as=3.6 pd=22.88 ps=22.88
+XMI1P SP BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=144 nf=24 ad=25.92 as=25.92 pd=152.64 ps=152.64
+XMI1N SN BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=144 nf=24 ad=25.92 as=25.92 pd=152.64 ps=152.64
+XMR1 REPS BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=18 nf=3 ad=3.24 as=3.24 pd=19.08 ps=19.08
+XMR2 REPD REPD VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.75 W=2.5 nf=1 ad=0.45 as=0.45 pd=2.86 ps=2.86
+XMR3 VCM VCM REPS REPS sky130_fd_pr__pfet_01v8_lvt L=1.5 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
+XMCT CT BP VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=30 nf=5 ad=5.4 as=5.4 pd=31.8 ps=31.8
+XMC1 CA CMS CT CT sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
+XMC2 CB VCM CT CT sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
+XMCA CA CA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2.5 nf=1 ad=0.45 as=0.45 pd=2.86 ps=2.86
+XMCB CB CB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2.5 nf=1 ad=0.45 as=0.45 pd=2.86 ps=2.86
+XMCN CMG CA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2.5 nf=1 ad=0.45 as=0.45 pd=2.86 ps=2.86
+XMCP CMG CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
+XMLP OUTP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=18 nf=3 ad=3.24 as=3.24 pd=19.08 ps=19.08
+XMLN OUTN CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=18 nf=3 ad=3.24 as=3.24 pd=19.08 ps=19.08
+XMSL2P L2P SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=67.9 nf=28 ad=12.222 as=12.222 pd=77.98 ps=77.98
+XMSL2N L2N SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=67.9 nf=28 ad=12.222 as=12.222 pd=77.98 ps=77.98
+XMSL6P L6P SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40.715 nf=17 ad=7.3287 as=7.3287 pd=46.835 ps=46.835
+XMSL6N L6N SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40.715 nf=17 ad=7.3287 as=7.3287 pd=46.835 ps=46.835
+XMSL10P L10P SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=27.115 nf=11 ad=4.8807 as=4.8807 pd=31.075 ps=31.075
+XMSL10N L10N SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=27.115 nf=11 ad=4.8807 as=4.8807 pd=31.075 ps=31.075
+XMSL14P L14P SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16.975 nf=7 ad=3.0555 as=3.0555 pd=19.495 ps=19.495
+XMSL14N L14N SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=16.975 nf=7 ad=3.0555 as=3.0555 pd=19.495 ps=19.495
+XMSC2 C2P SELB2 C2N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.855 nf=1 ad=0.6939 as=0.6939 pd=4.215 ps=4.215
+XMSK2P C2P SELB2 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK2N C2N SELB2 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC6 C6P SELB6 C6N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.285 nf=1 ad=0.2313 as=0.2313 pd=1.645 ps=1.645
+XMSK6P C6P SELB6 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK6N C6N SELB6 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC10 C10P SELB10 C10N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=9.63 nf=2 ad=1.7334 as=1.7334 pd=10.35 ps=10.35
+XMSK10P C10P SELB10 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK10N C10N SELB10 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC14 C14P SELB14 C14N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5.395 nf=1 ad=0.9711 as=0.9711 pd=5.755 ps=5.755
+XMSK14P C14P SELB14 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK14N C14N SELB14 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC18 C18P SELB18 C18N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5.14 nf=1 ad=0.9252 as=0.9252 pd=5.5 ps=5.5
+XMSK18P C18P SELB18 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK18N C18N SELB18 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
 XRSP_1 SP RSP_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
 XRSP_2 RSP_1 RSP_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55
 XRSP_3 RSP_2 RSP_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.55

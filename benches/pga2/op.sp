@@ -1,0 +1,63 @@
+* PGA2 op bench: supply current at every code, M1 and MI1 headroom, and the output common mode through code steps
+
+* SUPPLIES
+* IBIAS is drawn from the stage's own supply, so idd_ua counts the reference current.
+vdd VDD 0 dc {vdd}
+vnext NEXT 0 dc {vdd}
+vss VSS 0 dc 0
+ibias VDD IBIAS dc 5u
+inext NEXT NIBIAS dc 5u
+
+* INPUT
+vinp INP VCM dc 0
+vinn INN VCM dc 0
+
+* CODES
+* In the transient each code is held for 0.5 us, from 0 up to 7 and back to 0.
+vg2 G2 0 dc 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0)
+vg1 G1 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0)
+vg0 G0 0 dc 0 pwl(0 0 0.5u 0 0.501u {vdd} 1u {vdd} 1.001u 0 1.5u 0 1.501u {vdd} 2u {vdd} 2.001u 0
++ 2.5u 0 2.501u {vdd} 3u {vdd} 3.001u 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u 0)
+vn2 N2 0 dc 0
+vn1 N1 0 dc 0
+vn0 N0 0 dc 0
+
+* STAGES
+xdut VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0 pga2
+xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
+
+.option noopiter
+
+.control
+foreach code 0 1 2 3 4 5 6 7
+  let word = $code
+  alter vg2 dc = @vdd[dc] * floor(word / 4)
+  alter vg1 dc = @vdd[dc] * (floor(word / 2) - 2 * floor(word / 4))
+  alter vg0 dc = @vdd[dc] * (word - 2 * floor(word / 2))
+  op
+  let idd_ua = -i(vdd) * 1e6
+  let vsd_m1p_mv = (v(xdut.sp) - v(xdut.dp)) * 1e3
+  let vsd_m1n_mv = (v(xdut.sn) - v(xdut.dn)) * 1e3
+  let vsd_mi1p_mv = (v(vdd) - v(xdut.sp)) * 1e3
+  let vsd_mi1n_mv = (v(vdd) - v(xdut.sn)) * 1e3
+  let output_cm_mv = (v(outp) + v(outn)) * 500
+  let vcm_mv = v(vcm) * 1e3
+  echo "code $code"
+  print idd_ua vsd_m1p_mv vsd_m1n_mv vsd_mi1p_mv vsd_mi1n_mv output_cm_mv vcm_mv
+end
+
+* CODE STEPS
+* The held figure starts 100 ns after each edge, the glitch figure takes the edges too.
+tran 2n 4.5u 0 2n
+let common = (v(outp) + v(outn)) / 2 - v(vcm)
+meas tran start find common at=0.45u
+let excursion = abs(common - start)
+let phase = time - 0.5u * floor(time / 0.5u + 1e-6)
+let held = excursion * (phase gt 100n)
+meas tran held_max max held from=0.5u to=4.5u
+meas tran glitch_max max excursion from=0.5u to=4.5u
+let cm_held_mv = held_max * 1e3
+let cm_glitch_mv = glitch_max * 1e3
+print cm_held_mv cm_glitch_mv
+.endc
+.end

@@ -1,0 +1,361 @@
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+from typing import Iterable, Mapping, Sequence
+
+from mosaic_gain import model
+from mosaic_gain.sizing import GAINS
+
+CORNERS = ("tt_27", "ss_m40", "ff_125")
+CODES = tuple(range(len(GAINS)))
+NOISE_CODE = CODES[-1]  # the noise bench runs the 18 dB code only
+LOG = "run.log"
+FIGURES = {"ac": ("gain_db", "gain_error_db", "bw_mhz", "band_flatness_db", "peaking_db"),
+           "noise": ("vn_in_nv", "vn_out_nv")}
+PAIRS = {"ac": tuple((code, load) for code in CODES for load in CODES),
+         "noise": tuple((NOISE_CODE, load) for load in CODES)}
+
+CODE_LINE = re.compile(r"code (\d+), load stage code (\d+)")
+FIGURE_LINE = re.compile(r"(\w+)\s*=\s*(.*)")
+TITLE = re.compile(r"Circuit: \* run at (\w+), ([-+.\deE]+) v, ([-+.\deE]+) c(?:, res (\w+))?(?:, cap (\w+))?",
+                   re.IGNORECASE)
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+class PredictionError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Quantity:
+    name: str
+    bench: str
+    figure: str  # printed by the bench
+    row: str  # of the model's prediction
+    unit: str
+    tolerance: float
+    relative: bool  # error over the simulated value, else a plain difference
+    adds_gain: bool = False  # the model's row is the error against the code's gain
+
+
+QUANTITIES = (Quantity("gain", "ac", "gain_db", "gain_error", "dB", 0.2, False, adds_gain=True),
+              Quantity("bandwidth", "ac", "bw_mhz", "bandwidth", "MHz", 0.10, True),
+              Quantity("noise", "noise", "vn_in_nv", "noise", "nV/rtHz", 0.10, True))
+
+
+def pair_text(pair: tuple[int, int]) -> str:
+    return f"code {pair[0]}, load stage code {pair[1]}"
+
+
+def codes_text(code: int, load: int) -> str:
+    return f"{GAINS[code]}/{GAINS[load]}"
+
+
+# READING
+@dataclass(frozen=True)
+class BenchLog:
+    bench: str
+    corner: str
+    path: Path
+    blocks: Mapping[tuple[int, int], Mapping[str, float]]  # (code, load stage code): figures by name
+
+
+def corners(limits, names: Sequence[str] = CORNERS) -> list:
+    known = {corner.name: corner for corner in limits.corners}
+    if missing := [name for name in names if name not in known]:
+        raise PredictionError(f"the specification has no corner {', '.join(missing)}")
+    return [known[name] for name in names]
+
+
+def check_corner(lines: list[str], path: Path, corner) -> None:
+    titles = [line.strip() for line in lines if line.startswith("Circuit:")]
+    if len(titles) != 1:
+        raise PredictionError(f"{path}: {len(titles)} title lines ('Circuit: ...'), where one names the corner")
+    match = TITLE.fullmatch(titles[0])
+    if not match:
+        raise PredictionError(f"{path}: the title '{titles[0]}' does not name a process, supply and temperature")
+    process, vdd, temp, res, cap = match.groups()
+    try:
+        vdd, temp = float(vdd), float(temp)
+    except ValueError:
+        raise PredictionError(f"{path}: the title '{titles[0]}' holds an unreadable number") from None
+    found = (process.lower(), (res or "").lower() or None, (cap or "").lower() or None)
+    if (found != (corner.process, corner.res, corner.cap) or not math.isclose(vdd, corner.vdd)
+            or not math.isclose(temp, corner.temp, abs_tol=1e-9)):
+        raise PredictionError(f"{path}: the log is of a run '{titles[0].split('* ', 1)[1]}', not of corner "
+                              f"{corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C, resistors "
+                              f"{corner.res or 'nominal'}, capacitors {corner.cap or 'nominal'})")
+
+    temperatures = [match[1] for line in lines if (match := TEMPERATURE.match(line.strip()))]
+    if not temperatures:
+        raise PredictionError(f"{path}: ngspice names no analysis temperature")
+    for text in temperatures:
+        try:
+            value = float(text)
+        except ValueError:
+            raise PredictionError(f"{path}: unreadable analysis temperature '{text}'") from None
+        if not math.isclose(value, corner.temp, abs_tol=1e-6):
+            raise PredictionError(f"{path}: an analysis ran at {value:g} C, not at the {corner.temp:g} C of "
+                                  f"{corner.name}")
+
+
+def _number(text: str, path: Path, line: int, name: str) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise PredictionError(f"{path}, line {line}: {name} = '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise PredictionError(f"{path}, line {line}: {name} is {text}, not a finite number")
+    return value
+
+
+def read_log(path: Path, bench: str, corner, pairs: Sequence[tuple[int, int]] | None = None) -> BenchLog:
+    """The named figures of every block of a bench's log. A block is a code line and the figure lines right
+    after it. The first other line ends it, so ngspice's own measures between blocks are never read."""
+    if bench not in FIGURES:
+        raise PredictionError(f"no bench named '{bench}' is read. The benches are {', '.join(FIGURES)}")
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise PredictionError(f"{path}: no log of the {bench} bench at {corner.name}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PredictionError(f"{path}: the log of the {bench} bench cannot be read ({error})") from None
+    check_corner(lines, path, corner)
+    names = FIGURES[bench]
+    expected = tuple(PAIRS[bench] if pairs is None else pairs)
+    blocks: dict[tuple[int, int], dict[str, float]] = {}
+    pair: tuple[int, int] | None = None
+
+    def close() -> None:
+        if pair is not None and (missing := [name for name in names if name not in blocks[pair]]):
+            raise PredictionError(f"{path}: {pair_text(pair)} has no {', '.join(missing)}")
+
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if text.startswith("code "):
+            match = CODE_LINE.fullmatch(text)
+            if not match:
+                raise PredictionError(f"{path}, line {number}: unreadable code line '{text}'")
+            close()
+            pair = (int(match[1]), int(match[2]))
+            if pair not in expected:
+                raise PredictionError(f"{path}, line {number}: {pair_text(pair)} is not a pair of the {bench} "
+                                      "bench that is compared")
+            if pair in blocks:
+                raise PredictionError(f"{path}, line {number}: {pair_text(pair)} comes a second time")
+            blocks[pair] = {}
+            continue
+        match = FIGURE_LINE.fullmatch(text)
+        if match and match[1] in names:
+            name = match[1]
+            if pair is None:
+                raise PredictionError(f"{path}, line {number}: {name} stands outside any code block")
+            if name in blocks[pair]:
+                raise PredictionError(f"{path}, line {number}: {name} comes a second time in {pair_text(pair)}")
+            blocks[pair][name] = _number(match[2].strip(), path, number, name)
+            continue
+        close()
+        pair = None
+    close()
+
+    if missing := [item for item in expected if item not in blocks]:
+        raise PredictionError(f"{path}: no figures for {'; '.join(pair_text(item) for item in missing)}")
+    return BenchLog(bench, corner.name, path, blocks)
+
+
+def find_log(folders: Sequence[Path], bench: str, corner: str) -> Path:
+    """The one log of a bench at a corner among the folders, each laid out as <bench>/<corner>/run.log."""
+    if not folders:
+        raise PredictionError("no folder of logs given")
+    for folder in folders:
+        if not Path(folder).is_dir():
+            raise PredictionError(f"{folder}: no such folder of logs")
+    found = [Path(folder) / bench / corner / LOG for folder in folders
+             if (Path(folder) / bench / corner / LOG).is_file()]
+    if not found:
+        raise PredictionError(f"no log of the {bench} bench at {corner} in {', '.join(str(f) for f in folders)} "
+                              f"(looked for {bench}/{corner}/{LOG})")
+    if len(found) > 1:
+        raise PredictionError(f"more than one log of the {bench} bench at {corner}: "
+                              f"{', '.join(str(path) for path in found)}")
+    return found[0]
+
+
+def read_logs(folders: Sequence[Path], corner_list: Iterable) -> dict[tuple[str, str], BenchLog]:
+    logs = {}
+    for corner in corner_list:
+        for bench in FIGURES:
+            logs[(bench, corner.name)] = read_log(find_log(folders, bench, corner.name), bench, corner)
+    return logs
+
+
+# MODEL
+def predicted(stage, table_set, facts, specification, corner_list: Sequence, gains=GAINS,
+              next_gains=GAINS) -> dict[tuple[str, str, int, int], float]:
+    """The model's figures by (quantity, corner, code, load stage code)."""
+    operating, failures = model.operating_points(stage, table_set, facts, corner_list)
+    if failures:
+        raise PredictionError("; ".join(failures))
+    prediction = model.predict(stage, operating, facts, specification.design.band.upper_edge_mhz,
+                               next_gains=next_gains, gains=gains)
+    figures = {}
+    for quantity in QUANTITIES:
+        for figure in prediction.details.get(quantity.row, []):
+            gain, load = (int(part) for part in figure.code.split("/"))
+            value = float(figure.value) + (gain if quantity.adds_gain else 0)
+            figures[(quantity.name, figure.corner, GAINS.index(gain), GAINS.index(load))] = value
+    return figures
+
+
+# COMPARISON
+@dataclass(frozen=True)
+class Comparison:
+    quantity: Quantity
+    corner: str
+    code: int
+    load: int  # code of the load stage
+    predicted: float
+    simulated: float
+
+    @property
+    def error(self) -> float:
+        difference = self.predicted - self.simulated
+        return difference / self.simulated if self.quantity.relative else difference
+
+    @property
+    def miss(self) -> bool:
+        return not abs(self.error) <= self.quantity.tolerance
+
+    @property
+    def codes(self) -> str:
+        return codes_text(self.code, self.load)
+
+
+def compare(figures: Mapping[tuple[str, str, int, int], float], logs: Mapping[tuple[str, str], BenchLog],
+            corner_names: Sequence[str]) -> list[Comparison]:
+    """Every figure of every log against the model's, corner by corner and pair by pair."""
+    comparisons = []
+    for corner in corner_names:
+        for quantity in QUANTITIES:
+            log = logs.get((quantity.bench, corner))
+            if log is None:
+                raise PredictionError(f"no log of the {quantity.bench} bench at {corner}")
+            for pair, block in log.blocks.items():
+                key = (quantity.name, corner, *pair)
+                if key not in figures:
+                    raise PredictionError(f"the model has no {quantity.name} at {corner}, {pair_text(pair)}")
+                value = figures[key]
+                if not math.isfinite(value):
+                    raise PredictionError(f"the model's {quantity.name} at {corner}, {pair_text(pair)} is {value}")
+                simulated = block[quantity.figure]
+                if quantity.relative and simulated <= 0:
+                    raise PredictionError(f"{log.path}: {quantity.figure} = {simulated:g} at {pair_text(pair)} "
+                                          "leaves no relative error")
+                comparisons.append(Comparison(quantity, corner, *pair, value, simulated))
+    return comparisons
+
+
+def largest(comparisons: Iterable[Comparison], name: str) -> Comparison:
+    """The comparison of a quantity with the largest error in size. The first of equal ones wins."""
+    chosen = [item for item in comparisons if item.quantity.name == name]
+    if not chosen:
+        raise PredictionError(f"no comparison of {name}")
+    return max(enumerate(chosen), key=lambda pair: (abs(pair[1].error), -pair[0]))[1]
+
+
+# REPORT
+def _error_text(item: Comparison) -> str:
+    return f"{item.error * 100:+.1f}%" if item.quantity.relative else f"{item.error:+.3f} dB"
+
+
+def _tolerance_text(quantity: Quantity) -> str:
+    return f"{quantity.tolerance * 100:g}%" if quantity.relative else f"{quantity.tolerance:g} {quantity.unit}"
+
+
+def _table(rows: list[tuple[str, ...]]) -> str:
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    lines = ["| " + " | ".join(cell.ljust(width) for cell, width in zip(row, widths)) + " |" for row in rows]
+    lines.insert(1, "|" + "|".join("-" * (width + 2) for width in widths) + "|")
+    return "\n".join(lines) + "\n"
+
+
+def report(comparisons: Sequence[Comparison]) -> str:
+    grouped: dict[tuple[str, int, int], dict[str, Comparison]] = {}
+    for item in comparisons:
+        grouped.setdefault((item.corner, item.code, item.load), {})[item.quantity.name] = item
+    rows = [("Corner", "Codes (dB)", "Gain model", "Gain bench", "Gain difference", "BW model (MHz)",
+             "BW bench (MHz)", "BW error", "Noise model", "Noise bench", "Noise error", "Verdict")]
+    for (corner, code, load), items in grouped.items():
+        cells = [corner, codes_text(code, load)]
+        for name, digits in (("gain", 3), ("bandwidth", 1), ("noise", 2)):
+            item = items.get(name)
+            cells += [f"{item.predicted:.{digits}f}", f"{item.simulated:.{digits}f}", _error_text(item)] if item \
+                else ["", "", ""]
+        misses = [name for name, item in items.items() if item.miss]
+        cells.append(f"miss: {', '.join(misses)}" if misses else "ok")
+        rows.append(tuple(cells))
+
+    summary = [("Quantity", "Tolerance", "Comparisons", "Misses", "Largest error", "Corner", "Codes (dB)")]
+    for quantity in QUANTITIES:
+        chosen = [item for item in comparisons if item.quantity.name == quantity.name]
+        if not chosen:
+            continue
+        worst = largest(chosen, quantity.name)
+        summary.append((f"{quantity.name} ({quantity.unit})", _tolerance_text(quantity), str(len(chosen)),
+                        str(sum(item.miss for item in chosen)), _error_text(worst), worst.corner, worst.codes))
+    return (f"Gain at 4 MHz in dB, noise at 4 MHz in nV/rtHz referred to the input, codes as DUT/load stage\n\n"
+            f"{_table(rows)}\nLargest errors\n\n{_table(summary)}")
+
+
+DOCUMENT = """# PGA2 model against the benches
+
+This file is generated by `{command}` from {origin}. Do not edit it by hand; run the command again.
+
+We hold the nodal model of the sizing against the ac and noise benches of the stage netlist. Each bench drives
+the DUT at a code with a second stage at a code as its load, and the model loads the DUT with a copy of itself in
+the same way, so each pair of codes at each corner is one comparison. The corners are {corners}.
+
+{figures}
+A comparison outside its tolerance is listed as a miss and does not fail the command. A missing, garbled or
+incomplete log, or one of another corner, does.
+
+## Logs
+
+The simulated figures are read from these logs of the benches.
+
+{logs}
+## Comparison
+
+{body}"""
+
+
+ABOUT = {"gain": "Gain at 4 MHz", "bandwidth": "Bandwidth, 3 dB below the gain at 1 MHz",
+         "noise": "Input-referred noise at 4 MHz, 18 dB code"}
+
+
+def _written(path: Path) -> str:
+    try:
+        stamp = path.stat().st_mtime
+    except OSError as error:
+        raise PredictionError(f"{path}: the log is gone ({error.strerror})") from None
+    return datetime.fromtimestamp(stamp, timezone.utc).strftime("%Y-%m-%d %H:%M:%S")
+
+
+def document(text: str, command: str, origin: str, logs: Mapping[tuple[str, str], BenchLog]) -> str:
+    rows = [("Bench", "Corner", "Log", "Written (UTC)")]
+    rows += [(bench, corner, str(log.path), _written(log.path)) for (bench, corner), log in logs.items()]
+    names = list(dict.fromkeys(corner for _, corner in logs))
+    corners_text = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+    figures = [("Figure", "Bench figure", "Model row", "Error", "Tolerance")]
+    for quantity in QUANTITIES:
+        figures.append((ABOUT[quantity.name], f"{quantity.bench} {quantity.figure}",
+                        quantity.row + (" plus the code's gain" if quantity.adds_gain else ""),
+                        "model less bench" + (", over bench" if quantity.relative else ""),
+                        _tolerance_text(quantity)))
+    return DOCUMENT.format(command=command, origin=origin, corners=corners_text, figures=_table(figures),
+                           logs=_table(rows), body=text)

@@ -1,0 +1,260 @@
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from mosaic_gain import ngspice
+from mosaic_gain.ngspice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "pga2"
+CASES = Path(__file__).resolve().parent / "cases"
+
+SUPPLY = 1.5  # V
+TEMPERATURE = 27.0  # degC, ngspice's resistors take the circuit temperature
+BOLTZMANN = 1.380649e-23  # J/K
+BIAS_CURRENT = 5e-6  # A, the benches' IBIAS source, drawn from VDD
+COMMON_MODE = 0.75  # V
+FILTER_RESISTANCE = 1.0  # ohm
+GLITCH_RESISTANCE = 1e3  # ohm, fixed in the stand-in
+GLITCH_TIME = 50e-9  # s
+EDGE_TIME = 1e-9  # s, the op bench's code edges
+TIME_STEP = 2e-9  # s, the op bench's largest transient step
+HEADROOMS = {"vsd_m1p": 0.20, "vsd_m1n": 0.22, "vsd_mi1p": 0.30, "vsd_mi1n": 0.31}  # V
+
+AC_FIGURES = ("gain_db", "gain_error_db", "bw_mhz", "band_flatness_db", "peaking_db")
+NOISE_FIGURES = ("vn_in_nv", "vn_out_nv")
+OP_FIGURES = ("idd_ua", "vsd_m1p_mv", "vsd_m1n_mv", "vsd_mi1p_mv", "vsd_mi1n_mv", "output_cm_mv", "vcm_mv")
+STEP_FIGURES = ("cm_held_mv", "cm_glitch_mv")
+HEADER = re.compile(r"^code (\d+)(?:, load stage code (\d+))?$")
+
+
+# STAND-IN
+@dataclass(frozen=True)
+class Standin:
+    gain_offset: float = 0.0  # dB on every code
+    corner: float = 100e6  # Hz, natural frequency of the low-pass
+    quality: float = 0.6
+    input_resistance: float = 1e3  # ohm, in series with each input
+    supply_resistance: float = 15e3  # ohm
+    supply_step: float = 1e-6  # A per code step
+    first_step: float = 0.0  # V of output common mode from first_step_code on
+    first_step_code: int = 3
+    second_step: float = 0.0
+    second_step_code: int = 5
+    first_glitch: float = 0.0  # V of output common mode, decaying from the edge into code 1
+    later_glitch: float = 0.0  # V, from the edges into codes 3, 5 and 7
+
+    def parameters(self) -> str:
+        omega = 2 * math.pi * self.corner
+        values = {"gain_offset": self.gain_offset, "input_resistance": self.input_resistance,
+                  "filter_resistance": FILTER_RESISTANCE,
+                  "filter_inductance": self.quality * FILTER_RESISTANCE / omega,
+                  "filter_capacitance": 1 / (self.quality * FILTER_RESISTANCE * omega),
+                  "common_mode": COMMON_MODE, "first_step": self.first_step, "first_step_code": self.first_step_code,
+                  "second_step": self.second_step, "second_step_code": self.second_step_code,
+                  "first_glitch": self.first_glitch, "later_glitch": self.later_glitch,
+                  "glitch_capacitance": GLITCH_TIME / GLITCH_RESISTANCE,
+                  "supply_resistance": self.supply_resistance, "supply_step": self.supply_step} | HEADROOMS
+        return "\n".join(f".param {name}={value!r}" for name, value in values.items())
+
+
+FLAT = Standin(corner=100e6, quality=0.6)
+PEAKING = Standin(corner=60e6, quality=1.0)
+
+
+# RUNNING
+def run_bench(bench: str, folder: Path, standin: Standin = FLAT, case: str = "pga2_standin.sp") -> str:
+    title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
+    deck = "\n".join([title, f".param vdd={SUPPLY}", f".temp {TEMPERATURE}", standin.parameters(),
+                      (CASES / case).read_text(), body])
+    return ngspice.run(deck, folder / bench, bench)
+
+
+def read_blocks(log: str, names: tuple[str, ...], source: str) -> dict[tuple[int, int | None], dict[str, float]]:
+    headers: dict[tuple[int, int | None], str] = {}
+    lines: dict[tuple[int, int | None], list[str]] = {}
+    key = None
+    for line in log.splitlines():
+        if header := HEADER.match(line.strip()):
+            key = (int(header[1]), None if header[2] is None else int(header[2]))
+            if key in lines:
+                raise SimulationError(f"{source}: '{line.strip()}' printed twice")
+            headers[key], lines[key] = line.strip(), []
+        elif key is not None:
+            lines[key].append(line)
+    if not lines:
+        raise SimulationError(f"{source}: no code block printed")
+    return {key: ngspice.read_values("\n".join(text), names, f"{source}, {headers[key]}")
+            for key, text in lines.items()}
+
+
+# HAND FIGURES
+def response_db(standin: Standin, frequency: float) -> float:
+    ratio = frequency / standin.corner
+    return -10 * math.log10((1 - ratio**2) ** 2 + (ratio / standin.quality) ** 2)
+
+
+def bandwidth(standin: Standin) -> float:
+    # 3 dB under the 1 MHz gain: (1 - u)^2 + u / Q^2 = 10^0.3 * D(1 MHz), with u the squared frequency ratio
+    slope = 2 - 1 / standin.quality**2
+    target = 10**0.3 * 10 ** (-response_db(standin, 1e6) / 10)
+    ratio_squared = (slope + math.sqrt(slope**2 - 4 * (1 - target))) / 2
+    return standin.corner * math.sqrt(ratio_squared)
+
+
+def peaking(standin: Standin) -> float:
+    quality = standin.quality
+    if quality <= 1 / math.sqrt(2):
+        return 0.0
+    return 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality**2))) - response_db(standin, 1e6)
+
+
+def noise_density(standin: Standin) -> float:
+    # The filter resistor's noise sits behind the 18 dB gain.
+    thermal = 4 * BOLTZMANN * (TEMPERATURE + 273.15)
+    gain = 10 ** (18 / 20)
+    return math.sqrt(2 * thermal * standin.input_resistance + thermal * FILTER_RESISTANCE / gain**2)
+
+
+def glitch_peak(standin: Standin) -> float:
+    # A 1 ns ramp through a 50 ns high-pass
+    largest = max(abs(standin.first_glitch), abs(standin.later_glitch))
+    return largest * GLITCH_TIME / EDGE_TIME * (1 - math.exp(-EDGE_TIME / GLITCH_TIME))
+
+
+# AC BENCH
+def test_ac_runs_with_the_runner(tmp_path) -> None:
+    assert len(read_blocks(run_bench("ac", tmp_path), AC_FIGURES, "ac.log")) == 25
+
+
+@pytest.mark.parametrize("standin", [FLAT, PEAKING], ids=["flat", "peaking"])
+def test_ac_figures(tmp_path, standin) -> None:
+    blocks = read_blocks(run_bench("ac", tmp_path, standin), AC_FIGURES, "ac.log")
+
+    assert set(blocks) == {(code, load) for code in range(5) for load in range(5)}
+    for (code, _), figures in blocks.items():
+        assert figures["gain_db"] == pytest.approx(2 + 4 * code + response_db(standin, 4e6), abs=0.002)
+        assert figures["gain_error_db"] == pytest.approx(response_db(standin, 4e6), abs=0.002)
+        assert figures["bw_mhz"] == pytest.approx(bandwidth(standin) / 1e6, rel=0.005)
+        assert figures["band_flatness_db"] == pytest.approx(
+            response_db(standin, 12.33e6) - response_db(standin, 1e6), abs=0.002)
+        assert figures["peaking_db"] == pytest.approx(peaking(standin), abs=0.005)
+
+
+def test_no_peaking_prints_zero(tmp_path) -> None:
+    blocks = read_blocks(run_bench("ac", tmp_path, FLAT), AC_FIGURES, "ac.log")
+
+    assert {figures["peaking_db"] for figures in blocks.values()} == {0.0}
+
+
+@pytest.mark.parametrize("error", [0.71, 0.69, -0.69, -0.71])
+def test_gain_error_at_limit(tmp_path, error) -> None:
+    standin = Standin(gain_offset=error - response_db(FLAT, 4e6))
+    blocks = read_blocks(run_bench("ac", tmp_path, standin), AC_FIGURES, "ac.log")
+
+    assert len(blocks) == 25
+    for figures in blocks.values():
+        assert figures["gain_error_db"] == pytest.approx(error, abs=0.002)
+        assert (abs(figures["gain_error_db"]) > 0.7) is (abs(error) > 0.7)
+
+
+# NOISE BENCH
+def test_noise_figures(tmp_path) -> None:
+    log = run_bench("noise", tmp_path)
+    blocks = read_blocks(log, NOISE_FIGURES, "noise.log")
+    output_gain = 10 ** ((18 + response_db(FLAT, 4e6)) / 20)
+
+    assert "TEMP = 27.000000" in log
+    assert set(blocks) == {(4, load) for load in range(5)}
+    for figures in blocks.values():
+        assert figures["vn_in_nv"] == pytest.approx(noise_density(FLAT) * 1e9, rel=0.02)
+        assert figures["vn_out_nv"] == pytest.approx(noise_density(FLAT) * output_gain * 1e9, rel=0.02)
+
+
+# OP BENCH
+def test_op_figures(tmp_path) -> None:
+    standin = Standin(first_step=0.049, first_step_code=3)
+    blocks = read_blocks(run_bench("op", tmp_path, standin), OP_FIGURES, "op.log")
+
+    assert set(blocks) == {(code, None) for code in range(8)}
+    for (code, _), figures in blocks.items():
+        supply = SUPPLY / standin.supply_resistance + standin.supply_step * code + BIAS_CURRENT
+        assert figures["idd_ua"] == pytest.approx(supply * 1e6, abs=0.01)
+        for name, headroom in HEADROOMS.items():
+            assert figures[f"{name}_mv"] == pytest.approx(headroom * 1e3, abs=0.01)
+        assert figures["vcm_mv"] == pytest.approx(COMMON_MODE * 1e3, abs=0.01)
+        assert figures["output_cm_mv"] - figures["vcm_mv"] == pytest.approx(49.0 if code >= 3 else 0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("standin, excursion", [
+    (Standin(first_step=0.049), 49.0),
+    (Standin(first_step=0.051), 51.0),
+    (Standin(first_step=-0.051), 51.0),
+    (Standin(first_step=0.051, first_step_code=1), 51.0),
+    (Standin(first_step=0.051, first_step_code=7), 51.0),
+    (Standin(first_step=0.051, first_step_code=2, second_step=-0.030, second_step_code=5), 51.0),
+    (Standin(first_step=0.021, first_step_code=2, second_step=0.030, second_step_code=5), 51.0),
+], ids=["under", "past", "downward", "from_code_1", "at_code_7", "largest_first", "largest_last"])
+def test_common_mode_step(tmp_path, standin, excursion) -> None:
+    figures = ngspice.read_values(run_bench("op", tmp_path, standin), STEP_FIGURES, "op.log")
+
+    assert figures["cm_held_mv"] == pytest.approx(excursion, abs=0.01)
+    assert figures["cm_glitch_mv"] == pytest.approx(excursion, abs=0.01)
+    assert (figures["cm_held_mv"] > 50) is (excursion > 50)
+
+
+@pytest.mark.parametrize("standin", [
+    Standin(first_glitch=0.03, later_glitch=0.01),
+    Standin(first_glitch=0.01, later_glitch=0.03),
+    Standin(first_glitch=-0.03, later_glitch=-0.01),
+], ids=["largest_first", "largest_later", "downward"])
+def test_common_mode_glitch(tmp_path, standin) -> None:
+    figures = ngspice.read_values(run_bench("op", tmp_path, standin), STEP_FIGURES, "op.log")
+    # The held figure is the largest glitch's first sample past 100 ns from the edge's start,
+    # within one time step, and the glitch decays from the edge's end.
+    peak = glitch_peak(standin) * 1e3
+    decay = 100e-9 - EDGE_TIME
+
+    assert figures["cm_glitch_mv"] == pytest.approx(peak, rel=0.01)
+    assert peak * math.exp(-(decay + TIME_STEP) / GLITCH_TIME) <= figures["cm_held_mv"]
+    assert figures["cm_held_mv"] <= peak * math.exp(-decay / GLITCH_TIME)
+
+
+# GARBLED STAND-INS
+@pytest.mark.parametrize("bench", ["ac", "noise", "op"])
+@pytest.mark.parametrize("case, says", [
+    ("pga2_standin_no_ibias.sp", 'Too many parameters for subcircuit type "pga2"'),
+    ("pga2_standin_absent.sp", "unknown subckt"),
+])
+def test_garbled_standin_fails(tmp_path, bench, case, says) -> None:
+    with pytest.raises(SimulationError, match="exited with 1"):
+        run_bench(bench, tmp_path, case=case)
+    assert says in (tmp_path / bench / f"{bench}.log").read_text()
+
+
+def test_missing_inner_nets_fail(tmp_path) -> None:
+    with pytest.raises(SimulationError, match="vector xdut.sp is not available"):
+        run_bench("op", tmp_path, case="pga2_standin_no_inner.sp")
+
+
+# READING
+def test_read_blocks_keeps_each_block() -> None:
+    log = "low = 1.0\ncode 0\nidd_ua = 100\nlow = 2.0\ncode 1\nidd_ua = 101\n"
+
+    assert read_blocks(log, ("idd_ua",), "op.log") == {(0, None): {"idd_ua": 100.0}, (1, None): {"idd_ua": 101.0}}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("Error: incomplete or empty netlist\n", "op.log: no code block printed"),
+    ("code 0\nidd_ua = 100\ncode 1\n", "op.log, code 1: no value printed for idd_ua"),
+    ("code 0, load stage code 2\nidd_ua = nan\n", "op.log, code 0, load stage code 2: idd_ua is not finite"),
+    ("code 0\nidd_ua = 100\ncode 0\nidd_ua = 100\n", "op.log: 'code 0' printed twice"),
+])
+def test_read_blocks_refused(log, message) -> None:
+    with pytest.raises(SimulationError, match=re.escape(message)):
+        read_blocks(log, ("idd_ua",), "op.log")

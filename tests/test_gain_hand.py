@@ -1,0 +1,49 @@
+import numpy as np
+import pytest
+
+from mosaic_gain import model, search
+
+from conftest import typical_choice
+
+CODE = 10  # dB
+CORNER = "tt_27"
+
+
+@pytest.fixture(scope="module")
+def typical_at_corner(sizing_inputs):
+    specification, table_set, facts = sizing_inputs
+    stage = search.settle(typical_choice(specification.design), table_set, facts, specification.limits.corners)
+    return stage, model.operating(stage, table_set, facts, specification.limits.corner(CORNER)), facts
+
+
+def test_gain_against_hand_formula(typical_at_corner) -> None:
+    stage, op, facts = typical_at_corner
+    predicted = model.differential_gain(model.circuit(stage, op, CODE, CODE), np.array([model.GAIN_MHZ * 1e6]))[0]
+
+    # DEVICE FIGURES
+    m1, m2, m3, sink, load = (op.points[name] for name in ("M1P", "M2P", "M3P", "MI2P", "MLP"))
+    degeneration = op.resistance["RDEGP"]
+
+    # RD
+    # Only the drains of M1 and MI2 load D in the model; the gates of M2 and M3 add capacitance alone.
+    sink_resistance = (1 + (sink.gm + sink.gmb) * degeneration) / sink.gds + degeneration
+    rd = 1 / (m1.gds + 1 / sink_resistance)
+    boost = 1 / (m1.gm * m2.gm * rd)
+
+    # RS AND RL
+    half = next(resistor for resistor in stage.resistors.resistors if resistor.name == "RSP")
+    rs = half.units * facts.resistance(CORNER, half.width, half.length)
+    rl = model.load_ohms(op, CODE) + model.switch_ohms(op, CODE)
+
+    # HAND GAIN
+    # RL/(RS + 1/(gm1 gm2 rD)) alone sits 8% above the model. The closed load switch is in series with RL, the
+    # output resistance of M3 and ML is in parallel with it, and M3 copies M2's signal current by gm3/gm2,
+    # since its VDS is not M2's. With these three the hand figure comes within 1% of the model.
+    output = 1 / (m3.gds + load.gds)
+    copy = m3.gm / m2.gm
+    hand = copy * (1 / (1 / rl + 1 / output)) / (rs + boost)
+    print(f"gain at {CODE} dB, {CORNER}, {model.GAIN_MHZ:g} MHz: model {abs(predicted):.4f}, hand {hand:.4f} "
+          f"(RS {rs:.1f} Ohm, 1/(gm1 gm2 rD) {boost:.1f} Ohm, rD {rd / 1e3:.1f} kOhm, RL {rl:.1f} Ohm, "
+          f"ro3 || roL {output / 1e3:.1f} kOhm, gm3/gm2 {copy:.4f})")
+    assert predicted.real > 0
+    assert abs(predicted) == pytest.approx(hand, rel=0.02)
