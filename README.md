@@ -92,6 +92,13 @@ The four devices are interdigitated in one row as A B C D D C B A (M2P, M3P, M3N
 
 ![pga2_mirror](doc/pga2_mirror.png)
 
+## Benches
+
+The benches are in benches/pga2/ (ac, noise and op decks) and in `mosaic_gain.stb` (the stb bench, a command that breaks the loops in a copy of the netlist), and signoff runs them on the schematic at the seven corners. They are described in doc/benches.md with the figures of the last recorded run. After signoff, CI runs two commands of ours on the logs that it leaves:
+
+- `mosaic-gain check-codes` (`make check-codes`) fails when the output common mode moves more than 50 mV from 100 ns after a code step, at any corner, and lists the glitches at the steps.
+- `mosaic-gain compare` (`make prediction`) holds the model's gain at 4 MHz, bandwidth and noise against the ac and noise benches at tt_27, ss_m40 and ff_125. A figure outside its tolerance is listed and does not fail; a missing or garbled log does. `make prediction-doc` writes doc/prediction.md.
+
 The pictures are written by `make pictures` (KLayout in batch, scripts/picture.py).
 
 ## Our own checks
@@ -109,8 +116,9 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|
 | input pair W cut by 40% | pair_width.patch | lvs of pga2_input_pair |
 | guard ring deleted | guard_ring.patch | `make check-rings` |
+| RS 10^(4/20) times its size after RL is fixed | rs_step.patch | spec:gain_error |
 
-The faults named for later steps (RS one code step off, a removed CS array via, a doubled CS array) are on the pending list.
+The RS fault moves every gain by 3.7 to 3.9 dB, but gain_error already misses on the clean schematic, so signoff counts no catch, and the fault stays on the pending list until the row passes. The faults named for later steps (a removed CS array via, a doubled CS array) are on the pending list.
 
 ## Files
 
@@ -121,16 +129,17 @@ The faults named for later steps (RS one code step off, a removed CS array via, 
 | mosaic_gain/ | the tool: spec and design reading, ngspice runs, gm/ID tables and their check, kit facts, device facts, sizing, nodal model, search, report, operating-point check, decoder, matched groups, netlist, layout (rules, primitives, MOS strips, group placement), LEF, checks, command line |
 | signoff/pga2.toml | sign-off configuration, which includes the locked signoff/pga2.limits.toml |
 | signoff/pending | the one list of what is not met or not built yet |
+| benches/pga2/ | the ac, noise and op benches |
 | tests/ | tests, own test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, device facts, sizing, CI budget, pictures |
+| doc/ | design review table, device facts, sizing, benches, the model against the benches, CI budget, pictures |
 
 ## Status
 
-The run ends in SIGNOFF OPEN: drc, lvs, pex, lef, lock, rebuilt and faults pass, and every row of the specification is open because the stage is not drawn and its benches are not built yet. signoff/pending lists each open item with its reason, and `make signoff` prints it before the run.
+The run ends in SIGNOFF OPEN: drc, lvs, pex, lef, lock and rebuilt pass, and spec and faults are open. On the schematic bandwidth, pm_local, pm_cm and supply_current meet their rows, and gain_error, band_flatness, peaking and noise miss them. Every row is open because the stage is not drawn, and hd3_18db, hd3 and offset have no bench yet. signoff/pending lists each open item with its reason, and `make signoff` prints it before the run.
 
 ## Predicted misses
 
-The sizing finds no point of its grid that meets every row. The rows it predicts to miss are in doc/sizing.md with their figures, and each stands on signoff/pending with its figure until its bench measures it.
+The sizing finds no point of its grid that meets every row. The rows it predicts to miss are in doc/sizing.md with their figures. Where a bench exists, the pending list gives the bench's figure instead.
 
 ## Listed misses
 
@@ -141,3 +150,5 @@ These test cases fail and are kept as expected failures. They do not fail CI.
 | tests/test_spec.py::test_single_pole_hand_value_as_planned | the rule gives 50.653 MHz, not the 50.6 MHz within 0.05 MHz printed in "PGA2 and its sizing tool" (section Bandwidth and stability); the rounded 51 MHz is the same |
 | tests/test_real_tables.py::test_weak_inversion_noise_near_shot_noise[pfet_01v8_lvt] | the kit's pfet_01v8_lvt gives about half of 2qI in weak inversion, where shot noise is expected |
 | tests/test_model.py::test_gain_against_load_over_degeneration | the model's gain is several percent under RL/(RS + Zs), because the model also loads RL with the output resistance of M3 and ML and copies M2 into M3 by their gm; a second case with both agrees within 2% |
+| tests/test_prediction.py::test_model_bandwidth_against_bench | the model's bandwidth at tt_27, 18/18 dB is 49.5 MHz, 27% below the ac bench's 67.7 MHz, against a 10% tolerance |
+| tests/test_prediction.py::test_model_noise_against_bench | the model's input noise at tt_27, 18 dB is 15.2 nV/rtHz, 19% above the noise bench's 12.8 nV/rtHz, against a 10% tolerance |
