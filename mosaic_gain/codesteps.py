@@ -5,14 +5,13 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
-from mosaic_gain.prediction import LOG, PredictionError, _number, _table, check_corner
+from mosaic_gain.prediction import FIGURE_LINE, LOG, PredictionError, _number, _table, check_corner
 
 HELD_LIMIT = 50.0  # mV, output common mode from 100 ns after each code step (review finding DR9)
 CODES = tuple(range(8))
 CODE_FIGURES = ("idd_ua", "vsd_m1p_mv", "vsd_m1n_mv", "vsd_mi1p_mv", "vsd_mi1n_mv", "output_cm_mv", "vcm_mv")
 STEP_FIGURES = ("cm_held_mv", "cm_glitch_mv")
 CODE_LINE = re.compile(r"code (\d+)")
-FIGURE_LINE = re.compile(r"(\w+)\s*=\s*(.*)")
 
 
 class CodeStepError(PredictionError):
