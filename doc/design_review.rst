@@ -22,12 +22,13 @@ signoff run checks in DRC and LVS, our guard-ring check, and the gm/ID tables
 of both devices at the seven corners. The device figures of DR1 to DR3 are set
 beside those of the tables in "Device facts from the gm/ID tables". The
 sizing, its nodal model and the netlist of the whole stage exist (step 3), and
-so do the ac, stb, noise and op benches of the stage on its schematic (step 4).
-Their figures in the last column come from signoff run at all seven corners,
-as described in "PGA2 testbenches". The HD3, offset and PSRR benches, the
-layout of the whole stage and its extraction are not built, and the other
-tests belong to the step of the work given in parentheses, numbered as in the
-section "Order of work" of "PGA2 and its sizing tool".
+so do the ac, stb, noise, op, hd3_max_gain, hd3, offset and psrr benches of
+the stage on its schematic (step 4). Their figures in the last column come
+from signoff run at all seven corners, and at tt_27 with 40 mismatch samples
+for offset and psrr, as described in "PGA2 testbenches". The layout of the
+whole stage and its extraction are not built, and the other tests belong to
+the step of the work given in parentheses, numbered as in the section "Order
+of work" of "PGA2 and its sizing tool".
 
 Findings
 --------
@@ -92,8 +93,11 @@ Findings
        coefficients and refuses a sizing above the limit. M1 gets 100 to
        240 um2 of gate area per side, and each current source is sized for a
        sigma(dI) RS below 0.5 mV.
-     - The 40-sample offset bench, compared with the predicted offset
-       (step 4).
+     - The offset bench with 40 fixed-seed samples at tt_27 on the
+       schematic gives a mean of +0.14 mV and a sigma of 2.64 mV, so mean
+       plus 3 sigma is +8.07 mV and the row misses. The tool predicts
+       5.38 mV at 3 sigma there, 32% below the bench's 7.92 mV, which
+       mosaic-gain compare lists as a miss of its 30% tolerance.
    * - DR5
      - The open switches of the load array load the output 3.5 times more
        than planned. Sized for 2% of RL at 2 dB and ff_125 they are 186 um
@@ -177,9 +181,14 @@ Findings
        its own, so a failed run at a low code cannot void hd3_18db. A rival
        with RS switched per code (RL fixed near 7.94 kOhm) runs as a stretch
        variant. The input setting is amended by SR3.
-     - The hd3 bench printing the amplitude reached and the hd3_max_gain
-       bench (step 4). The study report with its three attempts and the rival
-       (step 7).
+     - The hd3 bench prints HD3 and the amplitude reached at every code, and
+       fails its run at every corner because the 2, 6 and 10 dB codes reach
+       only 151 to 280 mVpp. Worst HD3 by code against the model's clipping
+       bound at the same corner: 2 dB -9.2 dBc (bound -10.3), 6 dB -12.6
+       (-11.8), 10 dB -14.9 (-16.9), 14 dB -18.2 dBc at 285 mVpp (-28.2),
+       18 dB -32.2 dBc (-42.3). hd3_max_gain runs on its own and gives
+       -32.2 dBc at ff_125 (BR5). The study report with its three attempts
+       and the rival (step 7) is not made yet.
    * - SR1
      - The code of the load stage xnext is undefined, yet it changes the
        response of the DUT. The source of xnext lags its gate at high
@@ -226,14 +235,21 @@ Findings
      - moderate
      - No change to the circuit. The benches correct the input until the
        output reaches 300 mVpp before HD3 is judged.
-     - Not built yet. The hd3_max_gain and hd3 benches (step 4), following
-       the third rule below.
+     - The hd3_max_gain and hd3 benches follow the third rule below. At the
+       18 dB code every corner reaches 299.96 to 300.00 mVpp after the
+       third run, from 286.8 to 302.4 mVpp in the first run.
+       On a stand-in with gains 0.7 dB high and low the benches land within
+       1%, and a stand-in that cannot reach 300 mVpp fails the post script
+       (tests/test_benches.py).
 
 Rules for the later benches
 ---------------------------
 
-The ac and stb benches of step 4 follow the first two rules. The HD3
-benches are not built yet and must follow the third.
+The ac and stb benches of step 4 follow the first two rules, and the HD3
+benches follow the third. The HD3 benches hold the load stage at its 10 dB
+code only. A run of hd3_max_gain with all five load codes at every corner
+moved HD3 by at most 0.03 dB, and the 10 dB load was the worst at all seven
+corners (see "PGA2 testbenches").
 
 - The load stage xnext is driven from code sources of its own, apart from
   those of xdut. The ac bench runs each DUT code with xnext at each of its five
@@ -405,3 +421,18 @@ reviewed by a reviewer outside the work.
        tables. LVS drops these properties.
      - tests/test_stage_netlist.py and tests/test_views.py check the
        geometry on every transistor line.
+   * - BR5
+     - The HD3 benches drive the load stage with 300 mVpp, which it cannot
+       pass at any of its codes without clipping. Its input current then
+       bends the output of the DUT. At tt_27 and 18 dB (one-off runs, not
+       kept) HD3 is -35.8 dBc with the load stage and -41.0 dBc without it,
+       and the DC transfer curve alone gives -47.5 dBc. With the input cut
+       to a third the third harmonic falls by only 7 dB and the fifth stays,
+       where a static cubic would drop the third by 29 dB.
+     - serious
+     - None yet. The benches keep the load stage, as every bench of the
+       stage does. hd3_18db misses by 13 to 18 dB with it, and at tt_27 by
+       9 dB without it.
+       Whether a chain ever drives the next stage this hard is a question for
+       the HD3 model and the sizing of the steps that close the row.
+     - The hd3_max_gain and hd3 benches at every corner on the schematic.

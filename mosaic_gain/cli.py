@@ -8,8 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from mosaic_gain import (codesteps, facts, kitfacts, netlist, ngspice, opcheck, prediction, report, search, sizing,
-                         tablecheck, tables)
+from mosaic_gain import (codesteps, facts, kitfacts, netlist, ngspice, offset, opcheck, prediction, report, search,
+                         sizing, tablecheck, tables)
 from mosaic_gain.checks import LayoutCheckError, check_guard_rings
 from mosaic_gain.groups import matched_groups
 from mosaic_gain.kitfacts import KitFactsError
@@ -234,16 +234,24 @@ def write_facts(design_path: Path, out: Path, doc: Path, jobs: int | None) -> in
 
 
 def compare_prediction(design_path: Path, out: Path, folders: list[Path], doc: Path | None) -> int:
-    corner_list = prediction.corners(load_specification(design_path).limits)
+    limits = load_specification(design_path).limits
+    corner_list = prediction.corners(limits)
     logs = prediction.read_logs(folders, corner_list)
+    if len(folders) != 1:
+        raise offset.OffsetError("the offset samples are read from one folder of logs, not several")
+    sampled = offset.sampled_corners(folders[0], limits.corners)
+    sample_sets = [offset.read_samples(folders[0], corner, limits.row("offset").samples) for corner in sampled]
     stage, specification, table_set, kit = sized_stage(design_path, out)
     figures = prediction.predicted(stage, table_set, kit, specification, corner_list)
     comparisons = prediction.compare(figures, logs, [corner.name for corner in corner_list])
-    text = prediction.report(comparisons)
+    offsets = offset.compare(offset.predicted(stage, table_set, kit, sampled), sample_sets)
+    text = prediction.report(comparisons) + "\n" + offset.report(offsets)
     print(text, end="")
     misses = [item for item in comparisons if item.miss]
+    offset_misses = [item for item in offsets if item.miss]
     print(f"prediction: {len(comparisons)} comparisons at {len(corner_list)} corners, {len(misses)} outside "
-          f"tolerance (listed, not failing)")
+          f"tolerance; offset at {', '.join(item.corner for item in offsets)}, {len(offset_misses)} outside tolerance "
+          "(listed, not failing)")
     if doc:
         command = " ".join(["mosaic-gain compare", *(f"--logs {folder}" for folder in folders), f"--doc {doc}"])
         doc.parent.mkdir(parents=True, exist_ok=True)

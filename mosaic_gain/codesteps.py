@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
-from mosaic_gain.prediction import FIGURE_LINE, LOG, PredictionError, _number, _table, check_corner
+from mosaic_gain.prediction import FIGURE_LINE, LOG, PredictionError, _number, _table, log_lines
 
 HELD_LIMIT = 50.0  # mV, output common mode from 100 ns after each code step (review finding DR9)
 CODES = tuple(range(8))
@@ -43,16 +43,7 @@ def read_op_log(path: Path, corner) -> OpLog:
     """The figures of every code block, and the two figures of the code-step transient, which follow the last
     block on their own."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise CodeStepError(f"{path}: no log of the op bench at {corner.name}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CodeStepError(f"{path}: the log of the op bench cannot be read ({error})") from None
-    try:
-        check_corner(lines, path, corner)
-    except PredictionError as error:
-        raise CodeStepError(str(error)) from None
+    lines = log_lines(path, "op", corner, CodeStepError)
 
     codes: dict[int, dict[str, float]] = {}
     steps: dict[str, float] = {}

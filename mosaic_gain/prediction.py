@@ -103,6 +103,22 @@ def check_corner(lines: list[str], path: Path, corner) -> None:
                                   f"{corner.name}")
 
 
+def log_lines(path: Path, bench: str, corner, error: type[PredictionError] = PredictionError) -> list[str]:
+    """The lines of a bench's log, refused with error when the log is missing, unreadable or of another corner."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise error(f"{path}: no log of the {bench} bench at {corner.name}") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: the log of the {bench} bench cannot be read ({problem})") from None
+    try:
+        check_corner(lines, path, corner)
+    except PredictionError as problem:
+        raise error(str(problem)) from None
+    return lines
+
+
 def _number(text: str, path: Path, line: int, name: str) -> float:
     try:
         value = float(text)
@@ -119,13 +135,7 @@ def read_log(path: Path, bench: str, corner, pairs: Sequence[tuple[int, int]] | 
     if bench not in FIGURES:
         raise PredictionError(f"no bench named '{bench}' is read. The benches are {', '.join(FIGURES)}")
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise PredictionError(f"{path}: no log of the {bench} bench at {corner.name}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PredictionError(f"{path}: the log of the {bench} bench cannot be read ({error})") from None
-    check_corner(lines, path, corner)
+    lines = log_lines(path, bench, corner)
     names = FIGURES[bench]
     expected = tuple(PAIRS[bench] if pairs is None else pairs)
     blocks: dict[tuple[int, int], dict[str, float]] = {}
@@ -321,6 +331,10 @@ the DUT at a code with a second stage at a code as its load, and the model loads
 the same way, so each pair of codes at each corner is one comparison. The corners are {corners}.
 
 {figures}
+The model's input-referred offset, summed over every device from the kit's mismatch coefficients, is held against
+the 3 sigma of the offset bench's mismatch samples at each corner where signoff ran them, within 30% of the
+bench's figure.
+
 A comparison outside its tolerance is listed as a miss and does not fail the command. A missing, garbled or
 incomplete log, or one of another corner, does.
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from mosaic_gain import ngspice
+from mosaic_gain import hd3, ngspice
 from mosaic_gain.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,6 +48,9 @@ class Standin:
     second_step_code: int = 5
     first_glitch: float = 0.0  # V of output common mode, decaying from the edge into code 1
     later_glitch: float = 0.0  # V, from the edges into codes 3, 5 and 7
+    cubic: float = 0.0  # 1/V^2, the gain falls by cubic x^2 at an input x
+    input_offset: float = 0.0  # V, in series with INP
+    supply_coupling: float = 0.0  # differential output over supply
 
     def parameters(self) -> str:
         omega = 2 * math.pi * self.corner
@@ -59,7 +62,9 @@ class Standin:
                   "second_step": self.second_step, "second_step_code": self.second_step_code,
                   "first_glitch": self.first_glitch, "later_glitch": self.later_glitch,
                   "glitch_capacitance": GLITCH_TIME / GLITCH_RESISTANCE,
-                  "supply_resistance": self.supply_resistance, "supply_step": self.supply_step} | HEADROOMS
+                  "supply_resistance": self.supply_resistance, "supply_step": self.supply_step,
+                  "cubic": self.cubic, "input_offset": self.input_offset,
+                  "supply_coupling": self.supply_coupling} | HEADROOMS
         return "\n".join(f".param {name}={value!r}" for name, value in values.items())
 
 
@@ -225,8 +230,114 @@ def test_common_mode_glitch(tmp_path, standin) -> None:
     assert figures["cm_held_mv"] <= peak * math.exp(-decay / GLITCH_TIME)
 
 
+# HD3 BENCHES
+HD3_CUBIC = 35.0  # 1/V^2, near -50 dBc at 18 dB and 300 mVpp
+LOADED = [(4, 2)]  # the hd3_max_gain bench's pair
+FOURIER_ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def hand_hd3(standin: Standin, code: int, reached_pp: float) -> float:
+    """HD3 in dBc of the stand-in's cubic gain behind its low-pass, at the fundamental it reached."""
+    gain = 10 ** ((2 + 4 * code + standin.gain_offset) / 20)
+    first, third = (10 ** (response_db(standin, order * 4e6) / 20) for order in (1, 3))
+    wanted = reached_pp / 2 / (gain * first)
+    amplitude = wanted
+    for _ in range(50):
+        amplitude = wanted + 0.75 * standin.cubic * amplitude**3
+    return 20 * math.log10(standin.cubic * amplitude**3 / 4 * third / wanted)
+
+
+def fourier_tables(log: str) -> list[dict[int, float]]:
+    """Magnitude by harmonic of every table that ngspice's fourier printed, in the order printed."""
+    tables: list[dict[int, float]] = []
+    inside = False
+    for line in log.splitlines():
+        if line.startswith("Fourier analysis for vd"):
+            tables.append({})
+            inside = True
+        elif inside and (match := FOURIER_ROW.match(line)):
+            tables[-1][int(match[1])] = float(match[3])
+        elif inside and tables[-1] and not line.strip():
+            inside = False
+    return tables
+
+
+@pytest.mark.parametrize("standin", [Standin(cubic=HD3_CUBIC), Standin(cubic=HD3_CUBIC, gain_offset=-0.7),
+                                     Standin(cubic=HD3_CUBIC, gain_offset=0.7)], ids=["nominal", "low", "high"])
+def test_hd3_max_gain_reaches_300_mvpp_and_hand_hd3(tmp_path, standin) -> None:
+    log = run_bench("hd3_max_gain", tmp_path, standin)
+    tones, problems = hd3.judge(tmp_path / "hd3_max_gain", LOADED)
+
+    assert problems == []
+    assert [(tone.code, tone.load) for tone in tones] == LOADED
+    assert log.count("run 1 at code 4, load stage code 2") == 1 and log.count("run 3 at code 4") == 1
+    assert "run 4 at" not in log
+    for tone in tones:
+        assert tone.fundamental_pp == pytest.approx(0.3, rel=0.01)
+        assert tone.hd3_dbc == pytest.approx(hand_hd3(standin, 4, tone.fundamental_pp), abs=0.5)
+        assert -52 < tone.hd3_dbc < -48
+
+
+def test_hd3_against_ngspice_fourier_of_the_same_waveform(tmp_path) -> None:
+    standin = Standin(cubic=HD3_CUBIC)
+    log = run_bench("hd3_max_gain", tmp_path, standin)
+    tones, _ = hd3.judge(tmp_path / "hd3_max_gain", LOADED)
+    tables = fourier_tables(log)
+
+    assert len(tables) == 1
+    for tone, table in zip(tones, tables):
+        assert 20 * math.log10(table[3] / table[1]) == pytest.approx(tone.hd3_dbc, abs=0.2)
+        assert 2 * table[1] == pytest.approx(tone.fundamental_pp, rel=0.002)
+
+
+def test_hd3_bench_runs_every_code(tmp_path) -> None:
+    standin = Standin(cubic=HD3_CUBIC / 4)
+    run_bench("hd3", tmp_path, standin)
+    tones, problems = hd3.judge(tmp_path / "hd3", hd3.pair_list(range(5), [2]))
+
+    assert problems == []
+    assert [(tone.code, tone.load) for tone in tones] == [(code, 2) for code in range(5)]
+    for tone in tones:
+        assert tone.hd3_dbc == pytest.approx(hand_hd3(standin, tone.code, tone.fundamental_pp), abs=0.5)
+
+
+def test_hd3_bench_fails_where_300_mvpp_cannot_be_reached(tmp_path, monkeypatch, capsys) -> None:
+    # The cubic gain peaks at an output of 2/(3 sqrt(3 cubic)) times the gain, 30 mV at 18 dB.
+    run_bench("hd3_max_gain", tmp_path, Standin(cubic=1e4))
+
+    status = hd3.main(["--codes", "4", "--loads", "2"], {"SIGNOFF_DIR": str(tmp_path / "hd3_max_gain")})
+
+    assert status == 1
+    assert "outside 300 mVpp +-1%" in capsys.readouterr().err
+
+
+# OFFSET BENCH
+@pytest.mark.parametrize("offset", [3e-3, -5.1e-3])
+def test_offset_figure(tmp_path, offset) -> None:
+    standin = Standin(input_offset=offset, cubic=HD3_CUBIC)
+    figures = ngspice.read_values(run_bench("offset", tmp_path, standin),
+                                  ("vos_mv", "dc_gain_db", "output_offset_mv"), "offset.log")
+    gain = 10 ** (18 / 20)
+
+    assert figures["vos_mv"] == pytest.approx(offset * 1e3, abs=1e-3)
+    assert figures["output_offset_mv"] == pytest.approx(gain * (offset - HD3_CUBIC * offset**3) * 1e3, rel=1e-3)
+    assert figures["dc_gain_db"] == pytest.approx(18 + 20 * math.log10(1 - 3 * HD3_CUBIC * offset**2), abs=0.05)
+
+
+# PSRR BENCH
+def test_psrr_figures(tmp_path) -> None:
+    standin = Standin(supply_coupling=3e-3)
+    blocks = read_blocks(run_bench("psrr", tmp_path, standin), ("psrr_db", "supply_gain_db"), "psrr.log")
+
+    assert set(blocks) == {(code, None) for code in range(5)}
+    for (code, _), figures in blocks.items():
+        signal = 2 + 4 * code + response_db(standin, 1e6)
+        assert figures["supply_gain_db"] == pytest.approx(20 * math.log10(3e-3), abs=0.01)
+        assert figures["psrr_db"] == pytest.approx(signal - 20 * math.log10(3e-3), abs=0.01)
+
+
 # GARBLED STAND-INS
-@pytest.mark.parametrize("bench", ["ac", "noise", "op"])
+@pytest.mark.parametrize("bench", ["ac", "noise", "op", "hd3_max_gain", "hd3", "offset", "psrr"])
 @pytest.mark.parametrize("case, says", [
     ("pga2_standin_no_ibias.sp", 'Too many parameters for subcircuit type "pga2"'),
     ("pga2_standin_absent.sp", "unknown subckt"),

@@ -7,7 +7,9 @@ bcode code VSS v = (4 * v(G2, VSS) + 2 * v(G1, VSS) + v(G0, VSS)) / v(VDD, VSS)
 * The input resistors carry no current, so their noise reaches the gain source whole and they load nothing.
 rinp INP inp_inner {input_resistance}
 rinn INN inn_inner {input_resistance}
-bgain amplified VSS v = pow(10, (2 + 4 * v(code) + {gain_offset}) / 20) * v(inp_inner, inn_inner)
+* The gain bends with the cube of the input, and an input offset stands in series with INP.
+bsum sum VSS v = v(inp_inner, inn_inner) + {input_offset}
+bgain amplified VSS v = pow(10, (2 + 4 * v(code) + {gain_offset}) / 20) * (v(sum) - {cubic} * v(sum) * v(sum) * v(sum))
 
 * LOW-PASS
 rfilter amplified middle {filter_resistance}
@@ -24,7 +26,9 @@ ckick bit kick {glitch_capacitance}
 rkick kick VSS 1k
 bglitch glitch VSS v = max(v(kick, VSS), 0)
 + * ({first_glitch} + ({later_glitch} - {first_glitch}) * min(max(v(code) - 1, 0), 1))
+* Only OUTP follows the supply, so supply_coupling is the supply's gain to the differential output.
 boutp OUTP VSS v = v(VCM, VSS) + v(filtered, VSS) / 2 + v(shift, VSS) + v(glitch, VSS)
++ + {supply_coupling} * v(VDD, VSS)
 boutn OUTN VSS v = v(VCM, VSS) - v(filtered, VSS) / 2 + v(shift, VSS) + v(glitch, VSS)
 
 * INNER NETS

@@ -1,0 +1,78 @@
+* PGA2 hd3_max_gain bench: third harmonic at 4 MHz and 300 mVpp differential output, 18 dB code
+
+* SUPPLIES
+vdd VDD 0 dc {vdd}
+vnext NEXT 0 dc {vdd}
+vss VSS 0 dc 0
+ibias VDD IBIAS dc 5u
+inext NEXT NIBIAS dc 5u
+
+* INPUT
+* One source drives both inputs through ideal halves, so v(in) is the differential input.
+vin IN 0 dc 0 sin(0 1m 4e6)
+einp INP VCM IN 0 0.5
+einn INN VCM IN 0 -0.5
+
+* CODES
+vg2 G2 0 dc {vdd}
+vg1 G1 0 dc 0
+vg0 G0 0 dc 0
+vn2 N2 0 dc 0
+vn1 N1 0 dc 0
+vn0 N0 0 dc 0
+
+* STAGES
+* The load stage sits at its 10 dB code only. With all five load codes at 18 dB, HD3 moved by at most 0.03 dB at
+* any corner, and the 10 dB load was the worst at all seven.
+xdut VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0 pga2
+xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
+
+.option noopiter
+
+.control
+* Each pair makes exactly three transient runs. Each run settles for 0.5 us and then scales the input by 300 mVpp
+* over the differential fundamental it reached, read on a 2 ns grid over one period in the first two runs and over
+* four in the last. The post script judges the last run's waveform, and ngspice's own fourier of that waveform goes
+* to the log as a second reading.
+let target = 0.3
+let tone = 4e6
+foreach code 4
+  let dut = $code
+  alter vg2 dc = @vdd[dc] * floor(dut / 4)
+  alter vg1 dc = @vdd[dc] * (floor(dut / 2) - 2 * floor(dut / 4))
+  alter vg0 dc = @vdd[dc] * (dut - 2 * floor(dut / 2))
+  foreach next 2
+    let load = $next
+    alter vn2 dc = @vdd[dc] * floor(load / 4)
+    alter vn1 dc = @vdd[dc] * (floor(load / 2) - 2 * floor(load / 4))
+    alter vn0 dc = @vdd[dc] * (load - 2 * floor(load / 2))
+    let amplitude = target / 2 / 10^((2 + 4 * dut) / 20)
+    let attempt = 0
+    repeat 3
+      let attempt = attempt + 1
+      alter @vin[sin] = [ 0 $&amplitude $&tone ]
+      if attempt lt 3
+        tran 2n 0.75u 0.5u
+      else
+        tran 2n 1.5u 0.5u
+      end
+      linearize v(outp) v(outn)
+      let vd = v(outp) - v(outn)
+      let last = length(vd) - 2
+      let window = vd[0,$&last]
+      let phase = 2 * pi * tone * time[0,$&last]
+      let inphase = 2 * mean(window * sin(phase))
+      let quadrature = 2 * mean(window * cos(phase))
+      let reached = 2 * sqrt(inphase^2 + quadrature^2)
+      echo "run $&attempt at code $code, load stage code $next: input $&amplitude V peak, output fundamental $&reached Vpp"
+      if attempt eq 3
+        wrdata hd3_{$code}_{$next}.txt vd
+        fourier $&tone vd
+      end
+      let amplitude = amplitude * target / reached
+      destroy all
+    end
+  end
+end
+.endc
+.end

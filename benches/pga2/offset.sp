@@ -1,0 +1,52 @@
+* PGA2 offset bench: input-referred offset at the 18 dB code, one mismatch sample a run
+
+* SUPPLIES
+vdd VDD 0 dc {vdd}
+vnext NEXT 0 dc {vdd}
+vss VSS 0 dc 0
+ibias VDD IBIAS dc 5u
+inext NEXT NIBIAS dc 5u
+
+* INPUT
+* One source drives both inputs through ideal halves, so v(in) is the differential input.
+vin IN 0 dc 0
+einp INP VCM IN 0 0.5
+einn INN VCM IN 0 -0.5
+
+* CODES
+vg2 G2 0 dc {vdd}
+vg1 G1 0 dc 0
+vg0 G0 0 dc 0
+vn2 N2 0 dc {vdd}
+vn1 N1 0 dc 0
+vn0 N0 0 dc 0
+
+* STAGES
+xdut VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0 pga2
+xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
+
+.option noopiter
+
+.control
+* Figures carried from one operating point to the next must exist before the first analysis, so that they
+* live in the constant plot, which every later plot can read.
+let start = 0
+let slope = 0
+let estimate = 0
+* The offset is the output at zero input over the DC gain, so vos_mv is the input source that, placed in
+* series with INP, would make the output. One Newton step from the first estimate removes the gain's bend.
+op
+let start = v(outp) - v(outn)
+alter vin dc = 1m
+op
+let slope = (v(outp) - v(outn) - start) / 1m
+let estimate = start / slope
+alter vin dc = -estimate
+op
+let offset = estimate + (v(outp) - v(outn)) / slope
+let vos_mv = offset * 1e3
+let dc_gain_db = db(slope)
+let output_offset_mv = start * 1e3
+print vos_mv dc_gain_db output_offset_mv
+.endc
+.end

@@ -1,0 +1,54 @@
+* PGA2 psrr bench: differential gain over the supply-to-differential-output gain at 1 MHz, every code
+
+* SUPPLIES
+vdd VDD 0 dc {vdd} ac 0
+vnext NEXT 0 dc {vdd}
+vss VSS 0 dc 0
+ibias VDD IBIAS dc 5u
+inext NEXT NIBIAS dc 5u
+
+* INPUT
+* One source drives both inputs through ideal halves, so v(in) is the differential input.
+vin IN 0 dc 0 ac 0
+einp INP VCM IN 0 0.5
+einn INN VCM IN 0 -0.5
+
+* CODES
+vg2 G2 0 dc 0
+vg1 G1 0 dc 0
+vg0 G0 0 dc 0
+vn2 N2 0 dc {vdd}
+vn1 N1 0 dc 0
+vn0 N0 0 dc 0
+
+* STAGES
+* Only the supply of xdut carries the ripple, so xnext adds none of its own.
+xdut VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0 pga2
+xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
+
+.option noopiter
+
+.control
+* A figure carried from one AC run to the next must exist before the first analysis, so that it lives in the
+* constant plot, which every later plot can read.
+let signal = 0
+foreach code 0 1 2 3 4
+  let dut = $code
+  alter vg2 dc = @vdd[dc] * floor(dut / 4)
+  alter vg1 dc = @vdd[dc] * (floor(dut / 2) - 2 * floor(dut / 4))
+  alter vg0 dc = @vdd[dc] * (dut - 2 * floor(dut / 2))
+  alter @vin[acmag] = 1
+  alter @vdd[acmag] = 0
+  ac lin 1 1e6 1e6
+  let signal = mag(v(outp) - v(outn))
+  alter @vin[acmag] = 0
+  alter @vdd[acmag] = 1
+  ac lin 1 1e6 1e6
+  let ripple = mag(v(outp) - v(outn))
+  let psrr_db = db(signal / ripple)
+  let supply_gain_db = db(ripple)
+  echo "code $code"
+  print psrr_db supply_gain_db
+end
+.endc
+.end

@@ -1,0 +1,159 @@
+from __future__ import annotations
+
+import math
+import re
+import statistics
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Iterable, Mapping, Sequence
+
+from mosaic_gain import model
+from mosaic_gain.prediction import LOG, FIGURE_LINE, PredictionError, _number, _table, log_lines
+from mosaic_gain.sizing import GAINS
+
+BENCH = "offset"
+FIGURE = "vos_mv"
+GAIN = GAINS[-1]  # dB, the code the offset bench runs
+TOLERANCE = 0.30  # of the bench's 3 sigma
+SAMPLE_FOLDER = re.compile(r"(\w+)_sample_(\d+)")
+
+
+class OffsetError(PredictionError):
+    pass
+
+
+@dataclass(frozen=True)
+class Samples:
+    corner: str
+    values: tuple[float, ...]  # mV, in sample order
+    folder: Path
+
+    @property
+    def mean(self) -> float:
+        return statistics.fmean(self.values)
+
+    @property
+    def sigma(self) -> float:
+        """Sample standard deviation, with n - 1 in the denominator."""
+        return statistics.stdev(self.values)
+
+    @property
+    def three_sigma(self) -> float:
+        return 3 * self.sigma
+
+    @property
+    def row_figure(self) -> float:
+        """Mean plus or minus 3 sigma, whichever lies further from zero, as the offset row holds it."""
+        return max(self.mean - self.three_sigma, self.mean + self.three_sigma, key=abs)
+
+
+# READING
+def read_sample(path: Path, corner) -> float:
+    path = Path(path)
+    lines = log_lines(path, BENCH, corner, OffsetError)
+    values = [(number, match[2].strip()) for number, line in enumerate(lines, 1)
+              if (match := FIGURE_LINE.fullmatch(line.strip())) and match[1] == FIGURE]
+    if len(values) != 1:
+        raise OffsetError(f"{path}: {len(values)} lines of {FIGURE}, where one is printed")
+    number, text = values[0]
+    try:
+        return _number(text, path, number, FIGURE)
+    except PredictionError as error:
+        raise OffsetError(str(error)) from None
+
+
+def read_samples(folder: Path, corner, count: int) -> Samples:
+    """The offset of samples 1 to count at a corner, from <folder>/offset/<corner>_sample_<n>/run.log."""
+    if count < 2:
+        raise OffsetError(f"{count} samples leave no sigma")
+    bench = Path(folder) / BENCH
+    if not bench.is_dir():
+        raise OffsetError(f"{bench}: no folder of offset logs")
+    numbers = sorted(int(match[2]) for path in bench.iterdir()
+                     if (match := SAMPLE_FOLDER.fullmatch(path.name)) and match[1] == corner.name)
+    if numbers != list(range(1, count + 1)):
+        extra = sorted(set(numbers) - set(range(1, count + 1)))
+        missing = sorted(set(range(1, count + 1)) - set(numbers))
+        raise OffsetError(f"{bench}: the samples at {corner.name} are not 1 to {count}"
+                          + (f"; missing {', '.join(map(str, missing))}" if missing else "")
+                          + (f"; not asked for {', '.join(map(str, extra))}" if extra else ""))
+    values = tuple(read_sample(bench / f"{corner.name}_sample_{number}" / LOG, corner) for number in numbers)
+    return Samples(corner.name, values, bench)
+
+
+def sampled_corners(folder: Path, corner_list: Iterable) -> list:
+    """The corners of the specification that have sample folders, in the specification's order."""
+    bench = Path(folder) / BENCH
+    if not bench.is_dir():
+        raise OffsetError(f"{bench}: no folder of offset logs")
+    names = {match[1] for path in bench.iterdir() if (match := SAMPLE_FOLDER.fullmatch(path.name))}
+    known = list(corner_list)
+    if unknown := sorted(names - {corner.name for corner in known}):
+        raise OffsetError(f"{bench}: samples at {', '.join(unknown)}, which is no corner of the specification")
+    chosen = [corner for corner in known if corner.name in names]
+    if not chosen:
+        raise OffsetError(f"{bench}: no sample folder at any corner")
+    return chosen
+
+
+# MODEL
+def predicted(stage, table_set, facts, corner_list: Sequence) -> dict[str, float]:
+    """The model's 3 sigma input-referred offset in mV at the offset bench's code, by corner."""
+    operating, failures = model.operating_points(stage, table_set, facts, corner_list)
+    if failures:
+        raise OffsetError("; ".join(failures))
+    return {op.corner: 3 * model.mismatch_sigma(stage, op, facts, GAIN) * 1e3 for op in operating}
+
+
+# COMPARISON
+@dataclass(frozen=True)
+class Comparison:
+    corner: str
+    predicted: float  # mV, 3 sigma
+    samples: Samples
+
+    @property
+    def error(self) -> float:
+        return (self.predicted - self.samples.three_sigma) / self.samples.three_sigma
+
+    @property
+    def miss(self) -> bool:
+        return not abs(self.error) <= TOLERANCE
+
+
+def compare(figures: Mapping[str, float], sample_sets: Sequence[Samples]) -> list[Comparison]:
+    comparisons = []
+    for samples in sample_sets:
+        if samples.corner not in figures:
+            raise OffsetError(f"the model has no offset at {samples.corner}")
+        value = figures[samples.corner]
+        if not (math.isfinite(value) and value > 0):
+            raise OffsetError(f"the model's offset at {samples.corner} is {value}, not a positive number")
+        if not samples.three_sigma > 0:
+            raise OffsetError(f"the offset samples at {samples.corner} do not spread, so they leave no relative error")
+        comparisons.append(Comparison(samples.corner, value, samples))
+    if not comparisons:
+        raise OffsetError("no offset samples to compare")
+    return comparisons
+
+
+def largest(comparisons: Sequence[Comparison]) -> Comparison:
+    """The comparison with the largest error in size. The first of equal ones wins."""
+    if not comparisons:
+        raise OffsetError("no offset comparison")
+    return max(enumerate(comparisons), key=lambda pair: (abs(pair[1].error), -pair[0]))[1]
+
+
+def report(comparisons: Sequence[Comparison]) -> str:
+    rows = [("Corner", "Samples", "Mean (mV)", "Sigma (mV)", "3 sigma bench (mV)", "Mean +- 3 sigma (mV)",
+             "3 sigma model (mV)", "Error", "Verdict")]
+    for item in comparisons:
+        samples = item.samples
+        rows.append((item.corner, str(len(samples.values)), f"{samples.mean:+.3f}", f"{samples.sigma:.3f}",
+                     f"{samples.three_sigma:.3f}", f"{samples.row_figure:+.3f}", f"{item.predicted:.3f}",
+                     f"{item.error * 100:+.1f}%", "miss" if item.miss else "ok"))
+    worst = largest(comparisons)
+    return (f"Input-referred offset at {GAIN} dB, model against {len(worst.samples.values)} mismatch samples of the "
+            f"offset bench, tolerance {TOLERANCE * 100:g}% of the bench's 3 sigma, read from "
+            f"{worst.samples.folder}/<corner>_sample_<n>/{LOG}\n\n{_table(rows)}\n"
+            f"Largest error {worst.error * 100:+.1f}% at {worst.corner}\n")

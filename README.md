@@ -94,10 +94,10 @@ The four devices are interdigitated in one row as A B C D D C B A (M2P, M3P, M3N
 
 ## Benches
 
-The benches are in benches/pga2/ (ac, noise and op decks) and in `mosaic_gain.stb` (the stb bench, a command that breaks the loops in a copy of the netlist), and signoff runs them on the schematic at the seven corners. They are described in doc/benches.md with the figures of the last recorded run. After signoff, CI runs two commands of ours on the logs that it leaves:
+The benches are in benches/pga2/ (ac, noise, op, hd3_max_gain, hd3, offset and psrr decks) and in `mosaic_gain.stb` (the stb bench, a command that breaks the loops in a copy of the netlist). Signoff runs them on the schematic at the seven corners, and runs offset and psrr with 40 fixed-seed mismatch samples at tt_27. After each run of an hd3 deck signoff runs our post script, `python3 -m mosaic_gain.hd3`, which reads the last run's waveform, prints hd3_dbc and the fundamental reached, and fails the run when that fundamental is not 300 mVpp within 1%. The benches are described in doc/benches.md with the figures of the last recorded run. After signoff, CI runs two commands of ours on the logs that it leaves:
 
 - `mosaic-gain check-codes` (`make check-codes`) fails when the output common mode moves more than 50 mV from 100 ns after a code step, at any corner, and lists the glitches at the steps.
-- `mosaic-gain compare` (`make prediction`) holds the model's gain at 4 MHz, bandwidth and noise against the ac and noise benches at tt_27, ss_m40 and ff_125. A figure outside its tolerance is listed and does not fail; a missing or garbled log does. `make prediction-doc` writes doc/prediction.md.
+- `mosaic-gain compare` (`make prediction`) holds the model's gain at 4 MHz, bandwidth and noise against the ac and noise benches at tt_27, ss_m40 and ff_125, and the model's 3 sigma offset against the 40 offset samples within 30%. A figure outside its tolerance is listed and does not fail; a missing or garbled log does. `make prediction-doc` writes doc/prediction.md.
 
 The pictures are written by `make pictures` (KLayout in batch, scripts/picture.py).
 
@@ -106,6 +106,7 @@ The pictures are written by `make pictures` (KLayout in batch, scripts/picture.p
 Signoff makes every check of the kit's rules, LVS and the specification. We add the checks that it does not make:
 
 - `mosaic-gain check-rings` (`make check-rings`) reads the GDS of every matched group and fails unless all gates lie inside one closed ring of p+ tap, with licon and mcon along its whole length (no gap longer than 0.5 um) and closed li1 and met1 rings over it.
+- The hd3 post script (`python3 -m mosaic_gain.hd3`) and the offset comparison of `mosaic-gain compare` measure what signoff takes as printed; their tests are listed in doc/benches.md.
 - The design reader and the drawing refuse a description that cannot be drawn as asked, with a one-line error: a pfet_01v8_lvt below 0.35 um, fingers that do not split evenly over the common-centroid places, a finger width off the 5 nm grid, a model other than the one the group is drawn in, or more than one dummy finger at a row end.
 
 ## Planted faults
@@ -126,16 +127,16 @@ The RS fault moves every gain by 3.7 to 3.9 dB, but gain_error already misses on
 |---|---|
 | designs/pga2.toml | the choices that the sizing does not derive, its search grid, the band plan and the table grid |
 | views/pga2.spice | committed netlist of the whole stage, written by `make refresh-views` |
-| mosaic_gain/ | the tool: spec and design reading, ngspice runs, gm/ID tables and their check, kit facts, device facts, sizing, nodal model, search, report, operating-point check, decoder, matched groups, netlist, layout (rules, primitives, MOS strips, group placement), LEF, checks, command line |
+| mosaic_gain/ | the tool: spec and design reading, ngspice runs, gm/ID tables and their check, kit facts, device facts, sizing, nodal model, search, report, operating-point check, decoder, matched groups, netlist, layout (rules, primitives, MOS strips, group placement), LEF, checks, stb bench, HD3 post script, model against the benches (prediction, offset), code-step check, command line |
 | signoff/pga2.toml | sign-off configuration, which includes the locked signoff/pga2.limits.toml |
 | signoff/pending | the one list of what is not met or not built yet |
-| benches/pga2/ | the ac, noise and op benches |
+| benches/pga2/ | the ac, noise, op, hd3_max_gain, hd3, offset and psrr benches |
 | tests/ | tests, own test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review table, device facts, sizing, benches, the model against the benches, CI budget, pictures |
 
 ## Status
 
-The run ends in SIGNOFF OPEN: drc, lvs, pex, lef, lock and rebuilt pass, and spec and faults are open. On the schematic bandwidth, pm_local, pm_cm and supply_current meet their rows, and gain_error, band_flatness, peaking and noise miss them. Every row is open because the stage is not drawn, and hd3_18db, hd3 and offset have no bench yet. signoff/pending lists each open item with its reason, and `make signoff` prints it before the run.
+The run ends in SIGNOFF OPEN: drc, lvs, pex, lef, lock and rebuilt pass, and spec and faults are open. Every binding row has its bench. On the schematic bandwidth, pm_local, pm_cm and supply_current meet their rows, and gain_error, band_flatness, peaking, noise, hd3_18db, hd3 and offset miss them. The hd3 bench fails its run at every corner, because the 2, 6 and 10 dB codes clip below 300 mVpp. The stretch row psrr is met on the schematic. Every row is open because the stage is not drawn. signoff/pending lists each open item with its reason, and `make signoff` prints it before the run.
 
 ## Predicted misses
 
@@ -152,3 +153,4 @@ These test cases fail and are kept as expected failures. They do not fail CI.
 | tests/test_model.py::test_gain_against_load_over_degeneration | the model's gain is several percent under RL/(RS + Zs), because the model also loads RL with the output resistance of M3 and ML and copies M2 into M3 by their gm; a second case with both agrees within 2% |
 | tests/test_prediction.py::test_model_bandwidth_against_bench | the model's bandwidth at tt_27, 18/18 dB is 49.5 MHz, 27% below the ac bench's 67.7 MHz, against a 10% tolerance |
 | tests/test_prediction.py::test_model_noise_against_bench | the model's input noise at tt_27, 18 dB is 15.2 nV/rtHz, 19% above the noise bench's 12.8 nV/rtHz, against a 10% tolerance |
+| tests/test_offset.py::test_model_offset_against_bench | the model's 3 sigma offset at tt_27 is 5.38 mV, 32% below the 7.92 mV of the offset bench's 40 samples, against a 30% tolerance |

@@ -1,6 +1,6 @@
 # PGA2 testbenches
 
-The benches of PGA2 are ngspice decks in benches/pga2/, and one command bench in the tool, which `signoff run signoff/pga2.toml` runs at the seven corners of the specification. The whole stage is not laid out yet, so every row is judged on the schematic through its ROW/schematic item, and its layout part stays on the pending list.
+The benches of PGA2 are ngspice decks in benches/pga2/, and one command bench in the tool, which `signoff run signoff/pga2.toml` runs at the seven corners of the specification. The offset and psrr benches run with mismatch instead, 40 fixed-seed samples at tt_27, as signoff runs every row that names its samples. The whole stage is not laid out yet, so every row is judged on the schematic through its ROW/schematic item, and its layout part stays on the pending list.
 
 Each bench places the stage as xdut and loads it with a second instance, xnext, whose inputs are the outputs of xdut. Both stages are fed from ideal sources outside the stage.
 
@@ -11,6 +11,7 @@ Each bench places the stage as xdut and loads it with a second instance, xnext, 
 | ibias | from the xdut supply into IBIAS, so idd_ua counts it | 5 uA |
 | inext | from the xnext supply into its IBIAS | 5 uA |
 | vinp, vinn | inputs of xdut, from the VCM pin of xdut | 0 V DC, AC as each bench needs |
+| vin, einp, einn | in the noise, hd3, offset and psrr benches, one source vin drives INP and INN from VCM through two ideal halves of gain 0.5 and -0.5, so v(in) is the differential input | as each bench needs |
 | vg2, vg1, vg0 | code of xdut | 0 or the supply |
 | vn2, vn1, vn0 | code of xnext, apart from that of xdut | 0 or the supply |
 
@@ -24,6 +25,10 @@ Codes 0 to 4 give 2, 6, 10, 14 and 18 dB, and codes 5 to 7 give 18 dB as well. T
 | stb | loop gain by Tian's method in a copy of the netlist, 1 kHz to 10 GHz, the same 25 pairs | pm_local_deg, pm_cm_deg, pm_differential_deg, pm_common_deg per pair | pm_local, pm_cm |
 | noise | .noise at 4 MHz, 18 dB code, xnext at each of its five codes | vn_in_nv, vn_out_nv per pair | noise |
 | op | operating point at all eight codes, then a transient through the codes | idd_ua, vsd_m1p_mv, vsd_m1n_mv, vsd_mi1p_mv, vsd_mi1n_mv, output_cm_mv, vcm_mv per code; cm_held_mv, cm_glitch_mv | supply_current |
+| hd3_max_gain | transient at 4 MHz, 18 dB code, load stage at 10 dB, three runs with the input corrected, then `python3 -m mosaic_gain.hd3` on the waveform | hd3_dbc, vout_pp_mv, hd2_dbc | hd3_18db |
+| hd3 | the same at codes 0 to 4 | hd3_dbc, vout_pp_mv, hd2_dbc per code | hd3 |
+| offset | three operating points at the 18 dB code, one mismatch sample a run | vos_mv, dc_gain_db, output_offset_mv | offset |
+| psrr | AC at 1 MHz from the input and from the xdut supply, codes 0 to 4, one mismatch sample a run | psrr_db, supply_gain_db per code | psrr (stretch) |
 
 ### ac
 
@@ -41,9 +46,27 @@ The differential input comes from one source (vin) through two ideal VCVS of gai
 
 idd_ua is the current of the xdut supply, IBIAS included. The headroom of M1 is the source-drain voltage SP - DP (and SN - DN), that of MI1 is VDD - SP, both printed at every code (review finding DR1). The transient holds each code for 0.5 us, from 0 up to 7 and back to 0, with 1 ns edges. cm_held_mv is the largest move of the output common mode, less VCM, from its value before the first step, counted from 100 ns after each edge to the next edge. cm_glitch_mv is the same over the whole transient. `mosaic-gain check-codes` (`make check-codes`, a CI stage after signoff) reads the op logs of the signoff run and fails when cm_held_mv exceeds 50 mV at any corner (review finding DR9). Signoff can't hold this figure, because it is no row of the specification.
 
+### hd3_max_gain and hd3
+
+Each pair of codes makes exactly three transient runs, as review finding SR3 asks. The first run drives the input for 300 mVpp at the code's nominal gain, and each run scales the input by 300 mVpp over the differential fundamental it reached. A run settles for 0.5 us from the operating point and reads the fundamental by a DFT on a 2 ns grid, over one period of 4 MHz in the first two runs and over four in the last. The deck writes the last run's differential output (`wrdata`, hd3_CODE_LOAD.txt) and prints ngspice's own `fourier` of it to the log.
+
+The post script, `python3 -m mosaic_gain.hd3`, reads each waveform, takes the DFT over the whole periods from its first sample, and prints hd3_dbc, the fundamental reached as vout_pp_mv, and hd2_dbc per pair. A waveform that is missing or garbled, or whose fundamental lies outside 300 mVpp +-1% (297 to 303 mVpp), fails the run after every pair has been printed, so a code that cannot reach 300 mVpp voids its run and the figures of the other codes stay in post.log. The amplitude comes from a fixed count of runs, so no measure is expected to fail and neither bench lists any under may_fail. hd3_max_gain carries only the 18 dB code, so a clipping code cannot void hd3_18db (review finding DR10).
+
+The load stage sits at its 10 dB code in both benches. The hd3_max_gain bench was run once with all five load codes at every corner on the schematic (`signoff sim signoff/pga2.toml hd3_max_gain --schematic`, sizing of commit dedfb8b, not kept). HD3 moved by at most 0.03 dB with the load code at any corner, and the 10 dB load gave the highest figure at all seven corners.
+
+The grid was chosen from one-off runs of the 18 dB code at tt_27 (not kept). A run with 3 us of settling, eight periods and a 0.5 ns grid gave -35.798 dBc, and the bench's 0.5 us, four periods and 2 ns gave -35.807 dBc. ngspice's own fourier of the judged waveform agrees with the post script within 0.015 dB at every corner in the signoff run below (-35.803 against -35.793 dBc at tt_27).
+
+### offset
+
+The bench finds the differential output at zero input, the DC gain from a 1 mV step, and the input offset as the output over the gain. A third operating point with the input at minus that offset corrects the estimate by one Newton step. vos_mv is the input-referred offset as a source in series with INP, dc_gain_db the DC gain of that sample and output_offset_mv its output offset. Signoff runs the bench once for each of 40 seeds with the kit's mismatch on and holds the mean plus and minus 3 sigma (sample sigma) to the row. `mosaic-gain compare` holds the model's 3 sigma against the bench's at each corner where signoff ran the samples, with a tolerance of 30% of the bench's figure (review finding DR4).
+
+### psrr
+
+At each code the bench runs AC at 1 MHz once from vin and once from the xdut supply, and psrr_db is the differential gain over the supply-to-differential-output gain. The load stage has its own supply, so it adds no ripple of its own. Without mismatch the two halves cancel, which is why the stretch row asks for the worst of 40 samples.
+
 ## Results on the schematic
 
-`signoff run signoff/pga2.toml` in `.ci/run` on a clean clone of commit b136970, all seven corners:
+`signoff run signoff/pga2.toml` in `.ci/run` on a clean clone of commit b136970, all seven corners, for the first eight rows, and `signoff run signoff/pga2.toml` on the work tree of this step's commit "HD3, offset and PSRR benches of PGA2" (same sizing and netlist) for the last four:
 
 | Row | Limit | Worst | Corner | Codes (DUT/load, dB) | Verdict |
 |---|---|---|---|---|---|
@@ -55,6 +78,22 @@ idd_ua is the current of the xdut supply, IBIAS included. The headroom of M1 is 
 | pm_cm | at least 45 deg | 58.9 deg | ss_m40 | 18/10 | meets |
 | noise | at most 15 nV/rtHz | 16.08 nV/rtHz | ff_125 | 18 | misses |
 | supply_current | at most 150 uA | 144.3 uA | ff_125 | all | meets |
+| hd3_18db | at most -50 dBc | -32.20 dBc | ff_125 | 18/10 | misses |
+| hd3 | at most -50 dBc | no value: 2 to 14 dB miss 300 mVpp | every corner | all/10 | misses |
+| offset | -5 to +5 mV, mean +- 3 sigma | +8.07 mV (mean +0.14, sigma 2.64) | tt_27, 40 samples | 18/18 | misses |
+| psrr (stretch) | at least 40 dB | 59.4 dB | tt_27, sample 5 | 18/18 | meets |
+
+HD3 of the hd3 bench by code, worst over the corners as its post script printed it, beside the clipping bound of the sizing model at the same corner (review finding DR10):
+
+| Code | Worst HD3 (dBc) | Corner | Fundamental reached (mVpp) | Reached over the corners (mVpp) | Model bound (dBc) |
+|---|---|---|---|---|---|
+| 2 dB | -9.19 | ff_125 | 170.9 | 151 to 201 | -10.3 |
+| 6 dB | -12.60 | ff_125 | 226.1 | 211 to 251 | -11.8 |
+| 10 dB | -14.87 | tt_125 | 268.9 | 248 to 280 | -16.9 |
+| 14 dB | -18.24 | ff_m40 | 285.0 | 285 to 300 | -28.2 |
+| 18 dB | -32.20 | ff_125 | 300.0 | 300 | -42.3 |
+
+The 2, 6 and 10 dB codes clip below 300 mVpp at every corner, and the 14 dB code reaches the window at tt_27, tt_125 and ss_125 only. The 18 dB code reaches 300 mVpp everywhere and misses its row by 13 to 18 dB. That is 10 dB more than the sizing model's bound, which counts only the finite loop gain in M2 and hard clipping. In one-off runs at tt_27 and 18 dB (not kept) the static transfer curve from a DC sweep gave -47.5 dBc, and the transient without the load stage gave -41.0 dBc against -35.8 dBc with it (finding BR5 of the design review). The load stage is driven with 300 mVpp at every code, which it cannot pass without clipping, and its input current then bends the DUT's output. The distortion is therefore partly dynamic and partly the load stage's, and neither part is in the model yet.
 
 The 6 dB code sits 0.37 to 1.17 dB high at every corner, and the other codes stay within -0.28 and +0.41 dB. Peaking comes from the input of the next stage. In a one-off run without xnext (not kept) the stage showed none at tt_27. Each row that misses is on the pending list with its worst figure.
 
@@ -83,7 +122,10 @@ The output common mode holds within 0.11 mV once 100 ns have passed after a code
 | tests/test_codesteps.py | The op log reader and the 50 mV limit just inside and just past it, with garbled, missing and wrong-corner logs. |
 | tests/test_prediction.py | The bench log reader, the tolerances on both sides, and the model against a committed tt_27 log (bandwidth and noise are listed misses). |
 | tests/test_gain_hand.py | The model's gain at 10 dB and tt_27 against RL/(RS + 1/(gm1 gm2 rD)) from the model's own device figures, within 2%. |
+| tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in three runs from gains 0.7 dB off, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the post script. vos_mv, psrr_db and supply_gain_db agree with their closed forms. |
+| tests/test_hd3.py | The post script on built tones: HD3 at -40, -50 and -75 dBc within 0.5 dB, the fundamental as peak to peak, the window just inside and just past 1% on both sides, and missing, garbled, uneven, off-grid or short waveforms, which fail. |
+| tests/test_offset.py | The sample reader and its statistics (sample sigma, the side of mean +- 3 sigma further from zero), the 30% tolerance just inside and past on both sides, the largest error in both orders, missing, extra, garbled and wrong-corner samples, which fail, the model's offset against the input pair alone, and the model against 40 committed samples (a listed miss). |
 
 ## Run time
 
-Signoff runs the corners in parallel. On one core an ac run takes about 10 s, a noise run 2 s, an op run 21 s and an stb run 55 to 70 s, because ngspice finds 150 operating points for it. The CI budget on two cores is in "CI time budget".
+Signoff runs the corners in parallel. On one core an ac run takes about 10 s, a noise run 2 s, an op run 21 s and an stb run 55 to 70 s, because ngspice finds 150 operating points for it. An hd3 transient run of 0.75 us takes about 8 s and one of 1.5 us about 15 s, so a pair costs about 33 s and the hd3 bench about 3 minutes a corner. An offset sample takes about 3 s and a psrr sample about 8 s. The CI budget on two cores is in "CI time budget".
