@@ -206,11 +206,23 @@ def test_model_offset_against_hand_sum_of_the_input_pair(sizing_inputs) -> None:
 
 
 # MODEL AGAINST THE BENCH
-CASE = Path(__file__).resolve().parent / "cases" / "offset_samples"
+CASE = Path(__file__).resolve().parent / "cases" / "offset_samples_tt_27.txt"
 
 
-def test_committed_samples_read(corners) -> None:
-    samples = offset.read_samples(CASE, corners["tt_27"], COUNT)
+def committed_samples(folder: Path) -> Path:
+    """The folder tree of signoff's offset logs, laid out from the committed extract of the 40 logs at tt_27
+    (title, temperature and figure lines of each, under a '# sample N' line)."""
+    blocks = CASE.read_text().split("# sample ")[1:]
+    for block in blocks:
+        number, text = block.split("\n", 1)
+        path = folder / "offset" / f"tt_27_sample_{int(number)}" / "run.log"
+        path.parent.mkdir(parents=True)
+        path.write_text(text)
+    return folder
+
+
+def test_committed_samples_read(tmp_path, corners) -> None:
+    samples = offset.read_samples(committed_samples(tmp_path), corners["tt_27"], COUNT)
 
     assert len(samples.values) == COUNT
     assert samples.row_figure == pytest.approx(8.0652, abs=1e-3)
@@ -218,10 +230,10 @@ def test_committed_samples_read(corners) -> None:
 
 @pytest.mark.xfail(strict=True, reason="the model's 3 sigma offset at tt_27 is 5.38 mV against 7.92 mV of the 40 "
                                        "samples, 32% low")
-def test_model_offset_against_bench(sizing_inputs, corners) -> None:
+def test_model_offset_against_bench(tmp_path, sizing_inputs, corners) -> None:
     specification, table_set, facts = sizing_inputs
     stage, *_ = cli.sized_stage(ROOT / "designs" / "pga2.toml", ROOT / "build")
-    samples = offset.read_samples(CASE, corners["tt_27"], COUNT)
+    samples = offset.read_samples(committed_samples(tmp_path), corners["tt_27"], COUNT)
     item = offset.compare(offset.predicted(stage, table_set, facts, [corners["tt_27"]]), [samples])[0]
     print(f"offset at tt_27: model {item.predicted:.4g} mV, bench {samples.three_sigma:.4g} mV, error {item.error:+.3g}")
     assert not item.miss
