@@ -30,8 +30,8 @@ xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 .option noopiter
 
 .control
-* Each pair makes exactly three transient runs. Each run settles for 0.5 us and then scales the input by 300 mVpp
-* over the differential fundamental it reached, read on a 2 ns grid over one period in the first two runs and over
+* Each pair makes exactly three transient runs. Each run settles for 0.25 us and then scales the input by 300 mVpp
+* over the differential fundamental it reached, read on a 2.5 ns grid over one period in the first two runs and over
 * four in the last. The post script judges the last run's waveform, and ngspice's own fourier of that waveform goes
 * to the log as a second reading.
 let target = 0.3
@@ -52,9 +52,9 @@ foreach code 4
       let attempt = attempt + 1
       alter @vin[sin] = [ 0 $&amplitude $&tone ]
       if attempt lt 3
-        tran 2n 0.75u 0.5u
+        tran 2.5n 0.5u 0.25u
       else
-        tran 2n 1.5u 0.5u
+        tran 2.5n 1.25u 0.25u
       end
       linearize v(outp) v(outn)
       let vd = v(outp) - v(outn)

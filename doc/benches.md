@@ -48,13 +48,13 @@ idd_ua is the current of the xdut supply, IBIAS included. The headroom of M1 is 
 
 ### hd3_max_gain and hd3
 
-Each pair of codes makes exactly three transient runs, as review finding SR3 asks. The first run drives the input for 300 mVpp at the code's nominal gain, and each run scales the input by 300 mVpp over the differential fundamental it reached. A run settles for 0.5 us from the operating point and reads the fundamental by a DFT on a 2 ns grid, over one period of 4 MHz in the first two runs and over four in the last. The deck writes the last run's differential output (`wrdata`, hd3_CODE_LOAD.txt) and prints ngspice's own `fourier` of it to the log.
+Each pair of codes makes exactly three transient runs, as review finding SR3 asks. The first run drives the input for 300 mVpp at the code's nominal gain, and each run scales the input by 300 mVpp over the differential fundamental it reached. A run settles for 0.25 us from the operating point and reads the fundamental by a DFT on a 2.5 ns grid, over one period of 4 MHz in the first two runs and over four in the last. The deck writes the last run's differential output (`wrdata`, hd3_CODE_LOAD.txt) and prints ngspice's own `fourier` of it to the log.
 
 The post script, `python3 -m mosaic_gain.hd3`, reads each waveform, takes the DFT over the whole periods from its first sample, and prints hd3_dbc, the fundamental reached as vout_pp_mv, and hd2_dbc per pair. A waveform that is missing or garbled, or whose fundamental lies outside 300 mVpp +-1% (297 to 303 mVpp), fails the run after every pair has been printed, so a code that cannot reach 300 mVpp voids its run and the figures of the other codes stay in post.log. The amplitude comes from a fixed count of runs, so no measure is expected to fail and neither bench lists any under may_fail. hd3_max_gain carries only the 18 dB code, so a clipping code cannot void hd3_18db (review finding DR10).
 
 The load stage sits at its 10 dB code in both benches. The hd3_max_gain bench was run once with all five load codes at every corner on the schematic (`signoff sim signoff/pga2.toml hd3_max_gain --schematic`, sizing of commit dedfb8b, not kept). HD3 moved by at most 0.03 dB with the load code at any corner, and the 10 dB load gave the highest figure at all seven corners.
 
-The grid was chosen from one-off runs of the 18 dB code at tt_27 (not kept). A run with 3 us of settling, eight periods and a 0.5 ns grid gave -35.798 dBc, and the bench's 0.5 us, four periods and 2 ns gave -35.807 dBc. ngspice's own fourier of the judged waveform agrees with the post script within 0.015 dB at every corner in the signoff run below (-35.803 against -35.793 dBc at tt_27).
+The grid was chosen from one-off runs (not kept). At tt_27 and 18 dB a run with 3 us of settling, eight periods and a 0.5 ns grid gave -35.798 dBc, and 0.5 us, four periods and 2 ns gave -35.807 dBc. The hd3 bench with 0.5 us and 2 ns (signoff in `.ci/run` on a clean clone of commit 53878a0) and the same deck with the bench's 0.25 us and 2.5 ns, run at every corner, agreed within 0.01 dB at 14 and 18 dB and within 0.16 dB at the clipping codes, and the shorter runs cost about a quarter less. ngspice's own fourier of the judged waveform agreed with the post script within 0.015 dB at every corner in the run of commit 53878a0 (-35.803 against -35.793 dBc at tt_27).
 
 ### offset
 
@@ -128,4 +128,4 @@ The output common mode holds within 0.11 mV once 100 ns have passed after a code
 
 ## Run time
 
-Signoff runs the corners in parallel. On one core an ac run takes about 10 s, a noise run 2 s, an op run 21 s and an stb run 55 to 70 s, because ngspice finds 150 operating points for it. An hd3 transient run of 0.75 us takes about 8 s and one of 1.5 us about 15 s, so a pair costs about 33 s and the hd3 bench about 3 minutes a corner. An offset sample takes about 3 s and a psrr sample about 8 s. The CI budget on two cores is in "CI time budget".
+Signoff runs the corners in parallel. On one core an ac run takes about 10 s, a noise run 2 s, an op run 21 s and an stb run 55 to 70 s, because ngspice finds 150 operating points for it. A pair of the hd3 benches costs about 25 s, three transient runs of 0.5, 0.5 and 1.25 us, so the hd3 bench takes about 2 minutes a corner. An offset sample takes about 3 s and a psrr sample about 8 s. The CI budget on two cores is in "CI time budget".
