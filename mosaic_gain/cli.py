@@ -237,10 +237,9 @@ def compare_prediction(design_path: Path, out: Path, folders: list[Path], doc: P
     limits = load_specification(design_path).limits
     corner_list = prediction.corners(limits)
     logs = prediction.read_logs(folders, corner_list)
-    if len(folders) != 1:
-        raise offset.OffsetError("the offset samples are read from one folder of logs, not several")
-    sampled = offset.sampled_corners(folders[0], limits.corners)
-    sample_sets = [offset.read_samples(folders[0], corner, limits.row("offset").samples) for corner in sampled]
+    folder = offset.find_folder(folders)
+    sampled = offset.sampled_corners(folder, limits.corners)
+    sample_sets = [offset.read_samples(folder, corner, limits.row("offset").samples) for corner in sampled]
     stage, specification, table_set, kit = sized_stage(design_path, out)
     figures = prediction.predicted(stage, table_set, kit, specification, corner_list)
     comparisons = prediction.compare(figures, logs, [corner.name for corner in corner_list])
@@ -292,7 +291,8 @@ def main(argv: list[str] | None = None) -> int:
             command.add_argument("--doc", type=Path, default=Path("doc"))
         if name == "size":
             command.add_argument("--doc", type=Path, default=None, help="also write this document of the sizing")
-    comparer = commands.add_parser("compare", help="hold the model's gain, bandwidth and noise against the bench logs")
+    comparer = commands.add_parser("compare",
+                                   help="hold the model's gain, bandwidth, noise and offset against the bench logs")
     comparer.add_argument("--logs", type=Path, action="append", default=None,
                           help="folder of <bench>/<corner>/run.log, once or once per bench "
                                "(default: signoff/pga2/spec under the build folder)")

@@ -81,6 +81,16 @@ def read_samples(folder: Path, corner, count: int) -> Samples:
     return Samples(corner.name, values, bench)
 
 
+def find_folder(folders: Sequence[Path]) -> Path:
+    """The one folder of logs among folders that holds the offset bench's samples."""
+    found = [Path(folder) for folder in folders if (Path(folder) / BENCH).is_dir()]
+    if not found:
+        raise OffsetError(f"no folder of offset logs in {', '.join(str(folder) for folder in folders) or 'no folder'}")
+    if len(found) > 1:
+        raise OffsetError(f"offset logs in more than one folder: {', '.join(str(folder) for folder in found)}")
+    return found[0]
+
+
 def sampled_corners(folder: Path, corner_list: Iterable) -> list:
     """The corners of the specification that have sample folders, in the specification's order."""
     bench = Path(folder) / BENCH

@@ -123,6 +123,23 @@ def test_no_offset_folder_fails(tmp_path, corners) -> None:
         offset.sampled_corners(tmp_path, corners.values())
 
 
+def test_one_folder_of_samples_is_found(tmp_path) -> None:
+    (tmp_path / "first").mkdir()
+    write_samples(tmp_path / "second", spread(3))
+
+    assert offset.find_folder([tmp_path / "first", tmp_path / "second"]) == tmp_path / "second"
+
+
+def test_samples_in_two_folders_or_none_fail(tmp_path) -> None:
+    write_samples(tmp_path / "first", spread(3))
+    write_samples(tmp_path / "second", spread(3))
+
+    with pytest.raises(OffsetError, match="more than one folder"):
+        offset.find_folder([tmp_path / "first", tmp_path / "second"])
+    with pytest.raises(OffsetError, match="no folder of offset logs"):
+        offset.find_folder([tmp_path / "absent"])
+
+
 def test_sampled_corners_in_the_specification_order(tmp_path, corners) -> None:
     write_samples(tmp_path, spread(3), corner="tt_125")
     write_samples(tmp_path, spread(3), corner="tt_27")
