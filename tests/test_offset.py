@@ -252,5 +252,6 @@ def test_model_offset_against_bench(tmp_path, sizing_inputs, corners) -> None:
     stage, *_ = cli.sized_stage(ROOT / "designs" / "pga2.toml", ROOT / "build")
     samples = offset.read_samples(committed_samples(tmp_path), corners["tt_27"], COUNT)
     item = offset.compare(offset.predicted(stage, table_set, facts, [corners["tt_27"]]), [samples])[0]
-    print(f"offset at tt_27: model {item.predicted:.4g} mV, bench {samples.three_sigma:.4g} mV, error {item.error:+.3g}")
+    print(f"offset at tt_27: model {item.predicted:.4g} mV, bench {samples.three_sigma:.4g} mV, "
+          f"error {item.error:+.3g}")
     assert not item.miss
