@@ -183,8 +183,8 @@ Findings
        variant. The input setting is amended by SR3.
      - The hd3 bench prints HD3 and the amplitude reached at every code, and
        fails its run at every corner because the 2, 6 and 10 dB codes reach
-       only 151 to 280 mVpp. Worst HD3 by code against the model's clipping
-       bound at the same corner: 2 dB -9.2 dBc (bound -10.3), 6 dB -12.6
+       only 152 to 279 mVpp. Worst HD3 by code against the model's clipping
+       bound at the same corner: 2 dB -9.2 dBc (bound -10.3), 6 dB -12.5
        (-11.8), 10 dB -14.9 (-16.9), 14 dB -18.2 dBc at 285 mVpp (-28.2),
        18 dB -32.2 dBc (-42.3). hd3_max_gain runs on its own and gives
        -32.2 dBc at ff_125 (BR5). The study report with its three attempts
@@ -237,7 +237,7 @@ Findings
        output reaches 300 mVpp before HD3 is judged.
      - The hd3_max_gain and hd3 benches follow the third rule below. At the
        18 dB code every corner reaches 299.96 to 300.00 mVpp after the
-       third run, from 286.8 to 302.4 mVpp in the first run.
+       third run, from 286.8 to 302.3 mVpp in the first run.
        On a stand-in with gains 0.7 dB high and low the benches land within
        1%, and a stand-in that cannot reach 300 mVpp fails the post script
        (tests/test_benches.py).

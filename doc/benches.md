@@ -54,7 +54,7 @@ The post script, `python3 -m mosaic_gain.hd3`, reads each waveform, takes the DF
 
 The load stage sits at its 10 dB code in both benches. The hd3_max_gain bench was run once with all five load codes at every corner on the schematic (`signoff sim signoff/pga2.toml hd3_max_gain --schematic`, sizing of commit dedfb8b, not kept). HD3 moved by at most 0.03 dB with the load code at any corner, and the 10 dB load gave the highest figure at all seven corners.
 
-The grid was chosen from one-off runs (not kept). At tt_27 and 18 dB a run with 3 us of settling, eight periods and a 0.5 ns grid gave -35.798 dBc, and 0.5 us, four periods and 2 ns gave -35.807 dBc. The hd3 bench with 0.5 us and 2 ns (signoff in `.ci/run` on a clean clone of commit 53878a0) and the same deck with the bench's 0.25 us and 2.5 ns, run at every corner, agreed within 0.01 dB at 14 and 18 dB and within 0.16 dB at the clipping codes, and the shorter runs cost about a quarter less. ngspice's own fourier of the judged waveform agreed with the post script within 0.015 dB at every corner in the run of commit 53878a0 (-35.803 against -35.793 dBc at tt_27).
+The grid was chosen from one-off runs (not kept). At tt_27 and 18 dB a run with 3 us of settling, eight periods and a 0.5 ns grid gave -35.798 dBc, and 0.5 us, four periods and 2 ns gave -35.807 dBc. The hd3 bench with 0.5 us and 2 ns (signoff in `.ci/run` on a clean clone of commit 53878a0) and the same deck with the bench's 0.25 us and 2.5 ns, run at every corner, agreed within 0.01 dB at 14 and 18 dB and within 0.16 dB at the clipping codes, and the shorter runs cost about a quarter less. In the run of commit 7b787a7 below, ngspice's own fourier of the judged waveform, which reads the last period only, agreed with the post script within 0.02 dB at 14 and 18 dB at every corner (-35.809 against -35.792 dBc at tt_27, 18 dB) and within 0.25 dB at the clipping codes.
 
 ### offset
 
@@ -66,7 +66,7 @@ At each code the bench runs AC at 1 MHz once from vin and once from the xdut sup
 
 ## Results on the schematic
 
-`signoff run signoff/pga2.toml` in `.ci/run` on a clean clone of commit b136970, all seven corners, for the first eight rows, and `signoff run signoff/pga2.toml` on the work tree of this step's commit "HD3, offset and PSRR benches of PGA2" (same sizing and netlist) for the last four:
+`signoff run signoff/pga2.toml` in `.ci/run` on a clean clone of commit 7b787a7, held to two cores, all seven corners (the first eight rows are unchanged since the run of commit b136970):
 
 | Row | Limit | Worst | Corner | Codes (DUT/load, dB) | Verdict |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ At each code the bench runs AC at 1 MHz once from vin and once from the xdut sup
 | pm_cm | at least 45 deg | 58.9 deg | ss_m40 | 18/10 | meets |
 | noise | at most 15 nV/rtHz | 16.08 nV/rtHz | ff_125 | 18 | misses |
 | supply_current | at most 150 uA | 144.3 uA | ff_125 | all | meets |
-| hd3_18db | at most -50 dBc | -32.20 dBc | ff_125 | 18/10 | misses |
+| hd3_18db | at most -50 dBc | -32.21 dBc | ff_125 | 18/10 | misses |
 | hd3 | at most -50 dBc | no value: 2 to 14 dB miss 300 mVpp | every corner | all/10 | misses |
 | offset | -5 to +5 mV, mean +- 3 sigma | +8.07 mV (mean +0.14, sigma 2.64) | tt_27, 40 samples | 18/18 | misses |
 | psrr (stretch) | at least 40 dB | 59.4 dB | tt_27, sample 5 | 18/18 | meets |
@@ -87,11 +87,11 @@ HD3 of the hd3 bench by code, worst over the corners as its post script printed 
 
 | Code | Worst HD3 (dBc) | Corner | Fundamental reached (mVpp) | Reached over the corners (mVpp) | Model bound (dBc) |
 |---|---|---|---|---|---|
-| 2 dB | -9.19 | ff_125 | 170.9 | 151 to 201 | -10.3 |
-| 6 dB | -12.60 | ff_125 | 226.1 | 211 to 251 | -11.8 |
-| 10 dB | -14.87 | tt_125 | 268.9 | 248 to 280 | -16.9 |
-| 14 dB | -18.24 | ff_m40 | 285.0 | 285 to 300 | -28.2 |
-| 18 dB | -32.20 | ff_125 | 300.0 | 300 | -42.3 |
+| 2 dB | -9.20 | ff_125 | 170.7 | 152 to 200 | -10.3 |
+| 6 dB | -12.54 | ff_125 | 226.4 | 211 to 251 | -11.8 |
+| 10 dB | -14.86 | tt_125 | 268.9 | 248 to 279 | -16.9 |
+| 14 dB | -18.25 | ff_m40 | 285.0 | 285 to 300 | -28.2 |
+| 18 dB | -32.21 | ff_125 | 300.0 | 300 | -42.3 |
 
 The 2, 6 and 10 dB codes clip below 300 mVpp at every corner, and the 14 dB code reaches the window at tt_27, tt_125 and ss_125 only. The 18 dB code reaches 300 mVpp everywhere and misses its row by 13 to 18 dB. That is 10 dB more than the sizing model's bound, which counts only the finite loop gain in M2 and hard clipping. In one-off runs at tt_27 and 18 dB (not kept) the static transfer curve from a DC sweep gave -47.5 dBc, and the transient without the load stage gave -41.0 dBc against -35.8 dBc with it (finding BR5 of the design review). The load stage is driven with 300 mVpp at every code, which it cannot pass without clipping, and its input current then bends the DUT's output. The distortion is therefore partly dynamic and partly the load stage's, and neither part is in the model yet.
 
