@@ -25,7 +25,9 @@ sizing, its nodal model and the netlist of the whole stage exist (step 3), and
 so do the ac, stb, noise, op, hd3_max_gain, hd3, offset and psrr benches of
 the stage on its schematic (step 4). Their figures in the last column come
 from signoff run at all seven corners, and at tt_27 with 40 mismatch samples
-for offset and psrr, as described in "PGA2 testbenches". The layout of the
+for offset and psrr, as described in "PGA2 testbenches". The figures of SR3,
+DR4, DR10 and BR5 come from the signoff run in .ci/run on a clean clone of
+commit 7b787a7, held to two cores, unless a row names a one-off run. The layout of the
 whole stage and its extraction are not built, and the other tests belong to
 the step of the work given in parentheses, numbered as in the section "Order
 of work" of "PGA2 and its sizing tool".
