@@ -11,8 +11,10 @@ all: setup spec check-tables size check-op views check-rings signoff check-codes
 
 setup: build/.setup
 
-build/.setup: requirements.txt
+# The package goes in editable, so that the mosaic-gain command of the README is on the path.
+build/.setup: requirements.txt pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --editable .
 	@mkdir -p build && touch $@
 
 spec:

@@ -294,12 +294,12 @@ def main(argv: list[str] | None = None) -> int:
     comparer = commands.add_parser("compare",
                                    help="hold the model's gain, bandwidth, noise and offset against the bench logs")
     comparer.add_argument("--logs", type=Path, action="append", default=None,
-                          help="folder of <bench>/<corner>/run.log, once or once per bench "
+                          help="folder of <bench>/<corner>/command.log, once or once per bench "
                                "(default: signoff/pga2/spec under the build folder)")
     comparer.add_argument("--doc", type=Path, default=None, help="also write this document of the comparison")
     stepper = commands.add_parser("check-codes", help="hold the op bench's code-step transient at every corner")
     stepper.add_argument("--logs", type=Path, default=None,
-                         help="folder of op/<corner>/run.log (default: signoff/pga2/spec under the build folder)")
+                         help="folder of op/<corner>/command.log (default: signoff/pga2/spec under the build folder)")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":

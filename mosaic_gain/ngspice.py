@@ -18,6 +18,9 @@ set rndseed={SEED}
 FAILURES = re.compile(r"error|abort|singular matrix|timestep too small|no convergence|"
                       r"no such (vector|variable|plot|command)|is not available|cannot compute|not found",
                       re.IGNORECASE)
+# gmin stepping retries after a singular step, and a step that stays singular ends in one of the lines above.
+RETRIED = re.compile(r"^\s*Warning: singular matrix:")
+TEMPERATURE = re.compile(r"^\s*Doing analysis at TEMP = (\S+)", re.MULTILINE)
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 
@@ -32,12 +35,17 @@ def kit_library(kit_folder: Path) -> Path:
     return library
 
 
-def run(deck: str, folder: Path, name: str = "deck") -> str:
+def run(deck: str, folder: Path, name: str = "deck", startup: str | None = SPICEINIT) -> str:
+    """Run a deck in a folder of its own. Without a start-up text, ngspice reads the one that
+    $SPICE_USERINIT_DIR holds."""
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.iterdir():
         if stale.is_file():
             stale.unlink()
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    if startup is not None:
+        (folder / ".spiceinit").write_text(startup)
+    elif not os.environ.get("SPICE_USERINIT_DIR") or not (Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit").is_file():
+        raise SimulationError("$SPICE_USERINIT_DIR holds no .spiceinit for ngspice")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
@@ -52,10 +60,29 @@ def run(deck: str, folder: Path, name: str = "deck") -> str:
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{path}: ngspice exited with {result.returncode}, see {name}.log")
-    # A printed figure such as gain_error_db = 0.1 is the deck's own output, never an ngspice failure.
-    if failure := next((line for line in log.splitlines() if FAILURES.search(line) and not VALUE.match(line)), None):
+    if failure := failure_line(log):
         raise SimulationError(f"{path}: ngspice says '{failure.strip()}', see {name}.log")
     return log
+
+
+def failure_line(log: str) -> str | None:
+    """The first line that voids a run. A printed figure such as gain_error_db = 0.1 is the deck's own output."""
+    return next((line for line in log.splitlines()
+                 if FAILURES.search(line) and not VALUE.match(line) and not RETRIED.match(line)), None)
+
+
+def temperatures(log: str, source: str) -> list[float]:
+    """Every temperature at which ngspice ran an analysis."""
+    found = TEMPERATURE.findall(log)
+    if not found:
+        raise SimulationError(f"{source}: ngspice names no analysis temperature")
+    values = []
+    for text in found:
+        try:
+            values.append(float(text))
+        except ValueError:
+            raise SimulationError(f"{source}: unreadable analysis temperature '{text}'") from None
+    return values
 
 
 def read_values(text: str, names: tuple[str, ...], source: str) -> dict[str, float]:

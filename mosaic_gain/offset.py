@@ -63,7 +63,7 @@ def read_sample(path: Path, corner) -> float:
 
 
 def read_samples(folder: Path, corner, count: int) -> Samples:
-    """The offset of samples 1 to count at a corner, from <folder>/offset/<corner>_sample_<n>/run.log."""
+    """The offset of samples 1 to count at a corner, from <folder>/offset/<corner>_sample_<n>/command.log."""
     if count < 2:
         raise OffsetError(f"{count} samples leave no sigma")
     bench = Path(folder) / BENCH

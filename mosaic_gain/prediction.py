@@ -7,13 +7,14 @@ from datetime import datetime, timezone
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
-from mosaic_gain import model
+from mosaic_gain import model, ngspice
+from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.sizing import GAINS
 
 CORNERS = ("tt_27", "ss_m40", "ff_125")
 CODES = tuple(range(len(GAINS)))
 NOISE_CODE = CODES[-1]  # the noise bench runs the 18 dB code only
-LOG = "run.log"
+LOG = "command.log"  # what a command bench printed, which signoff judged
 FIGURES = {"ac": ("gain_db", "gain_error_db", "bw_mhz", "band_flatness_db", "peaking_db"),
            "noise": ("vn_in_nv", "vn_out_nv")}
 PAIRS = {"ac": tuple((code, load) for code in CODES for load in CODES),
@@ -21,9 +22,7 @@ PAIRS = {"ac": tuple((code, load) for code in CODES for load in CODES),
 
 CODE_LINE = re.compile(r"code (\d+), load stage code (\d+)")
 FIGURE_LINE = re.compile(r"(\w+)\s*=\s*(.*)")
-TITLE = re.compile(r"Circuit: \* run at (\w+), ([-+.\deE]+) v, ([-+.\deE]+) c(?:, res (\w+))?(?:, cap (\w+))?",
-                   re.IGNORECASE)
-TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+TITLE = re.compile(r"Circuit: \* .* at ([\w.+-]+)", re.IGNORECASE)  # a bench title ends in its corner
 
 
 class PredictionError(ValueError):
@@ -77,27 +76,15 @@ def check_corner(lines: list[str], path: Path, corner) -> None:
         raise PredictionError(f"{path}: {len(titles)} title lines ('Circuit: ...'), where one names the corner")
     match = TITLE.fullmatch(titles[0])
     if not match:
-        raise PredictionError(f"{path}: the title '{titles[0]}' does not name a process, supply and temperature")
-    process, vdd, temp, res, cap = match.groups()
-    try:
-        vdd, temp = float(vdd), float(temp)
-    except ValueError:
-        raise PredictionError(f"{path}: the title '{titles[0]}' holds an unreadable number") from None
-    found = (process.lower(), (res or "").lower() or None, (cap or "").lower() or None)
-    if (found != (corner.process, corner.res, corner.cap) or not math.isclose(vdd, corner.vdd)
-            or not math.isclose(temp, corner.temp, abs_tol=1e-9)):
-        raise PredictionError(f"{path}: the log is of a run '{titles[0].split('* ', 1)[1]}', not of corner "
-                              f"{corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C, resistors "
-                              f"{corner.res or 'nominal'}, capacitors {corner.cap or 'nominal'})")
+        raise PredictionError(f"{path}: the title '{titles[0]}' does not end in the name of a corner")
+    if match[1].lower() != corner.name.lower():
+        raise PredictionError(f"{path}: the log is of a run at {match[1]}, not of corner {corner.name}")
 
-    temperatures = [match[1] for line in lines if (match := TEMPERATURE.match(line.strip()))]
-    if not temperatures:
-        raise PredictionError(f"{path}: ngspice names no analysis temperature")
-    for text in temperatures:
-        try:
-            value = float(text)
-        except ValueError:
-            raise PredictionError(f"{path}: unreadable analysis temperature '{text}'") from None
+    try:
+        temperatures = ngspice.temperatures("\n".join(lines), str(path))
+    except SimulationError as error:
+        raise PredictionError(str(error)) from None
+    for value in temperatures:
         if not math.isclose(value, corner.temp, abs_tol=1e-6):
             raise PredictionError(f"{path}: an analysis ran at {value:g} C, not at the {corner.temp:g} C of "
                                   f"{corner.name}")
@@ -179,7 +166,7 @@ def read_log(path: Path, bench: str, corner, pairs: Sequence[tuple[int, int]] | 
 
 
 def find_log(folders: Sequence[Path], bench: str, corner: str) -> Path:
-    """The one log of a bench at a corner among the folders, each laid out as <bench>/<corner>/run.log."""
+    """The one log of a bench at a corner among the folders, each laid out as <bench>/<corner>/command.log."""
     if not folders:
         raise PredictionError("no folder of logs given")
     for folder in folders:

@@ -10,9 +10,10 @@ from typing import Iterable, Mapping, Sequence
 
 import numpy as np
 
-from mosaic_gain import ngspice
+from mosaic_gain import bench, ngspice
 from mosaic_gain.netlist import KIT_PREFIX, STAGE_CELL
 from mosaic_gain.ngspice import SimulationError
+from mosaic_gain.resistors import ResistorError
 
 COPY = f"{STAGE_CELL}_stb"
 CODES = (0, 1, 2, 3, 4)
@@ -349,12 +350,15 @@ class Pair:
         return min(self.margins["differential"].margin, self.margins["common"].margin)
 
 
-def simulate(header: Path, netlist: Path, vdd: float, corner: str, folder: Path) -> list[Pair]:
+def simulate(header: Path, netlist: Path, vdd: float, corner: str, folder: Path, text: str | None = None,
+             startup: str | None = ngspice.SPICEINIT) -> list[Pair]:
+    """The margins of every pair. The text, where given, is the netlist's own, as edited into the file."""
     if not header.is_file():
         raise SimulationError(f"{header}: no simulation header")
     if not netlist.is_file():
         raise SimulationError(f"{netlist}: no netlist")
-    log = ngspice.run(deck(header, netlist, netlist.read_text(), vdd, corner), folder, "stb")
+    log = ngspice.run(deck(header, netlist, netlist.read_text() if text is None else text, vdd, corner), folder, "stb",
+                      startup)
     if DONE not in log:
         raise SimulationError(f"{folder / 'stb.log'}: ngspice stopped before the end of the deck")
     return [Pair(code, load, {loop.name: loop_margin(folder, loop, code, load) for loop in LOOPS})
@@ -372,22 +376,18 @@ def report(pairs: Iterable[Pair]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def setting(environment: Mapping[str, str], name: str) -> str:
-    if not environment.get(name):
-        raise SimulationError(f"${name} is not set; the bench runs under signoff")
-    return environment[name]
-
-
 def main(environment: Mapping[str, str] = os.environ) -> int:
     try:
-        vdd_text = setting(environment, "SIGNOFF_VDD")
+        vdd_text = bench.setting(environment, "SIGNOFF_VDD")
         try:
             vdd = float(vdd_text)
         except ValueError:
             raise SimulationError(f"$SIGNOFF_VDD is '{vdd_text}', not a voltage") from None
-        pairs = simulate(Path(setting(environment, "SIGNOFF_HEADER")), Path(setting(environment, "SIGNOFF_NETLIST")),
-                         vdd, setting(environment, "SIGNOFF_CORNER"), Path(setting(environment, "SIGNOFF_DIR")) / "stb")
-    except (BreakError, MarginError, SimulationError) as error:
+        chosen = bench.settings(environment)
+        netlist, text = bench.edited_netlist(chosen)
+        pairs = simulate(chosen.header, netlist, vdd, chosen.corner, chosen.folder / "stb", text,
+                         bench.startup(environment))
+    except (BreakError, MarginError, ResistorError, SimulationError) as error:
         print(f"stb: {error}", file=sys.stderr)
         return 1
     print(report(pairs), end="")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from mosaic_gain import cli, codesteps
+from mosaic_gain import cli, codesteps, prediction
 from mosaic_gain.codesteps import CodeStepError, read_op_log, read_op_logs
 from mosaic_gain.spec import load_specification
 
@@ -20,10 +20,7 @@ def corners():
 
 
 def title(corner) -> str:
-    text = f"Circuit: * run at {corner.process}, {corner.vdd:g} v, {corner.temp:g} c"
-    if corner.res:
-        text += f", res {corner.res}, cap {corner.cap}"
-    return text
+    return f"Circuit: * pga2 op bench: supply current at every code at {corner.name}"
 
 
 def log_at(corner, held: float | None = None, glitch: float | None = None, text: str | None = None) -> str:
@@ -38,10 +35,26 @@ def log_at(corner, held: float | None = None, glitch: float | None = None, text:
 
 
 def write(folder: Path, corner, text: str) -> Path:
-    path = folder / "op" / corner.name / "run.log"
+    path = folder / "op" / corner.name / prediction.LOG
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def with_figures(text: str, code: int, **figures: float) -> str:
+    lines = text.splitlines()
+    start = lines.index(f"code {code}") + 1
+    for index in range(start, start + len(codesteps.CODE_FIGURES)):
+        name = lines[index].split(" = ")[0]
+        if name in figures:
+            lines[index] = f"{name} = {figures[name]!r}"
+    return "\n".join(lines) + "\n"
+
+
+def report_row(text: str, row: int = 0) -> dict[str, str]:
+    lines = text.splitlines()
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in (lines[0], lines[2 + row])]
+    return dict(zip(*cells))
 
 
 # READING
@@ -76,6 +89,21 @@ def test_worst_in_both_orders(tmp_path, corners) -> None:
         codesteps.worst([], lambda log: log.held)
 
 
+# REPORT
+@pytest.mark.parametrize("positive, negative", [(300.0, 400.0), (400.0, 300.0)])
+def test_report_takes_the_least_vsd_of_either_half_in_both_orders(tmp_path, corners, positive, negative) -> None:
+    corner = corners["tt_27"]
+    text = with_figures(log_at(corner), 2, vsd_m1p_mv=positive, vsd_m1n_mv=negative, vsd_mi1p_mv=positive - 100,
+                        vsd_mi1n_mv=negative - 100)
+    log = read_op_log(write(tmp_path, corner, text), corner)
+    row = report_row(codesteps.report([log]))
+
+    assert log.codes[2]["vsd_m1p_mv"] == positive and log.codes[2]["vsd_mi1n_mv"] == negative - 100
+    assert row["Least VSD of M1 (mV)"] == "300"
+    assert row["Least VSD of MI1 (mV)"] == "200"
+    assert row["Corner"] == "tt_27"
+
+
 # REFUSALS
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("code 5\n", "code 4\n"), "code 4 comes a second time"),
@@ -104,7 +132,7 @@ def test_log_of_another_corner_fails(corners) -> None:
 
 def test_missing_log_fails(tmp_path, corners) -> None:
     with pytest.raises(CodeStepError, match="no log of the op bench at tt_27"):
-        read_op_log(tmp_path / "op" / "tt_27" / "run.log", corners["tt_27"])
+        read_op_log(tmp_path / "op" / "tt_27" / prediction.LOG, corners["tt_27"])
     with pytest.raises(CodeStepError, match="no such folder"):
         read_op_logs(tmp_path / "nothing", corners.values())
 
@@ -120,5 +148,5 @@ def test_command_passes_and_fails(tmp_path, corners, capsys) -> None:
     assert cli.main(["--design", str(DESIGN), "check-codes", "--logs", str(tmp_path)]) == 1
     assert "leaves 50 mV at ff_125" in capsys.readouterr().out
 
-    (tmp_path / "op" / "ss_125" / "run.log").unlink()
+    (tmp_path / "op" / "ss_125" / prediction.LOG).unlink()
     assert cli.main(["--design", str(DESIGN), "check-codes", "--logs", str(tmp_path)]) == 2

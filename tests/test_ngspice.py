@@ -88,6 +88,20 @@ def test_normal_lines_pass(line) -> None:
     assert not FAILURES.search(line)
 
 
+def test_retried_singular_step_passes() -> None:
+    log = ("Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xnext.xrl2p_2.x0.t1\n"
+           "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+           "psrr_db = 60.1\n")
+    assert ngspice.failure_line(log) is None
+
+
+@pytest.mark.parametrize("line", ["Error: no convergence in dc operating point", "run simulation(s) aborted",
+                                  "singular matrix:  check node a", "Error: 1.77645e+197, 2 out of range for ^"])
+def test_singular_step_that_ends_in_a_failure_fails(line) -> None:
+    log = f"Warning: singular matrix:  check node a\n{line}\nvalue = 1\n"
+    assert ngspice.failure_line(log) == line
+
+
 # VALUES
 
 def test_read_values_good() -> None:

@@ -4,14 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from mosaic_gain import cli, offset
+from mosaic_gain import cli, offset, prediction
 from mosaic_gain.offset import Comparison, OffsetError, Samples
 from mosaic_gain.spec import load_specification
 
 ROOT = Path(__file__).resolve().parents[1]
 COUNT = 40
-TITLE = {"tt_27": "Circuit: * run at tt, 1.5 v, 27 c", "tt_125": "Circuit: * run at tt, 1.5 v, 125 c",
-         "ss_m40": "Circuit: * run at ss, 1.5 v, -40 c, res high, cap high"}
+TITLE = {corner: f"Circuit: * pga2 offset bench: input-referred offset at the 18 db code at {corner}"
+         for corner in ("tt_27", "tt_125", "ss_m40")}
 TEMPERATURE = {"tt_27": 27, "tt_125": 125, "ss_m40": -40}
 
 
@@ -34,7 +34,7 @@ def sample_log(value: str, corner: str = "tt_27") -> str:
 
 def write_samples(folder: Path, values, corner: str = "tt_27") -> Path:
     for number, value in enumerate(values, 1):
-        path = folder / "offset" / f"{corner}_sample_{number}" / "run.log"
+        path = folder / "offset" / f"{corner}_sample_{number}" / prediction.LOG
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(sample_log(value if isinstance(value, str) else f"{value:.9e}", corner))
     return folder
@@ -67,7 +67,7 @@ def test_row_figure_is_the_side_further_from_zero(mean, figure) -> None:
 
 def test_missing_sample_fails(tmp_path, corners) -> None:
     write_samples(tmp_path, spread())
-    (tmp_path / "offset" / "tt_27_sample_17" / "run.log").unlink()
+    (tmp_path / "offset" / "tt_27_sample_17" / prediction.LOG).unlink()
 
     with pytest.raises(OffsetError, match="sample_17.*no log"):
         offset.read_samples(tmp_path, corners["tt_27"], COUNT)
@@ -99,7 +99,7 @@ def test_garbled_value_fails(tmp_path, corners, value, message) -> None:
 
 def test_log_without_figure_fails(tmp_path, corners) -> None:
     write_samples(tmp_path, spread())
-    path = tmp_path / "offset" / "tt_27_sample_2" / "run.log"
+    path = tmp_path / "offset" / "tt_27_sample_2" / prediction.LOG
     path.write_text(path.read_text().replace("vos_mv", "vos"))
 
     with pytest.raises(OffsetError, match="0 lines of vos_mv"):
@@ -232,7 +232,7 @@ def committed_samples(folder: Path) -> Path:
     blocks = CASE.read_text().split("# sample ")[1:]
     for block in blocks:
         number, text = block.split("\n", 1)
-        path = folder / "offset" / f"tt_27_sample_{int(number)}" / "run.log"
+        path = folder / "offset" / f"tt_27_sample_{int(number)}" / prediction.LOG
         path.parent.mkdir(parents=True)
         path.write_text(text)
     return folder

@@ -174,6 +174,25 @@ def test_report_table() -> None:
     assert re.match(r"\| V\(VCM\) +\| tt_27 +\| 0\.350 V +\| 0\.360 V +\| \+10 mV +\| reported", lines[4])
 
 
+def test_report_table_pads_each_column_to_its_widest_cell() -> None:
+    text = report(compare(operating({"M1P": 0.25}), simulated({"M1P": 0.35}, supply=0.8 * SUPPLY)))
+    lines = text.splitlines()
+
+    assert text == ("| Item   | Corner | Predicted | Simulated | Difference | Verdict                    |\n"
+                    "|--------|--------|-----------|-----------|------------|----------------------------|\n"
+                    "| supply | tt_27  | 100.0 uA  | 80.0 uA   | -20.0%     | off by -20.0%, over 10%    |\n"
+                    "| M1P    | tt_27  | 250 mV    | 350 mV    | +100 mV    | off by +100 mV, over 60 mV |\n"
+                    "| V(VCM) | tt_27  | 0.350 V   | 0.360 V   | +10 mV     | reported                   |\n"
+                    "| V(SP)  | tt_27  | 0.900 V   | 0.910 V   | +10 mV     | reported                   |\n"
+                    "| V(DP)  | tt_27  | 0.500 V   | 0.490 V   | -10 mV     | reported                   |\n")
+
+    # Column widths from the cells themselves
+    rows = [[cell.strip() for cell in line[2:-2].split(" | ")] for line in lines[:1] + lines[2:]]
+    widths = [max(len(row[column]) for row in rows) for column in range(6)]
+    assert lines[1] == "|" + "|".join("-" * (width + 2) for width in widths) + "|"
+    assert {len(line) for line in lines} == {sum(widths) + 3 * len(widths) + 1}
+
+
 # READING THE LOG
 
 def test_read_log() -> None:

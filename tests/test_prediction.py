@@ -62,10 +62,10 @@ def test_finding_logs(corners, tmp_path) -> None:
     first, second, empty = tmp_path / "first", tmp_path / "second", tmp_path / "empty"
     for folder in (first, second):
         (folder / "ac" / "tt_27").mkdir(parents=True)
-        shutil.copy(CASES / "prediction_ac_good.txt", folder / "ac" / "tt_27" / "run.log")
+        shutil.copy(CASES / "prediction_ac_good.txt", folder / "ac" / "tt_27" / prediction.LOG)
     empty.mkdir()
 
-    assert prediction.find_log([first, empty], "ac", "tt_27") == first / "ac" / "tt_27" / "run.log"
+    assert prediction.find_log([first, empty], "ac", "tt_27") == first / "ac" / "tt_27" / prediction.LOG
     with pytest.raises(PredictionError, match="no log of the noise bench at tt_27"):
         prediction.find_log([first], "noise", "tt_27")
     with pytest.raises(PredictionError, match="more than one log of the ac bench"):
@@ -90,7 +90,7 @@ def test_pair_not_compared(corners) -> None:
     ("nan", "bw_mhz is nan, not a finite number"),
     ("repeated", "code 4, load stage code 3 comes a second time"),
     ("stray", "bw_mhz stands outside any code block"),
-    ("no_title", "does not name a process"),
+    ("no_title", "does not end in the name of a corner"),
     ("temperature", "an analysis ran at -40 C, not at the 27 C of tt_27"),
 ])
 def test_bad_log_fails(corners, case, message) -> None:
@@ -100,7 +100,7 @@ def test_bad_log_fails(corners, case, message) -> None:
 
 @pytest.mark.parametrize("name", ["tt_27", "ss_125", "ff_m40", "tt_m40"])
 def test_log_of_another_corner(corners, name) -> None:
-    with pytest.raises(PredictionError, match=f"'run at ss, 1.5 v, -40 c, res high, cap high', not of corner {name}"):
+    with pytest.raises(PredictionError, match=f"the log is of a run at ss_m40, not of corner {name}"):
         read_log(CASES / "prediction_ac_ss_m40.txt", "ac", corners[name], AC_PAIRS)
 
 

@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mosaic_gain import ngspice, stb
+from mosaic_gain import kitfacts, ngspice, stb
 from mosaic_gain.ngspice import SimulationError
+from mosaic_gain.spec import Corner, kit_folder
 from mosaic_gain.stb import BreakError, Break, Loop, MarginError, break_loops, loop_gain, phase_margin, read_complex
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -56,6 +57,40 @@ def test_break_refuses_a_netlist_without_its_points(change, message) -> None:
         break_loops(SMALL.replace(old, new), source="stb_small.spice")
 
 
+@pytest.mark.parametrize("line, positions, model", [
+    ("XC1 A B pga2_cap L=1", [1, 2], "pga2_cap"),
+    ("XC1 A B pga2_cap", [1, 2], "pga2_cap"),
+    ("XC1 A pga2_cap L = 1", [1], "pga2_cap"),
+    ("XM1 D G S B sky130_fd_pr__nfet_01v8_lvt L=1 W=2", [1, 2, 3, 4], "sky130_fd_pr__nfet_01v8_lvt"),
+])
+def test_node_positions_of_small_instances(line, positions, model) -> None:
+    assert stb.node_positions(line) == (positions, model)
+
+
+@pytest.mark.parametrize("line", ["XC1 pga2_cap L=1", "XC1 pga2_cap", "XC1 L=1"])
+def test_node_positions_refuse_an_instance_without_nodes(line) -> None:
+    with pytest.raises(BreakError, match=re.escape(f"instance line '{line}' has no nodes")):
+        stb.node_positions(line)
+
+
+def test_break_refuses_an_instance_without_nodes() -> None:
+    bare = SMALL.replace("XMC1 CA CMS CT CT sky130_fd_pr__pfet_01v8_lvt", "XMC1 sky130_fd_pr__pfet_01v8_lvt")
+    assert bare != SMALL
+    with pytest.raises(BreakError, match="instance line 'XMC1 sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1' has no nodes"):
+        break_loops(bare, breaks=(stb.SENSE,))
+
+
+def test_break_on_a_two_port_subcircuit() -> None:
+    sensed = SMALL.replace(".subckt pga2 VDD", ".subckt pga2_sense A B\nR1 A B 1k\n.ends\n\n.subckt pga2 VDD")
+    sensed = sensed.replace("XMC2 CB VCM", "XSENSE OUTP CMS pga2_sense\nXMC2 CB VCM")
+    copy = break_loops(sensed, breaks=(Break("XSENSE", "B", "CMS"),))
+    lines = copy.splitlines()
+
+    assert lines[0] == f".subckt {stb.COPY} VDD VSS INP INN OUTP OUTN VCM CMS CMS_BREAK"
+    assert "XSENSE OUTP CMS_BREAK pga2_sense" in lines
+    assert "XMC1 CA CMS CT CT sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=1" in lines
+
+
 def test_break_refuses_a_net_with_nothing_else_on_it() -> None:
     alone = SMALL.replace("XRLP OUTP CMS", "XRLP OUTP CMR").replace("XRLN OUTN CMS", "XRLN OUTN CMR")
     with pytest.raises(BreakError, match="nothing but XMC1 is on net CMS"):
@@ -68,32 +103,45 @@ def test_break_refuses_a_port_of_the_cell() -> None:
         break_loops(ported)
 
 
+def kit_header(folder: Path) -> Path:
+    lines = kitfacts.corner_models(kit_folder("sky130"), Corner("tt_27", "tt", 1.5, 27.0, None, None))
+    header = folder / "header.spice"
+    header.write_text("\n".join([*lines, ".temp 27", ""]))
+    return header
+
+
+def settings(folder: Path, netlist: str) -> dict[str, str]:
+    (folder / "cells.spice").write_text(netlist)
+    return {"SIGNOFF_VDD": "1.5", "SIGNOFF_HEADER": str(kit_header(folder)), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+            "SIGNOFF_CORNER": "tt_27", "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": str(folder)}
+
+
 def test_bench_fails_on_a_netlist_without_the_sense_device(tmp_path, capsys) -> None:
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(SMALL.replace("XMC1 CA CMS", "XMC9 CA CMS"))
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
-    environment = {"SIGNOFF_VDD": "1.5", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                   "SIGNOFF_CORNER": "tt_27", "SIGNOFF_DIR": str(tmp_path)}
+    environment = settings(tmp_path, SMALL.replace("XMC1 CA CMS", "XMC9 CA CMS"))
 
     assert stb.main(environment) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no instance XMC1" in captured.err
+    assert "XRLP OUTP CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.54758074864" in (tmp_path / "resistors.spice").read_text()
+
+
+def test_bench_fails_on_a_resistor_the_edit_does_not_know(tmp_path, capsys) -> None:
+    environment = settings(tmp_path, SMALL.replace("res_xhigh_po_5p73", "res_xhigh_po_5p00"))
+
+    assert stb.main(environment) == 1
+    assert "the edit does not know XRLP" in capsys.readouterr().err
+    assert not (tmp_path / "stb").exists()
 
 
 @pytest.mark.parametrize("name, value, message", [
     ("SIGNOFF_NETLIST", "", r"\$SIGNOFF_NETLIST is not set"),
     ("SIGNOFF_VDD", "high", r"\$SIGNOFF_VDD is 'high', not a voltage"),
     ("SIGNOFF_HEADER", "missing.spice", "missing.spice: no simulation header"),
+    ("SIGNOFF_TEMP", "", r"\$SIGNOFF_TEMP is not set"),
 ])
 def test_bench_fails_without_its_settings(tmp_path, capsys, name, value, message) -> None:
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(SMALL)
-    header = tmp_path / "header.spice"
-    header.write_text("* no models\n")
-    environment = {"SIGNOFF_VDD": "1.5", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
-                   "SIGNOFF_CORNER": "tt_27", "SIGNOFF_DIR": str(tmp_path)} | {name: value}
+    environment = settings(tmp_path, SMALL) | {name: value}
 
     assert stb.main(environment) == 1
     captured = capsys.readouterr()

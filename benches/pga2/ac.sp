@@ -23,7 +23,9 @@ vn0 N0 0 dc 0
 xdut VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0 pga2
 xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 
-.option noopiter
+* The operating point comes from source stepping alone. gmin stepping can drive the kit's resistor bodies to
+* voltages where their expression overflows, which voids the run.
+.option noopiter gminsteps=0
 
 .control
 foreach code 0 1 2 3 4

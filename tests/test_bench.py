@@ -1,0 +1,150 @@
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from mosaic_gain import bench, kitfacts
+from mosaic_gain.spec import Corner, kit_folder
+from test_benches import AC_FIGURES, CASES, FLAT, HD3_CUBIC, Standin, read_blocks, response_db
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "pga2"
+COUPLED = Standin(supply_coupling=3e-3)
+SPARE = ".subckt spare A B SUB\nXSPARE A B SUB sky130_fd_pr__res_xhigh_po_1p41 L=10\n.ends\n"
+
+
+def signoff_folder(tmp_path: Path, standin: Standin = FLAT, temperature: float = 27.0, extra: str = SPARE,
+                   header_temperature: float | None = None) -> dict[str, str]:
+    """The files and settings that signoff hands a command bench, around the stand-in."""
+    folder = tmp_path / "tt"
+    folder.mkdir(exist_ok=True)
+    lines = kitfacts.corner_models(kit_folder("sky130"), Corner("tt", "tt", 1.5, temperature, None, None))
+    simulated = temperature if header_temperature is None else header_temperature
+    (folder / "header.spice").write_text("\n".join([*lines, f".temp {simulated:g}", ".param vdd=1.5", ""]))
+    (folder / "cells.spice").write_text("\n".join([standin.parameters(), (CASES / "pga2_standin.sp").read_text(),
+                                                   extra]))
+    return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": f"{temperature:g}"}
+
+
+# RUNS
+def test_ac_deck_runs_on_the_edited_copy(tmp_path, capsys) -> None:
+    environment = signoff_folder(tmp_path)
+
+    assert bench.main([str(BENCHES / "ac.sp")], environment) == 0
+    blocks = read_blocks(capsys.readouterr().out, AC_FIGURES, "stdout")
+    assert len(blocks) == 25
+    for (code, _), figures in blocks.items():
+        assert figures["gain_db"] == pytest.approx(2 + 4 * code + response_db(FLAT, 4e6), abs=0.002)
+
+    folder = Path(environment["SIGNOFF_DIR"])
+    deck = (folder / "run" / "run.sp").read_text()
+    assert f'.include "{folder / "resistors.spice"}"' in deck
+    assert "cells.spice" not in deck
+    copy = (folder / "resistors.spice").read_text()
+    assert copy.startswith("* cells.spice at 27 C, 1 res_xhigh_po bodies edited, 0 with body noise")
+    assert "XSPARE A B SUB sky130_fd_pr__res_xhigh_po_1p41 L=9.95099980864" in copy
+
+
+def test_noise_option_adds_body_noise(tmp_path, capsys) -> None:
+    environment = signoff_folder(tmp_path)
+
+    assert bench.main([str(BENCHES / "noise.sp"), "--noise"], environment) == 0
+    copy = (Path(environment["SIGNOFF_DIR"]) / "resistors.spice").read_text()
+    assert "1 res_xhigh_po bodies edited, 1 with body noise" in copy
+    assert "fnoise_XSPARE XSPARE.x0.t1 XSPARE.x0.t2 vnoise_XSPARE 1" in copy
+    assert "vn_in_nv" in capsys.readouterr().out
+
+
+def test_hd3_waveforms_are_judged(tmp_path, capsys) -> None:
+    environment = signoff_folder(tmp_path, Standin(cubic=HD3_CUBIC))
+
+    assert bench.main([str(BENCHES / "hd3_max_gain.sp"), "--hd3-codes", "4", "--loads", "2"], environment) == 0
+    blocks = read_blocks(capsys.readouterr().out, ("hd3_dbc", "vout_pp_mv"), "stdout")
+    assert list(blocks) == [(4, 2)]
+    assert blocks[(4, 2)]["vout_pp_mv"] == pytest.approx(300, rel=0.01)
+    assert blocks[(4, 2)]["hd3_dbc"] < -40
+
+
+def test_hd3_short_of_300_mvpp_fails(tmp_path, capsys) -> None:
+    environment = signoff_folder(tmp_path, Standin(cubic=1e4))
+
+    assert bench.main([str(BENCHES / "hd3_max_gain.sp"), "--hd3-codes", "4", "--loads", "2"], environment) == 1
+    assert "outside 300 mVpp +-1%" in capsys.readouterr().err
+
+
+def test_signoff_start_up_file_is_used(tmp_path, capsys, monkeypatch) -> None:
+    startup = tmp_path / "startup"
+    startup.mkdir()
+    (startup / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\necho start-up of signoff\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(startup))
+    environment = signoff_folder(tmp_path, COUPLED) | {"SPICE_USERINIT_DIR": str(startup)}
+
+    assert bench.main([str(BENCHES / "psrr.sp")], environment) == 0
+    assert "start-up of signoff" in capsys.readouterr().out
+    assert not (Path(environment["SIGNOFF_DIR"]) / "run" / ".spiceinit").exists()
+
+
+def test_signoff_start_up_folder_without_its_file_fails(tmp_path, capsys, monkeypatch) -> None:
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    environment = signoff_folder(tmp_path) | {"SPICE_USERINIT_DIR": str(tmp_path)}
+
+    assert bench.main([str(BENCHES / "psrr.sp")], environment) == 1
+    assert "holds no .spiceinit" in capsys.readouterr().err
+
+
+# REFUSALS
+def test_analysis_at_another_temperature_fails(tmp_path, capsys) -> None:
+    environment = signoff_folder(tmp_path, COUPLED, temperature=125.0, header_temperature=27.0)
+
+    assert bench.main([str(BENCHES / "psrr.sp")], environment) == 1
+    assert "an analysis ran at 27 C, but the resistors are edited for 125 C" in capsys.readouterr().err
+
+
+def test_unknown_resistor_fails_before_ngspice(tmp_path, capsys) -> None:
+    environment = signoff_folder(tmp_path, extra=SPARE.replace("_1p41", "_1p40"))
+
+    assert bench.main([str(BENCHES / "ac.sp")], environment) == 1
+    assert "the edit does not know XSPARE (sky130_fd_pr__res_xhigh_po_1p40)" in capsys.readouterr().err
+    assert not (Path(environment["SIGNOFF_DIR"]) / "run").exists()
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_TEMP", None, r"\$SIGNOFF_TEMP is not set"),
+    ("SIGNOFF_TEMP", "hot", r"\$SIGNOFF_TEMP is 'hot', not a temperature"),
+    ("SIGNOFF_TEMP", "nan", r"\$SIGNOFF_TEMP is 'nan', not a temperature"),
+    ("SIGNOFF_HEADER", None, r"\$SIGNOFF_HEADER is not set"),
+    ("SIGNOFF_HEADER", "absent.spice", "absent.spice: no simulation header"),
+    ("SIGNOFF_NETLIST", "absent.spice", "absent.spice: no netlist"),
+    ("SIGNOFF_DIR", None, r"\$SIGNOFF_DIR is not set"),
+    ("SIGNOFF_CORNER", "", r"\$SIGNOFF_CORNER is not set"),
+])
+def test_missing_or_garbled_setting_fails(tmp_path, capsys, name, value, message) -> None:
+    environment = signoff_folder(tmp_path)
+    if value is None:
+        del environment[name]
+    else:
+        environment[name] = value
+
+    assert bench.main([str(BENCHES / "ac.sp")], environment) == 1
+    assert re.search(message, capsys.readouterr().err)
+
+
+def test_missing_deck_fails(tmp_path, capsys) -> None:
+    assert bench.main([str(tmp_path / "absent.sp")], signoff_folder(tmp_path)) == 1
+    assert "absent.sp: no such bench deck" in capsys.readouterr().err
+
+
+def test_deck_without_title_fails(tmp_path, capsys) -> None:
+    deck = tmp_path / "untitled.sp"
+    deck.write_text("vdd VDD 0 dc 1\n.end\n")
+
+    assert bench.main([str(deck)], signoff_folder(tmp_path)) == 1
+    assert "the first line is not a title" in capsys.readouterr().err
+
+
+def test_hd3_codes_need_loads(tmp_path) -> None:
+    with pytest.raises(SystemExit):
+        bench.main([str(BENCHES / "hd3.sp"), "--hd3-codes", "4"], signoff_folder(tmp_path))
