@@ -241,7 +241,7 @@ Findings
        18 dB code every corner reaches 299.96 to 300.00 mVpp after the
        third run, from 286.8 to 302.3 mVpp in the first run.
        On a stand-in with gains 0.7 dB high and low the benches land within
-       1%, and a stand-in that cannot reach 300 mVpp fails the post script
+       1%, and a stand-in that cannot reach 300 mVpp fails the HD3 reader
        (tests/test_benches.py).
 
 Rules for the later benches

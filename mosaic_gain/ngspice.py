@@ -16,7 +16,7 @@ set rndseed={SEED}
 
 # Lines that void a run. ngspice keeps going after most of them and still exits 0.
 FAILURES = re.compile(r"error|abort|singular matrix|timestep too small|no convergence|"
-                      r"no such (vector|variable|plot|command)|is not available|cannot compute|not found",
+                      r"no such (vector|variable|plot|command)|is not available|cannot compute|not found|non-existent node",
                       re.IGNORECASE)
 # gmin stepping retries after a singular step, and a step that stays singular ends in one of the lines above.
 RETRIED = re.compile(r"^\s*Warning: singular matrix:")

@@ -69,6 +69,7 @@ def test_error_beside_figure_still_fails(tmp_path) -> None:
     "Error: &nothing: no such variable.",
     "Error: RHS \"nothing + 1\" invalid",
     "doAnalyses: not found",
+    "Warning : Nodeset on non-existent node - xdut.cms, ignored",
 ])
 def test_failure_lines_caught(line) -> None:
     assert FAILURES.search(line)

@@ -23,9 +23,11 @@ vn0 N0 0 dc 0
 xdut VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0 pga2
 xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 
-* The operating point comes from source stepping alone. gmin stepping can drive the kit's resistor bodies to
-* voltages where their expression overflows, which voids the run.
-.option noopiter gminsteps=0
+* The common-mode sense nets start near the output common mode. The kit's resistor body turns negative at a few
+* volts across a short unit, so gmin stepping can otherwise end with CMS above the supply (1.87 V at ss_m40,
+* 2 dB) or overflow the body's expression, which voids the run.
+.option noopiter
+.nodeset v(xdut.cms)=0.5 v(xnext.cms)=0.5
 
 .control
 foreach code 0 1 2 3 4

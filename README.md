@@ -9,7 +9,7 @@ On a fresh machine with the kit under `PDK_ROOT` and the tools below, two comman
     make        # builds the gm/ID tables and kit facts, sizes the stage, builds every layout and netlist from source, runs our checks and the sign-off
     make test   # builds the gm/ID tables and kit facts if they are missing or stale, and runs the tests
 
-Both first install the Python packages of requirements.txt into the `python3` on the path (set `PYTHON` to use another). CI runs `.ci/run`, which makes the same targets and prints the time of each. `JOBS=N` limits the parallel ngspice runs of the tables and the processes of the sizing search, which otherwise take every core.
+Both first install the Python packages of requirements.txt and the package itself, editable, into the `python3` on the path (set `PYTHON` to use another), which puts the `mosaic-gain` command on the path. CI runs `.ci/run`, which makes the same targets and prints the time of each. `JOBS=N` limits the parallel ngspice runs of the tables and the processes of the sizing search, which otherwise take every core.
 
 The project needs these tools on the machine:
 
@@ -94,7 +94,9 @@ The four devices are interdigitated in one row as A B C D D C B A (M2P, M3P, M3N
 
 ## Benches
 
-The benches are in benches/pga2/ (ac, noise, op, hd3_max_gain, hd3, offset and psrr decks) and in `mosaic_gain.stb` (the stb bench, a command that breaks the loops in a copy of the netlist). Signoff runs them on the schematic at the seven corners, and runs offset and psrr with 40 fixed-seed mismatch samples at tt_27. After each run of an hd3 deck signoff runs our post script, `python3 -m mosaic_gain.hd3`, which reads the last run's waveform, prints hd3_dbc and the fundamental reached, and fails the run when that fundamental is not 300 mVpp within 1%. The benches are described in doc/benches.md with the figures of the last recorded run. After signoff, CI runs two commands of ours on the logs that it leaves:
+The benches are in benches/pga2/ (ac, noise, op, hd3_max_gain, hd3, offset and psrr decks) and in `mosaic_gain.stb` (the stb bench, which breaks the loops in a copy of the netlist). Signoff runs them on the schematic at the seven corners, and runs offset and psrr with 40 fixed-seed mismatch samples at tt_27.
+
+ngspice drops the body temperature coefficient of res_xhigh_po and gives its body no noise, so no deck runs on the netlist as signoff hands it over. Each bench is a command, `python3 -m mosaic_gain.bench DECK` (the stb bench edits the same way). In the corner's run folder it writes a copy of the netlist, resistors.spice, in which every res_xhigh_po body has the length that gives the kit's coefficient at the corner's temperature and sheet resistance (the heads keep their own), and the capacitance to substrate that the kit draws over that length is put back with a plain capacitor at each end. The noise bench adds `--noise`, which puts a 4kT/R current across the inner nodes of each body. The edit knows all six subcircuit names of the layer and fails on a resistor it cannot edit, and the command fails when an analysis runs at another temperature. It then runs the deck on the copy in run/ and prints ngspice's log, which signoff judges as it would a deck's. For the hd3 benches `--hd3-codes` and `--loads` make the command also read the last waveform of each pair, print hd3_dbc and the fundamental reached, and fail the run when that fundamental is not 300 mVpp within 1%. The benches are described in doc/benches.md with the figures of the last recorded run. After signoff, CI runs two commands of ours on the logs that it leaves:
 
 - `mosaic-gain check-codes` (`make check-codes`) fails when the output common mode moves more than 50 mV from 100 ns after a code step, at any corner, and lists the glitches at the steps.
 - `mosaic-gain compare` (`make prediction`) holds the model's gain at 4 MHz, bandwidth and noise against the ac and noise benches at tt_27, ss_m40 and ff_125, and the model's 3 sigma offset against the 40 offset samples within 30%. A figure outside its tolerance is listed and does not fail; a missing or garbled log does. `make prediction-doc` writes doc/prediction.md.
@@ -106,7 +108,7 @@ The pictures are written by `make pictures` (KLayout in batch, scripts/picture.p
 Signoff makes every check of the kit's rules, LVS and the specification. We add the checks that it does not make:
 
 - `mosaic-gain check-rings` (`make check-rings`) reads the GDS of every matched group and fails unless all gates lie inside one closed ring of p+ tap, with licon and mcon along its whole length (no gap longer than 0.5 um) and closed li1 and met1 rings over it.
-- The hd3 post script (`python3 -m mosaic_gain.hd3`) and the offset comparison of `mosaic-gain compare` measure what signoff takes as printed; their tests are listed in doc/benches.md.
+- The resistor edit of the bench command (mosaic_gain/resistors.py), its HD3 reader (mosaic_gain/hd3.py) and the offset comparison of `mosaic-gain compare` make what signoff takes as printed; their tests are listed in doc/benches.md.
 - The design reader and the drawing refuse a description that cannot be drawn as asked, with a one-line error: a pfet_01v8_lvt below 0.35 um, fingers that do not split evenly over the common-centroid places, a finger width off the 5 nm grid, a model other than the one the group is drawn in, or more than one dummy finger at a row end.
 
 ## Planted faults
@@ -127,7 +129,7 @@ The RS fault moves every gain by 3.7 to 3.9 dB, but gain_error already misses on
 |---|---|
 | designs/pga2.toml | the choices that the sizing does not derive, its search grid, the band plan and the table grid |
 | views/pga2.spice | committed netlist of the whole stage, written by `make refresh-views` |
-| mosaic_gain/ | the tool: spec and design reading, ngspice runs, gm/ID tables and their check, kit facts, device facts, sizing, nodal model, search, report, operating-point check, decoder, matched groups, netlist, layout (rules, primitives, MOS strips, group placement), LEF, checks, stb bench, HD3 post script, model against the benches (prediction, offset), code-step check, command line |
+| mosaic_gain/ | the tool: spec and design reading, ngspice runs, gm/ID tables and their check, kit facts, device facts, sizing, nodal model, search, report, operating-point check, decoder, matched groups, netlist, layout (rules, primitives, MOS strips, group placement), LEF, checks, bench command and its resistor edit, stb bench, HD3 reader, model against the benches (prediction, offset), code-step check, command line |
 | signoff/pga2.toml | sign-off configuration, which includes the locked signoff/pga2.limits.toml |
 | signoff/pending | the one list of what is not met or not built yet |
 | benches/pga2/ | the ac, noise, op, hd3_max_gain, hd3, offset and psrr benches |

@@ -1,6 +1,6 @@
 # PGA2 testbenches
 
-The benches of PGA2 are ngspice decks in benches/pga2/, and one command bench in the tool, which `signoff run signoff/pga2.toml` runs at the seven corners of the specification. The offset and psrr benches run with mismatch instead, 40 fixed-seed samples at tt_27, as signoff runs every row that names its samples. The whole stage is not laid out yet, so every row is judged on the schematic through its ROW/schematic item, and its layout part stays on the pending list.
+The benches of PGA2 are ngspice decks in benches/pga2/ and the stb bench of the tool, which `signoff run signoff/pga2.toml` runs at the seven corners of the specification. The offset and psrr benches run with mismatch instead, 40 fixed-seed samples at tt_27, as signoff runs every row that names its samples. The whole stage is not laid out yet, so every row is judged on the schematic through its ROW/schematic item, and its layout part stays on the pending list.
 
 Each bench places the stage as xdut and loads it with a second instance, xnext, whose inputs are the outputs of xdut. Both stages are fed from ideal sources outside the stage.
 
@@ -15,7 +15,19 @@ Each bench places the stage as xdut and loads it with a second instance, xnext, 
 | vg2, vg1, vg0 | code of xdut | 0 or the supply |
 | vn2, vn1, vn0 | code of xnext, apart from that of xdut | 0 or the supply |
 
-Codes 0 to 4 give 2, 6, 10, 14 and 18 dB, and codes 5 to 7 give 18 dB as well. The decks set the codes with `alter` inside one ngspice run per corner. Every deck starts the operating point from gmin stepping (`.option noopiter`), because direct Newton iteration has ended on points with the outputs outside the rails at ss_125, ff_m40 and ff_125.
+Codes 0 to 4 give 2, 6, 10, 14 and 18 dB, and codes 5 to 7 give 18 dB as well. The decks set the codes with `alter` inside one ngspice run per corner. Every deck starts the operating point from gmin stepping (`.option noopiter`), because direct Newton iteration has ended on points with the outputs outside the rails at ss_125, ff_m40 and ff_125. The CMS nets of both stages start at 0.5 V (`.nodeset`). The body of the kit's res_xhigh_po turns negative with a few volts across a short unit, and without the nodeset gmin stepping ended on points with CMS at 1.87 V (stb, ss_m40, 2 dB) and overflowed the body's expression in one psrr sample (one-off runs, not kept). A singular step of gmin stepping, which ngspice retries, is no failure. A step that stays singular ends in an error line, which is.
+
+## Resistor edit
+
+ngspice turns the voltage-dependent body of res_xhigh_po into a behavioural element, so the body keeps its room value at every temperature (review finding CR1) and has no noise. Each bench therefore runs as a command that edits a copy of the corner's netlist first (`python3 -m mosaic_gain.bench DECK`, or the stb command). The edit reads the kit's models through the corner's header and changes every res_xhigh_po instance as follows.
+
+| Part | Edit |
+|---|---|
+| body | l becomes 0.0592 + f (l - 0.0592) um, with f = 1 + tc1 (T - 25) + tc2 (T - 25)^2 from the kit's body model at the corner's temperature and sheet resistance (0.78 at 125 C and 1.17 at -40 C with 2 kOhm/sq). The heads keep their own coefficient. |
+| capacitance to substrate | the kit draws it over l + 2.08 um, so the edit puts back the difference at each end as a plain capacitor to the substrate node, negative where the body grew (0.065 fF for a 5.73 x 0.55 um unit at 125 C, 4.1% of its own) |
+| body noise (noise bench only) | a 4kT/R current across the body's inner nodes, from a shorted resistor of the edited body's value through a current-controlled source, so the heads are not counted twice |
+
+The edit writes numbers, not the kit's parameter names, because a kit parameter that holds a random function draws again wherever it is named and would move every mismatch sample. It knows the six subcircuit names that Magic extracts for the layer (the generic one, whose body is at the instance's level, and the five fixed widths, whose body is one level down), fails on a resistor line it cannot read and when its count of edited bodies differs from the count of res_xhigh_po instances, and refuses a parallel count (m or mult) other than 1. The command then runs the deck on the copy in run/ and fails when an analysis ran at another temperature than the edit's.
 
 ## Benches
 
@@ -36,7 +48,7 @@ The gain is the differential output over the differential input. gain_error_db i
 
 ### stb
 
-The bench is `python3 -m mosaic_gain.stb`, which signoff runs with the netlist of each corner. It copies the cell pga2 as pga2_stb and breaks three nets: the gates of M2 and M3 on each half (the DP and DN pins of XMIRROR), and the gate of the CMFB sense device MC1 (CMS). At each break a 0 V source and a current source sit in the bench. The M1-M2 loop is broken in both halves at once and driven once in differential and once in common mode, and pm_local_deg is the smaller of the two margins (review findings SR2 and DR7). The CMFB loop is broken at its sense point. Each loop has one run with voltage injection and one with current injection, and the loop gain is T = (i - v)/(1 + v - i) from the gate-side voltage v of the first run and the probe current i of the second (Tian's method). The phase margin is 180 deg plus the phase at the worst unity crossing. A loop with no crossing in the sweep, or not negative at 1 kHz, is refused. The operating point uses `.option rshunt=1e15` as well, because gmin stepping otherwise reports a singular matrix in the load strings of xnext at some pairs, which our runner takes for a failed run. The shunt moves the margins by less than 0.1 deg where both settings run.
+The bench is `python3 -m mosaic_gain.stb`, which signoff runs with the netlist of each corner. It copies the cell pga2 as pga2_stb and breaks three nets: the gates of M2 and M3 on each half (the DP and DN pins of XMIRROR), and the gate of the CMFB sense device MC1 (CMS). At each break a 0 V source and a current source sit in the bench. The M1-M2 loop is broken in both halves at once and driven once in differential and once in common mode, and pm_local_deg is the smaller of the two margins (review findings SR2 and DR7). The CMFB loop is broken at its sense point. Each loop has one run with voltage injection and one with current injection, and the loop gain is T = (i - v)/(1 + v - i) from the gate-side voltage v of the first run and the probe current i of the second (Tian's method). The phase margin is 180 deg plus the phase at the worst unity crossing. A loop with no crossing in the sweep, or not negative at 1 kHz, is refused. The operating point starts as in the decks. A 1e15 ohm shunt on every node, which an earlier version used against singular steps of gmin stepping, ended on outputs at 3.3 V at ss_m40 once the resistors were edited.
 
 ### noise
 
@@ -50,11 +62,11 @@ idd_ua is the current of the xdut supply, IBIAS included. The headroom of M1 is 
 
 Each pair of codes makes exactly three transient runs, as review finding SR3 asks. The first run drives the input for 300 mVpp at the code's nominal gain, and each run scales the input by 300 mVpp over the differential fundamental it reached. A run settles for 0.25 us from the operating point and reads the fundamental by a DFT on a 2.5 ns grid, over one period of 4 MHz in the first two runs and over four in the last. The deck writes the last run's differential output (`wrdata`, hd3_CODE_LOAD.txt) and prints ngspice's own `fourier` of it to the log.
 
-The post script, `python3 -m mosaic_gain.hd3`, reads each waveform, takes the DFT over the whole periods from its first sample, and prints hd3_dbc, the fundamental reached as vout_pp_mv, and hd2_dbc per pair. A waveform that is missing or garbled, or whose fundamental lies outside 300 mVpp +-1% (297 to 303 mVpp), fails the run after every pair has been printed, so a code that cannot reach 300 mVpp voids its run and the figures of the other codes stay in post.log. The amplitude comes from a fixed count of runs, so no measure is expected to fail and neither bench lists any under may_fail. hd3_max_gain carries only the 18 dB code, so a clipping code cannot void hd3_18db (review finding DR10).
+With `--hd3-codes` and `--loads` the command, after ngspice, reads each waveform (mosaic_gain/hd3.py), takes the DFT over the whole periods from its first sample, and prints hd3_dbc, the fundamental reached as vout_pp_mv, and hd2_dbc per pair. A waveform that is missing or garbled, or whose fundamental lies outside 300 mVpp +-1% (297 to 303 mVpp), fails the run after every pair has been printed, so a code that cannot reach 300 mVpp voids its run and the figures of the other codes stay in command.log. The amplitude comes from a fixed count of runs, so no measure is expected to fail and neither bench lists any under may_fail. hd3_max_gain carries only the 18 dB code, so a clipping code cannot void hd3_18db (review finding DR10).
 
 The load stage sits at its 10 dB code in both benches. The hd3_max_gain bench was run once with all five load codes at every corner on the schematic (`signoff sim signoff/pga2.toml hd3_max_gain --schematic`, sizing of commit dedfb8b, not kept). HD3 moved by at most 0.03 dB with the load code at any corner, and the 10 dB load gave the highest figure at all seven corners.
 
-The grid was chosen from one-off runs (not kept). At tt_27 and 18 dB a run with 3 us of settling, eight periods and a 0.5 ns grid gave -35.798 dBc, and 0.5 us, four periods and 2 ns gave -35.807 dBc. The hd3 bench with 0.5 us and 2 ns (signoff in `.ci/run` on a clean clone of commit 53878a0) and the same deck with the bench's 0.25 us and 2.5 ns, run at every corner, agreed within 0.01 dB at 14 and 18 dB and within 0.16 dB at the clipping codes, and the shorter runs cost about a quarter less. In the run of commit 7b787a7 below, ngspice's own fourier of the judged waveform, which reads the last period only, agreed with the post script within 0.02 dB at 14 and 18 dB at every corner (-35.809 against -35.792 dBc at tt_27, 18 dB) and within 0.25 dB at the clipping codes.
+The grid was chosen from one-off runs (not kept). At tt_27 and 18 dB a run with 3 us of settling, eight periods and a 0.5 ns grid gave -35.798 dBc, and 0.5 us, four periods and 2 ns gave -35.807 dBc. The hd3 bench with 0.5 us and 2 ns (signoff in `.ci/run` on a clean clone of commit 53878a0) and the same deck with the bench's 0.25 us and 2.5 ns, run at every corner, agreed within 0.01 dB at 14 and 18 dB and within 0.16 dB at the clipping codes, and the shorter runs cost about a quarter less. In the run of commit 7b787a7 below, ngspice's own fourier of the judged waveform, which reads the last period only, agreed with our DFT within 0.02 dB at 14 and 18 dB at every corner (-35.809 against -35.792 dBc at tt_27, 18 dB) and within 0.25 dB at the clipping codes.
 
 ### offset
 
@@ -83,7 +95,7 @@ At each code the bench runs AC at 1 MHz once from vin and once from the xdut sup
 | offset | -5 to +5 mV, mean +- 3 sigma | +8.07 mV (mean +0.14, sigma 2.64) | tt_27, 40 samples | 18/18 | misses |
 | psrr (stretch) | at least 40 dB | 59.4 dB | tt_27, sample 5 | 18/18 | meets |
 
-HD3 of the hd3 bench by code, worst over the corners as its post script printed it, beside the clipping bound of the sizing model at the same corner (review finding DR10):
+HD3 of the hd3 bench by code, worst over the corners as the command printed it, beside the clipping bound of the sizing model at the same corner (review finding DR10):
 
 | Code | Worst HD3 (dBc) | Corner | Fundamental reached (mVpp) | Reached over the corners (mVpp) | Model bound (dBc) |
 |---|---|---|---|---|---|
@@ -122,8 +134,10 @@ The output common mode holds within 0.11 mV once 100 ns have passed after a code
 | tests/test_codesteps.py | The op log reader and the 50 mV limit just inside and just past it, with garbled, missing and wrong-corner logs. |
 | tests/test_prediction.py | The bench log reader, the tolerances on both sides, and the model against a committed tt_27 log (bandwidth and noise are listed misses). |
 | tests/test_gain_hand.py | The model's gain at 10 dB and tt_27 against RL/(RS + 1/(gm1 gm2 rD)) from the model's own device figures, within 2%. |
-| tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in three runs from gains 0.7 dB off, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the post script. vos_mv, psrr_db and supply_gain_db agree with their closed forms. |
-| tests/test_hd3.py | The post script on built tones: HD3 at -40, -50 and -75 dBc within 0.5 dB, the fundamental as peak to peak, the window just inside and just past 1% on both sides, and missing, garbled, uneven, off-grid or short waveforms, which fail. |
+| tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in three runs from gains 0.7 dB off, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the HD3 reader. vos_mv, psrr_db and supply_gain_db agree with their closed forms. |
+| tests/test_resistors.py | One 1.41 x 10 um unit through the edit against the kit's formula within 0.5% at -40, 27 and 125 C (11.566 kOhm at 125 C), which fails if ngspice or the kit ever apply the body's coefficient as well; the same unit unedited at its room value, which shows the fault; .noise of the unit, fixed-width and generic, equal to sqrt(4kTR) within 1% at -40 and 125 C with R from the same run; a 5.73 x 0.55 um unit keeping the kit's capacitance within 0.5% at -40 and 125 C (the edit without its capacitors misses by 3.2 and 4.1%); the coefficient at high and low sheet resistance; two units with mismatch whose draws the edit leaves equal; unknown, garbled and parallel resistor lines and a changed kit, which fail. |
+| tests/test_bench.py | The bench command around the stand-in with a kit header: the deck runs on the edited copy and prints the same figures, --noise adds the body noise, the HD3 reader judges the waveforms, signoff's start-up file is used where it gives one, and a missing or garbled setting, an unknown resistor, an analysis at another temperature, a missing deck and a deck without a title fail. |
+| tests/test_hd3.py | The HD3 reader on built tones: HD3 at -40, -50 and -75 dBc within 0.5 dB, the fundamental as peak to peak, the window just inside and just past 1% on both sides, and missing, garbled, uneven, off-grid or short waveforms, which fail. |
 | tests/test_offset.py | The sample reader and its statistics (sample sigma, the side of mean +- 3 sigma further from zero), the 30% tolerance just inside and past on both sides, the largest error in both orders, missing, extra, garbled and wrong-corner samples, which fail, the model's offset against the input pair alone, and the model against 40 committed samples (a listed miss). |
 
 ## Run time
