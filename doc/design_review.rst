@@ -309,11 +309,11 @@ was not simulated for the review. The findings and what each changed:
        gm-boost term there grows to about 1.8 times RS/10 on the kit's model
        while it passes in ngspice.
      - serious
-     - None yet. The tables, the kit facts and the sign-off benches all run
-       in ngspice and agree with each other, but not with the model file. A
-       headroom that does not follow R(T) is left for a later step.
-     - Not built. It stays open under pga2_study:crossings on the pending
-       list, whose crossing runs of step 7 must apply the coefficient.
+     - Fixed in the benches (RR1 below). The tables, the kit facts, the
+       sizing and its model still take the resistors at their room value.
+     - The one-unit tests of tests/test_resistors.py, and every bench at
+       the seven corners in the signoff run named under RR1. The sizing's
+       part stays open under pga2_study:crossings on the pending list.
    * - CR2
      - A static decoder of minimum pfet_01v8_lvt leaks 4.5 to 6.7 uA at
        ff_125, which the 150 uA supply row cannot afford.
@@ -438,3 +438,94 @@ reviewed by a reviewer outside the work.
        Whether a chain ever drives the next stage this hard is a question for
        the HD3 model and the sizing of the steps that close the row.
      - The hd3_max_gain and hd3 benches at every corner on the schematic.
+
+Faults of the kit's resistor in ngspice
+---------------------------------------
+
+After the schematic benches the instruments were found to run the
+res_xhigh_po body wrong in two ways, CR1 above and its missing noise, and the
+plan was revised for both. A fresh reviewer of the revised plan, who was given
+only the customer requirements and the plan, reported RR1 to RR4 ("Design
+review of the PGA2 plan", third turn). RR1 and RR2 are built here, and RR3 and
+RR4 belong to the model and the resistor arrays of later steps. BR6 and BR7
+were found while the edit was built, and no reviewer outside the work saw
+them. The runs named are the signoff run
+of commit 65609da (RUN1), whose figures "PGA2 testbenches" gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - Body noise
+     - ngspice makes the voltage-dependent body a behavioural element with
+       no noise, so only the two heads of each resistor are noisy. A 1.41 x
+       10 um unit gives 1.57 nV/rtHz at 125 C where 4kTR is 15.9 nV/rtHz.
+       The noise bench read 12.84 nV/rtHz at tt_27 and 18 dB, close to the
+       model with its resistor bodies noiseless (12.79), where the model
+       gives 15.24.
+     - serious
+     - The noise bench adds a 4kT/R current across the inner nodes of each
+       body (RR2).
+     - test_unit_noise_is_4ktr and test_unit_without_body_noise_has_only_its_heads
+       in tests/test_resistors.py; the noise bench in RUN1.
+   * - RR1
+     - No corner parameter brings the body coefficient into the hot and
+       cold decks (a .param on the sheet resistance, an alterparam and a
+       second subcircuit definition all leave the resistor at its room
+       value), and a 'tool:' row in its place would stop two rows from
+       gating CI.
+     - serious
+     - Every bench that signoff judges is a command that sets l of each
+       res_xhigh_po body to 0.0592 + f (l - 0.0592) um at the corner's
+       temperature and sheet resistance, and puts back the capacitance to
+       substrate that the kit draws over the changed length. No 'tool:' row.
+     - test_unit_resistance_against_the_kit_formula at -40, 27 and 125 C
+       within 0.5% (11.566 kOhm at 125 C), which fails if the coefficient
+       is ever applied twice; test_short_unit_keeps_its_capacitance; every
+       bench at the seven corners in RUN1.
+   * - RR2
+     - The body noise current can miss the body that the run simulates: set
+       from a body left at its room value, computed before the l edit,
+       placed across the instance pins, or left out of the fixed-width
+       subcircuits that hold the body one level down.
+     - serious
+     - The l edit and the injection are one pass over the copy, with R from
+       the edited body, across the body's inner nodes, for all six names.
+       The pass fails when its count of bodies differs from the count of
+       res_xhigh_po instances.
+     - test_unit_noise_is_4ktr at -40 and 125 C, fixed-width and generic,
+       within 1% with R from the same run; the refusals of unknown and
+       garbled resistor lines in tests/test_resistors.py.
+   * - BR6
+     - An edit that writes the kit's sheet-resistance parameter into an
+       expression moves every mismatch sample, because the parameter holds
+       a random function that is drawn again wherever it is named. In
+       one-off runs at tt_27 (not kept) sample 12 of the offset bench went
+       from -2.11 to +0.48 mV with the length alone, where the resistors
+       change the offset by far less.
+     - serious
+     - The edit evaluates the kit's parameters itself, refuses one that
+       rests on a draw, and writes plain numbers.
+     - test_edit_keeps_every_mismatch_draw and
+       test_sheet_resistance_that_rests_on_a_draw_fails.
+   * - BR7
+     - With the resistors edited, gmin stepping ended on wrong operating
+       points. At ff_m40 and 18 dB the load stage settled with the sources
+       of its input pair at 92 mV and its outputs at 72 mV, so the stage's
+       bandwidth read 34 MHz against 80 MHz and its CMFB margin 81 deg
+       against 61 deg. In the stb bench at ss_m40 (2 dB, load stage 14 dB)
+       CMS settled at 1.87 V, above the supply, with a 1e15 ohm shunt on
+       every node the outputs at 3.3 V (2 dB, load stage 6 dB), and in one
+       psrr sample the body's expression overflowed (one-off runs, not
+       kept). The body of the kit's model turns negative above about 3.6 V
+       across a short unit, and a nodeset on CMS did not help at ff_m40.
+     - serious
+     - Every bench finds its operating points by source stepping alone, and
+       the stb bench has no shunt.
+     - Every bench at the seven corners and the 40 samples in RUN1 with no
+       voided run.

@@ -238,11 +238,9 @@ def deck(header: Path, netlist: Path, text: str, vdd: float, corner: str) -> str
     for point in BREAKS:
         lines += probe_lines(point)
 
-    # Start from gmin stepping with the sense nets near the output common mode, as in the decks. Direct Newton
-    # iteration can end on points with the outputs outside the rails, and so did gmin stepping with a 1e15 ohm shunt
-    # on every node (outputs at 3.3 V at ss_m40).
-    lines += ["", ".option noopiter", f".nodeset v({SENSE.net.lower()})=0.5 v(xnext.cms)=0.5", "", ".control",
-              f"save {' '.join(saved_vectors(BREAKS))}"]
+    # Source stepping alone, as in the decks. Direct Newton iteration and gmin stepping can end on points with the
+    # outputs outside the rails or the load stage's inputs off.
+    lines += ["", ".option noopiter gminsteps=0", "", ".control", f"save {' '.join(saved_vectors(BREAKS))}"]
     state: dict[str, tuple[int, int]] = {}
     for code in CODES:
         for load in CODES:

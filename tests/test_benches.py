@@ -348,12 +348,6 @@ def test_garbled_standin_fails(tmp_path, bench, case, says) -> None:
     assert says in (tmp_path / bench / f"{bench}.log").read_text()
 
 
-@pytest.mark.parametrize("bench", ["ac", "offset"])
-def test_missing_sense_net_fails(tmp_path, bench) -> None:
-    with pytest.raises(SimulationError, match="Nodeset on non-existent node - xdut.cms"):
-        run_bench(bench, tmp_path, case="pga2_standin_no_sense.sp")
-
-
 def test_missing_inner_nets_fail(tmp_path) -> None:
     with pytest.raises(SimulationError, match="vector xdut.sp is not available"):
         run_bench("op", tmp_path, case="pga2_standin_no_inner.sp")

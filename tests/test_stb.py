@@ -156,6 +156,7 @@ def test_deck_runs_every_pair_with_its_own_load_codes() -> None:
     assert "alter vg2 dc = 1.5\nalter vg1 dc = 0\nalter vg0 dc = 0\nalter vn2 dc = 0\nalter vn1 dc = 1.5\n" \
            "alter vn0 dc = 1.5\n" in deck
     assert "xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2\n" in deck
+    assert "\n.option noopiter gminsteps=0\n" in deck
     assert "ibias VDD IBIAS dc 5e-06\ninext NEXT NIBIAS dc 5e-06\n" in deck
     assert "wrdata cmfb_current_4_3.txt i(vprobe_cms)" in deck
 

@@ -25,11 +25,10 @@ vn0 N0 0 dc 0
 xdut VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0 pga2
 xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 
-* The common-mode sense nets start near the output common mode. The kit's resistor body turns negative at a few
-* volts across a short unit, so gmin stepping can otherwise end with CMS above the supply (1.87 V at ss_m40,
-* 2 dB) or overflow the body's expression, which voids the run.
-.option noopiter
-.nodeset v(xdut.cms)=0.5 v(xnext.cms)=0.5
+* The operating point comes from source stepping alone. From gmin stepping the load stage settled with its
+* outputs at 72 mV at ff_m40 and the stage with CMS above the supply at ss_m40, since the kit's resistor body
+* turns negative at a few volts across a short unit.
+.option noopiter gminsteps=0
 
 .control
 foreach next 0 1 2 3 4

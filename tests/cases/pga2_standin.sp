@@ -36,8 +36,6 @@ vmi1p VDD sp dc {vsd_mi1p}
 vmi1n VDD sn dc {vsd_mi1n}
 vm1p sp dp dc {vsd_m1p}
 vm1n sn dn dc {vsd_m1n}
-* The benches start CMS near the output common mode.
-rcms cms VCM 1k
 
 * SUPPLY
 rbias IBIAS VSS 20k

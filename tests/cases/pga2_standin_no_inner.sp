@@ -6,6 +6,5 @@ cfilter filtered VSS 1p
 boutp OUTP VSS v = v(VCM, VSS) + v(filtered, VSS) / 2
 boutn OUTN VSS v = v(VCM, VSS) - v(filtered, VSS) / 2
 rbias IBIAS VSS 20k
-rcms cms VCM 1k
 rsupply VDD VSS 15k
 .ends

@@ -15,7 +15,7 @@ Each bench places the stage as xdut and loads it with a second instance, xnext, 
 | vg2, vg1, vg0 | code of xdut | 0 or the supply |
 | vn2, vn1, vn0 | code of xnext, apart from that of xdut | 0 or the supply |
 
-Codes 0 to 4 give 2, 6, 10, 14 and 18 dB, and codes 5 to 7 give 18 dB as well. The decks set the codes with `alter` inside one ngspice run per corner. Every deck starts the operating point from gmin stepping (`.option noopiter`), because direct Newton iteration has ended on points with the outputs outside the rails at ss_125, ff_m40 and ff_125. The CMS nets of both stages start at 0.5 V (`.nodeset`). The body of the kit's res_xhigh_po turns negative with a few volts across a short unit, and without the nodeset gmin stepping ended on points with CMS at 1.87 V (stb, ss_m40, 2 dB) and overflowed the body's expression in one psrr sample (one-off runs, not kept). A singular step of gmin stepping, which ngspice retries, is no failure. A step that stays singular ends in an error line, which is.
+Codes 0 to 4 give 2, 6, 10, 14 and 18 dB, and codes 5 to 7 give 18 dB as well. The decks set the codes with `alter` inside one ngspice run per corner. Every bench finds its operating points by source stepping alone (`.option noopiter gminsteps=0`). Direct Newton iteration has ended on points with the outputs outside the rails at ss_125, ff_m40 and ff_125, and once the resistors were edited gmin stepping ended on other wrong points (finding BR7 of the design review). At ff_m40 and 18 dB it left the load stage with the sources of its input pair at 92 mV and its outputs at 72 mV, so the stage's bandwidth read 34 MHz against 80 MHz and its CMFB margin 81 deg against 61 deg. At ss_m40 and 2 dB it put CMS at 1.87 V, above the supply. The body of the kit's res_xhigh_po turns negative above about 3.6 V across a short unit, so the solver can meet states that the circuit never reaches, and a nodeset on CMS did not keep it off them. Source stepping found the normal point in every case, on the ac bench at ff_m40 in 16% more time and on the stb bench at ff_m40 in about the same time (one-off runs, not kept). A singular step, which ngspice retries, is no failure. A step that stays singular ends in an error line, which is.
 
 ## Resistor edit
 
@@ -48,7 +48,7 @@ The gain is the differential output over the differential input. gain_error_db i
 
 ### stb
 
-The bench is `python3 -m mosaic_gain.stb`, which signoff runs with the netlist of each corner. It copies the cell pga2 as pga2_stb and breaks three nets: the gates of M2 and M3 on each half (the DP and DN pins of XMIRROR), and the gate of the CMFB sense device MC1 (CMS). At each break a 0 V source and a current source sit in the bench. The M1-M2 loop is broken in both halves at once and driven once in differential and once in common mode, and pm_local_deg is the smaller of the two margins (review findings SR2 and DR7). The CMFB loop is broken at its sense point. Each loop has one run with voltage injection and one with current injection, and the loop gain is T = (i - v)/(1 + v - i) from the gate-side voltage v of the first run and the probe current i of the second (Tian's method). The phase margin is 180 deg plus the phase at the worst unity crossing. A loop with no crossing in the sweep, or not negative at 1 kHz, is refused. The operating point starts as in the decks. A 1e15 ohm shunt on every node, which an earlier version used against singular steps of gmin stepping, ended on outputs at 3.3 V at ss_m40 once the resistors were edited.
+The bench is `python3 -m mosaic_gain.stb`, which signoff runs with the netlist of each corner. It copies the cell pga2 as pga2_stb and breaks three nets: the gates of M2 and M3 on each half (the DP and DN pins of XMIRROR), and the gate of the CMFB sense device MC1 (CMS). At each break a 0 V source and a current source sit in the bench. The M1-M2 loop is broken in both halves at once and driven once in differential and once in common mode, and pm_local_deg is the smaller of the two margins (review findings SR2 and DR7). The CMFB loop is broken at its sense point. Each loop has one run with voltage injection and one with current injection, and the loop gain is T = (i - v)/(1 + v - i) from the gate-side voltage v of the first run and the probe current i of the second (Tian's method). The phase margin is 180 deg plus the phase at the worst unity crossing. A loop with no crossing in the sweep, or not negative at 1 kHz, is refused. The operating point comes from source stepping, as in the decks. A 1e15 ohm shunt on every node, which an earlier version used against singular steps of gmin stepping, ended on outputs at 3.3 V at ss_m40 once the resistors were edited.
 
 ### noise
 
