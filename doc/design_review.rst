@@ -27,7 +27,9 @@ the stage on its schematic (step 4). Their figures in the last column come
 from signoff run at all seven corners, and at tt_27 with 40 mismatch samples
 for offset and psrr, as described in "PGA2 testbenches". The figures of SR3,
 DR4, DR10 and BR5 come from the signoff run in .ci/run on a clean clone of
-commit 7b787a7, held to two cores, unless a row names a one-off run. The layout of the
+commit 7b787a7, held to two cores, unless a row names a one-off run. That run
+predates the resistor edit of the last section, and "PGA2 testbenches" sets
+the figures of the corrected benches beside it. The layout of the
 whole stage and its extraction are not built, and the other tests belong to
 the step of the work given in parentheses, numbered as in the section "Order
 of work" of "PGA2 and its sizing tool".
@@ -450,7 +452,8 @@ review of the PGA2 plan", third turn). RR1 and RR2 are built here, and RR3 and
 RR4 belong to the model and the resistor arrays of later steps. BR6 and BR7
 were found while the edit was built, and no reviewer outside the work saw
 them. The runs named are the signoff run
-of commit 65609da (RUN1), whose figures "PGA2 testbenches" gives.
+in .ci/run on a clean clone of commit 60f89d8, held to two cores (RUN1),
+whose figures "PGA2 testbenches" gives.
 
 .. list-table::
    :header-rows: 1
@@ -465,14 +468,16 @@ of commit 65609da (RUN1), whose figures "PGA2 testbenches" gives.
      - ngspice makes the voltage-dependent body a behavioural element with
        no noise, so only the two heads of each resistor are noisy. A 1.41 x
        10 um unit gives 1.57 nV/rtHz at 125 C where 4kTR is 15.9 nV/rtHz.
-       The noise bench read 12.84 nV/rtHz at tt_27 and 18 dB, close to the
-       model with its resistor bodies noiseless (12.79), where the model
-       gives 15.24.
+       The noise bench read 12.84 nV/rtHz at tt_27 and 18 dB, where the
+       model gives 15.24 (12.79 with its resistor bodies made noiseless, a
+       probe at review).
      - serious
      - The noise bench adds a 4kT/R current across the inner nodes of each
        body (RR2).
      - test_unit_noise_is_4ktr and test_unit_without_body_noise_has_only_its_heads
-       in tests/test_resistors.py; the noise bench in RUN1.
+       in tests/test_resistors.py. In RUN1 the noise bench gives
+       15.28 nV/rtHz there, and the model agrees within 3.5% at tt_27,
+       ss_m40 and ff_125.
    * - RR1
      - No corner parameter brings the body coefficient into the hot and
        cold decks (a .param on the sheet resistance, an alterparam and a

@@ -136,7 +136,7 @@ def bits(code: int) -> tuple[int, int, int]:
 
 def deck(decoder: Decoder, corner: Corner, library: Path) -> str:
     lines = [f"* {CELL} truth table at {corner.name}",
-             f'.lib "{library}" {corner.process}',
+             *ngspice.library_section(library, corner.process),
              f".option temp={corner.temp:g}",
              subcircuit(decoder).rstrip("\n"),
              f"xdecoder {' '.join(PORTS)} {CELL}",

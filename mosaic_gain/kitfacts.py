@@ -62,30 +62,10 @@ def _words(line: str) -> list[str]:
 
 
 def library_section(library: Path, section: str) -> list[str]:
-    if not library.is_file():
-        raise KitFactsError(f"{library}: no such model library")
-    lines = library.read_text(errors="replace").splitlines()
-    starts = [index for index, line in enumerate(lines)
-              if [word.lower() for word in _words(line)] == [".lib", section.lower()]]
-    if not starts:
-        raise KitFactsError(f"{library}: no section '.lib {section}'")
-    body = []
-    for line in lines[starts[0] + 1:]:
-        words = _words(line)
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".endl":
-            return body
-        if keyword in (".include", ".inc") and len(words) == 2:
-            body.append(f'.include "{os.path.normpath(library.parent / words[1])}"')
-        elif keyword == ".lib" and len(words) == 3:
-            body.extend(library_section(Path(os.path.normpath(library.parent / words[1])), words[2]))
-        elif keyword == ".param":
-            body.append(line.strip())
-        else:
-            raise KitFactsError(f"{library}: section '{section}' holds a line that is not understood: '{line.strip()}'")
-    raise KitFactsError(f"{library}: section '{section}' has no .endl")
+    try:
+        return ngspice.library_section(library, section)
+    except SimulationError as error:
+        raise KitFactsError(str(error)) from None
 
 
 def corner_models(kit: Path, corner: Corner, mismatch: bool = False) -> list[str]:

@@ -35,6 +35,37 @@ def kit_library(kit_folder: Path) -> Path:
     return library
 
 
+def library_section(library: Path, section: str) -> list[str]:
+    """The .include and .param lines of a section of the kit's library, with the sections it calls written out.
+    ngspice reads these as includes in a fraction of a second, where its own .lib takes several seconds."""
+    library = Path(library)
+    if not library.is_file():
+        raise SimulationError(f"{library}: no such model library")
+    lines = library.read_text(errors="replace").splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if [word.strip("\"'").lower() for word in line.split()] == [".lib", section.lower()]]
+    if not starts:
+        raise SimulationError(f"{library}: no section '.lib {section}'")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        words = [word.strip("\"'") for word in line.split()]
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".endl":
+            return body
+        if keyword in (".include", ".inc") and len(words) == 2:
+            body.append(f'.include "{os.path.normpath(library.parent / words[1])}"')
+        elif keyword == ".lib" and len(words) == 3:
+            body.extend(library_section(Path(os.path.normpath(library.parent / words[1])), words[2]))
+        elif keyword == ".param":
+            body.append(line.strip())
+        else:
+            raise SimulationError(f"{library}: section '{section}' holds a line that is not understood: "
+                                  f"'{line.strip()}'")
+    raise SimulationError(f"{library}: section '{section}' has no .endl")
+
+
 def run(deck: str, folder: Path, name: str = "deck", startup: str | None = SPICEINIT) -> str:
     """Run a deck in a folder of its own. Without a start-up text, ngspice reads the one that
     $SPICE_USERINIT_DIR holds."""

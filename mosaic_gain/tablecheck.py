@@ -56,7 +56,7 @@ def direct_deck(point: DevicePoint, fingers: int, library: Path, process: str) -
     omega = 2 * math.pi * AC_HZ
     lines = [
         f"* table check {point.model} {point.corner}",
-        f'.lib "{library}" {process}',
+        *ngspice.library_section(library, process),
         f".option temp={point.temp:g}",
         instance("device", point.model, "d g s b", point.length, point.width, fingers),
         f"vgate g 0 dc {sign * point.vgs:.9g} ac 0",

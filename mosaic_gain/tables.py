@@ -105,7 +105,7 @@ def deck(run: Run, library: Path) -> str:
     vds_step = sign * (run.vds[1] - run.vds[0])
     return "\n".join([
         f"* gm/ID table {run.model} {run.corner} L={run.length:g}",
-        f'.lib "{library}" {run.process}',
+        *ngspice.library_section(library, run.process),
         f".option temp={run.temp:g}",
         instance("device", run.model, "d g 0 0", run.length, run.finger, 1),
         "vgate g 0 dc 0 ac 1",

@@ -4,10 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from mosaic_gain import decoder
+from mosaic_gain import decoder, ngspice
 from mosaic_gain.decoder import CodeResult, DecoderError
 from mosaic_gain.ngspice import SimulationError
-from mosaic_gain.spec import Corner, load_specification
+from mosaic_gain.spec import Corner, kit_folder, load_specification
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = "G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS"
@@ -195,9 +195,9 @@ def test_worst_current_of_nothing_refused() -> None:
 
 def test_deck_takes_the_corner() -> None:
     corner = Corner("ss_m40", "ss", 1.5, -40.0, "high", "high")
-    text = decoder.deck(decoder.default_decoder(), corner, Path("/kit/models.lib"))
+    text = decoder.deck(decoder.default_decoder(), corner, ngspice.kit_library(kit_folder("sky130")))
 
-    assert '.lib "/kit/models.lib" ss' in text
+    assert "parameters_fet_ss.spice" in text and ".lib" not in text
     assert ".option temp=-40" in text
     assert "alter vg2 dc = 1.5" in text and "alter vg0 dc = 0" in text
     assert text.count("\nop\n") == 8
@@ -212,7 +212,7 @@ def test_parallel_runs_limited(tmp_path, jobs: int) -> None:
 
 def test_failed_simulation_is_an_error(tmp_path) -> None:
     corner = Corner("tt_27", "tt", 1.5, 27.0, None, None)
-    with pytest.raises(SimulationError, match="tt_27"):
+    with pytest.raises(SimulationError, match="nokit.lib.spice: no such model library"):
         decoder.check_truth_table(decoder.default_decoder(), [corner], tmp_path, library=tmp_path / "nokit.lib.spice")
 
 

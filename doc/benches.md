@@ -52,7 +52,7 @@ The bench is `python3 -m mosaic_gain.stb`, which signoff runs with the netlist o
 
 ### noise
 
-The differential input comes from one source (vin) through two ideal VCVS of gain 0.5 and -0.5, so ngspice refers the output noise to the differential input. vn_in_nv is its density at 4 MHz in nV/rtHz.
+The differential input comes from one source (vin) through two ideal VCVS of gain 0.5 and -0.5, so ngspice refers the output noise to the differential input. vn_in_nv is its density at 4 MHz in nV/rtHz. The bench runs with `--noise`, so the body of every res_xhigh_po in both stages carries its thermal noise.
 
 ### op
 
@@ -78,52 +78,54 @@ At each code the bench runs AC at 1 MHz once from vin and once from the xdut sup
 
 ## Results on the schematic
 
-`signoff run signoff/pga2.toml` in `.ci/run` on a clean clone of commit 7b787a7, held to two cores, all seven corners (the first eight rows are unchanged since the run of commit b136970):
+`signoff run signoff/pga2.toml` in `.ci/run` on a clean clone of commit 60f89d8, held to two cores, all seven corners, with the resistors edited. The column before lists the run of commit 7b787a7, the last before the edit.
 
-| Row | Limit | Worst | Corner | Codes (DUT/load, dB) | Verdict |
-|---|---|---|---|---|---|
-| gain_error | -0.7 to +0.7 dB | +1.17 dB | ss_125 | 6/18 | misses |
-| bandwidth | at least 51 MHz | 55.2 MHz | ss_125 | 18/18 | meets |
-| band_flatness | -0.25 to +0.25 dB | +0.42 dB | ss_125 | 18/18 | misses |
-| peaking | at most 1 dB | 2.43 dB | ss_m40 | 10/10 | misses |
-| pm_local | at least 45 deg | 70.2 deg (differential) | ss_m40 | 10/6 | meets |
-| pm_cm | at least 45 deg | 58.9 deg | ss_m40 | 18/10 | meets |
-| noise | at most 15 nV/rtHz | 16.08 nV/rtHz | ff_125 | 18 | misses |
-| supply_current | at most 150 uA | 144.3 uA | ff_125 | all | meets |
-| hd3_18db | at most -50 dBc | -32.21 dBc | ff_125 | 18/10 | misses |
-| hd3 | at most -50 dBc | no value: 2 to 14 dB miss 300 mVpp | every corner | all/10 | misses |
-| offset | -5 to +5 mV, mean +- 3 sigma | +8.07 mV (mean +0.14, sigma 2.64) | tt_27, 40 samples | 18/18 | misses |
-| psrr (stretch) | at least 40 dB | 59.4 dB | tt_27, sample 5 | 18/18 | meets |
+| Row | Limit | Worst | Corner | Codes (DUT/load, dB) | Before the edit | Verdict |
+|---|---|---|---|---|---|---|
+| gain_error | -0.7 to +0.7 dB | +0.72 dB | ss_125 | 6/18 | +1.17 dB, ss_125 | misses |
+| bandwidth | at least 51 MHz | 54.2 MHz | ff_125 | 18/18 | 55.2 MHz, ss_125 | meets |
+| band_flatness | -0.25 to +0.25 dB | +0.33 dB | ss_125 | 18/18 | +0.42 dB, ss_125 | misses |
+| peaking | at most 1 dB | 3.08 dB | ss_m40 | 10/10 | 2.43 dB, ss_m40 | misses |
+| pm_local | at least 45 deg | 67.0 deg (differential) | ss_m40 | 10/6 | 70.2 deg, ss_m40 | meets |
+| pm_cm | at least 45 deg | 59.0 deg | ss_m40 | 18/10 | 58.9 deg, ss_m40 | meets |
+| noise | at most 15 nV/rtHz | 18.87 nV/rtHz | ff_125 | 18/10 | 16.08 nV/rtHz, ff_125 | misses |
+| supply_current | at most 150 uA | 145.1 uA | ff_125 | 14 | 144.3 uA, ff_125 | meets |
+| hd3_18db | at most -50 dBc | -28.43 dBc | ff_125 | 18/10 | -32.21 dBc, ff_125 | misses |
+| hd3 | at most -50 dBc | no value: 2 to 14 dB miss 300 mVpp | every corner | all/10 | the same | misses |
+| offset | -5 to +5 mV, mean +- 3 sigma | +8.06 mV (mean +0.14, sigma 2.64) | tt_27, 40 samples | 18/18 | +8.07 mV | misses |
+| psrr (stretch) | at least 40 dB | 59.4 dB | tt_27, sample 5 | 18/18 | 59.4 dB | meets |
+
+The edit moves the rows as the faults it corrects predict. The noise bench now counts the body noise of every resistor, and its input noise rose by 17% at ff_125 and by 19% at tt_27 (15.28 against 12.84 nV/rtHz at 18 dB). At 125 C the resistors are 0.78 of their room value, so the signal current at 300 mVpp is larger and HD3 at 18 dB worse by 3.8 dB at ff_125. At -40 C they are 1.17 of it, and peaking at ss_m40 rose from 2.43 to 3.08 dB. Gain error is a ratio of resistors and moved through the terms in which the devices' gm meets a changed RS. The 6 dB code now sits 0.10 to 0.72 dB high and the other codes within -0.52 and +0.34 dB. The offset samples draw the same mismatch as before (finding BR6) and moved by about 0.01 mV at 3 sigma.
 
 HD3 of the hd3 bench by code, worst over the corners as the command printed it, beside the clipping bound of the sizing model at the same corner (review finding DR10):
 
 | Code | Worst HD3 (dBc) | Corner | Fundamental reached (mVpp) | Reached over the corners (mVpp) | Model bound (dBc) |
 |---|---|---|---|---|---|
-| 2 dB | -9.20 | ff_125 | 170.7 | 152 to 200 | -10.3 |
-| 6 dB | -12.54 | ff_125 | 226.4 | 211 to 251 | -11.8 |
-| 10 dB | -14.86 | tt_125 | 268.9 | 248 to 279 | -16.9 |
-| 14 dB | -18.25 | ff_m40 | 285.0 | 285 to 300 | -28.2 |
-| 18 dB | -32.21 | ff_125 | 300.0 | 300 | -42.3 |
+| 2 dB | -9.02 | tt_125 | 157.2 | 140 to 177 | -10.3 |
+| 6 dB | -11.94 | ff_125 | 204.0 | 204 to 249 | -11.8 |
+| 10 dB | -15.62 | ff_125 | 229.9 | 230 to 278 | -16.9 |
+| 14 dB | -17.30 | ff_125 | 275.3 | 275 to 299 | -28.2 |
+| 18 dB | -28.43 | ff_125 | 299.5 | 299 to 300 | -42.3 |
 
-The 2, 6 and 10 dB codes clip below 300 mVpp at every corner, and the 14 dB code reaches the window at tt_27, tt_125 and ss_125 only. The 18 dB code reaches 300 mVpp everywhere and misses its row by 13 to 18 dB. That is 10 dB more than the sizing model's bound, which counts only the finite loop gain in M2 and hard clipping. In one-off runs at tt_27 and 18 dB (not kept) the static transfer curve from a DC sweep gave -47.5 dBc, and the transient without the load stage gave -41.0 dBc against -35.8 dBc with it (finding BR5 of the design review). The load stage is driven with 300 mVpp at every code, which it cannot pass without clipping, and its input current then bends the DUT's output. The distortion is therefore partly dynamic and partly the load stage's, and neither part is in the model yet.
+The model bounds are those of the sizing, which still takes the resistors at their room value. The 2, 6 and 10 dB codes clip below 300 mVpp at every corner, and the 14 dB code reaches the window at tt_27, tt_m40 and ss_m40 only. The 18 dB code reaches 300 mVpp everywhere and misses its row by 12 to 22 dB. Before the edit, one-off runs at tt_27 and 18 dB (not kept) gave -47.5 dBc from the static transfer curve and -41.0 dBc from the transient without the load stage, against -35.8 dBc with it (finding BR5 of the design review). The load stage is driven with 300 mVpp at every code, which it cannot pass without clipping, and its input current then bends the DUT's output. The distortion is therefore partly dynamic and partly the load stage's, and neither part is in the model yet.
 
-The 6 dB code sits 0.37 to 1.17 dB high at every corner, and the other codes stay within -0.28 and +0.41 dB. Peaking comes from the input of the next stage. In a one-off run without xnext (not kept) the stage showed none at tt_27. Each row that misses is on the pending list with its worst figure.
+Peaking comes from the input of the next stage. In a one-off run without xnext before the edit (not kept) the stage showed none at tt_27. Each row that misses is on the pending list with its worst figure.
 
 | Corner | Held (mV) | Glitch (mV) | Least VSD of M1 (mV) | Least VSD of MI1 (mV) |
 |---|---|---|---|---|
-| tt_27 | 0.10 | 185.0 | 486 | 458 |
-| tt_m40 | 0.07 | 190.8 | 474 | 435 |
-| tt_125 | 0.11 | 183.4 | 499 | 488 |
-| ss_m40 | 0.04 | 159.0 | 523 | 365 |
-| ss_125 | 0.08 | 155.8 | 555 | 411 |
-| ff_m40 | 0.09 | 227.8 | 419 | 511 |
-| ff_125 | 0.05 | 219.1 | 440 | 568 |
+| tt_27 | 0.08 | 185.0 | 483 | 460 |
+| tt_m40 | 0.07 | 178.5 | 542 | 368 |
+| tt_125 | 0.06 | 196.5 | 400 | 585 |
+| ss_m40 | 0.06 | 139.5 | 599 | 291 |
+| ss_125 | 0.06 | 169.5 | 439 | 524 |
+| ff_m40 | 0.10 | 215.8 | 478 | 453 |
+| ff_125 | 0.05 | 229.2 | 358 | 648 |
 
-The output common mode holds within 0.11 mV once 100 ns have passed after a code step. The edges put glitches of up to 228 mV on it (finding BR1 of the design review), and it sits 59 to 88 mV above VCM at every corner (BR2).
+The output common mode holds within 0.10 mV once 100 ns have passed after a code step. The edges put glitches of up to 229 mV on it (finding BR1 of the design review), and it sits 56 to 94 mV above VCM at every corner (BR2). The headroom of MI1 at ss_m40 fell from 365 to 291 mV and that of M1 at ff_125 from 440 to 358 mV, at the two corners where the edit moved the resistors most. The sizing, which still takes the resistors at their room value, does not see either (review finding CR1).
 
 ## The model against the benches
 
-`mosaic-gain compare` (`make prediction`, a CI stage after signoff) holds the sizing model's gain at 4 MHz, bandwidth and noise against the ac and noise logs at tt_27, ss_m40 and ff_125, at every pair. The tolerances are 0.2 dB, 10% and 10%, and a case outside them is listed without failing CI. The gain agrees within 0.04 dB, but the model's bandwidth is 22 to 50% low at every pair and its noise 17 to 20% high, so 90 of 165 comparisons miss. The table is "PGA2 model against the benches", generated from the same run.
+`mosaic-gain compare` (`make prediction`, a CI stage after signoff) holds the sizing model's gain at 4 MHz, bandwidth and noise against the ac and noise logs at tt_27, ss_m40 and ff_125, at every pair. The tolerances are 0.2 dB, 10% and 10%, and a case outside them is listed without failing CI. With the body noise in the bench the model's noise agrees within 3.5% at every corner, where it was 17 to 20% high before. Its bandwidth is 22 to 45% low at every pair, and its gain is up to 0.67 dB high at all 25 pairs at ff_125, because the benches now give the resistors their temperature coefficient and the model does not yet. So 100 of 165 comparisons miss. The table is "PGA2 model against the benches", generated from the same run.
 
 ## Tests of the benches
 
