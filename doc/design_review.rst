@@ -451,9 +451,8 @@ only the customer requirements and the plan, reported RR1 to RR4 ("Design
 review of the PGA2 plan", third turn). RR1 and RR2 are built here, and RR3 and
 RR4 belong to the model and the resistor arrays of later steps. BR6 and BR7
 were found while the edit was built, and no reviewer outside the work saw
-them. The runs named are the signoff run
-in .ci/run on a clean clone of commit 60f89d8, held to two cores (RUN1),
-whose figures "PGA2 testbenches" gives.
+them. RUN1 is the signoff run in .ci/run on a clean clone of commit 60f89d8,
+held to two cores, whose figures "PGA2 testbenches" gives.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,6 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path

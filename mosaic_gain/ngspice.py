@@ -16,7 +16,8 @@ set rndseed={SEED}
 
 # Lines that void a run. ngspice keeps going after most of them and still exits 0.
 FAILURES = re.compile(r"error|abort|singular matrix|timestep too small|no convergence|"
-                      r"no such (vector|variable|plot|command)|is not available|cannot compute|not found|non-existent node",
+                      r"no such (vector|variable|plot|command)|is not available|cannot compute|not found|"
+                      r"non-existent node",
                       re.IGNORECASE)
 # gmin stepping retries after a singular step, and a step that stays singular ends in one of the lines above.
 RETRIED = re.compile(r"^\s*Warning: singular matrix:")
@@ -75,8 +76,10 @@ def run(deck: str, folder: Path, name: str = "deck", startup: str | None = SPICE
             stale.unlink()
     if startup is not None:
         (folder / ".spiceinit").write_text(startup)
-    elif not os.environ.get("SPICE_USERINIT_DIR") or not (Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit").is_file():
-        raise SimulationError("$SPICE_USERINIT_DIR holds no .spiceinit for ngspice")
+    else:
+        given = os.environ.get("SPICE_USERINIT_DIR")
+        if not given or not (Path(given) / ".spiceinit").is_file():
+            raise SimulationError("$SPICE_USERINIT_DIR holds no .spiceinit for ngspice")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))

@@ -219,7 +219,8 @@ def test_edit_keeps_every_mismatch_draw(tmp_path) -> None:
     values = []
     for number, text in enumerate((netlist, edited)):
         deck = "\n".join(["* two units with mismatch", f'.include "{path}"', text, "x1 P M 0 0 pair", "ip 0 P dc 1u",
-                          ".control", "op", "let upper = (v(p) - v(m)) / 1u", "let lower = v(m) / 1u", "print upper lower", ".endc", ".end", ""])
+                          ".control", "op", "let upper = (v(p) - v(m)) / 1u", "let lower = v(m) / 1u",
+                          "print upper lower", ".endc", ".end", ""])
         values.append(ngspice.read_values(ngspice.run(deck, tmp_path / f"run{number}", "pair"), ("upper", "lower"),
                                           "pair.log"))
     assert values[0]["upper"] != pytest.approx(values[0]["lower"], rel=1e-4)
@@ -257,7 +258,8 @@ def test_length_factor_by_hand(kit, temperature, factor) -> None:
 
 
 @pytest.mark.parametrize("line, message", [
-    ("XR1 A B SUB sky130_fd_pr__res_xhigh_po_3p00 L=10", r"1 instances; the edit does not know XR1 \(sky130_fd_pr__res_xhigh_po_3p00\)"),
+    ("XR1 A B SUB sky130_fd_pr__res_xhigh_po_3p00 L=10",
+     r"1 instances; the edit does not know XR1 \(sky130_fd_pr__res_xhigh_po_3p00\)"),
     ("RR1 A B sky130_fd_pr__res_xhigh_po_1p41 L=10", "does not know RR1"),
     ("XR1 A B SUB sky130_fd_pr__res_xhigh_po_1p41 L=ten", "l is 'ten', not a number"),
     ("XR1 A B SUB sky130_fd_pr__res_xhigh_po_1p41 L={2*5}", "l is '2\\*5', not a number"),

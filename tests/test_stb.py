@@ -112,7 +112,8 @@ def kit_header(folder: Path) -> Path:
 
 def settings(folder: Path, netlist: str) -> dict[str, str]:
     (folder / "cells.spice").write_text(netlist)
-    return {"SIGNOFF_VDD": "1.5", "SIGNOFF_HEADER": str(kit_header(folder)), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+    return {"SIGNOFF_VDD": "1.5", "SIGNOFF_HEADER": str(kit_header(folder)),
+            "SIGNOFF_NETLIST": str(folder / "cells.spice"),
             "SIGNOFF_CORNER": "tt_27", "SIGNOFF_TEMP": "27", "SIGNOFF_DIR": str(folder)}
 
 
@@ -123,7 +124,8 @@ def test_bench_fails_on_a_netlist_without_the_sense_device(tmp_path, capsys) -> 
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no instance XMC1" in captured.err
-    assert "XRLP OUTP CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.54758074864" in (tmp_path / "resistors.spice").read_text()
+    copy = (tmp_path / "resistors.spice").read_text()
+    assert "XRLP OUTP CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.54758074864" in copy
 
 
 def test_bench_fails_on_a_resistor_the_edit_does_not_know(tmp_path, capsys) -> None:

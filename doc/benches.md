@@ -144,4 +144,4 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 
 ## Run time
 
-Signoff runs the corners in parallel. On one core an ac run takes about 10 s, a noise run 2 s, an op run 21 s and an stb run 55 to 70 s, because ngspice finds 150 operating points for it. A pair of the hd3 benches costs about 25 s, three transient runs of 0.5, 0.5 and 1.25 us, so the hd3 bench takes about 2 minutes a corner. An offset sample takes about 3 s and a psrr sample about 8 s. The CI budget on two cores is in "CI time budget".
+Signoff runs the corners in parallel. In the two-core run of commit 7bb4e7e a run took, with both cores busy, about 32 s for ac, 6 s for noise, 58 s for op and 157 s for stb, which computes 150 operating points a corner. The hd3 bench took about 2.4 minutes a corner and hd3_max_gain 24 s. An offset sample took about 4 s and a psrr sample about 11 s. Against the run of commit 7b787a7 the benches cost 35% more in all, from source stepping, the resistor edit and the bench command, most of it in stb (+235 s), psrr (+208 s) and hd3 (+199 s). The CI budget on two cores is in "CI budget".
