@@ -48,14 +48,14 @@ def settings(environment: Mapping[str, str]) -> Settings:
                     temperature)
 
 
-def edited_netlist(chosen: Settings, noise: bool = False) -> tuple[Path, str]:
+def edited_netlist(chosen: Settings, noise: bool = False) -> Path:
     """The corner's netlist with the kit's resistors put right, written beside it."""
     kit = resistors.read_kit(chosen.header)
     edit = resistors.edit(chosen.netlist.read_text(), kit, chosen.temperature, noise, source=str(chosen.netlist))
     path = chosen.folder / COPY
     path.write_text(f"* {chosen.netlist.name} at {chosen.temperature:g} C, {edit.bodies} res_xhigh_po bodies "
                     f"edited, {edit.noisy} with body noise\n{edit.text}")
-    return path, edit.text
+    return path
 
 
 def check_temperature(log: str, temperature: float, source: str) -> None:
@@ -82,7 +82,7 @@ def startup(environment: Mapping[str, str]) -> str | None:
 
 def run(deck: Path, environment: Mapping[str, str], noise: bool = False) -> tuple[str, Path]:
     chosen = settings(environment)
-    netlist, _ = edited_netlist(chosen, noise)
+    netlist = edited_netlist(chosen, noise)
     folder = chosen.folder / RUN
     log = ngspice.run(deck_text(deck, chosen.header, netlist, chosen.corner), folder, RUN, startup(environment))
     check_temperature(log, chosen.temperature, str(folder / f"{RUN}.log"))

@@ -349,15 +349,13 @@ class Pair:
         return min(self.margins["differential"].margin, self.margins["common"].margin)
 
 
-def simulate(header: Path, netlist: Path, vdd: float, corner: str, folder: Path, text: str | None = None,
+def simulate(header: Path, netlist: Path, vdd: float, corner: str, folder: Path,
              startup: str | None = ngspice.SPICEINIT) -> list[Pair]:
-    """The margins of every pair. The text, where given, is the netlist's own, as edited into the file."""
     if not header.is_file():
         raise SimulationError(f"{header}: no simulation header")
     if not netlist.is_file():
         raise SimulationError(f"{netlist}: no netlist")
-    log = ngspice.run(deck(header, netlist, netlist.read_text() if text is None else text, vdd, corner), folder, "stb",
-                      startup)
+    log = ngspice.run(deck(header, netlist, netlist.read_text(), vdd, corner), folder, "stb", startup)
     if DONE not in log:
         raise SimulationError(f"{folder / 'stb.log'}: ngspice stopped before the end of the deck")
     return [Pair(code, load, {loop.name: loop_margin(folder, loop, code, load) for loop in LOOPS})
@@ -383,8 +381,7 @@ def main(environment: Mapping[str, str] = os.environ) -> int:
         except ValueError:
             raise SimulationError(f"$SIGNOFF_VDD is '{vdd_text}', not a voltage") from None
         chosen = bench.settings(environment)
-        netlist, text = bench.edited_netlist(chosen)
-        pairs = simulate(chosen.header, netlist, vdd, chosen.corner, chosen.folder / "stb", text,
+        pairs = simulate(chosen.header, bench.edited_netlist(chosen), vdd, chosen.corner, chosen.folder / "stb",
                          bench.startup(environment))
     except (BreakError, MarginError, ResistorError, SimulationError) as error:
         print(f"stb: {error}", file=sys.stderr)
