@@ -182,6 +182,7 @@ def sizing_text(stage, prediction, limits, typical, reasons, count, chosen, made
                                                    for name, value in report.choice_record(choice).items()]),
              "Devices\n", report.devices_table(stage, typical),
              "Passives\n", report.passives_table(stage, typical),
+             "Resistors by corner\n", report.resistance_table(prediction),
              f"Capacitance budget at {sizing.DESIGN_CORNER} and {sizing.GAINS[-1]} dB\n",
              report.capacitance_table(stage, typical),
              "Gm-boost term and common mode\n", report.boost_table(prediction),
@@ -292,10 +293,11 @@ def main(argv: list[str] | None = None) -> int:
         if name == "size":
             command.add_argument("--doc", type=Path, default=None, help="also write this document of the sizing")
     comparer = commands.add_parser("compare",
-                                   help="hold the model's gain, bandwidth, noise and offset against the bench logs")
+                                   help="hold the model's gain, bandwidth, noise, local-loop phase margin and "
+                                        "offset against the bench logs")
     comparer.add_argument("--logs", type=Path, action="append", default=None,
-                          help="folder of <bench>/<corner>/command.log, once or once per bench "
-                               "(default: signoff/pga2/spec under the build folder)")
+                          help="folder of <bench>/<corner>/command.log, with stb/stb.log beside the stb bench's, "
+                               "once or once per bench (default: signoff/pga2/spec under the build folder)")
     comparer.add_argument("--doc", type=Path, default=None, help="also write this document of the comparison")
     stepper = commands.add_parser("check-codes", help="hold the op bench's code-step transient at every corner")
     stepper.add_argument("--logs", type=Path, default=None,

@@ -106,8 +106,11 @@ def document(tables: TableSet, corners: list[str], models: dict[str, tuple[float
               "",
               "At one bias per device and corner, `mosaic-gain check-tables` sizes a device from the table, rounds "
               "its width to whole fingers of the table's device and simulates it directly. ID comes from the "
-              "operating point, gm, gds and the capacitances from AC runs at 1 MHz with one terminal driven at a "
-              "time, and the noise from .noise at 4 MHz. The tolerance is 2% for ID and gm and 5% for the rest.",
+              "operating point, gm, gds and the capacitance matrix from AC runs at 1 MHz with one terminal driven "
+              "at a time, and the noise from .noise at 4 MHz. The entry c_ij is dQi/dVj with the junctions "
+              "included, so the off-diagonal entries are negative for plain capacitors and the drain row of a "
+              "saturated device holds its transcapacitances. The tolerance is 2% for ID and gm and 5% for the "
+              "rest, where a matrix entry smaller than 2% of its row's diagonal is judged against that share.",
               "",
               f"{len(comparisons)} comparisons, {len(misses)} outside tolerance"
               + ("." if not misses else ": " + ", ".join(f"{item.model} {item.corner} {item.quantity}"

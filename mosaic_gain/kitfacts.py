@@ -13,12 +13,13 @@ from pathlib import Path
 
 import numpy as np
 
-from mosaic_gain import ngspice
+from mosaic_gain import ngspice, resistors
 from mosaic_gain.ngspice import SimulationError
+from mosaic_gain.resistors import KitResistor, ResistorError
 from mosaic_gain.spec import Corner, kit_folder
 from mosaic_gain.tables import KIT_PREFIX, device_vector, instance, kit_digest, ngspice_version, read_rows, write_atomic
 
-FORMAT = 1  # raise when the stored facts or their meaning change
+FORMAT = 2  # raise when the stored facts or their meaning change
 MOST_JOBS = 4
 
 # RESISTORS
@@ -29,8 +30,8 @@ SHORTEST_RESISTOR = 0.5  # um, lmin of the kit's layout generator
 TEST_VOLTAGE = 0.01  # V, small to keep the voltage coefficient out
 
 # The body of the kit's model depends on node voltages, so ngspice makes it a behavioural resistor and drops the
-# tc1 and tc2 of its model. Its sheet resistance therefore comes out equal at every temperature, and only the
-# heads follow the temperature.
+# tc1 and tc2 of its model. The deck's resistors therefore take the same length edit as the signoff benches, which
+# gives each body its resistance at the corner's temperature. The heads keep their own coefficients.
 
 # MIM CAPACITORS
 CAPACITOR = "cap_mim_m3_1"
@@ -116,10 +117,17 @@ def typical_corner(limits) -> Corner:
 class ResistorFacts:
     corner: str
     width: float  # um
-    sheet: float  # Ohm per square of body
+    sheet: float  # Ohm per square of body at the corner's temperature
     end: float  # Ohm, both heads and their contacts
     capacitance_fixed: float  # F to substrate, half at each terminal
     capacitance_per_length: float  # F/um
+    body_tc1: float  # 1/K
+    body_tc2: float  # 1/K^2
+    body_nominal: float  # C
+    head_tc1: float  # 1/K
+    head_tc2: float  # 1/K^2
+    head_nominal: float  # C
+    body_factor: float  # the body's resistance at the corner over that at body_nominal
 
     def resistance(self, length: float) -> float:
         return self.end + self.sheet * length / self.width
@@ -271,20 +279,30 @@ def _capacitor_tag(index: int) -> str:
     return f"mim_{index}"
 
 
-def passive_deck(corner: Corner, models: list[str]) -> str:
+def _edited(lines: list[str], kit: KitResistor, corner: Corner) -> list[str]:
+    try:
+        edit = resistors.edit("\n".join(lines), kit, corner.temp, source=f"passive deck at {corner.name}")
+    except ResistorError as error:
+        raise KitFactsError(str(error)) from None
+    return edit.text.splitlines()
+
+
+def passive_deck(corner: Corner, models: list[str], kit: KitResistor) -> str:
     lines = [f"* Kit facts, passives at {corner.name}", *models, f".temp {corner.temp:g}", "", "* RESISTANCE"]
+    elements = []
     for width in RESISTOR_WIDTHS:
         for index, length in enumerate(RESISTOR_LENGTHS):
             tag = _resistor_tag(width, index)
-            lines += [f"vr{tag} r{tag} 0 dc {TEST_VOLTAGE:g}",
-                      f"xr{tag} r{tag} 0 0 {KIT_PREFIX}{RESISTOR}_{RESISTOR_WIDTHS[width]} l={length:g}"]
-    lines += ["", "* RESISTOR TO SUBSTRATE"]
+            elements += [f"vr{tag} r{tag} 0 dc {TEST_VOLTAGE:g}",
+                         f"xr{tag} r{tag} 0 0 {KIT_PREFIX}{RESISTOR}_{RESISTOR_WIDTHS[width]} l={length:g}"]
+    lines += [*_edited(elements, kit, corner), "", "* RESISTOR TO SUBSTRATE"]
+    elements = []
     for width in RESISTOR_WIDTHS:
         for index, length in enumerate(RESISTOR_LENGTHS):
             tag = _resistor_tag(width, index)
-            lines += [f"vq{tag} q{tag} 0 dc 0 ac 1",
-                      f"xq{tag} q{tag} q{tag} 0 {KIT_PREFIX}{RESISTOR}_{RESISTOR_WIDTHS[width]} l={length:g}"]
-    lines += ["", "* MIM"]
+            elements += [f"vq{tag} q{tag} 0 dc 0 ac 1",
+                         f"xq{tag} q{tag} q{tag} 0 {KIT_PREFIX}{RESISTOR}_{RESISTOR_WIDTHS[width]} l={length:g}"]
+    lines += [*_edited(elements, kit, corner), "", "* MIM"]
     for index, (width, length) in enumerate(CAPACITOR_SIZES):
         tag = _capacitor_tag(index)
         lines += [f"v{tag} n{tag} 0 dc 0 ac 1", f"x{tag} n{tag} 0 {KIT_PREFIX}{CAPACITOR} w={width:g} l={length:g}"]
@@ -325,7 +343,14 @@ def mismatch_deck(corner: Corner, models: list[str], model: str, width: float, l
 
 
 # READING
-def fit_resistor(corner: str, width: float, ohms: tuple[float, float], farads: tuple[float, float]) -> ResistorFacts:
+def resistor_coefficients(kit: KitResistor, temperature: float) -> dict[str, float]:
+    """The temperature coefficients of ResistorFacts, as the kit gives them."""
+    return {"body_tc1": kit.tc1, "body_tc2": kit.tc2, "body_nominal": kit.nominal, "head_tc1": kit.head_tc1,
+            "head_tc2": kit.head_tc2, "head_nominal": kit.head_nominal, "body_factor": kit.factor(temperature)}
+
+
+def fit_resistor(corner: str, width: float, ohms: tuple[float, float], farads: tuple[float, float],
+                 coefficients: dict[str, float]) -> ResistorFacts:
     (short, long), (near, far) = RESISTOR_LENGTHS, ohms
     slope = (far - near) / (long - short)
     capacitance_slope = (farads[1] - farads[0]) / (long - short)
@@ -334,7 +359,7 @@ def fit_resistor(corner: str, width: float, ohms: tuple[float, float], farads: t
         raise KitFactsError(f"{KIT_PREFIX}{RESISTOR} of {width:g} um at corner '{corner}' does not grow with length "
                             f"({near:.6g} Ohm at {short:g} um, {far:.6g} Ohm at {long:g} um)")
     return ResistorFacts(corner, width, sheet, near - slope * short, farads[0] - capacitance_slope * short,
-                         capacitance_slope)
+                         capacitance_slope, **coefficients)
 
 
 def fit_capacitor(corner: str, farads: tuple[float, ...], bottom_plate: float) -> CapacitorFacts:
@@ -346,8 +371,8 @@ def fit_capacitor(corner: str, farads: tuple[float, ...], bottom_plate: float) -
     return CapacitorFacts(corner, float(area), float(perimeter), float(fixed), bottom_plate)
 
 
-def read_passives(log: str, corner: Corner, source: str, ports: list[str]) -> tuple[list[ResistorFacts],
-                                                                                   CapacitorFacts]:
+def read_passives(log: str, corner: Corner, source: str, ports: list[str],
+                  coefficients: dict[str, float]) -> tuple[list[ResistorFacts], CapacitorFacts]:
     resistors = [(width, [_resistor_tag(width, index) for index in range(len(RESISTOR_LENGTHS))])
                  for width in RESISTOR_WIDTHS]
     capacitors = [_capacitor_tag(index) for index in range(len(CAPACITOR_SIZES))]
@@ -359,7 +384,7 @@ def read_passives(log: str, corner: Corner, source: str, ports: list[str]) -> tu
         raise KitFactsError(f"{KIT_PREFIX}{CAPACITOR} has the terminals {ports}; a bottom-plate terminal "
                             "needs a measurement that is not written yet")
     facts = [fit_resistor(corner.name, width, tuple(values[f"ohms_{tag}"] for tag in tags),
-                          tuple(values[f"farads_{tag}"] for tag in tags)) for width, tags in resistors]
+                          tuple(values[f"farads_{tag}"] for tag in tags), coefficients) for width, tags in resistors]
     return facts, fit_capacitor(corner.name, tuple(values[f"farads_{tag}"] for tag in capacitors), 0.0)
 
 
@@ -419,15 +444,23 @@ class Plan:
     ngspice: str
     decks: tuple[Deck, ...]
     ports: dict[str, list[str]]  # MIM terminals by corner
+    coefficients: dict[str, dict[str, float]]  # resistor temperature coefficients by corner
 
 
 def plan(design, limits) -> Plan:
     kit = kit_folder(design.kit)
-    decks, ports = [], {}
+    decks, ports, coefficients, kits = [], {}, {}, {}
     for corner in limits.corners:
         models = corner_models(kit, corner)
-        decks.append(Deck(corner.name, corner, passive_deck(corner, models)))
+        if tuple(models) not in kits:
+            try:
+                kits[tuple(models)] = resistors.read_kit(models)
+            except ResistorError as error:
+                raise KitFactsError(f"corner '{corner.name}': {error}") from None
+        resistor = kits[tuple(models)]
+        decks.append(Deck(corner.name, corner, passive_deck(corner, models, resistor)))
         ports[corner.name] = subcircuit_ports(models, f"{KIT_PREFIX}{CAPACITOR}")
+        coefficients[corner.name] = resistor_coefficients(resistor, corner.temp)
 
     typical = typical_corner(limits)
     models = corner_models(kit, typical, mismatch=True)
@@ -438,7 +471,7 @@ def plan(design, limits) -> Plan:
 
     digest, version = kit_digest(ngspice.kit_library(kit)), ngspice_version()
     text = json.dumps([FORMAT, digest, version, [deck.text for deck in decks]])
-    return Plan(hashlib.sha256(text.encode()).hexdigest(), digest, version, tuple(decks), ports)
+    return Plan(hashlib.sha256(text.encode()).hexdigest(), digest, version, tuple(decks), ports, coefficients)
 
 
 # STORAGE
@@ -547,7 +580,8 @@ def build(design, limits, folder: Path, jobs: int | None = None, echo=print) -> 
         if deck.model:
             result = read_mismatch(run_folder / "mismatch.txt", deck.model, *deck.size, deck.seed)
         else:
-            result = read_passives(log, deck.corner, source, work.ports[deck.corner.name])
+            result = read_passives(log, deck.corner, source, work.ports[deck.corner.name],
+                                   work.coefficients[deck.corner.name])
         echo(f"kit facts: {deck.name} done ({time.monotonic() - started:.0f} s)")
         return deck, result
 

@@ -1,11 +1,12 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from mosaic_gain.sizing import GAINS, NFET, PFET, Device, Stage
+from mosaic_gain.stb import loop_gain
 from mosaic_gain.tables import BOLTZMANN, KELVIN, DevicePoint, TableError
 
 NWELL_CAPACITANCE = 0.12e-15  # F/um2 to substrate, the figure of the kit's Magic extraction rules
@@ -21,6 +22,11 @@ SWEEP_HZ = (1e5, 3e9)
 POINTS_PER_DECADE = 40
 GROUNDS = ("VDD", "VSS")
 INPUTS = ("INP", "INN")
+
+# Loop probes where the stb bench places its own: the gates of M2 and M3 of each half, and the sense gate of the
+# CMFB. The driving side keeps the net's name.
+PROBES = {"DP": ("M2P", "M3P"), "DN": ("M2N", "M3N"), "CMS": ("MC1",)}
+LOOPS = {"differential": (("DP", 1), ("DN", -1)), "common": (("DP", 1), ("DN", 1)), "cmfb": (("CMS", 1),)}
 
 
 class ModelError(ValueError):
@@ -214,19 +220,25 @@ class Circuit:
     drive: dict[str, np.ndarray] = field(default_factory=dict)  # input node: its column (G and C parts)
     noise: list[tuple[str, str, float]] = field(default_factory=list)  # (node, node, A^2/Hz)
     transconductors: dict[str, tuple[str, str, str, float]] = field(default_factory=dict)  # name: d, g, s, gm
+    probes: dict[str, str] = field(default_factory=dict)  # net: node of the gates moved off it
+    elements: list[tuple[str, str | None, str, str, float, str]] = field(default_factory=list)  # as _Builder.entries
+    fixed: frozenset[str] = frozenset()  # nodes at AC ground, or driven where they are inputs
 
 
 class _Builder:
     def __init__(self, fixed: set[str]):
         self.fixed = fixed
         self.nodes: dict[str, int] = {}
-        self.entries: list[tuple[str, str, str, str, float, str]] = []  # out+, out-, ctl+, ctl-, value, kind
+        self.entries: list[tuple[str, str | None, str, str, float, str]] = []  # out+, out-, ctl+, ctl-, value, kind
 
-    def node(self, name: str) -> None:
-        if name not in self.fixed and name not in self.nodes:
+    def node(self, name: str | None) -> None:
+        if name is not None and name not in self.fixed and name not in self.nodes:
             self.nodes[name] = len(self.nodes)
 
-    def add(self, kind: str, out_plus: str, out_minus: str, control_plus: str, control_minus: str, value: float):
+    def add(self, kind: str, out_plus: str, out_minus: str | None, control_plus: str, control_minus: str,
+            value: float):
+        """A current value (V(control_plus) - V(control_minus)) from out_plus through the element to out_minus, or
+        to ground where out_minus is None."""
         for name in (out_plus, out_minus, control_plus, control_minus):
             self.node(name)
         self.entries.append((out_plus, out_minus, control_plus, control_minus, value, kind))
@@ -235,29 +247,37 @@ class _Builder:
         self.add(kind, a, b, a, b, value)
 
 
-def _stamp_device(builder: _Builder, prefix, rename, device: Device, point: DevicePoint, noise, transconductors,
-                  gm_on: bool = True) -> None:
+def _stamp_device(builder: _Builder, prefix, rename, device: Device, point: DevicePoint, noise,
+                  transconductors) -> None:
     d, g, s, b = (rename(prefix, node) for node in (device.drain, device.gate, device.source, device.bulk))
     # A switch sits at VDS = 0, where the gate and bulk move no channel current.
     if device.kind != "switch":
-        if gm_on:
-            builder.add("G", d, s, g, s, point.gm)
+        builder.add("G", d, s, g, s, point.gm)
         builder.add("G", d, s, b, s, point.gmb)
     builder.admittance(d, s, point.gds, "G")
-    gate_bulk = max(point.cgg - point.cgs - point.cgd, 0.0)
-    for a, z, value in ((g, s, point.cgs), (g, d, point.cgd), (g, b, gate_bulk), (d, b, point.cdb), (s, b, point.csb)):
-        builder.admittance(a, z, max(value, 0.0), "C")
+
+    # CHARGE MATRIX
+    # Each terminal's charge moves with every other terminal against the bulk. In saturation the drain row is mostly
+    # transcapacitance (dQd/dVg against dQd/dVs), which no two-terminal capacitor can stand for.
+    terminals = (d, g, s, b)
+    matrix = point.matrix(junctions=False)
+    for row, out in enumerate(terminals):
+        for column, control in enumerate(terminals[:3]):
+            if control != b and matrix[row, column] != 0:
+                builder.add("C", out, None, control, b, matrix[row, column])
+    builder.admittance(d, b, point.cjd, "C")
+    builder.admittance(s, b, point.cjs, "C")
     noise.append((d, s, point.noise ** 2))
     transconductors[prefix + device.name] = (d, g, s, point.gm)
 
 
 def circuit(stage: Stage, op: Operating, gain: int, next_gain: int | None = None, next_op: Operating | None = None,
-            broken: tuple[str, ...] = (), fixed_inputs: bool = True) -> Circuit:
-    """The DUT at a code, loaded by a copy of itself at next_gain (the next stage's input), or unloaded.
-    broken names devices whose gm is left out, for return ratios."""
-    fixed = {"VDD", "VSS", *(f"SEL{g}" for g in GAINS), *(f"SELB{g}" for g in GAINS), "G0", "G1", "G2"}
-    if fixed_inputs:
-        fixed |= set(INPUTS)
+            probes: bool = False, layout: bool = True) -> Circuit:
+    """The DUT at a code, loaded by a copy of itself at next_gain (the next stage's input), or unloaded. With probes
+    the DUT's inputs sit on its own VCM, as the stb bench ties them, and the gates of PROBES move to a node of their
+    own for the loop gains. Without layout the M1 well and the output wiring, which no schematic holds, are left
+    out."""
+    fixed = {"VDD", "VSS", *(f"SEL{g}" for g in GAINS), *(f"SELB{g}" for g in GAINS), "G0", "G1", "G2", *INPUTS}
     if stage.choice.common_mode is not None:
         fixed.add("VCM")
     builder = _Builder(fixed)
@@ -265,13 +285,13 @@ def circuit(stage: Stage, op: Operating, gain: int, next_gain: int | None = None
     transconductors: dict[str, tuple[str, str, str, float]] = {}
 
     def rename(prefix: str, node: str) -> str:
-        if not prefix or node in ("VDD", "VSS") or node.startswith("SEL"):
-            return node
-        if node == "INP":
-            return "OUTP"
-        if node == "INN":
-            return "OUTN"
-        return prefix + node
+        if not prefix:
+            return "VCM" if probes and node in INPUTS else node
+        if node in INPUTS:
+            return {"INP": "OUTP", "INN": "OUTN"}[node]
+        return node if node in fixed else prefix + node
+
+    moved = {device: f"{net}_BREAK" for net, devices in PROBES.items() for device in devices} if probes else {}
 
     stages = [("", gain, op)]
     if next_gain is not None:
@@ -282,8 +302,9 @@ def circuit(stage: Stage, op: Operating, gain: int, next_gain: int | None = None
             point = _point(bias, device, code)
             if point is None:
                 continue
-            _stamp_device(builder, prefix, rename, device, point, noise, transconductors,
-                          gm_on=not (prefix == "" and device.name in broken))
+            if not prefix and device.name in moved:
+                device = replace(device, gate=moved[device.name])
+            _stamp_device(builder, prefix, rename, device, point, noise, transconductors)
         for resistor in (*stage.resistors.resistors, *stage.degeneration, stage.headroom):
             ohms = bias.resistance[resistor.name]
             a, z = rename(prefix, resistor.plus), rename(prefix, resistor.minus)
@@ -297,8 +318,9 @@ def circuit(stage: Stage, op: Operating, gain: int, next_gain: int | None = None
             builder.admittance(rename(prefix, capacitor.top), rename(prefix, capacitor.bottom),
                                bias.capacitance[capacitor.name], "C")
         for side in "PN":
-            builder.admittance(rename(prefix, f"S{side}"), "VSS", NWELL_CAPACITANCE * stage.well_area, "C")
-            builder.admittance(rename(prefix, f"OUT{side}"), "VSS", WIRING, "C")
+            if layout:
+                builder.admittance(rename(prefix, f"S{side}"), "VSS", NWELL_CAPACITANCE * stage.well_area, "C")
+                builder.admittance(rename(prefix, f"OUT{side}"), "VSS", WIRING, "C")
 
     size = len(builder.nodes)
     matrices = {"G": np.zeros((size, size)), "C": np.zeros((size, size))}
@@ -316,7 +338,8 @@ def circuit(stage: Stage, op: Operating, gain: int, next_gain: int | None = None
                     matrix[row, column] += out_sign * control_sign * value
                 elif control in drive:
                     drive[control][part, row] -= out_sign * control_sign * value
-    return Circuit(dict(builder.nodes), matrices["G"], matrices["C"], drive, noise, transconductors)
+    return Circuit(dict(builder.nodes), matrices["G"], matrices["C"], drive, noise, transconductors,
+                   {net: f"{net}_BREAK" for net in PROBES} if probes else {}, list(builder.entries), frozenset(fixed))
 
 
 def frequencies(low: float = SWEEP_HZ[0], high: float = SWEEP_HZ[1], per_decade: int = POINTS_PER_DECADE) -> np.ndarray:
@@ -340,22 +363,31 @@ def differential_gain(net: Circuit, hertz: np.ndarray) -> np.ndarray:
     return solution[:, net.nodes["OUTP"]] - solution[:, net.nodes["OUTN"]]
 
 
-def return_ratio(net: Circuit, hertz: np.ndarray, injections: dict[str, float], probe: str) -> np.ndarray:
-    """Return ratio of the transconductors that net leaves out: a test current replaces each one (weighted by
-    injections), and the control voltage of probe brings it back."""
-    rhs = np.zeros(len(net.nodes), dtype=complex)
-    for name, weight in injections.items():
-        drain, _, source, _ = net.transconductors[name]
-        for node, sign in ((drain, -1.0), (source, 1.0)):
-            if node in net.nodes:
-                rhs[net.nodes[node]] += sign * weight
-    solution = np.linalg.solve(_system(net, hertz), np.broadcast_to(rhs, (len(hertz), len(rhs)))[..., None])[..., 0]
-    _, gate, source, gm = net.transconductors[probe]
-
-    def voltage(node: str) -> np.ndarray:
-        return solution[:, net.nodes[node]] if node in net.nodes else np.zeros(len(hertz))
-
-    return -gm * (voltage(gate) - voltage(source)) / injections[probe]
+def loop_gains(net: Circuit, hertz: np.ndarray, loops=LOOPS) -> dict[str, np.ndarray]:
+    """Loop gain of each loop by Tian's method, as the stb bench runs it: at each probe a zero-volt source from the
+    gate side to the driving side, driven in the voltage run, and a current into the gate side in the current run.
+    One factorisation serves every run."""
+    count, order = len(net.nodes), list(net.probes)
+    size = count + len(order)
+    omega = 2 * math.pi * np.asarray(hertz, dtype=float)
+    system = np.zeros((len(omega), size, size), dtype=complex)
+    system[:, :count, :count] = _system(net, hertz)
+    for index, probe in enumerate(order):
+        gate, driving, branch = net.nodes[net.probes[probe]], net.nodes[probe], count + index
+        system[:, gate, branch], system[:, driving, branch] = 1.0, -1.0
+        system[:, branch, gate], system[:, branch, driving] = 1.0, -1.0
+    runs = np.zeros((size, 2 * len(loops)), dtype=complex)
+    for number, probes in enumerate(loops.values()):
+        for probe, sign in probes:
+            runs[count + order.index(probe), 2 * number] = sign
+            runs[net.nodes[net.probes[probe]], 2 * number + 1] = sign
+    solution = np.linalg.solve(system, np.broadcast_to(runs, (len(omega), *runs.shape)))
+    gains = {}
+    for number, (name, probes) in enumerate(loops.items()):
+        gate = np.stack([solution[:, net.nodes[net.probes[probe]], 2 * number] for probe, _ in probes], axis=1)
+        current = np.stack([solution[:, count + order.index(probe), 2 * number + 1] for probe, _ in probes], axis=1)
+        gains[name] = loop_gain(gate, current, [sign for _, sign in probes])
+    return gains
 
 
 def output_noise(net: Circuit, hertz: float) -> tuple[float, list[tuple[str, str, float]]]:
@@ -458,11 +490,10 @@ def node_capacitance(stage: Stage, op: Operating, node: str, gain: int) -> list[
         point = _point(op, device, gain)
         if point is None:
             continue
-        gate_bulk = max(point.cgg - point.cgs - point.cgd, 0.0)
-        pairs = ((device.gate, device.source, point.cgs), (device.gate, device.drain, point.cgd),
-                 (device.gate, device.bulk, gate_bulk), (device.drain, device.bulk, point.cdb),
-                 (device.source, device.bulk, point.csb))
-        total = sum(value for a, b, value in pairs if (a == node) != (b == node))
+        # The node driven alone, every other node held: the sum of the matrix over the terminals on the node.
+        on_node = [index for index, terminal in enumerate((device.drain, device.gate, device.source, device.bulk))
+                   if terminal == node]
+        total = float(point.matrix()[np.ix_(on_node, on_node)].sum()) if on_node else 0.0
         if total > 0:
             shares[device.name] = total
     for resistor in (*stage.resistors.resistors, *stage.degeneration, stage.headroom):
@@ -497,7 +528,7 @@ def output_load(stage: Stage, op: Operating) -> float:
     """Capacitance on each output at a corner, the next stage's input included, for sizing CS. The next stage's
     gate-source capacitance is bootstrapped by its own loop, so a tenth of it is counted."""
     m3, load, follower = op.points["M3P"], op.points["MLP"], op.points["M1P"]
-    return m3.cgd + m3.cdb + load.cgd + load.cdb + follower.cgd + 0.1 * follower.cgs + WIRING
+    return m3.cdd + m3.cjd + load.cdd + load.cjd + follower.cgd + 0.1 * follower.cgs + WIRING
 
 
 # REFUSALS
@@ -640,7 +671,7 @@ class Prediction:
 
 
 def predict(stage: Stage, operating_list: list[Operating], facts, band_edge: float, next_gains=GAINS,
-            per_decade: int = POINTS_PER_DECADE, gains=GAINS) -> Prediction:
+            per_decade: int = POINTS_PER_DECADE, gains=GAINS, layout: bool = True) -> Prediction:
     worst = Worst()
     details: dict[str, list[Figure]] = {}
     hertz = frequencies(per_decade=per_decade)
@@ -652,25 +683,22 @@ def predict(stage: Stage, operating_list: list[Operating], facts, band_edge: flo
     for op in operating_list:
         record(Figure("supply_current", op.supply * 1e6, op.corner, "all"))
         for gain in gains:
-            sides = ("M2P", "M2N")
             for next_gain in next_gains:
                 code = f"{gain}/{next_gain}"
-                net = circuit(stage, op, gain, next_gain)
+                net = circuit(stage, op, gain, next_gain, layout=layout)
                 response = differential_gain(net, hertz)
                 record(Figure("gain_error", 20 * math.log10(abs(_at(hertz, response, GAIN_MHZ * 1e6))) - gain,
                               op.corner, code))
                 record(Figure("bandwidth", bandwidth(hertz, response) / 1e6, op.corner, code))
                 record(Figure("band_flatness", flatness(hertz, response, band_edge * 1e6), op.corner, code))
                 record(Figure("peaking", peaking(hertz, response), op.corner, code))
-                broken = circuit(stage, op, gain, next_gain, broken=sides)
-                differential = phase_margin(hertz, return_ratio(broken, hertz, {"M2P": 1.0, "M2N": -1.0}, "M2P"))
-                common = phase_margin(hertz, return_ratio(broken, hertz, {"M2P": 1.0, "M2N": 1.0}, "M2P"))
+                loops = loop_gains(circuit(stage, op, gain, next_gain, probes=True, layout=layout), hertz)
+                differential = phase_margin(hertz, loops["differential"])
+                common = phase_margin(hertz, loops["common"])
                 record(Figure("pm_local", min(differential, common), op.corner,
                               code + (" common mode" if common < differential else " differential")))
                 record(Figure("pm_differential", differential, op.corner, code))
-                loop = circuit(stage, op, gain, next_gain, broken=("MC1",))
-                record(Figure("pm_cm", phase_margin(hertz, return_ratio(loop, hertz, {"MC1": 1.0}, "MC1")),
-                              op.corner, code))
+                record(Figure("pm_cm", phase_margin(hertz, loops["cmfb"]), op.corner, code))
                 if gain == GAINS[-1]:
                     density, _ = output_noise(net, NOISE_MHZ * 1e6)
                     at = abs(_at(hertz, response, NOISE_MHZ * 1e6))

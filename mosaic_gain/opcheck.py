@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable, Mapping
 
-from mosaic_gain import model, netlist, ngspice
+from mosaic_gain import model, netlist, ngspice, resistors
 from mosaic_gain.decoder import INPUTS as CODE_PINS
 from mosaic_gain.kitfacts import KitFactsError, corner_models
 from mosaic_gain.model import ModelError, Operating
@@ -109,11 +109,17 @@ def deck(stage, design, operating: Operating, corner, models: list[str]) -> str:
     paths = device_paths(stage, design)
     cells = "".join(netlist.subcircuit(group) for group in netlist.sized_groups(stage, design))
     ports = " ".join(netlist.STAGE_PORTS)
+    # The res_xhigh_po bodies at the corner's temperature, as every bench runs them (review finding CR1).
+    try:
+        stage_text = resistors.edit(netlist.stage_netlist(stage, "mosaic_gain.opcheck", design=design),
+                                    resistors.read_kit(models), corner.temp, source=f"stage at {corner.name}").text
+    except resistors.ResistorError as error:
+        raise OpCheckError(f"{corner.name}: {error}") from None
     # Start from gmin stepping. Without it ngspice's direct Newton iteration ends, with no warning, on points
     # that put the outputs volts outside the rails at ss_125, ff_m40 and ff_125.
     lines = [f"* PGA2 operating point at {corner.name}, 18 dB code", *models, f".option temp={corner.temp:g}",
              ".option noopiter",
-             "", cells.rstrip("\n"), "", netlist.stage_netlist(stage, "mosaic_gain.opcheck", design=design).rstrip("\n"),
+             "", cells.rstrip("\n"), "", stage_text.rstrip("\n"),
              "", "* BENCH", f"{INSTANCE} {ports} {netlist.STAGE_CELL}",
              f"vdd VDD 0 dc {corner.vdd:g}", "vss VSS 0 dc 0",
              f"ibias VDD IBIAS dc {stage.choice.reference:g}",

@@ -16,13 +16,22 @@ CODES = tuple(range(len(GAINS)))
 NOISE_CODE = CODES[-1]  # the noise bench runs the 18 dB code only
 LOG = "command.log"  # what a command bench printed, which signoff judged
 FIGURES = {"ac": ("gain_db", "gain_error_db", "bw_mhz", "band_flatness_db", "peaking_db"),
-           "noise": ("vn_in_nv", "vn_out_nv")}
+           "noise": ("vn_in_nv", "vn_out_nv"),
+           "stb": ("pm_differential_deg", "pm_common_deg", "pm_local_deg", "pm_cm_deg")}
 PAIRS = {"ac": tuple((code, load) for code in CODES for load in CODES),
-         "noise": tuple((NOISE_CODE, load) for load in CODES)}
+         "noise": tuple((NOISE_CODE, load) for load in CODES),
+         "stb": tuple((code, load) for code in CODES for load in CODES)}
+# The stb log must hold every pair, but its margin is compared with the DUT and the load stage at the same code
+# only. The load stage's code moves the bench's margin by a fraction of a degree.
+COMPARED = {"stb": tuple((code, code) for code in CODES)}
+# The stb command prints only its report, so the corner and temperatures are read from ngspice's log of the run.
+RUN_LOG = {"stb": Path("stb") / "stb.log"}
+PM_TOLERANCE = 5.0  # deg, model less bench
 
 CODE_LINE = re.compile(r"code (\d+), load stage code (\d+)")
 FIGURE_LINE = re.compile(r"(\w+)\s*=\s*(.*)")
 TITLE = re.compile(r"Circuit: \* .* at ([\w.+-]+)", re.IGNORECASE)  # a bench title ends in its corner
+MODEL_CODE = re.compile(r"(\d+)/(\d+)(?: (?:differential|common mode))?")  # pm_local adds the loop of its margin
 
 
 class PredictionError(ValueError):
@@ -38,12 +47,15 @@ class Quantity:
     unit: str
     tolerance: float
     relative: bool  # error over the simulated value, else a plain difference
+    digits: int  # decimals of the printed values
     adds_gain: bool = False  # the model's row is the error against the code's gain
 
 
-QUANTITIES = (Quantity("gain", "ac", "gain_db", "gain_error", "dB", 0.2, False, adds_gain=True),
-              Quantity("bandwidth", "ac", "bw_mhz", "bandwidth", "MHz", 0.10, True),
-              Quantity("noise", "noise", "vn_in_nv", "noise", "nV/rtHz", 0.10, True))
+QUANTITIES = (Quantity("gain", "ac", "gain_db", "gain_error", "dB", 0.2, False, 3, adds_gain=True),
+              Quantity("bandwidth", "ac", "bw_mhz", "bandwidth", "MHz", 0.10, True, 1),
+              Quantity("noise", "noise", "vn_in_nv", "noise", "nV/rtHz", 0.10, True, 2),
+              Quantity("pm_local", "stb", "pm_local_deg", "pm_local", "deg", PM_TOLERANCE, False, 2))
+RESPONSE = ("gain", "bandwidth", "noise")  # the first table of the report
 
 
 def pair_text(pair: tuple[int, int]) -> str:
@@ -61,6 +73,7 @@ class BenchLog:
     corner: str
     path: Path
     blocks: Mapping[tuple[int, int], Mapping[str, float]]  # (code, load stage code): figures by name
+    run: Path | None = None  # ngspice's log of the run, where the stb bench's corner is checked
 
 
 def corners(limits, names: Sequence[str] = CORNERS) -> list:
@@ -90,15 +103,19 @@ def check_corner(lines: list[str], path: Path, corner) -> None:
                                   f"{corner.name}")
 
 
-def log_lines(path: Path, bench: str, corner, error: type[PredictionError] = PredictionError) -> list[str]:
-    """The lines of a bench's log, refused with error when the log is missing, unreadable or of another corner."""
-    path = Path(path)
+def _lines(path: Path, bench: str, corner, error: type[PredictionError]) -> list[str]:
     try:
-        lines = path.read_text().splitlines()
+        return path.read_text().splitlines()
     except FileNotFoundError:
         raise error(f"{path}: no log of the {bench} bench at {corner.name}") from None
     except (OSError, UnicodeDecodeError) as problem:
         raise error(f"{path}: the log of the {bench} bench cannot be read ({problem})") from None
+
+
+def log_lines(path: Path, bench: str, corner, error: type[PredictionError] = PredictionError) -> list[str]:
+    """The lines of a bench's log, refused with error when the log is missing, unreadable or of another corner."""
+    path = Path(path)
+    lines = _lines(path, bench, corner, error)
     try:
         check_corner(lines, path, corner)
     except PredictionError as problem:
@@ -116,13 +133,24 @@ def _number(text: str, path: Path, line: int, name: str) -> float:
     return value
 
 
-def read_log(path: Path, bench: str, corner, pairs: Sequence[tuple[int, int]] | None = None) -> BenchLog:
+def read_log(path: Path, bench: str, corner, pairs: Sequence[tuple[int, int]] | None = None,
+             run: Path | None = None) -> BenchLog:
     """The named figures of every block of a bench's log. A block is a code line and the figure lines right
-    after it. The first other line ends it, so ngspice's own measures between blocks are never read."""
+    after it. The first other line ends it, so ngspice's own measures between blocks are never read. The stb
+    bench's corner is checked in ngspice's log of its run (run, by default beside the command log)."""
     if bench not in FIGURES:
         raise PredictionError(f"no bench named '{bench}' is read. The benches are {', '.join(FIGURES)}")
     path = Path(path)
-    lines = log_lines(path, bench, corner)
+    if bench in RUN_LOG:
+        run = Path(run) if run is not None else path.parent / RUN_LOG[bench]
+        lines = _lines(path, bench, corner, PredictionError)
+        if not run.is_file():
+            raise PredictionError(f"{run}: no ngspice log of the {bench} bench at {corner.name}, which the corner "
+                                  f"of {path} is checked in")
+        log_lines(run, bench, corner)
+    else:
+        run = None
+        lines = log_lines(path, bench, corner)
     names = FIGURES[bench]
     expected = tuple(PAIRS[bench] if pairs is None else pairs)
     blocks: dict[tuple[int, int], dict[str, float]] = {}
@@ -162,7 +190,7 @@ def read_log(path: Path, bench: str, corner, pairs: Sequence[tuple[int, int]] | 
 
     if missing := [item for item in expected if item not in blocks]:
         raise PredictionError(f"{path}: no figures for {'; '.join(pair_text(item) for item in missing)}")
-    return BenchLog(bench, corner.name, path, blocks)
+    return BenchLog(bench, corner.name, path, blocks, run)
 
 
 def find_log(folders: Sequence[Path], bench: str, corner: str) -> Path:
@@ -192,20 +220,30 @@ def read_logs(folders: Sequence[Path], corner_list: Iterable) -> dict[tuple[str,
 
 
 # MODEL
+def model_pair(figure: model.Figure) -> tuple[int, int]:
+    """Code and load stage code of a model figure, whose code reads as gains ("18/14", "18/18 common mode")."""
+    match = MODEL_CODE.fullmatch(figure.code)
+    if not match or int(match[1]) not in GAINS or int(match[2]) not in GAINS:
+        raise PredictionError(f"the model's {figure.row} at {figure.corner} is of code '{figure.code}', not of two "
+                              f"gains among {', '.join(str(gain) for gain in GAINS)} dB")
+    return GAINS.index(int(match[1])), GAINS.index(int(match[2]))
+
+
 def predicted(stage, table_set, facts, specification, corner_list: Sequence, gains=GAINS,
               next_gains=GAINS) -> dict[tuple[str, str, int, int], float]:
     """The model's figures by (quantity, corner, code, load stage code)."""
     operating, failures = model.operating_points(stage, table_set, facts, corner_list)
     if failures:
         raise PredictionError("; ".join(failures))
+    # The benches run the schematic, so the model leaves out its estimates of the layout.
     prediction = model.predict(stage, operating, facts, specification.design.band.upper_edge_mhz,
-                               next_gains=next_gains, gains=gains)
+                               next_gains=next_gains, gains=gains, layout=False)
     figures = {}
     for quantity in QUANTITIES:
         for figure in prediction.details.get(quantity.row, []):
-            gain, load = (int(part) for part in figure.code.split("/"))
-            value = float(figure.value) + (gain if quantity.adds_gain else 0)
-            figures[(quantity.name, figure.corner, GAINS.index(gain), GAINS.index(load))] = value
+            code, load = model_pair(figure)
+            value = float(figure.value) + (GAINS[code] if quantity.adds_gain else 0)
+            figures[(quantity.name, figure.corner, code, load)] = value
     return figures
 
 
@@ -235,14 +273,20 @@ class Comparison:
 
 def compare(figures: Mapping[tuple[str, str, int, int], float], logs: Mapping[tuple[str, str], BenchLog],
             corner_names: Sequence[str]) -> list[Comparison]:
-    """Every figure of every log against the model's, corner by corner and pair by pair."""
+    """Every figure of every log against the model's, corner by corner and pair by pair. The stb bench is
+    compared at its pairs of COMPARED alone."""
     comparisons = []
     for corner in corner_names:
         for quantity in QUANTITIES:
             log = logs.get((quantity.bench, corner))
             if log is None:
                 raise PredictionError(f"no log of the {quantity.bench} bench at {corner}")
-            for pair, block in log.blocks.items():
+            chosen = COMPARED.get(quantity.bench, tuple(log.blocks))
+            if missing := [pair for pair in chosen if pair not in log.blocks]:
+                raise PredictionError(f"{log.path}: no {quantity.figure} for "
+                                      f"{'; '.join(pair_text(pair) for pair in missing)}")
+            for pair in chosen:
+                block = log.blocks[pair]
                 key = (quantity.name, corner, *pair)
                 if key not in figures:
                     raise PredictionError(f"the model has no {quantity.name} at {corner}, {pair_text(pair)}")
@@ -267,7 +311,8 @@ def largest(comparisons: Iterable[Comparison], name: str) -> Comparison:
 
 # REPORT
 def _error_text(item: Comparison) -> str:
-    return f"{item.error * 100:+.1f}%" if item.quantity.relative else f"{item.error:+.3f} dB"
+    quantity = item.quantity
+    return f"{item.error * 100:+.1f}%" if quantity.relative else f"{item.error:+.{quantity.digits}f} {quantity.unit}"
 
 
 def _tolerance_text(quantity: Quantity) -> str:
@@ -281,21 +326,34 @@ def _table(rows: list[tuple[str, ...]]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def report(comparisons: Sequence[Comparison]) -> str:
+def _rows(comparisons: Sequence[Comparison], names: Sequence[str], header: tuple[str, ...]) -> list[tuple[str, ...]]:
+    """A row per corner and pair of codes, with model, bench and error of each named quantity."""
     grouped: dict[tuple[str, int, int], dict[str, Comparison]] = {}
     for item in comparisons:
-        grouped.setdefault((item.corner, item.code, item.load), {})[item.quantity.name] = item
-    rows = [("Corner", "Codes (dB)", "Gain model", "Gain bench", "Gain difference", "BW model (MHz)",
-             "BW bench (MHz)", "BW error", "Noise model", "Noise bench", "Noise error", "Verdict")]
+        if item.quantity.name in names:
+            grouped.setdefault((item.corner, item.code, item.load), {})[item.quantity.name] = item
+    rows = [header]
     for (corner, code, load), items in grouped.items():
         cells = [corner, codes_text(code, load)]
-        for name, digits in (("gain", 3), ("bandwidth", 1), ("noise", 2)):
+        for name in names:
             item = items.get(name)
-            cells += [f"{item.predicted:.{digits}f}", f"{item.simulated:.{digits}f}", _error_text(item)] if item \
-                else ["", "", ""]
+            if item is None:
+                cells += ["", "", ""]
+                continue
+            digits = item.quantity.digits
+            cells += [f"{item.predicted:.{digits}f}", f"{item.simulated:.{digits}f}", _error_text(item)]
         misses = [name for name, item in items.items() if item.miss]
         cells.append(f"miss: {', '.join(misses)}" if misses else "ok")
         rows.append(tuple(cells))
+    return rows
+
+
+def report(comparisons: Sequence[Comparison]) -> str:
+    rows = _rows(comparisons, RESPONSE,
+                 ("Corner", "Codes (dB)", "Gain model", "Gain bench", "Gain difference", "BW model (MHz)",
+                  "BW bench (MHz)", "BW error", "Noise model", "Noise bench", "Noise error", "Verdict"))
+    margins = _rows(comparisons, ("pm_local",),
+                    ("Corner", "Codes (dB)", "PM model (deg)", "PM bench (deg)", "PM difference", "Verdict"))
 
     summary = [("Quantity", "Tolerance", "Comparisons", "Misses", "Largest error", "Corner", "Codes (dB)")]
     for quantity in QUANTITIES:
@@ -306,18 +364,25 @@ def report(comparisons: Sequence[Comparison]) -> str:
         summary.append((f"{quantity.name} ({quantity.unit})", _tolerance_text(quantity), str(len(chosen)),
                         str(sum(item.miss for item in chosen)), _error_text(worst), worst.corner, worst.codes))
     return (f"Gain at 4 MHz in dB, noise at 4 MHz in nV/rtHz referred to the input, codes as DUT/load stage\n\n"
-            f"{_table(rows)}\nLargest errors\n\n{_table(summary)}")
+            f"{_table(rows)}\nLocal-loop phase margin at one pair per code, the DUT and the load stage at the same "
+            f"code\n\n{_table(margins)}\nLargest errors\n\n{_table(summary)}")
 
 
 DOCUMENT = """# PGA2 model against the benches
 
-This file is generated by `{command}` from {origin}. Do not edit it by hand; run the command again.
+This file is generated by `{command}` from {origin}. Changes are lost when the command runs again.
 
-We hold the nodal model of the sizing against the ac and noise benches of the stage netlist. Each bench drives
-the DUT at a code with a second stage at a code as its load, and the model loads the DUT with a copy of itself in
-the same way, so each pair of codes at each corner is one comparison. The corners are {corners}.
+We hold the nodal model of the sizing against the ac, noise and stb benches of the stage netlist. Each bench
+runs the DUT at a code with a second stage at a code as its load, and the model loads the DUT with a copy of
+itself in the same way, so each pair of codes at each corner is one comparison. The corners are {corners}.
 
 {figures}
+The local-loop phase margin is the smaller of the differential and common-mode margins of the M1 and M2 loop,
+in the model as on the bench. It is compared at one pair per code, with the DUT and the load stage at the same
+code, because the load stage's code moves the bench's margin by a fraction of a degree. The stb log must still
+hold all 25 pairs. The stb command prints only its margins, so its corner and analysis temperatures are checked
+in ngspice's log of the run (stb/stb.log beside command.log).
+
 The model's input-referred offset, summed over every device from the kit's mismatch coefficients, is held against
 the 3 sigma of the offset bench's mismatch samples at each corner where signoff ran them, within 30% of the
 bench's figure.
@@ -336,7 +401,8 @@ The simulated figures are read from these logs of the benches.
 
 
 ABOUT = {"gain": "Gain at 4 MHz", "bandwidth": "Bandwidth, 3 dB below the gain at 1 MHz",
-         "noise": "Input-referred noise at 4 MHz, 18 dB code"}
+         "noise": "Input-referred noise at 4 MHz, 18 dB code",
+         "pm_local": "Local-loop phase margin, DUT and load stage at one code"}
 
 
 def _written(path: Path) -> str:
@@ -349,7 +415,10 @@ def _written(path: Path) -> str:
 
 def document(text: str, command: str, origin: str, logs: Mapping[tuple[str, str], BenchLog]) -> str:
     rows = [("Bench", "Corner", "Log", "Written (UTC)")]
-    rows += [(bench, corner, str(log.path), _written(log.path)) for (bench, corner), log in logs.items()]
+    for (bench, corner), log in logs.items():
+        rows.append((bench, corner, str(log.path), _written(log.path)))
+        if log.run is not None:
+            rows.append((f"{bench} (ngspice)", corner, str(log.run), _written(log.run)))
     names = list(dict.fromkeys(corner for _, corner in logs))
     corners_text = names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
     figures = [("Figure", "Bench figure", "Model row", "Error", "Tolerance")]

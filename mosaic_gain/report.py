@@ -5,7 +5,7 @@ import math
 from dataclasses import asdict, fields
 from pathlib import Path
 
-from mosaic_gain.model import Prediction
+from mosaic_gain.model import Prediction, load_ohms
 from mosaic_gain.search import SCALE, Candidate, margin
 from mosaic_gain.sizing import GAINS, Choice, SizingError, Stage
 
@@ -69,6 +69,16 @@ def passives_table(stage: Stage, typical) -> str:
         rows.append((capacitor.name, f"{capacitor.top}-{capacitor.bottom}", f"cap_mim_m3_1 {capacitor.width:g} x "
                      f"{capacitor.length:g} um", 1, f"{typical.capacitance[capacitor.name] * 1e15:.0f} fF"))
     return table(("Element", "Nodes", "Unit", "Units", "Value at tt_27"), rows)
+
+
+def resistance_table(prediction: Prediction) -> str:
+    """Each resistor at every corner, with the body's temperature coefficient that ngspice leaves out applied."""
+    rows = []
+    for op in prediction.operating:
+        rows.append((op.corner, f"{op.temp:g}", f"{op.resistance['RSP']:.0f}", f"{load_ohms(op, GAINS[-1]):.0f}",
+                     f"{op.resistance['RDEGP']:.0f}", f"{op.resistance['RHEAD']:.0f}"))
+    return table(("Corner", "T (C)", "RS (Ohm)", f"RL at {GAINS[-1]} dB (Ohm)", "MI2 degeneration (Ohm)",
+                  "Replica head (Ohm)"), rows)
 
 
 def capacitance_table(stage: Stage, typical, gain: int = GAINS[-1]) -> str:

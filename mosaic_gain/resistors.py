@@ -69,18 +69,34 @@ def flat_lines(path: Path, section: str | None = None, seen: set[Path] | None = 
         if not ends:
             raise ResistorError(f"{path}: section '{section}' has no .endl")
         lines = lines[starts[0] + 1:ends[0]]
+    yield from _expanded(lines, path.parent, seen, path)
+
+
+def _expanded(lines: Sequence[str], folder: Path | None, seen: set[Path],
+              source: Path | str) -> Iterator[tuple[str, Path | str]]:
     for line in lines:
         words = [_unquote(word) for word in line.split()]
         keyword = words[0].lower()
-        if keyword in (".include", ".inc") and len(words) == 2:
-            included = Path(os.path.normpath(path.parent / words[1]))
-            if included not in seen:
-                seen.add(included)
-                yield from flat_lines(included, None, seen)
-        elif keyword == ".lib" and len(words) == 3:
-            yield from flat_lines(Path(os.path.normpath(path.parent / words[1])), words[2], seen)
-        else:
-            yield line, path
+        calls = keyword in (".include", ".inc") and len(words) == 2 or keyword == ".lib" and len(words) == 3
+        if not calls:
+            yield line, source
+            continue
+        if folder is None and not Path(words[1]).is_absolute():
+            raise ResistorError(f"{source}: '{line}' names a relative path, but the lines come from no folder")
+        target = Path(os.path.normpath(Path(words[1]) if folder is None else folder / words[1]))
+        if keyword == ".lib":
+            yield from flat_lines(target, words[2], seen)
+        elif target not in seen:
+            seen.add(target)
+            yield from flat_lines(target, None, seen)
+
+
+def _header_lines(header: Path | str | Sequence[str]) -> tuple[Iterator[tuple[str, Path | str]], str]:
+    """The lines of a header file, or of a header given as lines whose includes are absolute paths, and a name
+    for messages."""
+    if isinstance(header, (str, os.PathLike)):
+        return flat_lines(Path(header)), str(header)
+    return _expanded(logical_lines("\n".join(header)), None, set(), "model lines"), "model lines"
 
 
 @dataclass(frozen=True)
@@ -109,14 +125,15 @@ def assignments(text: str) -> list[tuple[str, str]]:
             for number, (_, value, name) in enumerate(marks)]
 
 
-def read_models(header: Path) -> tuple[dict[str, Block], "Parameters"]:
+def read_models(header: Path | str | Sequence[str]) -> tuple[dict[str, Block], "Parameters"]:
     """Every subcircuit that the header's model files define, first definition kept as ngspice keeps it, and their
     global parameters, last definition kept."""
     found: dict[str, Block] = {}
     parameters: dict[str, str] = {}
     current: list[str] | None = None
     source = None
-    for line, path in flat_lines(header):
+    lines, name = _header_lines(header)
+    for line, path in lines:
         keyword = line.split()[0].lower()
         if keyword == ".subckt":
             current, source = [line], path
@@ -128,7 +145,7 @@ def read_models(header: Path) -> tuple[dict[str, Block], "Parameters"]:
             current.append(line)
         elif keyword == ".param":
             parameters |= dict(assignments(line[6:]))
-    return found, Parameters(parameters, str(header))
+    return found, Parameters(parameters, name)
 
 
 def _block(lines: list[str], source: str) -> Block:
@@ -249,6 +266,9 @@ class KitResistor:
     tc1: float  # 1/K at the corner's sheet resistance
     tc2: float  # 1/K^2
     nominal: float  # degC
+    head_tc1: float  # 1/K, both heads
+    head_tc2: float  # 1/K^2
+    head_nominal: float  # degC
     body: str  # the body's resistance at zero bias before mismatch, in w and l
     scope: Mapping[str, str]  # the generic subcircuit's own parameters
     capacitors: tuple[Capacitor, ...]
@@ -256,8 +276,11 @@ class KitResistor:
     parameters: Parameters
 
     def factor(self, temperature: float) -> float:
-        rise = temperature - self.nominal
-        return 1 + self.tc1 * rise + self.tc2 * rise * rise
+        """The body's resistance at the temperature over that at tnom."""
+        return _factor(self.tc1, self.tc2, temperature - self.nominal)
+
+    def head_factor(self, temperature: float) -> float:
+        return _factor(self.head_tc1, self.head_tc2, temperature - self.head_nominal)
 
     def length(self, length: float, temperature: float) -> float:
         """The drawn l that gives the body its resistance at the temperature."""
@@ -273,18 +296,40 @@ class KitResistor:
                                                           {**capacitor.scope, "w": drawn, "l": 1.0})
 
 
+def _factor(tc1: float, tc2: float, rise: float) -> float:
+    return 1 + tc1 * rise + tc2 * rise * rise
+
+
 def _number(text: str, what: str, source: str) -> float:
     if not NUMBER.fullmatch(text.strip()):
         raise ResistorError(f"{source}: {what} is '{text}', not a number")
     return float(text)
 
 
-def read_kit(header: Path) -> KitResistor:
+def _coefficients(models: list[tuple[str, list[str], dict[str, str]]], name: str, what: str, where: str,
+                  parameters: Parameters, scope: Mapping[str, str]) -> tuple[float, float, float]:
+    """tc1, tc2 and tnom of a resistor model of the subcircuit."""
+    model = next((values for first, _, values in models if first.lower() == name), None)
+    if model is None or not {"tc1", "tc2", "tnom"} <= set(model):
+        raise ResistorError(f"{where}: no model {name} with tc1, tc2 and tnom for the {what}")
+    values = []
+    for key in ("tc1", "tc2"):
+        try:
+            value = parameters.evaluate(model[key], scope)
+        except ResistorError as error:
+            raise ResistorError(f"{where}: {key} of the {what} is '{model[key]}', not a number ({error})") from None
+        if not math.isfinite(value):
+            raise ResistorError(f"{where}: {key} of the {what} is '{model[key]}', not a finite number")
+        values.append(value)
+    return values[0], values[1], _number(model["tnom"], f"tnom of the {what}", where)
+
+
+def read_kit(header: Path | str | Sequence[str]) -> KitResistor:
     """What the edit needs of the kit's res_xhigh_po at the header's corner, read from the model files that the
-    header includes."""
+    header includes. The header is a file or its lines."""
     found, parameters = read_models(header)
     if missing := [name for name in NAMES if name not in found]:
-        raise ResistorError(f"{header}: the kit's model files define no {', '.join(missing)}")
+        raise ResistorError(f"{parameters.source}: the kit's model files define no {', '.join(missing)}")
     generic = found[GENERIC]
     where = f"{generic.source}: {GENERIC}"
     if len(generic.ports) != 3:
@@ -297,17 +342,22 @@ def read_kit(header: Path) -> KitResistor:
                    if name[0].lower() == "r" and "v(" in values.get("r", "").replace(" ", "").lower()]
     if len(behavioural) != 1:
         raise ResistorError(f"{where} has {len(behavioural)} voltage-dependent resistors, not the one body")
-    name, words, _ = behavioural[0]
+    body, words, _ = behavioural[0]
     if len(words) != 3:
-        raise ResistorError(f"{where}: the body {name} is not two nodes and a model")
+        raise ResistorError(f"{where}: the body {body} is not two nodes and a model")
     body_nodes = (words[0].lower(), words[1].lower())
-    model_name = words[2].lower()
     models = [_element(line[6:]) for line in generic.lines if line.lower().startswith(".model")]
-    model = next((values for first, rest, values in models if first.lower() == model_name), None)
-    if model is None or not {"tc1", "tc2", "tnom"} <= set(model):
-        raise ResistorError(f"{where}: no model {model_name} with tc1, tc2 and tnom for the body")
-    nominal = _number(model["tnom"], "tnom of the body", where)
-    tc1, tc2 = (parameters.evaluate(model[key], scope) for key in ("tc1", "tc2"))
+    tc1, tc2, nominal = _coefficients(models, words[2].lower(), "body", where, parameters, scope)
+
+    # HEADS
+    heads = [(name, words) for name, words, _ in elements if name[0].lower() == "r" and name != body]
+    if len(heads) != 2 or any(len(words) != 3 for _, words in heads):
+        raise ResistorError(f"{where} has {', '.join(name for name, _ in heads) or 'no resistor'} beside the body, "
+                            "not two heads of two nodes and a model")
+    head_models = sorted({words[2].lower() for _, words in heads})
+    if len(head_models) != 1:
+        raise ResistorError(f"{where}: the heads use the models {', '.join(head_models)}, not one")
+    head_tc1, head_tc2, head_nominal = _coefficients(models, head_models[0], "heads", where, parameters, scope)
 
     leff = generic.parameters.get("leff", "")
     match = re.fullmatch(rf"l\s*-\s*({NUMBER.pattern})", leff.replace(" ", ""))
@@ -354,8 +404,8 @@ def read_kit(header: Path) -> KitResistor:
         if not set(nodes) <= set(block.ports):
             raise ResistorError(f"{block.source}: {instance} in {name} is not on its ports")
         fixed[name] = (instance.lower(), width, tuple(block.ports.index(node) for node in nodes))
-    return KitResistor(generic.ports, body_nodes, float(match[1]), tc1, tc2, nominal, generic.parameters["rbody0"],
-                       scope, tuple(capacitors), fixed, parameters)
+    return KitResistor(generic.ports, body_nodes, float(match[1]), tc1, tc2, nominal, head_tc1, head_tc2, head_nominal,
+                       generic.parameters["rbody0"], scope, tuple(capacitors), fixed, parameters)
 
 
 # NETLIST EDIT

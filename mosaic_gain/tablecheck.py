@@ -7,17 +7,21 @@ from pathlib import Path
 
 from mosaic_gain import ngspice
 from mosaic_gain.ngspice import SimulationError
-from mosaic_gain.tables import DevicePoint, TableSet, instance, polarity, say
+from mosaic_gain.tables import TERMINALS, DevicePoint, TableSet, instance, polarity, say
 
 # One bias per device, off the table's grid in VGS and VDS, near where the stage will run.
 CHECK_POINTS = {
     "nfet_01v8_lvt": {"length": 1.0, "gm_id": 15.3, "vds": 0.62, "current": 10e-6},
     "pfet_01v8_lvt": {"length": 1.0, "gm_id": 11.7, "vds": 0.62, "current": 25e-6},
 }
-TOLERANCES = {"id": 0.02, "gm": 0.02, "gds": 0.05, "cgg": 0.05, "cgs": 0.05, "cgd": 0.05, "cdb": 0.05,
-              "csb": 0.05, "noise": 0.05}
+# Each entry of the capacitance matrix, dQi/dVj with junctions, is named c_ij. A small entry is judged against its
+# row's diagonal, because a share of a tenth of a femtofarad has no meaningful relative error.
+ENTRIES = tuple(f"c_{row}{column}" for row in TERMINALS for column in TERMINALS)
+TOLERANCES = {"id": 0.02, "gm": 0.02, "gds": 0.05, **{name: 0.05 for name in ENTRIES}, "noise": 0.05}
+DIAGONAL_SHARE = 0.02
 AC_HZ = 1e6
 MEASURES = tuple(TOLERANCES)
+SOURCES = {"d": "vdrain", "g": "vgate", "s": "vsource", "b": "vbulk"}
 
 
 @dataclass(frozen=True)
@@ -28,12 +32,14 @@ class Comparison:
     table: float
     direct: float
     tolerance: float
+    floor: float = 0.0  # least size of the divisor of the error
 
     @property
     def error(self) -> float:
-        if self.direct == 0:
+        scale = max(abs(self.direct), self.floor)
+        if scale == 0:
             return math.inf
-        return self.table / self.direct - 1
+        return (self.table - self.direct) / scale
 
     @property
     def miss(self) -> bool:
@@ -54,6 +60,18 @@ def sized_point(tables: TableSet, model: str, corner: str) -> tuple[DevicePoint,
 def direct_deck(point: DevicePoint, fingers: int, library: Path, process: str) -> str:
     sign = polarity(point.model)
     omega = 2 * math.pi * AC_HZ
+    small_signal = []
+    for column in TERMINALS:
+        entries = [f"c_{row}{column}" for row in TERMINALS]
+        small_signal += [f"alter {SOURCES[column]} ac = 1", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"]
+        small_signal += [f"let c_{row}{column} = -imag(i({SOURCES[row]})) / {omega:.9g}" for row in TERMINALS]
+        if column == "g":
+            small_signal.append("let gm = real(i(vdrain))")
+            entries.append("gm")
+        if column == "d":
+            small_signal.append("let gds = real(i(vdrain))")
+            entries.append("gds")
+        small_signal += [f"print {' '.join(entries)}", f"alter {SOURCES[column]} ac = 0"]
     lines = [
         f"* table check {point.model} {point.corner}",
         *ngspice.library_section(library, process),
@@ -70,30 +88,9 @@ def direct_deck(point: DevicePoint, fingers: int, library: Path, process: str) -
         "print id",
         "",
         "* SMALL SIGNAL",
-        "* Every capacitance is the imaginary part of a terminal current over omega with one terminal driven.",
-        "alter vgate ac = 1",
-        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-        "let gm = real(i(vdrain))",
-        f"let cgg = -imag(i(vgate)) / {omega:.9g}",
-        "print gm cgg",
-        "alter vgate ac = 0",
-        "alter vdrain ac = 1",
-        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-        "let gds = real(i(vdrain))",
-        f"let cgd = imag(i(vgate)) / {omega:.9g}",
-        "print gds cgd",
-        "alter vdrain ac = 0",
-        "alter vsource ac = 1",
-        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-        f"let cgs = imag(i(vgate)) / {omega:.9g}",
-        "print cgs",
-        "alter vsource ac = 0",
-        "alter vbulk ac = 1",
-        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
-        f"let cdb = imag(i(vdrain)) / {omega:.9g}",
-        f"let csb = imag(i(vsource)) / {omega:.9g}",
-        "print cdb csb",
-        "alter vbulk ac = 0",
+        "* With one terminal driven, the imaginary part of each terminal's current over omega is a column of the",
+        "* capacitance matrix. The device draws what its source supplies, so the current into it is -i(v).",
+        *small_signal,
         "",
         "* DRAIN NOISE",
         "alter vgate ac = 1",
@@ -107,24 +104,32 @@ def direct_deck(point: DevicePoint, fingers: int, library: Path, process: str) -
 
 
 def read_direct(log: str, source: str) -> dict[str, float]:
-    names = ("id", "gm", "cgg", "gds", "cgd", "cgs", "cdb", "csb", "onoise_spectrum")
+    names = ("id", "gm", "gds", *ENTRIES, "onoise_spectrum")
     values = ngspice.read_values(log, names, source)
     measured = {name: abs(values[name]) for name in ("id", "gm", "gds")}
-    measured.update({name: values[name] for name in ("cgg", "cgs", "cgd", "cdb", "csb")})
+    measured.update({name: values[name] for name in ENTRIES})
     measured["noise"] = values["onoise_spectrum"]
-    if negative := [name for name in ("cgg", "noise") if measured[name] <= 0]:
+    if negative := [name for name in (*(f"c_{terminal}{terminal}" for terminal in TERMINALS), "noise")
+                    if measured[name] <= 0]:
         raise SimulationError(f"{source}: {', '.join(negative)} is not positive")
     return measured
 
 
 def compare(point: DevicePoint, measured: dict[str, float]) -> list[Comparison]:
-    predicted = {"id": point.current, "gm": point.gm, "gds": point.gds, "cgg": point.cgg, "cgs": point.cgs,
-                 "cgd": point.cgd, "cdb": point.cdb, "csb": point.csb, "noise": point.noise}
+    matrix = point.matrix()
+    predicted = {"id": point.current, "gm": point.gm, "gds": point.gds, "noise": point.noise}
+    floors = {}
+    for row, first in enumerate(TERMINALS):
+        for column, second in enumerate(TERMINALS):
+            predicted[f"c_{first}{second}"] = float(matrix[row, column])
     missing = [name for name in MEASURES if name not in measured]
     if missing:
         raise SimulationError(f"no direct figure of {', '.join(missing)} for {point.model} at {point.corner}")
-    return [Comparison(point.model, point.corner, name, predicted[name], measured[name], TOLERANCES[name])
-            for name in MEASURES]
+    for first in TERMINALS:
+        for second in TERMINALS:
+            floors[f"c_{first}{second}"] = DIAGONAL_SHARE * abs(measured[f"c_{first}{first}"])
+    return [Comparison(point.model, point.corner, name, predicted[name], measured[name], TOLERANCES[name],
+                       floors.get(name, 0.0)) for name in MEASURES]
 
 
 def check(tables: TableSet, limits, library: Path, folder: Path, jobs: int, echo=say) -> list[Comparison]:

@@ -19,13 +19,18 @@ from mosaic_gain.layout.mos import SD_LENGTH
 from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.spec import kit_folder
 
-FORMAT = 1  # raise when the stored arrays or their meaning change
+FORMAT = 2  # raise when the stored arrays or their meaning change
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "csb", "vth", "vdsat", "noise")
-PER_WIDTH = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "csb", "noise")  # noise as A^2/Hz
-DEVICE_PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdb", "csb",
-                     "capbd", "capbs", "cgso", "cgdo", "cgbo")
+# The capacitance matrix over gate, drain and source, with the bulk as reference: cxx is dQx/dVx and cxy is
+# -dQx/dVy, intrinsic charge and overlap together. The junctions cjd and cjs are kept apart.
+MATRIX = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "csg", "csd", "css")
+JUNCTIONS = ("cjd", "cjs")
+TERMINALS = ("d", "g", "s", "b")
+QUANTITIES = ("id", "gm", "gds", "gmb", *MATRIX, *JUNCTIONS, "vth", "vdsat", "noise")
+PER_WIDTH = ("id", "gm", "gds", "gmb", *MATRIX, *JUNCTIONS, "noise")  # noise as A^2/Hz
+DEVICE_PARAMETERS = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgb", "cdg", "cdd", "cds",
+                     "cdb", "csg", "csd", "css", "csb", "capbd", "capbs", "cgso", "cgdo", "cgbo")
 KIT_PREFIX = "sky130_fd_pr__"
 
 
@@ -193,14 +198,16 @@ def read_noise(path: Path, run: Run) -> np.ndarray:
 
 
 def convert(raw: Mapping[str, np.ndarray], noise: np.ndarray, width: float) -> dict[str, np.ndarray]:
-    """Small-signal figures per um of width from BSIM4's outputs. The intrinsic capacitances
-    come out as charge derivatives, so those between two nodes change sign, and the overlap and
-    junction parts are added here."""
+    """Small-signal figures per um of width from BSIM4's outputs. In a DC sweep ngspice reports the intrinsic
+    charge derivatives alone (review finding RR3), so the overlap and junction parts are added here as BSIM4's
+    own AC stamp adds them."""
+    overlap = {"g": raw["cgso"] + raw["cgdo"] + raw["cgbo"], "d": raw["cgdo"], "s": raw["cgso"]}
     table = {
         "id": np.abs(raw["id"]), "gm": np.abs(raw["gm"]), "gds": np.abs(raw["gds"]), "gmb": np.abs(raw["gmbs"]),
-        "cgg": raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"],
-        "cgs": raw["cgso"] - raw["cgs"], "cgd": raw["cgdo"] - raw["cgd"],
-        "cdb": raw["capbd"] - raw["cdb"], "csb": raw["capbs"] - raw["csb"],
+        "cgg": raw["cgg"] + overlap["g"], "cgd": raw["cgdo"] - raw["cgd"], "cgs": raw["cgso"] - raw["cgs"],
+        "cdg": raw["cgdo"] - raw["cdg"], "cdd": raw["cdd"] + overlap["d"], "cds": -raw["cds"],
+        "csg": raw["cgso"] - raw["csg"], "csd": -raw["csd"], "css": raw["css"] + overlap["s"],
+        "cjd": raw["capbd"], "cjs": raw["capbs"],
         "vth": np.abs(raw["vth"]), "vdsat": np.abs(raw["vdsat"]),
         "noise": noise ** 2,
     }
@@ -355,11 +362,17 @@ class DevicePoint:
     gm: float  # S
     gds: float
     gmb: float
-    cgg: float  # F
-    cgs: float
+    cgg: float  # F, the matrix named by MATRIX
     cgd: float
-    cdb: float
-    csb: float
+    cgs: float
+    cdg: float
+    cdd: float
+    cds: float
+    csg: float
+    csd: float
+    css: float
+    cjd: float  # F, drain and source junctions to bulk
+    cjs: float
     vth: float  # V, magnitude
     vdsat: float
     noise: float  # drain current noise, A/rtHz
@@ -384,6 +397,27 @@ class DevicePoint:
     @property
     def saturation_margin(self) -> float:
         return self.vds - self.vdsat
+
+    @property
+    def cdb(self) -> float:
+        """-dQd/dVb, the drain's capacitance to bulk with gate and source held."""
+        return self.cjd + self.cdd - self.cdg - self.cds
+
+    @property
+    def csb(self) -> float:
+        return self.cjs + self.css - self.csg - self.csd
+
+    def matrix(self, junctions: bool = True) -> np.ndarray:
+        """dQi/dVj over the terminals in the order of TERMINALS. Every row and every column sums to zero."""
+        drain, source = (self.cjd, self.cjs) if junctions else (0.0, 0.0)
+        inner = np.array([[self.cdd + drain, -self.cdg, -self.cds],
+                          [-self.cgd, self.cgg, -self.cgs],
+                          [-self.csd, -self.csg, self.css + source]])
+        full = np.zeros((4, 4))
+        full[:3, :3] = inner
+        full[:3, 3] = -inner.sum(axis=1)
+        full[3, :] = -full[:3, :].sum(axis=0)
+        return full
 
 
 def _blend(low: np.ndarray | float, high: np.ndarray | float, weight: float) -> np.ndarray | float:
@@ -426,6 +460,9 @@ class DeviceTable:
                 raise TableError(f"the table of {self.where} has no {name} of shape {shape}")
             if not np.all(np.isfinite(values)):
                 raise TableError(f"the table of {self.where} holds a value of {name} that is not finite")
+        # Every look-up blends all quantities at once, (length, vds, quantity, vgs).
+        object.__setattr__(self, "_stack", np.ascontiguousarray(
+            np.stack([self.data[name] for name in QUANTITIES]).transpose(1, 2, 0, 3)))
 
     @property
     def where(self) -> str:
@@ -438,11 +475,13 @@ class DeviceTable:
         raise TableError(f"L = {length:g} um is not in the table of {self.where}; the table holds "
                          f"{', '.join(f'{value:g}' for value in self.lengths)} um and never interpolates in L")
 
-    def curves(self, length: float, vds: float) -> dict[str, np.ndarray]:
+    def _stacked(self, length: float, vds: float) -> np.ndarray:
         layer = self.length_index(length)
         column, weight = _position(self.vds, vds, "VDS", self.where)
-        return {name: _blend(self.data[name][layer, column], self.data[name][layer, column + 1], weight)
-                for name in QUANTITIES}
+        return _blend(self._stack[layer, column], self._stack[layer, column + 1], weight)
+
+    def curves(self, length: float, vds: float) -> dict[str, np.ndarray]:
+        return dict(zip(QUANTITIES, self._stacked(length, vds)))
 
     def gate_voltage(self, curves: Mapping[str, np.ndarray], gm_id: float, length: float, vds: float) -> float:
         ratio = curves["gm"] / curves["id"]
@@ -497,15 +536,17 @@ class DeviceTable:
 
     def _values(self, curves: Mapping[str, np.ndarray], vgs: float) -> dict[str, float]:
         index, weight = _position(self.vgs, vgs, "VGS", self.where)
-        return {name: float(_blend(curves[name][index], curves[name][index + 1], weight)) for name in QUANTITIES}
+        stacked = np.array([curves[name] for name in QUANTITIES])
+        return dict(zip(QUANTITIES, map(float, _blend(stacked[:, index], stacked[:, index + 1], weight))))
 
     def _point(self, values: Mapping[str, float], length: float, width: float, vgs: float, vds: float,
                current: float | None = None) -> DevicePoint:
         scaled = {name: values[name] * width for name in PER_WIDTH}
         return DevicePoint(self.model, self.corner, self.temp, length, width, vgs, vds,
                            scaled["id"] if current is None else current,
-                           scaled["gm"], scaled["gds"], scaled["gmb"], scaled["cgg"], scaled["cgs"], scaled["cgd"],
-                           scaled["cdb"], scaled["csb"], values["vth"], values["vdsat"], math.sqrt(max(scaled["noise"], 0.0)),
+                           scaled["gm"], scaled["gds"], scaled["gmb"], *(scaled[name] for name in MATRIX),
+                           *(scaled[name] for name in JUNCTIONS), values["vth"], values["vdsat"],
+                           math.sqrt(max(scaled["noise"], 0.0)),
                            self.noise_mhz)
 
 

@@ -16,6 +16,8 @@ from mosaic_gain.spec import Corner, kit_folder, load_specification
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 FAKE_KIT = CASES / "kitfacts_kit"
+COEFFICIENTS = {"body_tc1": -2.47e-3, "body_tc2": 2.7e-6, "body_nominal": 25.0, "head_tc1": -4.3e-4,
+                "head_tc2": -1.3e-5, "head_nominal": 25.0, "body_factor": 0.9950708}
 
 
 @pytest.fixture
@@ -214,13 +216,14 @@ def test_read_mismatch(tmp_path, monkeypatch) -> None:
 def test_fit_resistor() -> None:
     ohms = tuple(55.0 + 2000 * length / 1.41 for length in kitfacts.RESISTOR_LENGTHS)
     farads = tuple(3e-16 + 1.4e-16 * length for length in kitfacts.RESISTOR_LENGTHS)
-    facts = kitfacts.fit_resistor("tt_27", 1.41, ohms, farads)
+    facts = kitfacts.fit_resistor("tt_27", 1.41, ohms, farads, COEFFICIENTS)
     assert (facts.sheet, facts.end) == (pytest.approx(2000), pytest.approx(55))
+    assert (facts.head_tc1, facts.body_factor) == (-4.3e-4, 0.9950708)
     assert (facts.capacitance_fixed, facts.capacitance_per_length) == (pytest.approx(3e-16), pytest.approx(1.4e-16))
     with pytest.raises(KitFactsError, match="does not grow with length"):
-        kitfacts.fit_resistor("tt_27", 1.41, (ohms[1], ohms[0]), farads)
+        kitfacts.fit_resistor("tt_27", 1.41, (ohms[1], ohms[0]), farads, COEFFICIENTS)
     with pytest.raises(KitFactsError, match="does not grow with length"):
-        kitfacts.fit_resistor("tt_27", 1.41, (ohms[0], ohms[0]), farads)
+        kitfacts.fit_resistor("tt_27", 1.41, (ohms[0], ohms[0]), farads, COEFFICIENTS)
 
 
 def test_fit_capacitor() -> None:
@@ -244,7 +247,7 @@ def passive_log(skip: str = "") -> str:
 
 
 def test_read_passives() -> None:
-    resistors, capacitor = kitfacts.read_passives(passive_log(), corner(), "passives.log", ["c0", "c1"])
+    resistors, capacitor = kitfacts.read_passives(passive_log(), corner(), "passives.log", ["c0", "c1"], COEFFICIENTS)
     assert [facts.width for facts in resistors] == [1.41, 2.85, 5.73]
     assert all(facts.sheet == pytest.approx(2000, rel=1e-6) for facts in resistors)
     assert capacitor.area == pytest.approx(2e-15, rel=1e-6) and capacitor.bottom_plate == 0.0
@@ -252,12 +255,12 @@ def test_read_passives() -> None:
 
 def test_read_passives_missing_value() -> None:
     with pytest.raises(SimulationError, match="no value printed for ohms_2p85_1"):
-        kitfacts.read_passives(passive_log("ohms_2p85_1"), corner(), "passives.log", ["c0", "c1"])
+        kitfacts.read_passives(passive_log("ohms_2p85_1"), corner(), "passives.log", ["c0", "c1"], COEFFICIENTS)
 
 
 def test_capacitor_with_bottom_plate_terminal() -> None:
     with pytest.raises(KitFactsError, match="bottom-plate terminal"):
-        kitfacts.read_passives(passive_log(), corner(), "passives.log", ["c0", "c1", "sub"])
+        kitfacts.read_passives(passive_log(), corner(), "passives.log", ["c0", "c1", "sub"], COEFFICIENTS)
 
 
 # CORNER MODELS
@@ -348,7 +351,9 @@ def test_round_trip(facts, tmp_path) -> None:
     ("kitfacts_no_perimeter.json", "CapacitorFacts entry has the keys"),
     ("kitfacts_repeated.json", r"capacitor entries \['tt_27'\] are given more than once"),
     ("kitfacts_fraction_samples.json", "samples must be a whole number"),
-    ("kitfacts_old_format.json", "is of format 0, not 1"),
+    ("kitfacts_text_head_tc1.json", "ResistorFacts head_tc1 must be a finite number, not '-4.3e-4/K'"),
+    ("kitfacts_no_body_factor.json", "ResistorFacts entry has the keys"),
+    ("kitfacts_old_format.json", "is of format 1, not 2"),
     ("kitfacts_number_kit.json", "key, kit and ngspice must be text"),
     ("kitfacts_no_mismatch.json", "mismatch must be a list of entries"),
     ("kitfacts_missing.json", "is missing"),
@@ -359,17 +364,24 @@ def test_read_refused(name, message) -> None:
 
 
 # REAL BUILD
-# Hand figures from the kit's models: the body is 2000 Ohm/sq over w - 0.056 um, each head 188.2 Ohm um over
-# w - 0.056 + 1.41 um with tc1 -4.3e-4 and tc2 -1.3e-5 from 25 C, the body loses 0.0592 um of length, the body
-# sees 1.06e-4 pF/um2 to substrate over w - 0.056 by l + 2.08 um, and the MIM has 2 fF/um2 over sides grown by
-# 0.15 um. The quoted Avt are those of the architecture notes.
+# Hand figures from the kit's models: the body is 2000 Ohm/sq over w - 0.056 um with tc1 -1.47e-3 - 5e-7 times the
+# sheet resistance and tc2 2.7e-6 from 25 C, each head 188.2 Ohm um over w - 0.056 + 1.41 um with tc1 -4.3e-4 and
+# tc2 -1.3e-5 from 25 C, the body loses 0.0592 um of length, the body sees 1.06e-4 pF/um2 to substrate over
+# w - 0.056 by l + 2.08 um, and the MIM has 2 fF/um2 over sides grown by 0.15 um. The quoted Avt are those of the
+# architecture notes.
 QUOTED_AVT = {"nfet_01v8_lvt": 5.46e-3, "pfet_01v8_lvt": 10.89e-3}
+SHEET = 2000.0  # Ohm, sw_sky130_fd_pr__res_xhigh_po_rs of parameters_res_nom.spice
 
 
-def hand_resistance(width: float, length: float, temp: float) -> float:
+def body_factor(temp: float, sign: float = 1.0) -> float:
+    rise = temp - 25
+    return 1 + sign * (-1.47e-3 - 5e-7 * SHEET) * rise + 2.7e-6 * rise ** 2
+
+
+def hand_resistance(width: float, length: float, temp: float, factor: float | None = None) -> float:
     body_width = width - 0.056
     heads = 2 * 188.2 / (body_width + 1.41) * (1 - 4.3e-4 * (temp - 25) - 1.3e-5 * (temp - 25) ** 2)
-    return heads + 2000 * (length - 0.0592) / body_width
+    return heads + SHEET * (length - 0.0592) / body_width * (body_factor(temp) if factor is None else factor)
 
 
 @pytest.fixture(scope="module")
@@ -404,6 +416,22 @@ def test_build_resistor_by_hand(built) -> None:
                                                                             rel=1e-4)
         assert resistor.capacitance(10.0) == pytest.approx(1.06e-16 * (width - 0.056) * 12.08, rel=1e-4)
     assert facts.resistor_length("tt_27", 1.41, hand_resistance(1.41, 20.0, 27)) == pytest.approx(20.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("name, temp", [("tt_125", 125.0), ("tt_m40", -40.0)])
+def test_build_resistor_follows_temperature(built, name, temp) -> None:
+    facts = built[2]
+    measured = facts.resistance(name, 1.41, 10.0)
+    assert measured == pytest.approx(hand_resistance(1.41, 10.0, temp), rel=5e-3)
+    for wrong in (1.0, body_factor(temp) ** 2, body_factor(temp, sign=-1.0)):
+        assert measured != pytest.approx(hand_resistance(1.41, 10.0, temp, wrong), rel=5e-3)
+
+    resistor = facts.resistor(name, 1.41)
+    assert (resistor.body_tc1, resistor.body_tc2, resistor.body_nominal) == (
+        pytest.approx(-1.47e-3 - 5e-7 * SHEET), pytest.approx(2.7e-6), 25.0)
+    assert (resistor.head_tc1, resistor.head_tc2, resistor.head_nominal) == (
+        pytest.approx(-4.3e-4), pytest.approx(-1.3e-5), 25.0)
+    assert resistor.body_factor == pytest.approx(body_factor(temp))
 
 
 def test_build_capacitor_by_hand(built) -> None:

@@ -40,27 +40,41 @@ def test_resistor_noise_against_hand() -> None:
     assert len(shares) == 1
 
 
-def two_pole_loop(gm_a: float, gm_b: float, sign: float) -> Circuit:
-    """Node A drives a current gm_a v(A) into B, node B drives sign * gm_b v(B) back into A."""
-    conductance = np.array([[1e-4, 0.0], [0.0, 1e-4]])
-    capacitance = np.diag([1e-12, 2e-12])
-    conductance[1, 0] += gm_a
+def two_pole_loop(gm_a: float, gm_b: float, sign: float, gate: float) -> Circuit:
+    """The gate side A_BREAK drives a current gm_a v(A_BREAK) into B, node B drives sign * gm_b v(B) back into A. A
+    probe joins A to A_BREAK, whose gate capacitance to ground loads A once the loop is closed."""
+    conductance = np.zeros((3, 3))
+    conductance[0, 0] = conductance[1, 1] = 1e-4
+    capacitance = np.diag([1e-12, 2e-12, gate])
+    conductance[1, 2] += gm_a
     conductance[0, 1] += -sign * gm_b
-    transconductors = {"FORWARD": ("B", "A", "VSS", gm_a)}
-    return Circuit({"A": 0, "B": 1}, conductance, capacitance, {}, [], transconductors)
+    return Circuit({"A": 0, "B": 1, "A_BREAK": 2}, conductance, capacitance, {}, [], {}, {"A": "A_BREAK"})
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_return_ratio_against_hand(sign: float) -> None:
+@pytest.mark.parametrize("gate", [0.0, 0.5e-12])
+def test_loop_gain_against_hand(sign: float, gate: float) -> None:
     gm_a, gm_b = 1e-3, 2e-3
-    net = two_pole_loop(gm_a, gm_b, sign)
-    # Leave the forward transconductor out, as circuit(broken=...) does.
-    net.conductance[1, 0] -= gm_a
-    ratio = model.return_ratio(net, HERTZ, {"FORWARD": 1.0}, "FORWARD")
+    net = two_pole_loop(gm_a, gm_b, sign, gate)
+    gains = model.loop_gains(net, HERTZ, {"only": (("A", 1),)})
     omega = 2 * math.pi * HERTZ
-    expected = sign * gm_a * gm_b / ((1e-4 + 1j * omega * 1e-12) * (1e-4 + 1j * omega * 2e-12))
+    expected = sign * gm_a * gm_b / ((1e-4 + 1j * omega * (1e-12 + gate)) * (1e-4 + 1j * omega * 2e-12))
 
-    assert ratio == pytest.approx(expected, rel=1e-9)
+    assert gains["only"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_loop_gain_of_two_probes_weighs_both() -> None:
+    # Two copies of the loop, probed together in phase: the loop gain of one.
+    single = two_pole_loop(1e-3, 2e-3, 1.0, 0.5e-12)
+    conductance = np.kron(np.eye(2), single.conductance)
+    capacitance = np.kron(np.eye(2), single.capacitance)
+    nodes = {"A": 0, "B": 1, "A_BREAK": 2, "C": 3, "D": 4, "C_BREAK": 5}
+    net = Circuit(nodes, conductance, capacitance, {}, [], {}, {"A": "A_BREAK", "C": "C_BREAK"})
+    gains = model.loop_gains(net, HERTZ, {"even": (("A", 1), ("C", 1)), "odd": (("A", 1), ("C", -1))})
+    alone = model.loop_gains(single, HERTZ, {"only": (("A", 1),)})["only"]
+
+    assert gains["even"] == pytest.approx(alone, rel=1e-9)
+    assert gains["odd"] == pytest.approx(alone, rel=1e-9)
 
 
 # THE STAGE

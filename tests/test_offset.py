@@ -242,11 +242,11 @@ def test_committed_samples_read(tmp_path, corners) -> None:
     samples = offset.read_samples(committed_samples(tmp_path), corners["tt_27"], COUNT)
 
     assert len(samples.values) == COUNT
-    assert samples.row_figure == pytest.approx(8.0652, abs=1e-3)
+    assert samples.row_figure == pytest.approx(8.4826, abs=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="the model's 3 sigma offset at tt_27 is 5.38 mV against 7.92 mV of the 40 "
-                                       "samples, 32% low")
+@pytest.mark.xfail(strict=True, reason="the model's 3 sigma offset at tt_27 is 5.59 mV against 8.00 mV of the 40 "
+                                       "samples, 30.2% low")
 def test_model_offset_against_bench(tmp_path, sizing_inputs, corners) -> None:
     specification, table_set, facts = sizing_inputs
     stage, *_ = cli.sized_stage(ROOT / "designs" / "pga2.toml", ROOT / "build")

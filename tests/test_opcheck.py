@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from mosaic_gain import kitfacts, model, opcheck, search, sizing, tables
+from mosaic_gain import kitfacts, model, netlist, opcheck, search, sizing, tables
 from mosaic_gain.model import Operating
 from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.opcheck import (MARGIN_TOLERANCE, SIGN_GUARD, SUPPLY_TOLERANCE, Comparison, OpCheckError, Simulated,
@@ -28,8 +28,8 @@ CHOICE = sizing.Choice(rs=1000, input_current=32e-6, mirror_current=16e-6, input
 # HAND-MADE POINTS
 def point(vds: float, vdsat: float, model_name: str = "nfet_01v8_lvt") -> DevicePoint:
     return DevicePoint(model=model_name, corner=CORNER, temp=27.0, length=1.0, width=10.0, vgs=0.6, vds=vds,
-                       current=10e-6, gm=1e-4, gds=2e-6, gmb=2e-5, cgg=10e-15, cgs=7e-15, cgd=2e-15, cdb=3e-15,
-                       csb=3e-15, vth=0.4, vdsat=vdsat, noise=1e-12, noise_mhz=4.0)
+                       current=10e-6, gm=1e-4, gds=2e-6, gmb=2e-5, cgg=10e-15, cgs=7e-15, cgd=2e-15, cdg=-4e-15, cdd=0.5e-15,
+                       cds=-5e-15, csg=6e-15, csd=0.1e-15, css=9e-15, cjd=3e-15, cjs=3e-15, vth=0.4, vdsat=vdsat, noise=1e-12, noise_mhz=4.0)
 
 
 def operating(margins: dict[str, float], supply: float = SUPPLY) -> Operating:
@@ -249,7 +249,7 @@ def test_deck_bench(sized, specification) -> None:
     stage, table_set, facts = sized
     corner = specification.limits.corner("ss_m40")
     bias = model.operating(stage, table_set, facts, corner)
-    text = opcheck.deck(stage, specification.design, bias, corner, ["* models"])
+    text = opcheck.deck(stage, specification.design, bias, corner, kitfacts.corner_models(kit_folder("sky130"), corner))
     lines = text.splitlines()
     assert lines[0] == "* PGA2 operating point at ss_m40, 18 dB code"
     for line in ("xdut VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0 pga2", "vdd VDD 0 dc 1.5",
@@ -279,12 +279,25 @@ def test_jobs_refused(sized, specification, tmp_path, jobs) -> None:
         opcheck.check(stage, table_set, facts, specification.limits, tmp_path, jobs, design=specification.design)
 
 
-def test_ngspice_failure_is_an_error(sized, specification, tmp_path) -> None:
+def test_deck_without_kit_models_fails(sized, specification, tmp_path) -> None:
     stage, table_set, facts = sized
     corner = specification.limits.corner(CORNER)
     bias = model.operating(stage, table_set, facts, corner)
-    with pytest.raises(SimulationError, match="opcheck"):
+    with pytest.raises(OpCheckError, match="define no sky130_fd_pr__res_xhigh_po"):
         opcheck.simulate(stage, specification.design, bias, corner, [], tmp_path)
+
+
+def test_deck_runs_the_bodies_at_the_corner_temperature(sized, specification) -> None:
+    stage, table_set, facts = sized
+    corner = specification.limits.corner("ff_125")
+    bias = model.operating(stage, table_set, facts, corner)
+    text = opcheck.deck(stage, specification.design, bias, corner, kitfacts.corner_models(kit_folder("sky130"), corner))
+    drawn = netlist.stage_netlist(stage, "mosaic_gain.opcheck", design=specification.design)
+    unit = next(line for line in drawn.splitlines() if line.startswith("XRSP_1 "))
+    edited = next(line for line in text.splitlines() if line.startswith("XRSP_1 "))
+    length, shorter = (float(re.search(r"L=(\S+)", line)[1]) for line in (unit, edited))
+
+    assert shorter < 0.85 * length
 
 
 def test_vds_follows_the_node_voltages(sized, specification, tmp_path) -> None:

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from mosaic_gain import cli, prediction, report, search
+from mosaic_gain.model import Figure
 from mosaic_gain.prediction import QUANTITIES, BenchLog, Comparison, PredictionError, compare, largest, read_log
 from mosaic_gain.spec import load_specification
 
@@ -11,7 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 AC_PAIRS = ((0, 0), (4, 3), (4, 4))
 NOISE_PAIRS = ((4, 0), (4, 4))
+SAME_CODE = tuple((code, code) for code in range(5))
 QUANTITY = {quantity.name: quantity for quantity in QUANTITIES}
+RESPONSE_TABLE = "Gain at 4 MHz in dB, noise at 4 MHz in nV/rtHz referred to the input, codes as DUT/load stage"
+MARGIN_TABLE = "Local-loop phase margin at one pair per code, the DUT and the load stage at the same code"
 
 
 @pytest.fixture(scope="module")
@@ -19,9 +23,15 @@ def corners():
     return {item.name: item for item in load_specification(ROOT / "designs" / "pga2.toml").limits.corners}
 
 
+def read_stb(corners, case: str = "good", run: str = "tt_27", corner: str = "tt_27") -> BenchLog:
+    return read_log(CASES / f"prediction_stb_{case}.txt", "stb", corners[corner],
+                    run=CASES / f"prediction_stb_run_{run}.txt")
+
+
 def good_logs(corners) -> dict[tuple[str, str], BenchLog]:
     return {("ac", "tt_27"): read_log(CASES / "prediction_ac_good.txt", "ac", corners["tt_27"], AC_PAIRS),
-            ("noise", "tt_27"): read_log(CASES / "prediction_noise_good.txt", "noise", corners["tt_27"], NOISE_PAIRS)}
+            ("noise", "tt_27"): read_log(CASES / "prediction_noise_good.txt", "noise", corners["tt_27"], NOISE_PAIRS),
+            ("stb", "tt_27"): read_stb(corners)}
 
 
 def figures_at(logs, changes: dict[tuple[str, int, int], float] | None = None) -> dict:
@@ -37,6 +47,18 @@ def figures_at(logs, changes: dict[tuple[str, int, int], float] | None = None) -
 
 def found(comparisons, name: str, code: int, load: int) -> Comparison:
     return next(item for item in comparisons if (item.quantity.name, item.code, item.load) == (name, code, load))
+
+
+def table_under(text: str, heading: str) -> dict[str, list[str]]:
+    """The cells of each row of the table below a heading of the report, by the row's codes."""
+    lines = text.splitlines()
+    rows = {}
+    for line in lines[lines.index(heading) + 4:]:
+        if not line.startswith("|"):
+            break
+        cells = [cell.strip() for cell in line.split("|")[1:-1]]
+        rows[cells[1]] = cells
+    return rows
 
 
 # READING
@@ -109,6 +131,76 @@ def test_log_of_its_own_corner(corners) -> None:
     assert log.blocks[(4, 4)]["gain_error_db"] == pytest.approx(-0.24407)
 
 
+# STB LOG
+def test_stb_log_read(corners) -> None:
+    log = read_stb(corners)
+
+    assert len(log.blocks) == 25
+    assert log.run == CASES / "prediction_stb_run_tt_27.txt"
+    assert log.blocks[(2, 2)] == {"pm_differential_deg": pytest.approx(79.813), "pm_common_deg": pytest.approx(72.792),
+                                  "pm_local_deg": pytest.approx(72.792), "pm_cm_deg": pytest.approx(64.869)}
+    assert log.blocks[(4, 4)]["pm_local_deg"] == pytest.approx(64.361)
+
+
+def stb_folder(tmp_path: Path, run: str | None) -> Path:
+    """A command log of the stb bench at tt_27 laid out as signoff writes it, with the named run log beside it."""
+    folder = tmp_path / "stb" / "tt_27"
+    (folder / "stb").mkdir(parents=True)
+    shutil.copy(CASES / "prediction_stb_good.txt", folder / prediction.LOG)
+    if run is not None:
+        shutil.copy(CASES / f"prediction_stb_run_{run}.txt", folder / "stb" / "stb.log")
+    return folder
+
+
+def test_stb_run_log_beside_command_log(corners, tmp_path) -> None:
+    folder = stb_folder(tmp_path, "tt_27")
+    log = read_log(prediction.find_log([tmp_path], "stb", "tt_27"), "stb", corners["tt_27"])
+    assert log.run == folder / "stb" / "stb.log"
+    assert log.blocks[(0, 0)]["pm_local_deg"] == pytest.approx(76.352)
+
+
+def test_stb_run_log_missing(corners, tmp_path) -> None:
+    folder = stb_folder(tmp_path, None)
+    with pytest.raises(PredictionError, match="stb.log: no ngspice log of the stb bench at tt_27"):
+        read_log(folder / prediction.LOG, "stb", corners["tt_27"])
+
+
+def test_stb_command_log_missing(corners) -> None:
+    with pytest.raises(PredictionError, match="no log of the stb bench at tt_27"):
+        read_stb(corners, "absent")
+
+
+@pytest.mark.parametrize("run, corner", [("ss_m40", "tt_27"), ("tt_27", "ss_m40")])
+def test_stb_run_log_of_another_corner(corners, run, corner) -> None:
+    with pytest.raises(PredictionError, match=f"the log is of a run at {run}, not of corner {corner}"):
+        read_stb(corners, run=run, corner=corner)
+
+
+def test_stb_run_log_of_its_own_corner(corners) -> None:
+    assert read_stb(corners, run="ss_m40", corner="ss_m40").corner == "ss_m40"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled", r"line 59: pm_local_deg = '74.6A7' is not a number"),
+    ("missing_pair", "no figures for code 2, load stage code 3$"),
+])
+def test_bad_stb_log_fails(corners, case, message) -> None:
+    with pytest.raises(PredictionError, match=message):
+        read_stb(corners, case)
+
+
+@pytest.mark.parametrize("text, pair", [("18/18 differential", (4, 4)), ("10/6 common mode", (2, 1)),
+                                        ("14/2", (3, 0))])
+def test_model_codes(text, pair) -> None:
+    assert prediction.model_pair(Figure("pm_local", 60.0, "tt_27", text)) == pair
+
+
+@pytest.mark.parametrize("text", ["18/18 sideways", "18", "all", "12/18", "18/18common mode"])
+def test_garbled_model_code(text) -> None:
+    with pytest.raises(PredictionError, match=f"the model's pm_local at tt_27 is of code '{text}'"):
+        prediction.model_pair(Figure("pm_local", 60.0, "tt_27", text))
+
+
 # COMPARISON
 @pytest.mark.parametrize("offset, miss", [(0.21, True), (0.19, False), (-0.21, True), (-0.19, False)])
 def test_gain_tolerance(corners, offset, miss) -> None:
@@ -132,10 +224,38 @@ def test_relative_tolerance(corners, name, code, load, simulated, ratio, miss) -
     assert item.miss is miss
 
 
+@pytest.mark.parametrize("offset, miss", [(5.01, True), (4.99, False), (-5.01, True), (-4.99, False)])
+def test_margin_tolerance(corners, offset, miss) -> None:
+    logs = good_logs(corners)
+    comparisons = compare(figures_at(logs, {("pm_local", 2, 2): 72.792 + offset}), logs, ["tt_27"])
+    item = found(comparisons, "pm_local", 2, 2)
+
+    assert prediction.PM_TOLERANCE == 5.0
+    assert item.error == pytest.approx(offset)
+    assert item.miss is miss
+    assert not any(other.miss for other in comparisons if other is not item)
+
+
+def test_margin_off_the_same_code_not_compared(corners) -> None:
+    logs = good_logs(corners)
+    comparisons = compare(figures_at(logs, {("pm_local", 2, 3): 10.0}), logs, ["tt_27"])
+    assert not any(item.miss for item in comparisons)
+
+
+def test_margin_missing_pair_of_same_code(corners) -> None:
+    logs = good_logs(corners)
+    stb = logs[("stb", "tt_27")]
+    logs[("stb", "tt_27")] = BenchLog("stb", "tt_27", stb.path, {pair: block for pair, block in stb.blocks.items()
+                                                                  if pair != (3, 3)}, stb.run)
+    with pytest.raises(PredictionError, match="no pm_local_deg for code 3, load stage code 3$"):
+        compare(figures_at(logs), logs, ["tt_27"])
+
+
 def test_every_pair_compared(corners) -> None:
     comparisons = compare(figures_at(good_logs(corners)), good_logs(corners), ["tt_27"])
     expected = [(name, *pair) for name in ("gain", "bandwidth") for pair in AC_PAIRS]
     expected += [("noise", *pair) for pair in NOISE_PAIRS]
+    expected += [("pm_local", *pair) for pair in SAME_CODE]
 
     assert sorted((item.quantity.name, item.code, item.load) for item in comparisons) == sorted(expected)
     assert not any(item.miss for item in comparisons)
@@ -172,6 +292,9 @@ def test_largest_error_in_either_order(errors, expected) -> None:
     assert largest(relative, "bandwidth").error == pytest.approx(expected)
     difference = [Comparison(QUANTITY["gain"], "tt_27", 0, load, 2 + error, 2.0) for load, error in enumerate(errors)]
     assert largest(difference, "gain").error == pytest.approx(expected)
+    margins = [Comparison(QUANTITY["pm_local"], "tt_27", code, code, 70 + 10 * error, 70.0)
+               for code, error in enumerate(errors)]
+    assert largest(margins, "pm_local").error == pytest.approx(10 * expected)
     with pytest.raises(PredictionError, match="no comparison of noise"):
         largest(relative, "noise")
 
@@ -179,15 +302,41 @@ def test_largest_error_in_either_order(errors, expected) -> None:
 def test_report_lists_misses(corners) -> None:
     logs = good_logs(corners)
     text = prediction.report(compare(figures_at(logs, {("bandwidth", 4, 3): 50.0}), logs, ["tt_27"]))
-    lines = {line.split("|")[2].strip(): line for line in text.splitlines() if line.startswith("| tt_27")}
+    rows = table_under(text, RESPONSE_TABLE)
 
-    assert lines["18/14"].rstrip(" |").endswith("miss: bandwidth")
-    assert "-26.4%" in lines["18/14"]
-    assert lines["18/18"].rstrip(" |").endswith("ok")
-    assert lines["2/2"].rstrip(" |").endswith("ok")
+    assert set(rows) == {"2/2", "18/2", "18/14", "18/18"}
+    assert rows["18/14"][-1] == "miss: bandwidth"
+    assert rows["18/14"][7] == "-26.4%"
+    assert rows["18/18"][-1] == "ok"
+    assert rows["2/2"][-1] == "ok"
     summary = next(line for line in text.splitlines() if line.startswith("| bandwidth"))
     assert [cell.strip() for cell in summary.split("|")[1:-1]] == ["bandwidth (MHz)", "10%", "3", "1", "-26.4%",
                                                                    "tt_27", "18/14"]
+
+
+@pytest.mark.parametrize("code, value, codes, cells", [(4, 18.1234, "18/18", ["18.123", "18.097", "+0.026 dB"]),
+                                                      (0, 2.3, "2/2", ["2.300", "2.338", "-0.038 dB"])])
+def test_report_gain_cells(corners, code, value, codes, cells) -> None:
+    logs = good_logs(corners)
+    text = prediction.report(compare(figures_at(logs, {("gain", code, code): value}), logs, ["tt_27"]))
+    row = table_under(text, RESPONSE_TABLE)[codes]
+
+    assert row[2:5] == cells
+    assert row[-1] == "ok"
+
+
+def test_report_margin_cells(corners) -> None:
+    logs = good_logs(corners)
+    text = prediction.report(compare(figures_at(logs, {("pm_local", 2, 2): 72.792 + 5.01}), logs, ["tt_27"]))
+    rows = table_under(text, MARGIN_TABLE)
+
+    assert list(rows) == ["2/2", "6/6", "10/10", "14/14", "18/18"]
+    assert rows["10/10"] == ["tt_27", "10/10", "77.80", "72.79", "+5.01 deg", "miss: pm_local"]
+    assert rows["18/18"] == ["tt_27", "18/18", "64.36", "64.36", "+0.00 deg", "ok"]
+    assert "pm_local" not in " ".join(" ".join(cells) for cells in table_under(text, RESPONSE_TABLE).values())
+    summary = next(line for line in text.splitlines() if line.startswith("| pm_local"))
+    assert [cell.strip() for cell in summary.split("|")[1:-1]] == ["pm_local (deg)", "5 deg", "5", "1", "+5.01 deg",
+                                                                   "tt_27", "10/10"]
 
 
 def test_document_says_how_it_was_made(corners) -> None:
@@ -196,6 +345,11 @@ def test_document_says_how_it_was_made(corners) -> None:
     assert text.startswith("# PGA2 model against the benches\n\nThis file is generated by `mosaic-gain compare --doc "
                            "doc/prediction.md` from commit abc1234.")
     assert "prediction_noise_good.txt" in text
+    logs = {line.split("|")[1].strip(): line for line in text.splitlines() if "prediction_stb" in line}
+    assert "prediction_stb_good.txt" in logs["stb"]
+    assert "prediction_stb_run_tt_27.txt" in logs["stb (ngspice)"]
+    figure = next(line for line in text.splitlines() if "stb pm_local_deg" in line)
+    assert [cell.strip() for cell in figure.split("|")[1:-1]][2:] == ["pm_local", "model less bench", "5 deg"]
 
 
 def test_command_fails_without_logs(tmp_path, capsys) -> None:
@@ -218,7 +372,11 @@ def model_at_tt(sizing_inputs, corners):
 
 
 def model_against_bench(model_at_tt, corners, name: str) -> Comparison:
-    logs = good_logs(corners)
+    # Logs of the signoff run of the recorded sizing at tt_27, cut to the 18/18 dB pair, so they go stale with it.
+    logs = {("ac", "tt_27"): read_log(CASES / "prediction_ac_sized.txt", "ac", corners["tt_27"], ((4, 4),)),
+            ("noise", "tt_27"): read_log(CASES / "prediction_noise_sized.txt", "noise", corners["tt_27"], ((4, 4),)),
+            ("stb", "tt_27"): read_log(CASES / "prediction_stb_sized.txt", "stb", corners["tt_27"],
+                                       run=CASES / "prediction_stb_run_tt_27.txt")}
     quantity = QUANTITY[name]
     simulated = logs[(quantity.bench, "tt_27")].blocks[(4, 4)][quantity.figure]
     item = Comparison(quantity, "tt_27", 4, 4, model_at_tt[(name, "tt_27", 4, 4)], simulated)
@@ -231,8 +389,6 @@ def test_model_gain_against_bench(model_at_tt, corners) -> None:
     assert not item.miss
 
 
-@pytest.mark.xfail(strict=True, reason="the model's bandwidth at 18/18 dB, tt_27, is 49.5 MHz against the bench's "
-                                       "67.6 MHz, 27% low")
 def test_model_bandwidth_against_bench(model_at_tt, corners) -> None:
     item = model_against_bench(model_at_tt, corners, "bandwidth")
     assert not item.miss
@@ -240,4 +396,9 @@ def test_model_bandwidth_against_bench(model_at_tt, corners) -> None:
 
 def test_model_noise_against_bench(model_at_tt, corners) -> None:
     item = model_against_bench(model_at_tt, corners, "noise")
+    assert not item.miss
+
+
+def test_model_margin_against_bench(model_at_tt, corners) -> None:
+    item = model_against_bench(model_at_tt, corners, "pm_local")
     assert not item.miss

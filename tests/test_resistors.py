@@ -84,6 +84,8 @@ def test_kit_facts(kit) -> None:
     assert kit.nominal == 25.0
     assert kit.tc1 == pytest.approx(BODY_TC1)
     assert kit.tc2 == pytest.approx(BODY_TC2)
+    assert (kit.head_tc1, kit.head_tc2, kit.head_nominal) == (pytest.approx(HEAD_TC1), pytest.approx(HEAD_TC2), 25.0)
+    assert kit.head_factor(125.0) == pytest.approx(1 + HEAD_TC1 * 100 + HEAD_TC2 * 100**2)
     assert kit.body_nodes == ("t1", "t2")
     assert set(kit.fixed) == set(resistors.NAMES) - {resistors.GENERIC}
     assert {inner for inner, _, _ in kit.fixed.values()} == {"x0"}
@@ -142,6 +144,14 @@ def copied_kit(tmp_path: Path, change) -> Path:
     (lambda text: text.replace("sky130_fd_pr__res_xhigh_po_1p41", "sky130_fd_pr__res_xhigh_po_1p40"),
      "define no sky130_fd_pr__res_xhigh_po_1p41"),
     (lambda text: text.replace(".model resbody r tc1", ".model resbody r tcx"), "no model resbody with tc1"),
+    (lambda text: text.replace(".model reshead r tc1 = -4.3e-4", ".model reshead r"),
+     "no model reshead with tc1, tc2 and tnom for the heads"),
+    (lambda text: text.replace(".model reshead r tc1 = -4.3e-4", ".model reshead r tc1 = -4.3e-4x"),
+     "tc1 of the heads is '-4.3e-4x', not a number"),
+    (lambda text: text.replace("tc2 = -1.3e-5 tnom = 25", "tc2 = -1.3e-5 tnom = 25C"),
+     "tnom of the heads is '25C', not a number"),
+    (lambda text: text.replace("rend2 t2 r1 reshead", "rend2 t2 r1 resbody"),
+     "heads use the models resbody, reshead, not one"),
     (lambda text: text.replace(".param  leff = {l-0.0592}", ".param  leff = {l*0.99}"), "not l less a constant"),
     (lambda text: text.replace("l = {l+2.08} m = 0.5", "l = {l*1.1} m = 0.5"), "length l plus a constant"),
     (lambda text: text.replace("l=l w=0.69 mult=mult", "l=l w=0.7 mult=mult"), "draws 0.7 um, not 0.69 um"),
@@ -154,6 +164,15 @@ def test_kit_that_differs_fails(tmp_path, change, message) -> None:
 
 def test_unchanged_copy_of_the_kit_reads(tmp_path) -> None:
     assert resistors.read_kit(copied_kit(tmp_path, lambda text: text)).length_offset == pytest.approx(OFFSET)
+
+
+def test_kit_read_from_lines() -> None:
+    lines = kitfacts.corner_models(kit_folder("sky130"), Corner("tt", "tt", 1.5, 27.0, "high", "high"))
+    kit = resistors.read_kit(lines)
+    assert kit.tc1 == pytest.approx(-1.47e-3 - 5e-7 * 2300.0)
+    assert kit.head_tc1 == pytest.approx(HEAD_TC1)
+    with pytest.raises(ResistorError, match="names a relative path"):
+        resistors.read_kit(['.include "models_resistors.spice"'])
 
 
 def test_missing_header_fails(tmp_path) -> None:

@@ -2,6 +2,7 @@ import math
 import re
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -189,3 +190,20 @@ def test_predicted_rows_refuse_missing_figure(sizing_inputs) -> None:
     limits = sizing_inputs[0].limits
     with pytest.raises(SizingError, match="no figure for row noise"):
         report.predicted_rows(prediction(limits, missing="noise"), limits)
+
+
+def test_resistors_follow_the_corner_temperature(sizing_inputs) -> None:
+    specification, table_set, facts = sizing_inputs
+    limits = specification.limits
+    stage = search.settle(typical_choice(specification.design), table_set, facts, limits.corners)
+    operating = [model.operating(stage, table_set, facts, limits.corner(name)) for name in ("ss_m40", "tt_27", "ff_125")]
+    source = stage.resistors.resistors[0]
+    values = [op.resistance["RSP"] for op in operating]
+
+    for op, value in zip(operating, values):
+        assert value == pytest.approx(source.units * facts.resistance(op.corner, source.width, source.length))
+    assert values[0] > 1.1 * values[1] > 1.1 * 1.1 * values[2]
+    lines = report.resistance_table(SimpleNamespace(operating=operating)).splitlines()
+    assert lines[0].startswith("| Corner | T (C) | RS (Ohm) | RL at 18 dB (Ohm) |")
+    assert lines[2].startswith(f"| ss_m40 | -40 | {values[0]:.0f} | {model.load_ohms(operating[0], 18):.0f} |")
+    assert lines[4].startswith(f"| ff_125 | 125 | {values[2]:.0f} |")

@@ -6,38 +6,37 @@ import pytest
 from mosaic_gain import tablecheck, tables
 from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.tablecheck import MEASURES, TOLERANCES, Comparison
-from mosaic_gain.tables import QUANTITIES, DevicePoint, DeviceTable, TableSet
+from mosaic_gain.tables import QUANTITIES, TERMINALS, DevicePoint, DeviceTable, TableSet
 
 MODEL = "nfet_01v8_lvt"
 CORNER = "tt_27"
 
-GOOD_LOG = """
-Circuit: * table check nfet_01v8_lvt tt_27
-
-Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-
-No. of Data Rows : 1
-id = -1.000000e-05
-gm = -1.530000e-04
-cgg = 2.000000e-14
-gds = -1.000000e-06
-cgd = 3.000000e-15
-cgs = 1.400000e-14
-cdb = 5.000000e-15
-csb = -6.000000e-16
-onoise_spectrum = 1.100000e-12
-Note: Simulation executed from .control section
-"""
-
 
 def device_point() -> DevicePoint:
-    return DevicePoint(MODEL, CORNER, 27.0, 1.0, 10.0, 0.6, 0.62, 10e-6, 1.53e-4, 1e-6, 3e-5, 2e-14, 1.4e-14,
-                       3e-15, 5e-15, 6e-16, 0.4, 0.1, 1.1e-12, 4.0)
+    return DevicePoint(MODEL, CORNER, 27.0, 1.0, 10.0, 0.6, 0.62, 10e-6, 1.53e-4, 1e-6, 3e-5,
+                       2e-14, 3e-15, 1.4e-14, -6e-15, 1e-15, -1e-14, 1.2e-14, 1e-16, 1.6e-14, 4e-15, 5e-15,
+                       0.4, 0.1, 1.1e-12, 4.0)
 
 
 def measured() -> dict[str, float]:
-    return {"id": 10e-6, "gm": 1.5e-4, "gds": 1e-6, "cgg": 2e-14, "cgs": 1.4e-14, "cgd": 3e-15, "cdb": 5e-15,
-            "csb": 6e-16, "noise": 1e-12}
+    matrix = device_point().matrix()
+    figures = {"id": 10e-6, "gm": 1.5e-4, "gds": 1e-6, "noise": 1e-12}
+    figures |= {f"c_{row}{column}": float(matrix[first, second]) for first, row in enumerate(TERMINALS)
+                for second, column in enumerate(TERMINALS)}
+    return figures
+
+
+def log_of(figures: dict[str, float]) -> str:
+    lines = ["", "Circuit: * table check nfet_01v8_lvt tt_27", "",
+             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "", "No. of Data Rows : 1"]
+    signed = {"id": -figures["id"], "gm": -figures["gm"], "gds": -figures["gds"],
+              "onoise_spectrum": figures["noise"]}
+    lines += [f"{name} = {value:.6e}" for name, value in signed.items()]
+    lines += [f"{name} = {value:.6e}" for name, value in figures.items() if name.startswith("c_")]
+    return "\n".join(lines + ["Note: Simulation executed from .control section", ""])
+
+
+GOOD_LOG = log_of(measured())
 
 
 # COMPARISON
@@ -57,8 +56,19 @@ def test_tolerance_edges(quantity, sign) -> None:
 
 def test_error_is_relative_to_direct() -> None:
     assert Comparison(MODEL, CORNER, "gm", 3.0, 2.0, 0.02).error == pytest.approx(0.5)
-    assert Comparison(MODEL, CORNER, "cgd", -1.5e-15, -1e-15, 0.05).error == pytest.approx(0.5)
+    assert Comparison(MODEL, CORNER, "c_gd", -1.5e-15, -1e-15, 0.05).error == pytest.approx(-0.5)
     assert Comparison(MODEL, CORNER, "gm", 1.0, 0.0, 0.02).miss
+
+
+def test_small_entry_is_judged_against_its_floor() -> None:
+    # 0.1 fF off on an entry of 0.1 fF, in a row whose diagonal is 100 fF
+    floor = tablecheck.DIAGONAL_SHARE * 100e-15
+    inside = Comparison(MODEL, CORNER, "c_sd", 0.19e-15, 0.1e-15, 0.05, floor)
+    past = Comparison(MODEL, CORNER, "c_sd", 0.21e-15 + 0.1e-15, 0.1e-15, 0.05, floor)
+
+    assert inside.error == pytest.approx(0.045) and not inside.miss
+    assert past.miss
+    assert Comparison(MODEL, CORNER, "c_dd", 2e-15, 1e-15, 0.05, 0.5e-15).error == pytest.approx(1.0)
 
 
 def test_compare_figures() -> None:
@@ -68,10 +78,21 @@ def test_compare_figures() -> None:
     assert result["id"].table == 10e-6 and result["noise"].table == 1.1e-12
     assert result["gm"].error == pytest.approx(0.02)
     assert result["noise"].error == pytest.approx(0.1) and result["noise"].miss
-    assert not result["cgg"].miss
+    assert not any(result[name].miss for name in tablecheck.ENTRIES)
+    assert result["c_dg"].table == pytest.approx(6e-15) and result["c_ds"].table == pytest.approx(1e-14)
+    assert result["c_dd"].table == pytest.approx(5e-15)
 
 
-@pytest.mark.parametrize("name", ["gm", "noise", "csb"])
+@pytest.mark.parametrize("name, factor", [("c_dg", -1.0), ("c_dd", 2.0), ("c_gs", 0.5), ("c_bb", -1.0)])
+def test_compare_catches_sign_and_factor_of_two(name, factor) -> None:
+    figures = measured()
+    figures[name] *= factor
+    result = {item.quantity: item for item in tablecheck.compare(device_point(), figures)}
+
+    assert result[name].miss
+
+
+@pytest.mark.parametrize("name", ["gm", "noise", "c_sb"])
 def test_compare_missing_figure(name) -> None:
     figures = measured()
     del figures[name]
@@ -89,25 +110,33 @@ def test_report_rows() -> None:
     assert lines[3] == f"| {MODEL} | {CORNER} | cgg (fF) | 20 | 20.5 | -2.44 | 5 | within |"
 
 
+def test_report_noise_row() -> None:
+    lines = tablecheck.report([Comparison(MODEL, CORNER, "noise", 2.331e-12, 2.318e-12, 0.05)]).splitlines()
+
+    assert lines[2] == f"| {MODEL} | {CORNER} | noise (pA/rtHz) | 2.331 | 2.318 | +0.56 | 5 | within |"
+
+
 # DIRECT LOG
 
 def test_read_direct_good() -> None:
     values = tablecheck.read_direct(GOOD_LOG, "check.log")
 
     assert values["id"] == pytest.approx(1e-5)
-    assert values["gm"] == pytest.approx(1.53e-4)
+    assert values["gm"] == pytest.approx(1.5e-4)
     assert values["gds"] == pytest.approx(1e-6)
-    assert values["csb"] == pytest.approx(-6e-16)
-    assert values["noise"] == pytest.approx(1.1e-12)
+    assert values["c_dg"] == pytest.approx(6e-15)
+    assert values["c_gs"] == pytest.approx(-1.4e-14)
+    assert values["noise"] == pytest.approx(1e-12)
     assert set(values) == set(MEASURES)
 
 
 @pytest.mark.parametrize("line, replacement, message", [
     ("gds = -1.000000e-06\n", "", "gds"),
-    ("onoise_spectrum = 1.100000e-12\n", "", "onoise_spectrum"),
-    ("cgs = 1.400000e-14", "cgs = 1.4e-1x", "not a number"),
-    ("gm = -1.530000e-04", "gm = nan", "not finite"),
-    ("cgg = 2.000000e-14", "cgg = -2.000000e-14", "not positive"),
+    ("onoise_spectrum = 1.000000e-12\n", "", "onoise_spectrum"),
+    ("c_sb = ", "c_sx = ", "c_sb"),
+    ("c_gs = -1.400000e-14", "c_gs = 1.4e-1x", "not a number"),
+    ("gm = -1.500000e-04", "gm = nan", "not finite"),
+    ("c_gg = 2.000000e-14", "c_gg = -2.000000e-14", "not positive"),
 ])
 def test_read_direct_refused(line, replacement, message) -> None:
     log = GOOD_LOG.replace(line, replacement)
@@ -115,6 +144,30 @@ def test_read_direct_refused(line, replacement, message) -> None:
     with pytest.raises(SimulationError, match=message) as caught:
         tablecheck.read_direct(log, "check.log")
     assert "check.log" in str(caught.value)
+
+
+# DIRECT DECK
+
+def test_direct_deck_biases_and_measures(tmp_path) -> None:
+    library = tmp_path / "kit.lib.spice"
+    library.write_text(".lib tt\n.param corner_name=1\n.endl tt\n")
+    point = DevicePoint("pfet_01v8_lvt", CORNER, 27.0, 1.0, 12.0, 0.61, 0.62, 10e-6, 1.5e-4, 1e-6, 3e-5,
+                        *([1e-15] * 11), 0.4, 0.1, 1e-12, 4.0)
+    lines = tablecheck.direct_deck(point, 2, library, "tt").splitlines()
+
+    assert lines[0] == "* table check pfet_01v8_lvt tt_27"
+    assert ".option temp=27" in lines
+    assert any(line.startswith("xdevice d g s b sky130_fd_pr__pfet_01v8_lvt l=1 w=12 nf=2") for line in lines)
+    assert "vgate g 0 dc -0.61 ac 0" in lines and "vdrain d 0 dc -0.62 ac 0" in lines
+    for column, source in tablecheck.SOURCES.items():
+        driven = lines.index(f"alter {source} ac = 1")
+        assert lines[driven + 1].startswith("ac lin 1 1e+06")
+        assert f"alter {source} ac = 0" in lines[driven:]
+        for row, probe in tablecheck.SOURCES.items():
+            assert f"let c_{row}{column} = -imag(i({probe})) / 6283185.31" in lines[driven:driven + 8]
+    assert "let gm = real(i(vdrain))" in lines and "let gds = real(i(vdrain))" in lines
+    assert lines[-2:] == [".endc", ".end"]
+    assert any(line.startswith("noise v(sense) vgate lin 1 4meg 4meg") for line in lines)
 
 
 # SIZING

@@ -47,8 +47,10 @@ def smooth_data(lengths: tuple[float, ...] = LENGTHS, strength: float = 1.0) -> 
     gm = factor * soft / (1 + np.exp(-x)) / (SLOPE * THERMAL)
     return with_noise({
         "id": factor * soft ** 2, "gm": gm, "gds": strength * SCALE / length * soft ** 2 * LAMBDA, "gmb": 0.2 * gm,
-        "cgg": 1.2e-15 * length, "cgs": 0.8e-15 * length, "cgd": 0.3e-15 + 0 * vgs, "cdb": 0.5e-15 + 0 * vgs,
-        "csb": vgs - 0.5,  # crosses zero, so it is blended linearly
+        "cgg": 1.2e-15 * length, "cgs": 0.8e-15 * length, "cgd": 0.3e-15 + 0 * vgs, "cdg": 0.5e-15 * length,
+        "cdd": 0.35e-15 + 0 * vgs, "cds": 0.1e-15 * length, "csg": 0.6e-15 * length, "csd": 0.02e-15 + 0 * vgs,
+        "css": vgs - 0.5,  # crosses zero, so it is blended linearly
+        "cjd": 0.5e-15 + 0 * vgs, "cjs": 0.7e-15 + 0 * vgs,
         "vth": THRESHOLD + 0 * vgs, "vdsat": 2 * SLOPE * THERMAL * soft + 0.05,
     })
 
@@ -93,7 +95,7 @@ def test_grid_point_is_exact(smooth) -> None:
     per_width = {name: smooth.data[name][layer, column, row] for name in QUANTITIES}
 
     assert point.width == pytest.approx(10e-6 / per_width["id"], rel=1e-12)
-    for name in ("gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "csb"):
+    for name in ("gm", "gds", "gmb", *tables.MATRIX, *tables.JUNCTIONS):
         assert getattr(point, name) == pytest.approx(per_width[name] * point.width, rel=1e-12), name
     assert point.vth == pytest.approx(per_width["vth"], rel=1e-12)
     assert point.vdsat == pytest.approx(per_width["vdsat"], rel=1e-12)
@@ -113,7 +115,7 @@ def test_exponential_between_grid_points(exponential) -> None:
 def test_sign_change_is_blended_linearly(smooth) -> None:
     point = smooth.point(1.0, 0.6, 1e-6, vgs=0.455)
 
-    assert point.csb / point.width == pytest.approx(-0.045, rel=1e-9)
+    assert point.css / point.width == pytest.approx(-0.045, rel=1e-9)
 
 
 def test_width_follows_current(smooth) -> None:
@@ -238,8 +240,9 @@ def test_unknown_model_or_corner(smooth) -> None:
 
 def device_point(**changes) -> DevicePoint:
     values = dict(model=MODEL, corner=CORNER, temp=27.0, length=1.0, width=10.0, vgs=0.7, vds=0.6, current=10e-6,
-                  gm=1e-4, gds=2e-6, gmb=2e-5, cgg=10e-15, cgs=7e-15, cgd=2e-15, cdb=3e-15, csb=3e-15, vth=0.4,
-                  vdsat=0.15, noise=1.2e-12, noise_mhz=NOISE_MHZ)
+                  gm=1e-4, gds=2e-6, gmb=2e-5, cgg=10e-15, cgd=2e-15, cgs=7e-15, cdg=-4e-15, cdd=0.5e-15,
+                  cds=-5e-15, csg=6e-15, csd=0.1e-15, css=9e-15, cjd=3e-15, cjs=3e-15, vth=0.4, vdsat=0.15,
+                  noise=1.2e-12, noise_mhz=NOISE_MHZ)
     return DevicePoint(**(values | changes))
 
 
@@ -322,15 +325,43 @@ def test_read_noise_refused(name) -> None:
 
 def test_convert_signs_and_width() -> None:
     raw = {"id": -20e-6, "gm": -2e-4, "gds": -4e-6, "gmbs": -4e-5, "vth": -0.45, "vdsat": -0.12,
-           "cgg": 2e-15, "cgs": -1.2e-15, "cgd": -0.3e-15, "cgb": -0.5e-15, "cdb": -0.4e-15, "csb": -0.5e-15,
+           "cgg": 2e-15, "cgs": -1.2e-15, "cgd": -0.3e-15, "cgb": -0.5e-15,
+           "cdg": -0.9e-15, "cdd": 0.05e-15, "cds": 0.7e-15, "cdb": 0.15e-15,
+           "csg": -1.0e-15, "csd": -0.01e-15, "css": 1.3e-15, "csb": -0.29e-15,
            "capbd": 0.6e-15, "capbs": 0.7e-15, "cgso": 0.1e-15, "cgdo": 0.2e-15, "cgbo": 0.05e-15}
     table = tables.convert({name: np.array([value]) for name, value in raw.items()}, np.array([2e-12]), 0.5)
     expected = {"id": 40e-6, "gm": 4e-4, "gds": 8e-6, "gmb": 8e-5, "cgg": 4.7e-15, "cgs": 2.6e-15, "cgd": 1.0e-15,
-                "cdb": 2.0e-15, "csb": 2.4e-15, "vth": 0.45, "vdsat": 0.12, "noise": 8e-24}
+                "cdg": 2.2e-15, "cdd": 0.5e-15, "cds": -1.4e-15, "csg": 2.2e-15, "csd": 0.02e-15, "css": 2.8e-15,
+                "cjd": 1.2e-15, "cjs": 1.4e-15, "vth": 0.45, "vdsat": 0.12, "noise": 8e-24}
 
     assert set(table) == set(QUANTITIES)
     for name, value in expected.items():
         assert table[name][0] == pytest.approx(value, rel=1e-12), name
+
+
+def point_with(**capacitances: float) -> DevicePoint:
+    values = {name: 0.0 for name in (*tables.MATRIX, *tables.JUNCTIONS)} | capacitances
+    return DevicePoint(MODEL, CORNER, TEMP, 1.0, 10.0, 0.6, 0.6, 10e-6, 1e-4, 1e-6, 2e-5,
+                       *(values[name] for name in (*tables.MATRIX, *tables.JUNCTIONS)), 0.4, 0.1, 1e-12, NOISE_MHZ)
+
+
+def test_matrix_of_a_saturated_device() -> None:
+    # Drain row of a saturated device: little self capacitance, the charge following the gate and source.
+    point = point_with(cgg=10e-15, cgs=7e-15, cgd=1e-15, cdg=-4e-15, cdd=1.2e-15, cds=-5e-15, csg=6e-15,
+                       csd=0.1e-15, css=9e-15, cjd=2e-15, cjs=3e-15)
+    matrix = point.matrix()
+    order = tables.TERMINALS
+
+    assert order == ("d", "g", "s", "b")
+    assert matrix[0, 0] == pytest.approx(3.2e-15)
+    assert matrix[0, 1] == pytest.approx(4e-15)
+    assert matrix[0, 2] == pytest.approx(5e-15)
+    assert matrix[1, 2] == pytest.approx(-7e-15)
+    assert matrix[2, 2] == pytest.approx(12e-15)
+    assert np.allclose(matrix.sum(axis=0), 0, atol=1e-28) and np.allclose(matrix.sum(axis=1), 0, atol=1e-28)
+    assert point.cdb == pytest.approx(-matrix[0, 3])
+    assert point.csb == pytest.approx(-matrix[2, 3])
+    assert point.matrix(junctions=False)[0, 0] == pytest.approx(1.2e-15)
 
 
 # LOADING

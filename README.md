@@ -48,7 +48,7 @@ The stage as written has these parts besides the matched groups:
 | CS array | per code, a MIM plate from each S to a pfet switch, with two small pfet keepers to SCM | degeneration zero by code |
 | decoder | pga2_decoder, 40 transistors | G2 G1 G0 into SEL2 to SEL14 and SELB2 to SELB18 |
 
-`mosaic-gain tables` also measures the kit facts that the sizing needs (build/kitfacts.json): res_xhigh_po sheet and head resistance and body capacitance per width, cap_mim_m3_1 area and perimeter capacitance, each at every corner, and the threshold mismatch of both devices from 1000 instances of two sizes in the kit's tt_mm models. Every mirror is drawn in whole fingers of the tables' finger width (2.5 um nfet, 6 um pfet) and set by its finger count, because the kit's models are binned by finger width.
+`mosaic-gain tables` also measures the kit facts that the sizing needs (build/kitfacts.json): res_xhigh_po sheet and head resistance and body capacitance per width, cap_mim_m3_1 area and perimeter capacitance, each at every corner, and the threshold mismatch of both devices from 1000 instances of two sizes in the kit's tt_mm models. The resistors of the kit-facts decks go through the same edit as the benches' netlists, so the sheet resistance is the body's at the corner's temperature, and the facts record the body and head coefficients and the body factor applied. Every mirror is drawn in whole fingers of the tables' finger width (2.5 um nfet, 6 um pfet) and set by its finger count, because the kit's models are binned by finger width.
 
 `mosaic-gain check-op` (`make check-op`) simulates the written netlist's operating point at the 7 corners (18 dB code) and holds it against the model. The supply current must agree within 10% and the M1 margins within 60 mV, and no margin may change sign. The other margins are printed and counted when they miss by more than 60 mV. The model copies each mirror's VGS at its own VDS and lets the CMFB move the outputs off VCM, because the first model, which held every mirror to its ratio and the outputs at VCM, missed 37 of the 224 margins.
 
