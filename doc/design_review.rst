@@ -311,11 +311,11 @@ was not simulated for the review. The findings and what each changed:
        gm-boost term there grows to about 1.8 times RS/10 on the kit's model
        while it passes in ngspice.
      - serious
-     - Fixed in the benches (RR1 below). The tables, the kit facts, the
-       sizing and its model still take the resistors at their room value.
+     - Fixed in the benches (RR1 below), and in the kit facts, the sizing
+       and its model ("The model's capacitance, loops and resistors").
      - The one-unit tests of tests/test_resistors.py, and every bench at
        the seven corners in the signoff run named under RR1. The sizing's
-       part stays open under pga2_study:crossings on the pending list.
+       part has its own row below.
    * - CR2
      - A static decoder of minimum pfet_01v8_lvt leaks 4.5 to 6.7 uA at
        ff_125, which the 150 uA supply row cannot afford.
@@ -533,3 +533,93 @@ held to two cores, whose figures "PGA2 testbenches" gives.
        the stb bench has no shunt.
      - Every bench at the seven corners and the 40 samples in RUN1 with no
        voided run.
+
+The model's capacitance, loops and resistors
+--------------------------------------------
+
+RR3 of the third turn and the faults below were found in the sizing model
+while its bandwidth was 22 to 45% low against the ac bench. No reviewer
+outside the work saw MS1 to MS4. RUN2 is `make size`, `make signoff` and
+`mosaic-gain compare` run in /work/main on the tree of commit b1358ad
+(eight cores), whose figures "PGA2 model against the benches" gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - RR3
+     - In a DC sweep ngspice reports BSIM4's intrinsic charge derivatives
+       alone, so the tables lacked the overlap capacitance (cgd below
+       0.6 fF against about 27 fF by AC on a 100 x 0.5 um nfet_01v8_lvt).
+     - serious
+     - The tables add the overlap terms at their bias to the intrinsic
+       matrix over gate, drain and source, as BSIM4's AC stamp does, and
+       keep the junctions apart.
+     - `mosaic-gain check-tables`: all 16 entries of the matrix of both
+       devices at the seven corners against AC with one terminal driven,
+       280 comparisons and none outside 5%;
+       test_compare_catches_sign_and_factor_of_two,
+       test_convert_signs_and_width, test_matrix_of_a_saturated_device.
+   * - MS1
+     - The model stamped cdb and csb as two-terminal capacitors from drain
+       and source to bulk. In saturation those terms are transcapacitances
+       (M1P: 41.8 fF stamped from DP to SP where BSIM4 has cdd 0.22 fF,
+       cdg -128.5 fF and cds +170.1 fF), so the output pole was predicted
+       low and the sizing over-compensated with CS.
+     - serious
+     - Every device is stamped with its whole charge matrix as capacitive
+       transadmittances against its bulk, and its junctions as plain
+       capacitors.
+     - RUN2: bandwidth within 1.3% at all 75 pairs (22 to 45% low before),
+       gain within 0.024 dB and noise within 0.4%.
+   * - MS2
+     - The local and CMFB margins were the return ratios of one
+       transconductor with the DUT's inputs at AC ground. The stb bench
+       breaks the gates of M2 and M3 and of MC1 and ties the inputs to the
+       stage's own VCM. On the sizing of 02660cf at tt_27, 18/18 dB, the
+       model gave the CMFB loop a DC gain of 14.4 against 8.76 on the bench,
+       because the return ratio of MC1 counts its own degeneration by MC2
+       (a factor of 1 + gm1/gm2), and a common-mode local margin of 10.6 deg
+       against 83.6 deg (one-off probe, not kept).
+     - serious
+     - The model's loop gains come from Tian's method at the bench's probe
+       points with the inputs on VCM, from one factorisation per pair.
+     - test_loop_gain_against_hand, test_loop_gain_of_two_probes_weighs_both,
+       and RUN2: pm_local within 5 deg of the stb bench at 11 of 15 points
+       (worst +6.9 deg at ff_125, 10 dB; a listed miss).
+   * - MS3
+     - The model put its estimates of the M1 well (0.12 fF/um2) and of the
+       output wiring (10 fF) into the circuit that it compares with the
+       schematic benches, which hold neither. The common-mode local margin
+       then read 9 to 14 deg under the stb bench.
+     - moderate
+     - `mosaic-gain compare` runs the model without the two estimates. The
+       sizing keeps them.
+     - RUN2 as above.
+   * - MS4
+     - With a fixed common mode the load copy's VCM was a node of its own
+       with no conductance to anything.
+     - minor
+     - Every fixed node is shared by the DUT and its load copy.
+     - tests/test_linear.py, which runs the model's linear circuit as an
+       ngspice deck and holds it to the numpy solution within 0.5% and 1 deg
+       from 100 kHz to 3 GHz.
+   * - CR1, the sizing's part
+     - The kit facts, the sizing and its refusals took the resistors at
+       their room value.
+     - serious
+     - The kit facts run their resistor decks through the benches' edit and
+       record the body's and heads' coefficients from the kit's model file.
+       With them no point of the old sizing grid passes the gm-boost refusal
+       at ff_125 (96 Ohm against RS/10 = 62 Ohm for the point of 02660cf),
+       so mirror_gm_id moved from 16 to 20, and the point now chosen misses
+       bandwidth and supply_current on the schematic (pending rows). The
+       next step re-sizes.
+     - test_build_resistor_follows_temperature at tt_125 and tt_m40 within
+       0.5% of the kit's formula, test_resistors_follow_the_corner_temperature,
+       test_deck_runs_the_bodies_at_the_corner_temperature.

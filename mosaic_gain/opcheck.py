@@ -115,10 +115,11 @@ def deck(stage, design, operating: Operating, corner, models: list[str]) -> str:
                                     resistors.read_kit(models), corner.temp, source=f"stage at {corner.name}").text
     except resistors.ResistorError as error:
         raise OpCheckError(f"{corner.name}: {error}") from None
-    # Start from gmin stepping. Without it ngspice's direct Newton iteration ends, with no warning, on points
-    # that put the outputs volts outside the rails at ss_125, ff_m40 and ff_125.
+    # Source stepping alone, as in every bench. Direct Newton iteration ends, with no warning, on points that put the
+    # outputs volts outside the rails at ss_125, ff_m40 and ff_125, and with the resistors edited so does gmin
+    # stepping (review finding BR7).
     lines = [f"* PGA2 operating point at {corner.name}, 18 dB code", *models, f".option temp={corner.temp:g}",
-             ".option noopiter",
+             ".option noopiter gminsteps=0",
              "", cells.rstrip("\n"), "", stage_text.rstrip("\n"),
              "", "* BENCH", f"{INSTANCE} {ports} {netlist.STAGE_CELL}",
              f"vdd VDD 0 dc {corner.vdd:g}", "vss VSS 0 dc 0",

@@ -99,7 +99,7 @@ The benches are in benches/pga2/ (ac, noise, op, hd3_max_gain, hd3, offset and p
 ngspice drops the body temperature coefficient of res_xhigh_po and gives its body no noise, so no deck runs on the netlist as signoff hands it over. Each bench is a command, `python3 -m mosaic_gain.bench DECK` (the stb bench edits the same way). In the corner's run folder it writes a copy of the netlist, resistors.spice, in which every res_xhigh_po body has the length that gives the kit's coefficient at the corner's temperature and sheet resistance (the heads keep their own), and the capacitance to substrate that the kit draws over that length is put back with a plain capacitor at each end. The noise bench adds `--noise`, which puts a 4kT/R current across the inner nodes of each body. The edit knows all six subcircuit names of the layer and fails on a resistor it cannot edit, and the command fails when an analysis runs at another temperature. It then runs the deck on the copy in run/ and prints ngspice's log, which signoff judges as it would a deck's. For the hd3 benches `--hd3-codes` and `--loads` make the command also read the last waveform of each pair, print hd3_dbc and the fundamental reached, and fail the run when that fundamental is not 300 mVpp within 1%. The benches are described in doc/benches.md with the figures of the last recorded run. After signoff, CI runs two commands of ours on the logs that it leaves:
 
 - `mosaic-gain check-codes` (`make check-codes`) fails when the output common mode moves more than 50 mV from 100 ns after a code step, at any corner, and lists the glitches at the steps.
-- `mosaic-gain compare` (`make prediction`) holds the model's gain at 4 MHz, bandwidth and noise against the ac and noise benches at tt_27, ss_m40 and ff_125, and the model's 3 sigma offset against the 40 offset samples within 30%. A figure outside its tolerance is listed and does not fail; a missing or garbled log does. `make prediction-doc` writes doc/prediction.md.
+- `mosaic-gain compare` (`make prediction`) holds the model's gain at 4 MHz, bandwidth and noise against the ac and noise benches at tt_27, ss_m40 and ff_125, its local-loop phase margin against the stb bench at one pair per code (5 deg), and the model's 3 sigma offset against the 40 offset samples within 30%. The model runs there without its estimates of the M1 well and the output wiring, which the schematic does not hold. A figure outside its tolerance is listed and does not fail; a missing or garbled log does. `make prediction-doc` writes doc/prediction.md.
 
 The pictures are written by `make pictures` (KLayout in batch, scripts/picture.py).
 
@@ -138,7 +138,7 @@ The RS fault moves every gain by 3.7 to 3.9 dB, but gain_error already misses on
 
 ## Status
 
-The run ends in SIGNOFF OPEN: drc, lvs, pex, lef, lock and rebuilt pass, and spec and faults are open. Every binding row has its bench. On the schematic bandwidth, pm_local, pm_cm and supply_current meet their rows, and gain_error, band_flatness, peaking, noise, hd3_18db, hd3 and offset miss them. The hd3 bench fails its run at every corner, because the 2, 6 and 10 dB codes clip below 300 mVpp. The stretch row psrr is met on the schematic. Every row is open because the stage is not drawn. signoff/pending lists each open item with its reason, and `make signoff` prints it before the run.
+The run ends in SIGNOFF OPEN: drc, lvs, pex, lef, lock and rebuilt pass, and spec and faults are open. Every binding row has its bench. On the schematic pm_local and pm_cm meet their rows, and gain_error, bandwidth, band_flatness, peaking, noise, hd3_18db, hd3, supply_current and offset miss them (bandwidth and supply_current since the sizing applies the resistors' temperature coefficient, see signoff/pending). The hd3 bench fails its run at every corner, because the 2, 6 and 10 dB codes clip below 300 mVpp. The stretch row psrr is met on the schematic. Every row is open because the stage is not drawn. signoff/pending lists each open item with its reason, and `make signoff` prints it before the run.
 
 ## Predicted misses
 
@@ -153,5 +153,4 @@ These test cases fail and are kept as expected failures. They do not fail CI.
 | tests/test_spec.py::test_single_pole_hand_value_as_planned | the rule gives 50.653 MHz, not the 50.6 MHz within 0.05 MHz printed in "PGA2 and its sizing tool" (section Bandwidth and stability); the rounded 51 MHz is the same |
 | tests/test_real_tables.py::test_weak_inversion_noise_near_shot_noise[pfet_01v8_lvt] | the kit's pfet_01v8_lvt gives about half of 2qI in weak inversion, where shot noise is expected |
 | tests/test_model.py::test_gain_against_load_over_degeneration | the model's gain is several percent under RL/(RS + Zs), because the model also loads RL with the output resistance of M3 and ML and copies M2 into M3 by their gm; a second case with both agrees within 2% |
-| tests/test_prediction.py::test_model_bandwidth_against_bench | the model's bandwidth at tt_27, 18/18 dB is 49.5 MHz, 27% below the ac bench's 67.6 MHz, against a 10% tolerance |
-| tests/test_offset.py::test_model_offset_against_bench | the model's 3 sigma offset at tt_27 is 5.38 mV, 32% below the 7.92 mV of the offset bench's 40 samples, against a 30% tolerance |
+| tests/test_offset.py::test_model_offset_against_bench | the model's 3 sigma offset at tt_27 is 5.59 mV, 30.2% below the 8.00 mV of the offset bench's 40 samples, against a 30% tolerance |

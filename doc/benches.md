@@ -125,7 +125,7 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 
 ## The model against the benches
 
-`mosaic-gain compare` (`make prediction`, a CI stage after signoff) holds the sizing model's gain at 4 MHz, bandwidth and noise against the ac and noise logs at tt_27, ss_m40 and ff_125, at every pair. The tolerances are 0.2 dB, 10% and 10%, and a case outside them is listed without failing CI. With the body noise in the bench the model's noise agrees within 3.5% at every corner, where it was 17 to 20% high before. Its bandwidth is 22 to 45% low at every pair, and its gain is up to 0.67 dB high at all 25 pairs at ff_125, because the benches now give the resistors their temperature coefficient and the model does not yet. So 100 of 165 comparisons miss. The table is "PGA2 model against the benches", generated from the same run.
+`mosaic-gain compare` (`make prediction`, a CI stage after signoff) holds the sizing model's gain at 4 MHz, bandwidth and noise against the ac and noise logs at tt_27, ss_m40 and ff_125, at every pair, and its local-loop phase margin against the stb log at the five pairs where the DUT and the load stage share a code. The tolerances are 0.2 dB, 10%, 10% and 5 deg, and a case outside them is listed without failing CI. The model now stamps each device's whole capacitance matrix, applies the resistors' temperature coefficient and measures its loops at the stb bench's probes (findings RR3 and MS1 to MS3 of the design review). On the signoff run of commit b1358ad's tree its gain agrees within 0.024 dB, its bandwidth within 1.3% and its noise within 0.4% at every pair, where 100 of 165 comparisons missed before, and its local-loop margin is 0.1 to 6.9 deg above the bench's, outside 5 deg at 4 of 15 points. The table is "PGA2 model against the benches", generated from that run. The figures in the tables above are those of RUN1 and of the sizing before this change. The sizing chosen since misses bandwidth (38.9 MHz at ff_125) and supply_current (159.6 uA) on the schematic, and signoff/pending gives every row's figure from the same run.
 
 ## Tests of the benches
 
@@ -134,7 +134,7 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 | tests/test_benches.py | Each deck run by ngspice on a stand-in pga2 of ideal elements with a known second-order response, noise resistors, a code-dependent supply current and known common-mode steps and glitches. Every printed figure agrees with its closed-form value (bandwidth within 0.5%, gains within 0.002 dB), and a stand-in without the pin or the cell fails the run. |
 | tests/test_stb.py | The break editor, the phase-margin reader just above and below 45 deg, the worst of several crossings in both orders, refused loop data, and Tian's formula in ngspice on a two-half loop of ideal transconductors against its hand loop gain (within 2% and 1 deg). |
 | tests/test_codesteps.py | The op log reader and the 50 mV limit just inside and just past it, with garbled, missing and wrong-corner logs. |
-| tests/test_prediction.py | The bench log reader, the tolerances on both sides, and the model against a committed tt_27 log (bandwidth and noise are listed misses). |
+| tests/test_prediction.py | The bench log readers (the stb log with its corner taken from ngspice's log beside it), the tolerances on both sides, the printed cells, and the model's gain, bandwidth, noise and local-loop margin at 18/18 dB against tt_27 logs of the signoff run of the recorded sizing. |
 | tests/test_gain_hand.py | The model's gain at 10 dB and tt_27 against RL/(RS + 1/(gm1 gm2 rD)) from the model's own device figures, within 2%. |
 | tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in three runs from gains 0.7 dB off, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the HD3 reader. vos_mv, psrr_db and supply_gain_db agree with their closed forms. |
 | tests/test_resistors.py | One 1.41 x 10 um unit through the edit against the kit's formula within 0.5% at -40, 27 and 125 C (11.566 kOhm at 125 C), which fails if ngspice or the kit ever apply the body's coefficient as well; the same unit unedited at its room value, which shows the fault; .noise of the unit, fixed-width and generic, equal to sqrt(4kTR) within 1% at -40 and 125 C with R from the same run; a 5.73 x 0.55 um unit keeping the kit's capacitance within 0.5% at -40 and 125 C (the edit without its capacitors misses by 3.2 and 4.1%); the coefficient at high and low sheet resistance; two units with mismatch whose draws the edit leaves equal; unknown, garbled and parallel resistor lines and a changed kit, which fail. |
