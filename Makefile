@@ -79,7 +79,9 @@ signoff:
 	signoff run signoff/pga2.toml
 
 # TESTS
-test: setup tables
+# The model, offset and views tests read the sizing of build/sizing, so the target sizes the stage first
+# (again only when an input of the sizing changed).
+test: setup tables size
 	$(PYTHON) -m pytest -q
 
 # PICTURES

@@ -7,7 +7,7 @@ We design PGA2, the 2 to 18 dB programmable-gain stage of a GNSS low-IF receiver
 On a fresh machine with the kit under `PDK_ROOT` and the tools below, two commands do everything:
 
     make        # builds the gm/ID tables and kit facts, sizes the stage, builds every layout and netlist from source, runs our checks and the sign-off
-    make test   # builds the gm/ID tables and kit facts if they are missing or stale, and runs the tests
+    make test   # builds the gm/ID tables, kit facts and sizing if they are missing or stale, and runs the tests
 
 Both first install the Python packages of requirements.txt and the package itself, editable, into the `python3` on the path (set `PYTHON` to use another), which puts the `mosaic-gain` command on the path. CI runs `.ci/run`, which makes the same targets and prints the time of each. `JOBS=N` limits the parallel ngspice runs of the tables and the processes of the sizing search, which otherwise take every core.
 
