@@ -125,6 +125,18 @@ def test_garbled_logs_fail(tmp_path, corners, edit, message) -> None:
         read_op_log(path, corner)
 
 
+def test_garbled_figure_in_a_code_block_fails_naming_it(tmp_path, corners) -> None:
+    corner = corners["tt_27"]
+    lines = log_at(corner).splitlines()
+    index = lines.index("code 3") + 3  # vsd_m1n_mv, the third figure of the block
+    assert lines[index] == "vsd_m1n_mv = 4.8573149218e+02"
+    lines[index] = "vsd_m1n_mv = 4.857314921B8e+02"
+    path = write(tmp_path, corner, "\n".join(lines) + "\n")
+
+    with pytest.raises(CodeStepError, match=rf"line {index + 1}: vsd_m1n_mv = '4\.857314921B8e\+02' is not a number"):
+        read_op_log(path, corner)
+
+
 def test_log_of_another_corner_fails(corners) -> None:
     with pytest.raises(CodeStepError, match="not of corner ss_m40"):
         read_op_log(GOOD, corners["ss_m40"])

@@ -166,6 +166,20 @@ def test_tolerance_just_inside_and_past_on_both_sides(predicted, miss) -> None:
     assert comparison.miss is miss
 
 
+@pytest.mark.parametrize("predicted", [21.0, 39.0])
+def test_error_of_exactly_the_tolerance_is_no_miss(predicted) -> None:
+    """Samples -10, 0 and 10 mV have a sigma of exactly 10 mV (200 / 2 = 100 under the root), so the bench's
+    3 sigma is exactly 30.0 mV. Against 21.0 and 39.0 mV the differences -9.0 and 9.0 are exact, and -9.0 / 30.0
+    and 9.0 / 30.0 round to the doubles nearest -0.3 and 0.3, the very double of TOLERANCE = 0.30, so the
+    error lies exactly on the tolerance, which is still within it."""
+    samples = Samples("tt_27", (-10.0, 0.0, 10.0), Path("."))
+    comparison = offset.compare({"tt_27": predicted}, [samples])[0]
+
+    assert samples.three_sigma == 30.0
+    assert abs(comparison.error) == offset.TOLERANCE == 0.30
+    assert not comparison.miss
+
+
 def test_error_is_over_the_bench(tmp_path) -> None:
     comparison = offset.compare({"tt_27": 9.0}, [samples_of(2.0)])[0]
 

@@ -131,6 +131,36 @@ def test_log_of_its_own_corner(corners) -> None:
     assert log.blocks[(4, 4)]["gain_error_db"] == pytest.approx(-0.24407)
 
 
+def noise_log_at_every_load(folder: Path) -> Path:
+    """The sized noise log at tt_27 with its one block, code 4 (18 dB), repeated for every code of the load
+    stage as the bench prints them, each with its own vn_in_nv (16 + load stage code)."""
+    head, tail = (CASES / "prediction_noise_sized.txt").read_text().split("code 4, load stage code 4\n")
+    vn_in, vn_out, rest = tail.split("\n", 2)
+    assert vn_in.startswith("vn_in_nv = ") and vn_out.startswith("vn_out_nv = ")
+    blocks = "".join(f"code 4, load stage code {load}\nvn_in_nv = {16.0 + load!r}\n{vn_out}\n" for load in range(5))
+    path = folder / "noise.log"
+    path.write_text(head + blocks + rest)
+    return path
+
+
+def test_noise_log_read_with_the_default_pairs(corners, tmp_path) -> None:
+    """Without pairs, read_log takes the noise bench's own: the 18 dB code against every code of the load stage."""
+    log = read_log(noise_log_at_every_load(tmp_path), "noise", corners["tt_27"])
+
+    assert sorted(log.blocks) == [(4, load) for load in range(5)]
+    assert [log.blocks[(4, load)]["vn_in_nv"] for load in range(5)] == [16.0, 17.0, 18.0, 19.0, 20.0]
+    # The sized log holds the 18/18 dB block alone, so the defaults ask for the other four.
+    with pytest.raises(PredictionError, match="no figures for code 4, load stage code 0; code 4, load stage code 1; "
+                                              "code 4, load stage code 2; code 4, load stage code 3$"):
+        read_log(CASES / "prediction_noise_sized.txt", "noise", corners["tt_27"])
+    # The bench runs the 18 dB code only, so a block of another code is refused.
+    other = tmp_path / "other.log"
+    other.write_text((CASES / "prediction_noise_sized.txt").read_text().replace("code 4, load stage code 4",
+                                                                               "code 3, load stage code 4"))
+    with pytest.raises(PredictionError, match="code 3, load stage code 4 is not a pair of the noise bench"):
+        read_log(other, "noise", corners["tt_27"])
+
+
 # STB LOG
 def test_stb_log_read(corners) -> None:
     log = read_stb(corners)

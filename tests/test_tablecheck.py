@@ -172,7 +172,8 @@ def test_direct_deck_biases_and_measures(tmp_path) -> None:
 
 # SIZING
 
-def test_sized_point_whole_fingers() -> None:
+@pytest.mark.parametrize("model, finger", [("nfet_01v8_lvt", 2.5), ("pfet_01v8_lvt", 6.0)])
+def test_sized_point_whole_fingers(tmp_path, model, finger) -> None:
     vgs = np.array(tables.grid(0.01, 0.0, 1.5))
     vds = np.array(tables.grid(0.05, 0.05, 1.5))
     shape = (1, len(vds), len(vgs))
@@ -180,13 +181,22 @@ def test_sized_point_whole_fingers() -> None:
     soft = np.log1p(np.exp(x))
     data = {name: np.full(shape, 1e-15) for name in QUANTITIES}
     data.update(id=1e-6 * soft ** 2, gm=1e-6 * 2 * soft / (1 + np.exp(-x)) / 0.0672)
-    table = DeviceTable(MODEL, CORNER, 27.0, 2.5, 4.0, (1.0,), vgs, vds, data)
-    bias = tablecheck.CHECK_POINTS[MODEL]
+    table = DeviceTable(model, CORNER, 27.0, finger, 4.0, (1.0,), vgs, vds, data)
+    bias = tablecheck.CHECK_POINTS[model]
 
     first = table.point(bias["length"], bias["vds"], bias["current"], gm_id=bias["gm_id"])
-    point, fingers = tablecheck.sized_point(TableSet({(MODEL, CORNER): table}), MODEL, CORNER)
-    assert fingers == max(1, round(first.width / 2.5))
-    assert point.width == pytest.approx(fingers * 2.5, rel=1e-12)
+    point, fingers = tablecheck.sized_point(TableSet({(model, CORNER): table}), model, CORNER)
+    assert fingers == max(1, round(first.width / finger))
+    assert point.width == pytest.approx(fingers * finger, rel=1e-12)
     assert point.vgs == first.vgs
     assert point.gm_id == pytest.approx(first.gm_id, rel=1e-12)
     assert math.isclose(point.current / point.width, first.current / first.width, rel_tol=1e-12)
+    # The tables hold both devices by the size of their biases, and the deck gives the pfet's drain and gate
+    # their negative voltages: 0.62 V from source to drain.
+    assert point.vds == bias["vds"] == 0.62
+    sign = -1 if model.startswith("pfet") else 1
+    library = tmp_path / "kit.lib.spice"
+    library.write_text(".lib tt\n.param corner_name=1\n.endl tt\n")
+    lines = tablecheck.direct_deck(point, fingers, library, "tt").splitlines()
+    assert f"vdrain d 0 dc {sign * 0.62:.9g} ac 0" in lines
+    assert f"vgate g 0 dc {sign * point.vgs:.9g} ac 0" in lines
