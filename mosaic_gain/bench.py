@@ -3,6 +3,7 @@ from __future__ import annotations
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,6 +16,12 @@ from mosaic_gain.resistors import ResistorError
 
 COPY = "resistors.spice"  # the edited netlist, beside signoff's own
 RUN = "run"  # ngspice's folder, deck and log
+CELL = "pga2"
+DUT = "xdut"  # the decks' instance of the stage
+# A deck line that the command replaces with the on-conductance of each RS switch, read from the netlist.
+RS_SWITCH_MARKER = "*@rs_switch_gds"
+RS_GAINS = (2, 6, 10, 14, 18)  # dB, the RS branches of codes 0 to 4
+RS_SWITCH = re.compile(r"XMSR(\d+)(Q?)", re.IGNORECASE)  # the nfet of a branch, and its pfet where it is a gate
 
 
 @dataclass(frozen=True)
@@ -75,6 +82,67 @@ def deck_text(deck: Path, header: Path, netlist: Path, corner: str) -> str:
     return "\n".join([f"{title} at {corner}", f'.include "{header}"', f'.include "{netlist}"', "", body])
 
 
+# RS SWITCHES
+def cell_lines(text: str, cell: str = CELL, source: str = "netlist") -> list[str]:
+    """The lines of a subcircuit, continuation lines joined to the line they continue and comments dropped."""
+    joined = [line.strip() for line in resistors.logical_lines(text)]
+    starts = [index for index, line in enumerate(joined)
+              if line.split()[:2] and [word.lower() for word in line.split()[:2]] == [".subckt", cell.lower()]]
+    if len(starts) != 1:
+        raise SimulationError(f"{source}: {len(starts)} definitions of the subcircuit {cell}, where one is needed")
+    for index in range(starts[0] + 1, len(joined)):
+        if joined[index].lower().startswith(".ends"):
+            return joined[starts[0] + 1:index]
+    raise SimulationError(f"{source}: the subcircuit {cell} has no .ends")
+
+
+def rs_switches(text: str, cell: str = CELL, source: str = "netlist") -> dict[int, list[tuple[str, str]]]:
+    """The switch instances of each RS branch by gain, as (instance, subcircuit): XMSR<gain> first, then
+    XMSR<gain>Q where the branch is a transmission gate. Every branch of RS_GAINS must have its XMSR<gain>, and no
+    other XMSR instance may exist."""
+    found: dict[int, dict[str, tuple[str, str]]] = {}
+    for line in cell_lines(text, cell, source):
+        words = line.split()
+        if not words or not (match := RS_SWITCH.fullmatch(words[0])):
+            continue
+        if len(words) < 6 or "=" in words[5]:
+            raise SimulationError(f"{source}: '{line}' is not an RS switch with four pins and a device")
+        gain, kind = int(match[1]), match[2].upper()
+        if gain not in RS_GAINS:
+            raise SimulationError(f"{source}: {words[0]} is the switch of a {gain} dB branch, which no code has")
+        if kind in found.setdefault(gain, {}):
+            raise SimulationError(f"{source}: {words[0]} appears twice")
+        found[gain][kind] = (words[0], words[5])
+    for gain in RS_GAINS:
+        if "" not in found.get(gain, {}):
+            raise SimulationError(f"{source}: the subcircuit {cell} has no RS switch XMSR{gain}")
+    return {gain: [found[gain][kind] for kind in ("", "Q") if kind in found[gain]] for gain in RS_GAINS}
+
+
+def rs_switch_lines(text: str, cell: str = CELL, instance: str = DUT, source: str = "netlist") -> str:
+    """ngspice lines that set rs_switch_gds[k], the on-conductance of the switch of code k's RS branch at the
+    present operating point: the gds of XMSR<gain> plus that of XMSR<gain>Q where it exists. The kit's
+    transistors are subcircuits whose device is named M followed by the subcircuit's name."""
+    lines = [f"* written by the bench command from the RS switches of {cell} in {Path(source).name}",
+             f"let rs_switch_gds = vector({len(RS_GAINS)})"]
+    for index, (gain, devices) in enumerate(rs_switches(text, cell, source).items()):
+        terms = [f"@m.{instance}.{name}.m{model}[gds]".lower() for name, model in devices]
+        lines.append(f"let rs_switch_gds[{index}] = {' + '.join(terms)}")
+    return "\n".join(lines)
+
+
+def fill_rs_switches(deck: str, netlist_text: str, source: str = "netlist") -> str:
+    """The deck with its RS switch marker, where it has one, replaced by the lines that read the switches."""
+    lines = deck.split("\n")
+    places = [index for index, line in enumerate(lines) if line.strip() == RS_SWITCH_MARKER]
+    if not places:
+        return deck
+    if len(places) > 1:
+        raise SimulationError(f"the deck has {len(places)} lines '{RS_SWITCH_MARKER}', where one is read")
+    lines[places[0]] = rs_switch_lines(netlist_text, source=source)
+    return "\n".join(lines)
+
+
 def startup(environment: Mapping[str, str]) -> str | None:
     """Signoff's own start-up file where it gives one, so that a command runs as a deck would."""
     return None if environment.get("SPICE_USERINIT_DIR") else ngspice.SPICEINIT
@@ -84,7 +152,8 @@ def run(deck: Path, environment: Mapping[str, str], noise: bool = False) -> tupl
     chosen = settings(environment)
     netlist = edited_netlist(chosen, noise)
     folder = chosen.folder / RUN
-    log = ngspice.run(deck_text(deck, chosen.header, netlist, chosen.corner), folder, RUN, startup(environment))
+    text = fill_rs_switches(deck_text(deck, chosen.header, netlist, chosen.corner), netlist.read_text(), str(netlist))
+    log = ngspice.run(text, folder, RUN, startup(environment))
     check_temperature(log, chosen.temperature, str(folder / f"{RUN}.log"))
     return log, folder
 

@@ -5,7 +5,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 from typing import Mapping, Sequence
 
@@ -17,11 +17,25 @@ WINDOW = 0.01  # of TARGET, either side
 LEAST_PERIODS = 4
 HARMONICS = 5
 STEP_TOLERANCE = 1e-6  # of the time step
-WAVEFORM = re.compile(r"hd3_(\d+)_(\d+)\.txt")
+WAVEFORM = re.compile(r"(hd3|next|m2p|m2n)_(\d+)_(\d+)\.txt")
+MIRROR = {"m2p": "XM2P", "m2n": "XM2N"}  # the load stage's XMIRROR devices, whose drain currents the decks write
 
 
 class WaveformError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class LoadStage:
+    """The load stage behind a judged waveform: its output and the least drain current of its M2 over the same
+    whole periods."""
+    output_pp: float  # V, fundamental of its differential output, peak to peak
+    least_current: float  # A, the least of XM2P and XM2N
+    device: str  # the instance in XMIRROR that carries the least
+
+    @property
+    def conducts(self) -> bool:
+        return self.least_current > 0
 
 
 @dataclass(frozen=True)
@@ -30,6 +44,14 @@ class Tone:
     load: int  # code of the load stage
     amplitudes: tuple[float, ...]  # V peak of harmonics 1 to HARMONICS
     periods: int
+    start: float = 0.0  # s, the first judged sample
+    step: float = 0.0  # s, between samples
+    load_stage: LoadStage | None = None
+
+    @property
+    def stop(self) -> float:
+        """The end of the whole periods judged."""
+        return self.start + self.periods / FREQUENCY
 
     @property
     def fundamental_pp(self) -> float:
@@ -46,6 +68,16 @@ class Tone:
 
 def waveform_name(code: int, load: int) -> str:
     return f"hd3_{code}_{load}.txt"
+
+
+def load_output_name(code: int, load: int) -> str:
+    """The load stage's differential output, on the grid of the judged waveform."""
+    return f"next_{code}_{load}.txt"
+
+
+def current_name(device: str, code: int, load: int) -> str:
+    """A drain current of the load stage's M2, at the simulator's own time points."""
+    return f"{device}_{code}_{load}.txt"
 
 
 # READING
@@ -114,7 +146,46 @@ def harmonics(time: np.ndarray, value: np.ndarray, frequency: float = FREQUENCY,
 def measure(path: Path, code: int, load: int, frequency: float = FREQUENCY) -> Tone:
     time, value = read_waveform(path)
     amplitudes, periods = harmonics(time, value, frequency, source=str(path))
-    return Tone(code, load, amplitudes, periods)
+    return Tone(code, load, amplitudes, periods, float(time[0]), float(np.mean(np.diff(time))))
+
+
+# LOAD STAGE
+def least_current(time: np.ndarray, value: np.ndarray, start: float, stop: float, step: float,
+                  source: str = "current") -> float:
+    """The least current at the time points from start to stop. The points must cover that span to within one
+    step at each end, so that a cut record is refused rather than judged on its part."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{source}: the time points do not rise")
+    if time[0] > start + step or time[-1] < stop - step:
+        raise WaveformError(f"{source}: the currents run from {time[0]:.4g} to {time[-1]:.4g} s, which does not "
+                            f"cover the judged span from {start:.4g} to {stop:.4g} s")
+    slack = STEP_TOLERANCE * step
+    inside = value[(time >= start - slack) & (time <= stop + slack)]
+    if not len(inside):
+        raise WaveformError(f"{source}: no time point within the judged span")
+    return float(np.min(inside))
+
+
+def measure_load(folder: Path, tone: Tone) -> LoadStage:
+    """The load stage's output fundamental over the judged waveform's whole periods, on the same grid, and the
+    least drain current of its XM2P and XM2N over the same span."""
+    folder = Path(folder)
+    path = folder / load_output_name(tone.code, tone.load)
+    time, value = read_waveform(path)
+    if (abs(time[0] - tone.start) > STEP_TOLERANCE * tone.step
+            or abs(float(np.mean(np.diff(time))) - tone.step) > STEP_TOLERANCE * tone.step):
+        raise WaveformError(f"{path}: the load stage's output is not on the grid of the judged waveform")
+    amplitudes, periods = harmonics(time, value, source=str(path))
+    if periods != tone.periods:
+        raise WaveformError(f"{path}: {periods} whole periods, where the judged waveform has {tone.periods}")
+    least = []
+    for device, instance in MIRROR.items():
+        current_path = folder / current_name(device, tone.code, tone.load)
+        least.append((least_current(*read_waveform(current_path), tone.start, tone.stop, tone.step,
+                                    str(current_path)), instance))
+    current, device = min(least)
+    return LoadStage(2 * amplitudes[0], current, device)
 
 
 # BENCH
@@ -125,18 +196,22 @@ def report(tones: Sequence[Tone]) -> str:
                   f"hd3_dbc = {tone.hd3_dbc:.3f}",
                   f"vout_pp_mv = {tone.fundamental_pp * 1e3:.3f}",
                   f"hd2_dbc = {20 * math.log10(max(tone.amplitudes[1], 1e-300) / tone.amplitudes[0]):.3f}"]
+        if tone.load_stage is not None:
+            lines += [f"load_vout_pp_mv = {tone.load_stage.output_pp * 1e3:.3f}",
+                      f"load_m2_least_ua = {tone.load_stage.least_current * 1e6:.6g}"]
     return "\n".join(lines) + "\n"
 
 
 def judge(folder: Path, pairs: Sequence[tuple[int, int]]) -> tuple[list[Tone], list[str]]:
-    """Every expected waveform measured, and the problems that void the run: a waveform missing, unreadable or
-    not at 300 mVpp within the window, or one that no pair asked for."""
+    """Every expected waveform measured with its load stage, and the problems that void the run: a waveform
+    missing, unreadable or not at 300 mVpp within the window, one that no pair asked for, a load stage record
+    missing or unreadable, or a load stage whose M2 current reaches zero (review finding RV6)."""
     folder = Path(folder)
     if not folder.is_dir():
         raise WaveformError(f"{folder}: no run folder")
-    expected = {waveform_name(*pair) for pair in pairs}
+    expected = set(pairs)
     problems = [f"{path.name}: a waveform of no expected pair" for path in sorted(folder.iterdir())
-                if WAVEFORM.fullmatch(path.name) and path.name not in expected]
+                if (match := WAVEFORM.fullmatch(path.name)) and (int(match[2]), int(match[3])) not in expected]
     tones = []
     for code, load in pairs:
         try:
@@ -144,11 +219,20 @@ def judge(folder: Path, pairs: Sequence[tuple[int, int]]) -> tuple[list[Tone], l
         except WaveformError as error:
             problems.append(str(error))
             continue
-        tones.append(tone)
         if not tone.reached:
             problems.append(f"code {code}, load stage code {load}: the output fundamental is "
                             f"{tone.fundamental_pp * 1e3:.2f} mVpp after the last correction, outside "
                             f"{TARGET * 1e3:g} mVpp +-{WINDOW * 100:g}%")
+        try:
+            tone = replace(tone, load_stage=measure_load(folder, tone))
+        except WaveformError as error:
+            problems.append(str(error))
+        else:
+            if not tone.load_stage.conducts:
+                problems.append(f"code {code}, load stage code {load}: the load stage's {tone.load_stage.device} "
+                                f"current reaches {tone.load_stage.least_current * 1e6:.4g} uA, at or below zero, "
+                                f"so the load stage cuts off and bends the output that is judged")
+        tones.append(tone)
     return tones, problems
 
 

@@ -12,8 +12,12 @@ from mosaic_gain.prediction import LOG, FIGURE_LINE, PredictionError, _number, _
 from mosaic_gain.sizing import GAINS
 
 BENCH = "offset"
-FIGURE = "vos_mv"
-GAIN = GAINS[-1]  # dB, the code the offset bench runs
+# The bench measures at 18 dB and at 2 dB, the code with the largest RS. Signoff holds one value of vos_mv a sample
+# to the offset row and refuses a run that prints it twice, so vos_mv is the 2 dB code's offset, which bounds the
+# row, and the 18 dB code's is printed apart (review finding RV2).
+FIGURES = {GAINS[0]: "vos_mv", GAINS[-1]: "vos_18db_mv"}  # by gain in dB
+GAIN = GAINS[-1]  # dB, the code at which the model is compared
+FIGURE = FIGURES[GAIN]
 TOLERANCE = 0.30  # of the bench's 3 sigma
 SAMPLE_FOLDER = re.compile(r"(\w+)_sample_(\d+)")
 
@@ -48,22 +52,23 @@ class Samples:
 
 
 # READING
-def read_sample(path: Path, corner) -> float:
+def read_sample(path: Path, corner, figure: str = FIGURE) -> float:
     path = Path(path)
     lines = log_lines(path, BENCH, corner, OffsetError)
     values = [(number, match[2].strip()) for number, line in enumerate(lines, 1)
-              if (match := FIGURE_LINE.fullmatch(line.strip())) and match[1] == FIGURE]
+              if (match := FIGURE_LINE.fullmatch(line.strip())) and match[1] == figure]
     if len(values) != 1:
-        raise OffsetError(f"{path}: {len(values)} lines of {FIGURE}, where one is printed")
+        raise OffsetError(f"{path}: {len(values)} lines of {figure}, where one is printed")
     number, text = values[0]
     try:
-        return _number(text, path, number, FIGURE)
+        return _number(text, path, number, figure)
     except PredictionError as error:
         raise OffsetError(str(error)) from None
 
 
-def read_samples(folder: Path, corner, count: int) -> Samples:
-    """The offset of samples 1 to count at a corner, from <folder>/offset/<corner>_sample_<n>/command.log."""
+def read_samples(folder: Path, corner, count: int, figure: str = FIGURE) -> Samples:
+    """The offset figure of samples 1 to count at a corner, from <folder>/offset/<corner>_sample_<n>/command.log,
+    by default the 18 dB code's."""
     if count < 2:
         raise OffsetError(f"{count} samples leave no sigma")
     bench = Path(folder) / BENCH
@@ -77,7 +82,7 @@ def read_samples(folder: Path, corner, count: int) -> Samples:
         raise OffsetError(f"{bench}: the samples at {corner.name} are not 1 to {count}"
                           + (f"; missing {', '.join(map(str, missing))}" if missing else "")
                           + (f"; not asked for {', '.join(map(str, extra))}" if extra else ""))
-    values = tuple(read_sample(bench / f"{corner.name}_sample_{number}" / LOG, corner) for number in numbers)
+    values = tuple(read_sample(bench / f"{corner.name}_sample_{number}" / LOG, corner, figure) for number in numbers)
     return Samples(corner.name, values, bench)
 
 

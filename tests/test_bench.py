@@ -61,17 +61,17 @@ def test_noise_option_adds_body_noise(tmp_path, capsys) -> None:
 def test_hd3_waveforms_are_judged(tmp_path, capsys) -> None:
     environment = signoff_folder(tmp_path, Standin(cubic=HD3_CUBIC))
 
-    assert bench.main([str(BENCHES / "hd3_max_gain.sp"), "--hd3-codes", "4", "--loads", "2"], environment) == 0
+    assert bench.main([str(BENCHES / "hd3_max_gain.sp"), "--hd3-codes", "4", "--loads", "0"], environment) == 0
     blocks = read_blocks(capsys.readouterr().out, ("hd3_dbc", "vout_pp_mv"), "stdout")
-    assert list(blocks) == [(4, 2)]
-    assert blocks[(4, 2)]["vout_pp_mv"] == pytest.approx(300, rel=0.01)
-    assert blocks[(4, 2)]["hd3_dbc"] < -40
+    assert list(blocks) == [(4, 0)]
+    assert blocks[(4, 0)]["vout_pp_mv"] == pytest.approx(300, rel=0.01)
+    assert blocks[(4, 0)]["hd3_dbc"] < -40
 
 
 def test_hd3_short_of_300_mvpp_fails(tmp_path, capsys) -> None:
     environment = signoff_folder(tmp_path, Standin(cubic=1e4))
 
-    assert bench.main([str(BENCHES / "hd3_max_gain.sp"), "--hd3-codes", "4", "--loads", "2"], environment) == 1
+    assert bench.main([str(BENCHES / "hd3_max_gain.sp"), "--hd3-codes", "4", "--loads", "0"], environment) == 1
     assert "outside 300 mVpp +-1%" in capsys.readouterr().err
 
 
@@ -148,3 +148,74 @@ def test_deck_without_title_fails(tmp_path, capsys) -> None:
 def test_hd3_codes_need_loads(tmp_path) -> None:
     with pytest.raises(SystemExit):
         bench.main([str(BENCHES / "hd3.sp"), "--hd3-codes", "4"], signoff_folder(tmp_path))
+
+
+# RS SWITCHES
+STANDIN = (CASES / "pga2_standin.sp").read_text()
+
+
+def without(text: str, instance: str) -> str:
+    return "\n".join(line for line in text.splitlines() if line.split()[:1] != [instance])
+
+
+def test_op_deck_reads_the_rs_switches_of_the_netlist(tmp_path, capsys) -> None:
+    environment = signoff_folder(tmp_path)
+
+    assert bench.main([str(BENCHES / "op.sp")], environment) == 0
+    assert capsys.readouterr().out.count("rs_switch_ohm = ") == 8
+    deck = (Path(environment["SIGNOFF_DIR"]) / "run" / "run.sp").read_text()
+    assert bench.RS_SWITCH_MARKER not in deck
+    assert "let rs_switch_gds[0] = @m.xdut.xmsr2.mstandin_nfet[gds] + @m.xdut.xmsr2q.mstandin_pfet[gds]" in deck
+    assert "let rs_switch_gds[4] = @m.xdut.xmsr18.mstandin_nfet[gds]\n" in deck
+
+
+def test_op_deck_without_a_branch_switch_fails_before_ngspice(tmp_path, capsys) -> None:
+    environment = signoff_folder(tmp_path)
+    cells = Path(environment["SIGNOFF_NETLIST"])
+    cells.write_text(without(cells.read_text(), "XMSR18"))
+
+    assert bench.main([str(BENCHES / "op.sp")], environment) == 1
+    assert "has no RS switch XMSR18" in capsys.readouterr().err
+    assert not (Path(environment["SIGNOFF_DIR"]) / "run").exists()
+
+
+def test_switches_with_and_without_their_pfet() -> None:
+    switches = bench.rs_switches(STANDIN)
+
+    assert switches[2] == [("XMSR2", "standin_nfet"), ("XMSR2Q", "standin_pfet")]
+    assert switches[10] == [("XMSR10", "standin_nfet")]
+    assert list(switches) == [2, 6, 10, 14, 18]
+
+
+def test_continued_switch_line_is_read() -> None:
+    text = STANDIN.replace("XMSR14 swnode SEL14 swnode VSS standin_nfet W=8 L=1",
+                           "XMSR14 swnode SEL14\n+ swnode VSS standin_nfet\n+ W=8 L=1")
+
+    assert bench.rs_switches(text)[14] == [("XMSR14", "standin_nfet")]
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: without(text, "XMSR10"), "has no RS switch XMSR10"),
+    (lambda text: without(text, "XMSR6"), "has no RS switch XMSR6"),  # XMSR6Q alone is no switch
+    (lambda text: text.replace("XMSR14 swnode", "XMSR7 swnode"), "a 7 dB branch, which no code has"),
+    (lambda text: text.replace("XMSR14 swnode", "XMSR10 swnode"), "XMSR10 appears twice"),
+    (lambda text: text.replace("XMSR2 swnode SEL2 swnode VSS standin_nfet W=2 L=1", "XMSR2 swnode SEL2"),
+     "is not an RS switch with four pins and a device"),
+    (lambda text: text.replace(".subckt pga2 ", ".subckt pga2_core "), "0 definitions of the subcircuit pga2"),
+    (lambda text: text + "\n.subckt pga2 A\n.ends\n", "2 definitions of the subcircuit pga2"),
+    (lambda text: text.split(".ends")[0], "the subcircuit pga2 has no .ends"),
+])
+def test_garbled_switches_fail(edit, message) -> None:
+    with pytest.raises(bench.SimulationError, match=re.escape(message)):
+        bench.rs_switch_lines(edit(STANDIN))
+
+
+def test_deck_without_the_marker_is_left_alone() -> None:
+    assert bench.fill_rs_switches("* title\n.end\n", "no netlist") == "* title\n.end\n"
+
+
+def test_marker_twice_fails() -> None:
+    deck = f"* title\n{bench.RS_SWITCH_MARKER}\n{bench.RS_SWITCH_MARKER}\n.end\n"
+
+    with pytest.raises(bench.SimulationError, match="2 lines"):
+        bench.fill_rs_switches(deck, STANDIN)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from mosaic_gain import hd3, ngspice
+from mosaic_gain import bench as command, hd3, ngspice
 from mosaic_gain.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,10 +25,16 @@ GLITCH_TIME = 50e-9  # s
 EDGE_TIME = 1e-9  # s, the op bench's code edges
 TIME_STEP = 2e-9  # s, the op bench's largest transient step
 HEADROOMS = {"vsd_m1p": 0.20, "vsd_m1n": 0.22, "vsd_mi1p": 0.30, "vsd_mi1n": 0.31}  # V
+STANDIN_VTO = 0.4  # V, of the stand-in's level-1 devices
+STANDIN_KP = 100e-6  # A/V^2
+SWITCH_LEVEL = 0.7  # V, both ends of every RS switch
+SWITCH_WIDTHS = {2: (2.0, 3.0), 6: (4.0, 5.0), 10: (6.0, None), 14: (8.0, None), 18: (10.0, None)}  # um, n and Q
+MIRROR_BETA = STANDIN_KP * 10  # A/V^2, W/L of 10 for XM2P and XM2N
 
 AC_FIGURES = ("gain_db", "gain_error_db", "bw_mhz", "band_flatness_db", "peaking_db")
 NOISE_FIGURES = ("vn_in_nv", "vn_out_nv")
-OP_FIGURES = ("idd_ua", "vsd_m1p_mv", "vsd_m1n_mv", "vsd_mi1p_mv", "vsd_mi1n_mv", "output_cm_mv", "vcm_mv")
+OP_FIGURES = ("idd_ua", "vsd_m1p_mv", "vsd_m1n_mv", "vsd_mi1p_mv", "vsd_mi1n_mv", "output_cm_mv", "vcm_mv",
+              "v_sp_mv", "v_sn_mv", "rs_switch_ohm")
 STEP_FIGURES = ("cm_held_mv", "cm_glitch_mv")
 HEADER = re.compile(r"^code (\d+)(?:, load stage code (\d+))?$")
 
@@ -51,6 +57,9 @@ class Standin:
     cubic: float = 0.0  # 1/V^2, the gain falls by cubic x^2 at an input x
     input_offset: float = 0.0  # V, in series with INP
     supply_coupling: float = 0.0  # differential output over supply
+    m2_drain: float = 0.1  # V, drain of the mirror stand-ins at zero input
+    m2_swing: float = 0.5  # of the stage's differential input, on the drain of each mirror stand-in
+    m2_gate: float = 1.4  # V
 
     def parameters(self) -> str:
         omega = 2 * math.pi * self.corner
@@ -64,7 +73,9 @@ class Standin:
                   "glitch_capacitance": GLITCH_TIME / GLITCH_RESISTANCE,
                   "supply_resistance": self.supply_resistance, "supply_step": self.supply_step,
                   "cubic": self.cubic, "input_offset": self.input_offset,
-                  "supply_coupling": self.supply_coupling} | HEADROOMS
+                  "supply_coupling": self.supply_coupling, "m2_drain": self.m2_drain, "m2_swing": self.m2_swing,
+                  "m2_gate": self.m2_gate, "switch_level": SWITCH_LEVEL, "standin_vto": STANDIN_VTO,
+                  "standin_kp": STANDIN_KP} | HEADROOMS
         return "\n".join(f".param {name}={value!r}" for name, value in values.items())
 
 
@@ -74,14 +85,17 @@ PEAKING = Standin(corner=60e6, quality=1.0)
 
 # RUNNING
 def run_bench(bench: str, folder: Path, standin: Standin = FLAT, case: str = "pga2_standin.sp") -> str:
+    """A deck on a stand-in, as the bench command runs it. The op deck's RS switch lines always come from the whole
+    stand-in, so that a garbled one fails in ngspice as the deck meets it."""
     title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
     deck = "\n".join([title, f".param vdd={SUPPLY}", f".temp {TEMPERATURE}", standin.parameters(),
                       (CASES / case).read_text(), body])
+    deck = command.fill_rs_switches(deck, (CASES / "pga2_standin.sp").read_text(), "pga2_standin.sp")
     return ngspice.run(deck, folder / bench, bench)
 
 
-def read_blocks(log: str, names: tuple[str, ...], source: str) -> dict[tuple[int, int | None], dict[str, float]]:
-    headers: dict[tuple[int, int | None], str] = {}
+def split_blocks(log: str, source: str = "log") -> dict[tuple[int, int | None], str]:
+    """The text after each code line, up to the next, by (code, load stage code)."""
     lines: dict[tuple[int, int | None], list[str]] = {}
     key = None
     for line in log.splitlines():
@@ -89,13 +103,21 @@ def read_blocks(log: str, names: tuple[str, ...], source: str) -> dict[tuple[int
             key = (int(header[1]), None if header[2] is None else int(header[2]))
             if key in lines:
                 raise SimulationError(f"{source}: '{line.strip()}' printed twice")
-            headers[key], lines[key] = line.strip(), []
+            lines[key] = []
         elif key is not None:
             lines[key].append(line)
     if not lines:
         raise SimulationError(f"{source}: no code block printed")
-    return {key: ngspice.read_values("\n".join(text), names, f"{source}, {headers[key]}")
-            for key, text in lines.items()}
+    return {key: "\n".join(text) for key, text in lines.items()}
+
+
+def block_name(key: tuple[int, int | None]) -> str:
+    return f"code {key[0]}" + ("" if key[1] is None else f", load stage code {key[1]}")
+
+
+def read_blocks(log: str, names: tuple[str, ...], source: str) -> dict[tuple[int, int | None], dict[str, float]]:
+    return {key: ngspice.read_values(text, names, f"{source}, {block_name(key)}")
+            for key, text in split_blocks(log, source).items()}
 
 
 # HAND FIGURES
@@ -194,6 +216,24 @@ def test_op_figures(tmp_path) -> None:
             assert figures[f"{name}_mv"] == pytest.approx(headroom * 1e3, abs=0.01)
         assert figures["vcm_mv"] == pytest.approx(COMMON_MODE * 1e3, abs=0.01)
         assert figures["output_cm_mv"] - figures["vcm_mv"] == pytest.approx(49.0 if code >= 3 else 0.0, abs=0.01)
+        assert figures["v_sp_mv"] == pytest.approx((SUPPLY - HEADROOMS["vsd_mi1p"]) * 1e3, abs=0.01)
+        assert figures["v_sn_mv"] == pytest.approx((SUPPLY - HEADROOMS["vsd_mi1n"]) * 1e3, abs=0.01)
+        assert figures["rs_switch_ohm"] == pytest.approx(switch_resistance(min(code, 4)), rel=1e-4)
+
+
+def switch_resistance(code: int) -> float:
+    """1/gds of the stand-in's switch of a code's branch, an nfet with its gate at the supply and, where the branch
+    has one, a pfet with its gate at 0, both in triode at zero drain-source voltage."""
+    nfet, pfet = SWITCH_WIDTHS[2 + 4 * code]
+    conductance = STANDIN_KP * nfet * (SUPPLY - SWITCH_LEVEL - STANDIN_VTO)
+    if pfet is not None:
+        conductance += STANDIN_KP * pfet * (SWITCH_LEVEL - STANDIN_VTO)
+    return 1 / conductance
+
+
+def test_switch_resistances_differ_by_code() -> None:
+    """The hand values that the op test holds are all different, so a wrong branch cannot pass."""
+    assert len({round(switch_resistance(code), 3) for code in range(5)}) == 5
 
 
 @pytest.mark.parametrize("standin, excursion", [
@@ -232,7 +272,7 @@ def test_common_mode_glitch(tmp_path, standin) -> None:
 
 # HD3 BENCHES
 HD3_CUBIC = 35.0  # 1/V^2, near -50 dBc at 18 dB and 300 mVpp
-LOADED = [(4, 2)]  # the hd3_max_gain bench's pair
+LOADED = [(4, 0)]  # the hd3_max_gain bench's pair
 FOURIER_ROW = re.compile(r"^\s*(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
@@ -270,7 +310,7 @@ def test_hd3_max_gain_reaches_300_mvpp_and_hand_hd3(tmp_path, standin) -> None:
 
     assert problems == []
     assert [(tone.code, tone.load) for tone in tones] == LOADED
-    assert log.count("run 1 at code 4, load stage code 2") == 1 and log.count("run 3 at code 4") == 1
+    assert log.count("run 1 at code 4, load stage code 0") == 1 and log.count("run 3 at code 4") == 1
     assert "run 4 at" not in log
     for tone in tones:
         assert tone.fundamental_pp == pytest.approx(0.3, rel=0.01)
@@ -293,10 +333,10 @@ def test_hd3_against_ngspice_fourier_of_the_same_waveform(tmp_path) -> None:
 def test_hd3_bench_runs_every_code(tmp_path) -> None:
     standin = Standin(cubic=HD3_CUBIC / 4)
     run_bench("hd3", tmp_path, standin)
-    tones, problems = hd3.judge(tmp_path / "hd3", hd3.pair_list(range(5), [2]))
+    tones, problems = hd3.judge(tmp_path / "hd3", hd3.pair_list(range(5), [0]))
 
     assert problems == []
-    assert [(tone.code, tone.load) for tone in tones] == [(code, 2) for code in range(5)]
+    assert [(tone.code, tone.load) for tone in tones] == [(code, 0) for code in range(5)]
     for tone in tones:
         assert tone.hd3_dbc == pytest.approx(hand_hd3(standin, tone.code, tone.fundamental_pp), abs=0.5)
 
@@ -305,23 +345,75 @@ def test_hd3_bench_fails_where_300_mvpp_cannot_be_reached(tmp_path, monkeypatch,
     # The cubic gain peaks at an output of 2/(3 sqrt(3 cubic)) times the gain, 30 mV at 18 dB.
     run_bench("hd3_max_gain", tmp_path, Standin(cubic=1e4))
 
-    status = hd3.main(["--codes", "4", "--loads", "2"], {"SIGNOFF_DIR": str(tmp_path / "hd3_max_gain")})
+    status = hd3.main(["--codes", "4", "--loads", "0"], {"SIGNOFF_DIR": str(tmp_path / "hd3_max_gain")})
 
     assert status == 1
     assert "outside 300 mVpp +-1%" in capsys.readouterr().err
 
 
-# OFFSET BENCH
-@pytest.mark.parametrize("offset", [3e-3, -5.1e-3])
-def test_offset_figure(tmp_path, offset) -> None:
-    standin = Standin(input_offset=offset, cubic=HD3_CUBIC)
-    figures = ngspice.read_values(run_bench("offset", tmp_path, standin),
-                                  ("vos_mv", "dc_gain_db", "output_offset_mv"), "offset.log")
-    gain = 10 ** (18 / 20)
+def mirror_current(vds: float) -> float:
+    """Drain current of the stand-in's XM2P or XM2N in triode, of either sign."""
+    overdrive = Standin().m2_gate - STANDIN_VTO
+    return MIRROR_BETA * (overdrive * vds - vds**2 / 2)
 
-    assert figures["vos_mv"] == pytest.approx(offset * 1e3, abs=1e-3)
-    assert figures["output_offset_mv"] == pytest.approx(gain * (offset - HD3_CUBIC * offset**3) * 1e3, rel=1e-3)
-    assert figures["dc_gain_db"] == pytest.approx(18 + 20 * math.log10(1 - 3 * HD3_CUBIC * offset**2), abs=0.05)
+
+def test_hd3_load_stage_output_and_least_current(tmp_path) -> None:
+    standin = Standin()
+    run_bench("hd3_max_gain", tmp_path, standin)
+    folder = tmp_path / "hd3_max_gain"
+    tones, problems = hd3.judge(folder, LOADED)
+    _, output = hd3.read_waveform(folder / "hd3_4_0.txt")
+    # The load stage's input is the DUT's output: XM2P's drain falls with it, XM2N's rises.
+    hand = min(mirror_current(standin.m2_drain + standin.m2_swing * output.min()),
+               mirror_current(standin.m2_drain - standin.m2_swing * output.max()))
+
+    assert problems == []
+    load = tones[0].load_stage
+    assert load.output_pp == pytest.approx(tones[0].fundamental_pp * 10 ** ((2 + response_db(standin, 4e6)) / 20),
+                                           rel=1e-3)
+    assert load.least_current == pytest.approx(hand, rel=0.01)
+
+
+# The drain of XM2P crosses zero where m2_swing times the output's 150 mV peak reaches m2_drain, at 0.667.
+@pytest.mark.parametrize("swing, conducts", [(0.65, True), (0.68, False)], ids=["above_zero", "below_zero"])
+def test_hd3_bench_fails_where_the_load_stage_m2_current_reaches_zero(tmp_path, capsys, swing, conducts) -> None:
+    run_bench("hd3_max_gain", tmp_path, Standin(m2_swing=swing))
+
+    status = hd3.main(["--codes", "4", "--loads", "0"], {"SIGNOFF_DIR": str(tmp_path / "hd3_max_gain")})
+    output = capsys.readouterr()
+
+    assert "load_m2_least_ua = " in output.out
+    assert status == (0 if conducts else 1)
+    assert ("current reaches" in output.err) is not conducts
+
+
+# OFFSET BENCH
+OFFSET_FIGURES = {0: "vos_mv", 4: "vos_18db_mv"}  # by code: signoff judges vos_mv, the code with the largest RS
+
+
+@pytest.mark.parametrize("offset", [3e-3, -5.1e-3])
+def test_offset_figures_at_both_codes(tmp_path, offset) -> None:
+    standin = Standin(input_offset=offset, cubic=HD3_CUBIC)
+    log = run_bench("offset", tmp_path, standin)
+    blocks = {key: ngspice.read_values(text, (OFFSET_FIGURES[key[0]], "dc_gain_db", "output_offset_mv"),
+                                       f"offset.log, code {key[0]}")
+              for key, text in split_blocks(log).items()}
+
+    assert list(blocks) == [(4, 4), (0, 4)]
+    for (code, _), figures in blocks.items():
+        gain = 10 ** ((2 + 4 * code) / 20)
+        assert figures[OFFSET_FIGURES[code]] == pytest.approx(offset * 1e3, abs=1e-3)
+        assert figures["output_offset_mv"] == pytest.approx(gain * (offset - HD3_CUBIC * offset**3) * 1e3, rel=1e-3)
+        assert figures["dc_gain_db"] == pytest.approx(2 + 4 * code + 20 * math.log10(1 - 3 * HD3_CUBIC * offset**2),
+                                                      abs=0.05)
+
+
+def test_offset_prints_vos_mv_once(tmp_path) -> None:
+    """Signoff refuses a run that prints a figure of a row with a statistic more than once."""
+    log = run_bench("offset", tmp_path, Standin(input_offset=1e-3))
+
+    assert len(re.findall(r"^vos_mv\s*=", log, re.MULTILINE)) == 1
+    assert len(re.findall(r"^vos_18db_mv\s*=", log, re.MULTILINE)) == 1
 
 
 # PSRR BENCH

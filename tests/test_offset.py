@@ -10,7 +10,8 @@ from mosaic_gain.spec import load_specification
 
 ROOT = Path(__file__).resolve().parents[1]
 COUNT = 40
-TITLE = {corner: f"Circuit: * pga2 offset bench: input-referred offset at the 18 db code at {corner}"
+TITLE = {corner: f"Circuit: * pga2 offset bench: input-referred offset at the 18 db code and at the code with the "
+                 f"largest rs, one mismatch sample a run at {corner}"
          for corner in ("tt_27", "tt_125", "ss_m40")}
 TEMPERATURE = {"tt_27": 27, "tt_125": 125, "ss_m40": -40}
 
@@ -28,8 +29,15 @@ def spread(count: int = COUNT, sigma: float = 2.0, mean: float = 0.0) -> list[fl
 
 
 def sample_log(value: str, corner: str = "tt_27") -> str:
+    """A log of the bench as it prints now: the 18 dB code's offset as vos_18db_mv, then the 2 dB code's as vos_mv
+    (here the same value plus 1 mV)."""
+    try:
+        other = f"{float(value) + 1:.9e}"
+    except ValueError:
+        other = "1.0e+00"
     return (f"\n{TITLE[corner]}\n\nDoing analysis at TEMP = {TEMPERATURE[corner]:.6f} and TNOM = 27.000000\n\n"
-            f"vos_mv = {value}\ndc_gain_db = 1.8e+01\noutput_offset_mv = 1.0e+01\n")
+            f"code 4, load stage code 4\nvos_18db_mv = {value}\ndc_gain_db = 1.8e+01\noutput_offset_mv = 1.0e+01\n"
+            f"code 0, load stage code 4\nvos_mv = {other}\ndc_gain_db = 2.0e+00\noutput_offset_mv = 1.0e+00\n")
 
 
 def write_samples(folder: Path, values, corner: str = "tt_27") -> Path:
@@ -50,6 +58,18 @@ def test_samples_read_in_order_with_their_statistics(tmp_path, corners) -> None:
     assert samples.sigma == pytest.approx(2.0)
     assert samples.three_sigma == pytest.approx(6.0)
     assert samples.row_figure == pytest.approx(6.5)
+
+
+def test_each_code_is_read_by_its_own_figure(tmp_path, corners) -> None:
+    values = spread(mean=0.5)
+    write_samples(tmp_path, values)
+
+    at_2db = offset.read_samples(tmp_path, corners["tt_27"], COUNT, offset.FIGURES[2])
+    at_18db = offset.read_samples(tmp_path, corners["tt_27"], COUNT)
+
+    assert offset.FIGURES == {2: "vos_mv", 18: "vos_18db_mv"}
+    assert at_18db.values == pytest.approx(values, rel=1e-8)
+    assert at_2db.values == pytest.approx([value + 1 for value in values], abs=1e-8)
 
 
 def test_sigma_has_n_less_one_in_the_denominator() -> None:
@@ -100,9 +120,9 @@ def test_garbled_value_fails(tmp_path, corners, value, message) -> None:
 def test_log_without_figure_fails(tmp_path, corners) -> None:
     write_samples(tmp_path, spread())
     path = tmp_path / "offset" / "tt_27_sample_2" / prediction.LOG
-    path.write_text(path.read_text().replace("vos_mv", "vos"))
+    path.write_text(path.read_text().replace("vos_18db_mv", "vos"))
 
-    with pytest.raises(OffsetError, match="0 lines of vos_mv"):
+    with pytest.raises(OffsetError, match="0 lines of vos_18db_mv"):
         offset.read_samples(tmp_path, corners["tt_27"], COUNT)
 
 
@@ -226,6 +246,9 @@ def test_model_offset_against_hand_sum_of_the_input_pair(sizing_inputs) -> None:
 CASE = Path(__file__).resolve().parent / "cases" / "offset_samples_tt_27.txt"
 
 
+COMMITTED_FIGURE = "vos_mv"  # the extract is of the bench before it measured at 2 dB, when vos_mv was the 18 dB code's
+
+
 def committed_samples(folder: Path) -> Path:
     """The folder tree of signoff's offset logs, laid out from the committed extract of the 40 logs at tt_27
     (title, temperature and figure lines of each, under a '# sample N' line)."""
@@ -239,7 +262,7 @@ def committed_samples(folder: Path) -> Path:
 
 
 def test_committed_samples_read(tmp_path, corners) -> None:
-    samples = offset.read_samples(committed_samples(tmp_path), corners["tt_27"], COUNT)
+    samples = offset.read_samples(committed_samples(tmp_path), corners["tt_27"], COUNT, COMMITTED_FIGURE)
 
     assert len(samples.values) == COUNT
     assert samples.row_figure == pytest.approx(8.4826, abs=1e-3)
@@ -250,7 +273,7 @@ def test_committed_samples_read(tmp_path, corners) -> None:
 def test_model_offset_against_bench(tmp_path, sizing_inputs, corners) -> None:
     specification, table_set, facts = sizing_inputs
     stage, *_ = cli.sized_stage(ROOT / "designs" / "pga2.toml", ROOT / "build")
-    samples = offset.read_samples(committed_samples(tmp_path), corners["tt_27"], COUNT)
+    samples = offset.read_samples(committed_samples(tmp_path), corners["tt_27"], COUNT, COMMITTED_FIGURE)
     item = offset.compare(offset.predicted(stage, table_set, facts, [corners["tt_27"]]), [samples])[0]
     print(f"offset at tt_27: model {item.predicted:.4g} mV, bench {samples.three_sigma:.4g} mV, "
           f"error {item.error:+.3g}")

@@ -22,8 +22,10 @@ vn1 N1 0 dc 0
 vn0 N0 0 dc 0
 
 * STAGES
-* The load stage sits at its 10 dB code only. With all five load codes at 18 dB, HD3 moved by at most 0.03 dB at
-* any corner, and the 10 dB load was the worst at all seven.
+* The load stage sits at its 2 dB code (code 0), where it is least driven: it carries 75 mV/RS(2 dB), about 1.26
+* times the DUT's 18 dB signal current, and at a higher code it clips (review finding RV6). Its output and the
+* drain currents of its M2 are written beside the judged waveform, and the command fails where that current
+* reaches zero.
 xdut VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0 pga2
 xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 
@@ -32,11 +34,16 @@ xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 * turns negative at a few volts across a short unit.
 .option noopiter gminsteps=0
 
+* Only what the command reads is kept: both outputs and the drain currents of the load stage's M2.
+.save v(outp) v(outn) v(noutp) v(noutn)
++ @m.xnext.xmirror.xm2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xnext.xmirror.xm2n.msky130_fd_pr__nfet_01v8_lvt[id]
+
 .control
 * Each pair makes exactly three transient runs. Each run settles for 0.25 us and then scales the input by 300 mVpp
 * over the differential fundamental it reached, read on a 2.5 ns grid over one period in the first two runs and over
-* four in the last. The post script judges the last run's waveform, and ngspice's own fourier of that waveform goes
-* to the log as a second reading.
+* four in the last. The command judges the last run's waveform, and ngspice's own fourier of that waveform goes
+* to the log as a second reading. The load stage's M2 currents are written at the simulator's own time points, so
+* that the least current is not smoothed by the grid.
 let target = 0.3
 let tone = 4e6
 foreach code 0 1 2 3 4
@@ -44,7 +51,7 @@ foreach code 0 1 2 3 4
   alter vg2 dc = @vdd[dc] * floor(dut / 4)
   alter vg1 dc = @vdd[dc] * (floor(dut / 2) - 2 * floor(dut / 4))
   alter vg0 dc = @vdd[dc] * (dut - 2 * floor(dut / 2))
-  foreach next 2
+  foreach next 0
     let load = $next
     alter vn2 dc = @vdd[dc] * floor(load / 4)
     alter vn1 dc = @vdd[dc] * (floor(load / 2) - 2 * floor(load / 4))
@@ -59,7 +66,13 @@ foreach code 0 1 2 3 4
       else
         tran 2.5n 1.25u 0.25u
       end
-      linearize v(outp) v(outn)
+      if attempt eq 3
+        let m2p = @m.xnext.xmirror.xm2p.msky130_fd_pr__nfet_01v8_lvt[id]
+        let m2n = @m.xnext.xmirror.xm2n.msky130_fd_pr__nfet_01v8_lvt[id]
+        wrdata m2p_{$code}_{$next}.txt m2p
+        wrdata m2n_{$code}_{$next}.txt m2n
+      end
+      linearize v(outp) v(outn) v(noutp) v(noutn)
       let vd = v(outp) - v(outn)
       let last = length(vd) - 2
       let window = vd[0,$&last]
@@ -70,6 +83,8 @@ foreach code 0 1 2 3 4
       echo "run $&attempt at code $code, load stage code $next: input $&amplitude V peak, output fundamental $&reached Vpp"
       if attempt eq 3
         wrdata hd3_{$code}_{$next}.txt vd
+        let vnext = v(noutp) - v(noutn)
+        wrdata next_{$code}_{$next}.txt vnext
         fourier $&tone vd
       end
       let amplitude = amplitude * target / reached

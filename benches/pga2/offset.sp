@@ -1,4 +1,4 @@
-* PGA2 offset bench: input-referred offset at the 18 dB code, one mismatch sample a run
+* PGA2 offset bench: input-referred offset at the 18 dB code and at the code with the largest RS, one mismatch sample a run
 
 * SUPPLIES
 vdd VDD 0 dc {vdd}
@@ -36,20 +36,37 @@ xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 let start = 0
 let slope = 0
 let estimate = 0
-* The offset is the output at zero input over the DC gain, so vos_mv is the input source that, placed in
+* The offset is the output at zero input over the DC gain, so the figure is the input source that, placed in
 * series with INP, would make the output. One Newton step from the first estimate removes the gain's bend.
-op
-let start = v(outp) - v(outn)
-alter vin dc = 1m
-op
-let slope = (v(outp) - v(outn) - start) / 1m
-let estimate = start / slope
-alter vin dc = -estimate
-op
-let offset = estimate + (v(outp) - v(outn)) / slope
-let vos_mv = offset * 1e3
-let dc_gain_db = db(slope)
-let output_offset_mv = start * 1e3
-print vos_mv dc_gain_db output_offset_mv
+* Signoff holds one value of vos_mv a sample to the row's mean +- 3 sigma, and refuses a run that prints it twice.
+* vos_mv is therefore the offset at code 0 (2 dB), the code with the largest RS, where the current-mismatch part
+* is largest and which bounds the row (review finding RV2). The 18 dB code's offset is vos_18db_mv, which no row
+* names, so signoff does not judge it.
+foreach code 4 0
+  let word = $code
+  alter vg2 dc = @vdd[dc] * floor(word / 4)
+  alter vg1 dc = @vdd[dc] * (floor(word / 2) - 2 * floor(word / 4))
+  alter vg0 dc = @vdd[dc] * (word - 2 * floor(word / 2))
+  alter vin dc = 0
+  op
+  let start = v(outp) - v(outn)
+  alter vin dc = 1m
+  op
+  let slope = (v(outp) - v(outn) - start) / 1m
+  let estimate = start / slope
+  alter vin dc = -estimate
+  op
+  let offset = estimate + (v(outp) - v(outn)) / slope
+  let dc_gain_db = db(slope)
+  let output_offset_mv = start * 1e3
+  echo "code $code, load stage code 4"
+  if word eq 0
+    let vos_mv = offset * 1e3
+    print vos_mv dc_gain_db output_offset_mv
+  else
+    let vos_18db_mv = offset * 1e3
+    print vos_18db_mv dc_gain_db output_offset_mv
+  end
+end
 .endc
 .end

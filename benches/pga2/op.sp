@@ -1,4 +1,4 @@
-* PGA2 op bench: supply current at every code, M1 and MI1 headroom, and the output common mode through code steps
+* PGA2 op bench: supply current at every code, M1 and MI1 headroom, S and the RS switch, and the output common mode through code steps
 
 * SUPPLIES
 * IBIAS is drawn from the stage's own supply, so idd_ua counts the reference current.
@@ -45,8 +45,16 @@ foreach code 0 1 2 3 4 5 6 7
   let vsd_mi1n_mv = (v(vdd) - v(xdut.sn)) * 1e3
   let output_cm_mv = (v(outp) + v(outn)) * 500
   let vcm_mv = v(vcm) * 1e3
+* S, where the selected RS switch sits, since no DC current flows in RS (review finding RV3).
+  let v_sp_mv = v(xdut.sp) * 1e3
+  let v_sn_mv = v(xdut.sn) * 1e3
+* The command writes here, from the netlist, rs_switch_gds: the gds of each branch's switch XMSR<gain>, plus that
+* of XMSR<gain>Q where the branch has one, for codes 0 to 4 in order. Codes 5 to 7 select the 18 dB branch.
+*@rs_switch_gds
+  let branch = word - (word - 4) * (word gt 4)
+  let rs_switch_ohm = 1 / rs_switch_gds[branch]
   echo "code $code"
-  print idd_ua vsd_m1p_mv vsd_m1n_mv vsd_mi1p_mv vsd_mi1n_mv output_cm_mv vcm_mv
+  print idd_ua vsd_m1p_mv vsd_m1n_mv vsd_mi1p_mv vsd_mi1n_mv output_cm_mv vcm_mv v_sp_mv v_sn_mv rs_switch_ohm
 end
 
 * CODE STEPS

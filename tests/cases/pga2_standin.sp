@@ -37,8 +37,59 @@ vmi1n VDD sn dc {vsd_mi1n}
 vm1p sp dp dc {vsd_m1p}
 vm1n sn dn dc {vsd_m1n}
 
+* LOAD STAGE MIRROR
+* The hd3 decks read the drain currents of XMIRROR's XM2P and XM2N by the kit's name of the device inside them.
+* Each stand-in is a level-1 nfet in triode with its drain driven from the stage's own input, so its current is
+* kp W/L ((m2_gate - vto) vds - vds^2 / 2) with vds = m2_drain +- m2_swing v(INP, INN), of either sign.
+XMIRROR INP INN VSS standin_mirror
+
+* RS SWITCHES
+* The op deck reads the conductance of each branch's switch XMSR<gain>, and of XMSR<gain>Q where the branch has
+* one (2 and 6 dB here). Each sits with both ends on swnode and so carries no current, as the selected switch does
+* in the stage. Level-1 devices without body effect give gds = kp W/L (VGS - vto) when on and 0 when off.
+vswitch swnode VSS dc {switch_level}
+bsel2 SEL2 VSS v = v(VDD, VSS) * (abs(v(code)) < 0.5 ? 1 : 0)
+bsel6 SEL6 VSS v = v(VDD, VSS) * (abs(v(code) - 1) < 0.5 ? 1 : 0)
+bsel10 SEL10 VSS v = v(VDD, VSS) * (abs(v(code) - 2) < 0.5 ? 1 : 0)
+bsel14 SEL14 VSS v = v(VDD, VSS) * (abs(v(code) - 3) < 0.5 ? 1 : 0)
+bsel18 SEL18 VSS v = v(VDD, VSS) * (v(code) > 3.5 ? 1 : 0)
+bselb2 SELB2 VSS v = v(VDD, SEL2)
+bselb6 SELB6 VSS v = v(VDD, SEL6)
+XMSR2 swnode SEL2 swnode VSS standin_nfet W=2 L=1
+XMSR2Q swnode SELB2 swnode swnode standin_pfet W=3 L=1
+XMSR6 swnode SEL6 swnode VSS standin_nfet W=4 L=1
+XMSR6Q swnode SELB6 swnode swnode standin_pfet W=5 L=1
+XMSR10 swnode SEL10 swnode VSS standin_nfet W=6 L=1
+XMSR14 swnode SEL14 swnode VSS standin_nfet W=8 L=1
+XMSR18 swnode SEL18 swnode VSS standin_nfet W=10 L=1
+
 * SUPPLY
 rbias IBIAS VSS 20k
 rsupply VDD VSS {supply_resistance}
 bsupply VDD VSS i = {supply_step} * v(code)
 .ends
+
+.subckt standin_mirror INP INN VSS
+bdp dp VSS v = {m2_drain} + {m2_swing} * v(INP, INN)
+bdn dn VSS v = {m2_drain} - {m2_swing} * v(INP, INN)
+vgate gate VSS dc {m2_gate}
+XM2P dp gate VSS VSS standin_mirror_nfet
+XM2N dn gate VSS VSS standin_mirror_nfet
+.ends
+
+* The device inside carries the kit's name, so that the decks' probe of the load stage's M2 reaches it.
+.subckt standin_mirror_nfet d g s b
+msky130_fd_pr__nfet_01v8_lvt d g s b standin_nmos W=10u L=1u
+.ends
+
+* As in the kit, the device inside is named M followed by the subcircuit's name.
+.subckt standin_nfet d g s b W=1 L=1
+mstandin_nfet d g s b standin_nmos W={W * 1u} L={L * 1u}
+.ends
+
+.subckt standin_pfet d g s b W=1 L=1
+mstandin_pfet d g s b standin_pmos W={W * 1u} L={L * 1u}
+.ends
+
+.model standin_nmos nmos level=1 vto={standin_vto} kp={standin_kp} gamma=0 lambda=0
+.model standin_pmos pmos level=1 vto={-standin_vto} kp={standin_kp} gamma=0 lambda=0

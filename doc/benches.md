@@ -36,10 +36,10 @@ The edit writes numbers, not the kit's parameter names, because a kit parameter 
 | ac | AC from 100 kHz to 3 GHz, 40 points a decade, every code of xdut against every code of xnext (25 pairs) | gain_db, gain_error_db, bw_mhz, band_flatness_db, peaking_db per pair | gain_error, bandwidth, band_flatness, peaking |
 | stb | loop gain by Tian's method in a copy of the netlist, 1 kHz to 10 GHz, the same 25 pairs | pm_local_deg, pm_cm_deg, pm_differential_deg, pm_common_deg per pair | pm_local, pm_cm |
 | noise | .noise at 4 MHz, 18 dB code, xnext at each of its five codes | vn_in_nv, vn_out_nv per pair | noise |
-| op | operating point at all eight codes, then a transient through the codes | idd_ua, vsd_m1p_mv, vsd_m1n_mv, vsd_mi1p_mv, vsd_mi1n_mv, output_cm_mv, vcm_mv per code; cm_held_mv, cm_glitch_mv | supply_current |
-| hd3_max_gain | transient at 4 MHz, 18 dB code, load stage at 10 dB, three runs with the input corrected, then `python3 -m mosaic_gain.hd3` on the waveform | hd3_dbc, vout_pp_mv, hd2_dbc | hd3_18db |
-| hd3 | the same at codes 0 to 4 | hd3_dbc, vout_pp_mv, hd2_dbc per code | hd3 |
-| offset | three operating points at the 18 dB code, one mismatch sample a run | vos_mv, dc_gain_db, output_offset_mv | offset |
+| op | operating point at all eight codes, then a transient through the codes | idd_ua, vsd_m1p_mv, vsd_m1n_mv, vsd_mi1p_mv, vsd_mi1n_mv, output_cm_mv, vcm_mv, v_sp_mv, v_sn_mv, rs_switch_ohm per code; cm_held_mv, cm_glitch_mv | supply_current |
+| hd3_max_gain | transient at 4 MHz, 18 dB code, load stage at 2 dB, three runs with the input corrected, then `python3 -m mosaic_gain.hd3` on the waveforms | hd3_dbc, vout_pp_mv, hd2_dbc, load_vout_pp_mv, load_m2_least_ua | hd3_18db |
+| hd3 | the same at codes 0 to 4 | the same per code | hd3 |
+| offset | three operating points at the 18 dB code and three at 2 dB, one mismatch sample a run | vos_18db_mv at 18 dB, vos_mv at 2 dB, dc_gain_db and output_offset_mv at both | offset (vos_mv only) |
 | psrr | AC at 1 MHz from the input and from the xdut supply, codes 0 to 4, one mismatch sample a run | psrr_db, supply_gain_db per code | psrr (stretch) |
 
 ### ac
@@ -58,19 +58,33 @@ The differential input comes from one source (vin) through two ideal VCVS of gai
 
 idd_ua is the current of the xdut supply, IBIAS included. The headroom of M1 is the source-drain voltage SP - DP (and SN - DN), that of MI1 is VDD - SP, both printed at every code (review finding DR1). The transient holds each code for 0.5 us, from 0 up to 7 and back to 0, with 1 ns edges. cm_held_mv is the largest move of the output common mode, less VCM, from its value before the first step, counted from 100 ns after each edge to the next edge. cm_glitch_mv is the same over the whole transient. `mosaic-gain check-codes` (`make check-codes`, a CI stage after signoff) reads the op logs of the signoff run and fails when cm_held_mv exceeds 50 mV at any corner (review finding DR9). Signoff can't hold this figure, because it is no row of the specification.
 
+v_sp_mv and v_sn_mv are the sources of M1 (S), where the selected RS switch sits, since no DC current flows in RS. rs_switch_ohm is 1/gds of the selected branch's switch: XMSR<gain> (nfet), plus XMSR<gain>Q (pfet) where the branch is a transmission gate; codes 5 to 7 take the 18 dB branch (review finding RV3). ngspice has no test for whether a device exists, and a probe of a missing one is an error, so the deck holds a marker line `*@rs_switch_gds` and the command replaces it with one `let` per branch, read from the pga2 subcircuit of the netlist copy. The command fails before ngspice when a branch of 2, 6, 10, 14 or 18 dB has no XMSR<gain>, when an XMSR line names another gain, appears twice or is short of four pins and a device. The probe names the kit's device inside each instance, `@m.xdut.xmsr2.msky130_fd_pr__nfet_01v8_lvt[gds]`.
+
+Today's netlist has no RS switch, so the op bench fails under the command until the switched-RS netlist lands. A hand run at tt_27 on a copy of today's netlist with stand-in switches added (both ends on SCM, the middle of the fixed RS; nfets of 10/0.15 um at every branch, pfets of 20/0.35 um beside them at 2 and 6 dB, not kept) printed v_sp_mv = v_sn_mv = 1008 mV at every code, 493 Ohm for the two transmission gates and 401 kOhm for the nfet alone: with S near 1.0 V and its body at VSS, an nfet with its gate at 1.5 V is nearly off. The review's 0.66 to 0.80 V for S is not today's sizing.
+
 ### hd3_max_gain and hd3
 
 Each pair of codes makes exactly three transient runs, as review finding SR3 asks. The first run drives the input for 300 mVpp at the code's nominal gain, and each run scales the input by 300 mVpp over the differential fundamental it reached. A run settles for 0.25 us from the operating point and reads the fundamental by a DFT on a 2.5 ns grid, over one period of 4 MHz in the first two runs and over four in the last. The deck writes the last run's differential output (`wrdata`, hd3_CODE_LOAD.txt) and prints ngspice's own `fourier` of it to the log.
 
 With `--hd3-codes` and `--loads` the command, after ngspice, reads each waveform (mosaic_gain/hd3.py), takes the DFT over the whole periods from its first sample, and prints hd3_dbc, the fundamental reached as vout_pp_mv, and hd2_dbc per pair. A waveform that is missing or garbled, or whose fundamental lies outside 300 mVpp +-1% (297 to 303 mVpp), fails the run after every pair has been printed, so a code that cannot reach 300 mVpp voids its run and the figures of the other codes stay in command.log. The amplitude comes from a fixed count of runs, so no measure is expected to fail and neither bench lists any under may_fail. hd3_max_gain carries only the 18 dB code, so a clipping code cannot void hd3_18db (review finding DR10).
 
-The load stage sits at its 10 dB code in both benches. The hd3_max_gain bench was run once with all five load codes at every corner on the schematic (`signoff sim signoff/pga2.toml hd3_max_gain --schematic`, sizing of commit dedfb8b, not kept). HD3 moved by at most 0.03 dB with the load code at any corner, and the 10 dB load gave the highest figure at all seven corners.
+The load stage sits at its 2 dB code in both benches. With RS switched it is least driven there: it carries 75 mV/RS(2 dB), about 1.26 times the DUT's 18 dB signal current, and at a higher code it clips (Linearity, and review finding RV6). The deck saves the outputs of both stages and the drain currents of the load stage's M2 (`@m.xnext.xmirror.xm2p.msky130_fd_pr__nfet_01v8_lvt[id]` and its XM2N twin) and writes, beside the judged waveform, the load stage's differential output on the same grid (next_CODE_LOAD.txt) and each current at the simulator's own time points (m2p_ and m2n_CODE_LOAD.txt), so that the grid does not smooth the least current. The command prints load_vout_pp_mv, the fundamental of the load stage's output over the judged whole periods, and load_m2_least_ua, the least of both currents over the same span. A run fails where that current is at or below zero, and where a load record is missing, garbled, cut short of the judged span or off the judged grid. No row names either figure.
+
+With today's fixed RS the load stage at 2 dB clips at every DUT code. At tt_27 (`signoff sim signoff/pga2.toml hd3 --corner tt_27 --schematic`, not kept) its output reached 130 to 166 mVpp against about 378 mVpp unclipped, and its least M2 current was 0.04 to 0.34 nA: the device cuts off, yet its current stays above zero, because a cut-off nfet with its drain above its source still carries leakage. The check at zero therefore does not fire on a cut-off M2, and only the printed figure shows it. A limit at a fraction of the quiescent current would.
+
+Before the switched-RS plan the load stage sat at its 10 dB code. The hd3_max_gain bench was run once with all five load codes at every corner on the schematic (sizing of commit dedfb8b, not kept), and HD3 moved by at most 0.03 dB with the load code. On today's netlist at tt_27, 18 dB, the 2 dB load gives -35.03 dBc and a hand run of the same deck with the 10 dB load -35.04 dBc (not kept); the load stage clips at both.
 
 The grid was chosen from one-off runs (not kept). At tt_27 and 18 dB a run with 3 us of settling, eight periods and a 0.5 ns grid gave -35.798 dBc, and 0.5 us, four periods and 2 ns gave -35.807 dBc. The hd3 bench with 0.5 us and 2 ns (signoff in `.ci/run` on a clean clone of commit 53878a0) and the same deck with the bench's 0.25 us and 2.5 ns, run at every corner, agreed within 0.01 dB at 14 and 18 dB and within 0.16 dB at the clipping codes, and the shorter runs cost about a quarter less. In the run of commit 7b787a7 below, ngspice's own fourier of the judged waveform, which reads the last period only, agreed with our DFT within 0.02 dB at 14 and 18 dB at every corner (-35.809 against -35.792 dBc at tt_27, 18 dB) and within 0.25 dB at the clipping codes.
 
 ### offset
 
-The bench finds the differential output at zero input, the DC gain from a 1 mV step, and the input offset as the output over the gain. A third operating point with the input at minus that offset corrects the estimate by one Newton step. vos_mv is the input-referred offset as a source in series with INP, dc_gain_db the DC gain of that sample and output_offset_mv its output offset. Signoff runs the bench once for each of 40 seeds with the kit's mismatch on and holds the mean plus and minus 3 sigma (sample sigma) to the row. `mosaic-gain compare` holds the model's 3 sigma against the bench's at each corner where signoff ran the samples, with a tolerance of 30% of the bench's figure (review finding DR4).
+The bench finds the differential output at zero input, the DC gain from a 1 mV step, and the input offset as the output over the gain. A third operating point with the input at minus that offset corrects the estimate by one Newton step. The figure is the input-referred offset as a source in series with INP, dc_gain_db the DC gain of that sample and output_offset_mv its output offset. The bench measures at 18 dB and at 2 dB, the code with the largest RS, which bound the row (review finding RV2), and prints each code's figures under a line `code N, load stage code 4`. Signoff runs the bench once for each of 40 seeds with the kit's mismatch on and holds the mean plus and minus 3 sigma (sample sigma) to the row.
+
+Signoff judges one value of a figure a sample under a statistic. A throwaway configuration with a command bench printing vos_mv twice a sample (4 samples, 3sigma, not kept) was refused: "vos_mv was printed 2 times, and a statistic needs one value a sample", and every run gave no value. It neither pools the values nor takes them by position. Without a statistic, every value of every sample is judged. The bench therefore prints vos_mv once, at 2 dB, and the 18 dB code's offset as vos_18db_mv, which no row names and signoff does not judge. The 2 dB code bounds the row in expectation, since the current-mismatch part only adds to M1's at the larger RS, but 40 samples of the 18 dB code could still spread wider. The 18 dB code's mean and 3 sigma against the row are left to our own check, which does not exist yet.
+
+`mosaic-gain compare` holds the model's 3 sigma at 18 dB against vos_18db_mv at each corner where signoff ran the samples, with a tolerance of 30% of the bench's figure (review finding DR4). The model is not yet compared at 2 dB.
+
+With today's fixed RS both codes give the same offset. At tt_27 (`signoff sim signoff/pga2.toml offset --corner tt_27 --schematic`, not kept) vos_mv ran from -7.52 to +8.48 mV at 3 sigma (mean +0.48, sigma 2.67 mV) and vos_18db_mv had the same sigma, 2.67 mV.
 
 ### psrr
 
@@ -131,17 +145,19 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 
 | Test | What it holds |
 |---|---|
-| tests/test_benches.py | Each deck run by ngspice on a stand-in pga2 of ideal elements with a known second-order response, noise resistors, a code-dependent supply current and known common-mode steps and glitches. Every printed figure agrees with its closed-form value (bandwidth within 0.5%, gains within 0.002 dB), and a stand-in without the pin or the cell fails the run. |
+| tests/test_benches.py | Each deck run by ngspice on a stand-in pga2 of ideal elements with a known second-order response, noise resistors, a code-dependent supply current and known common-mode steps and glitches. Every printed figure agrees with its closed-form value (bandwidth within 0.5%, gains within 0.002 dB), and a stand-in without the pin or the cell fails the run. The stand-in's RS switches are level-1 devices, transmission gates at 2 and 6 dB and nfets alone elsewhere, and rs_switch_ohm agrees with kp W/L (VGS - VT) at every code within 0.01%. |
 | tests/test_stb.py | The break editor, the phase-margin reader just above and below 45 deg, the worst of several crossings in both orders, refused loop data, and Tian's formula in ngspice on a two-half loop of ideal transconductors against its hand loop gain (within 2% and 1 deg). |
 | tests/test_codesteps.py | The op log reader and the 50 mV limit just inside and just past it, with garbled, missing and wrong-corner logs. |
 | tests/test_prediction.py | The bench log readers (the stb log with its corner taken from ngspice's log beside it), the tolerances on both sides, the printed cells, and the model's gain, bandwidth, noise and local-loop margin at 18/18 dB against tt_27 logs of the signoff run of the recorded sizing. |
 | tests/test_gain_hand.py | The model's gain at 10 dB and tt_27 against RL/(RS + 1/(gm1 gm2 rD)) from the model's own device figures, within 2%. |
-| tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in three runs from gains 0.7 dB off, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the HD3 reader. vos_mv, psrr_db and supply_gain_db agree with their closed forms. |
+| tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in three runs from gains 0.7 dB off, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the HD3 reader. The stand-in's XMIRROR holds two level-1 nfets in triode, whose drains follow the stage's input, under the kit's device name: the load stage's output agrees with the 2 dB gain within 0.1%, the least M2 current with its closed form within 1%, and the bench fails with the current just below zero (-2.0 uA) and passes just above it (+2.5 uA). vos_18db_mv and vos_mv agree with the offset at both codes and vos_mv is printed once; psrr_db and supply_gain_db agree with their closed forms. |
 | tests/test_resistors.py | One 1.41 x 10 um unit through the edit against the kit's formula within 0.5% at -40, 27 and 125 C (11.566 kOhm at 125 C), which fails if ngspice or the kit ever apply the body's coefficient as well; the same unit unedited at its room value, which shows the fault; .noise of the unit, fixed-width and generic, equal to sqrt(4kTR) within 1% at -40 and 125 C with R from the same run; a 5.73 x 0.55 um unit keeping the kit's capacitance within 0.5% at -40 and 125 C (the edit without its capacitors misses by 3.2 and 4.1%); the coefficient at high and low sheet resistance; two units with mismatch whose draws the edit leaves equal; unknown, garbled and parallel resistor lines and a changed kit, which fail. |
-| tests/test_bench.py | The bench command around the stand-in with a kit header: the deck runs on the edited copy and prints the same figures, --noise adds the body noise, the HD3 reader judges the waveforms, signoff's start-up file is used where it gives one, and a missing or garbled setting, an unknown resistor, an analysis at another temperature, a missing deck and a deck without a title fail. |
-| tests/test_hd3.py | The HD3 reader on built tones: HD3 at -40, -50 and -75 dBc within 0.5 dB, the fundamental as peak to peak, the window just inside and just past 1% on both sides, and missing, garbled, uneven, off-grid or short waveforms, which fail. |
-| tests/test_offset.py | The sample reader and its statistics (sample sigma, the side of mean +- 3 sigma further from zero), the 30% tolerance just inside and past on both sides, the largest error in both orders, missing, extra, garbled and wrong-corner samples, which fail, the model's offset against the input pair alone, and the model against 40 committed samples (a listed miss). |
+| tests/test_bench.py | The bench command around the stand-in with a kit header: the deck runs on the edited copy and prints the same figures, --noise adds the body noise, the HD3 reader judges the waveforms, the op deck gets one switch line per branch with the pfet only where it exists, and a branch without its switch, an unknown gain, a twice-named or short switch line, a missing or doubled pga2 and a doubled marker fail, signoff's start-up file is used where it gives one, and a missing or garbled setting, an unknown resistor, an analysis at another temperature, a missing deck and a deck without a title fail. |
+| tests/test_hd3.py | The HD3 reader on built tones: HD3 at -40, -50 and -75 dBc within 0.5 dB, the fundamental as peak to peak, the window just inside and just past 1% on both sides, and missing, garbled, uneven, off-grid or short waveforms, which fail. The load stage: its output and least M2 current, the least at +1e-12, 0 and -1e-12 A, the lesser of XM2P and XM2N in both orders, a dip before the judged span left out, and missing, garbled, cut, falling or off-grid records, which fail. |
+| tests/test_offset.py | The sample reader by code (vos_mv at 2 dB, vos_18db_mv at 18 dB) and its statistics (sample sigma, the side of mean +- 3 sigma further from zero), the 30% tolerance just inside and past on both sides, the largest error in both orders, missing, extra, garbled and wrong-corner samples, which fail, the model's offset against the input pair alone, and the model against 40 committed samples of the bench before it measured at 2 dB, read as vos_mv (a listed miss). |
 
 ## Run time
 
 Signoff runs the corners in parallel. In the two-core run of commit 7bb4e7e a run took, with both cores busy, about 32 s for ac, 6 s for noise, 58 s for op and 157 s for stb, which computes 150 operating points a corner. The hd3 bench took about 2.4 minutes a corner and hd3_max_gain 24 s. An offset sample took about 4 s and a psrr sample about 11 s. Against the run of commit 7b787a7 the benches cost 35% more in all, from source stepping, the resistor edit and the bench command, most of it in stb (+235 s), psrr (+208 s) and hd3 (+199 s). The CI budget on two cores is in "CI budget".
+
+The stb bench runs every DUT code 0 to 4 against every load code 0 to 4 at each corner. On this machine (8 cores, shared with other work) it took 91 s at tt_27 alone, and 208 to 272 s a corner with all seven corners at once (`signoff sim signoff/pga2.toml stb --schematic`, 4.6 minutes in all, 14.6 minutes of processor time, slowest ss_m40), not kept. The offset bench now makes six operating points a sample instead of three. The hd3 bench at tt_27 took 149 s and hd3_max_gain 60 s, both with other runs beside them.
