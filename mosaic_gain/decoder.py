@@ -17,7 +17,7 @@ CELL = "pga2_decoder"
 INPUTS = ("G2", "G1", "G0")
 GAINS = (2, 6, 10, 14, 18)  # dB, in order of the select pairs
 CODES = MappingProxyType({0: 2, 1: 6, 2: 10, 3: 14, 4: 18, 5: 18, 6: 18, 7: 18})  # code: gain in dB
-SELECTS = tuple(f"SEL{gain}" for gain in GAINS[:-1])  # the highest gain has no load switch to select
+SELECTS = tuple(f"SEL{gain}" for gain in GAINS)
 COMPLEMENTS = tuple(f"SELB{gain}" for gain in GAINS)
 OUTPUTS = SELECTS + COMPLEMENTS
 PORTS = INPUTS + OUTPUTS + ("VDD", "VSS")
@@ -91,7 +91,7 @@ class Decoder:
         inverter(f"MINVB{GAINS[-1]}", "G2", f"SELB{GAINS[-1]}")
 
         # SELECT DRIVERS
-        for gain in GAINS[:-1]:
+        for gain in GAINS:
             inverter(f"MINV{gain}", f"SELB{gain}", f"SEL{gain}")
         return tuple(devices)
 

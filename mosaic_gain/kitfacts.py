@@ -19,7 +19,7 @@ from mosaic_gain.resistors import KitResistor, ResistorError
 from mosaic_gain.spec import Corner, kit_folder
 from mosaic_gain.tables import KIT_PREFIX, device_vector, instance, kit_digest, ngspice_version, read_rows, write_atomic
 
-FORMAT = 2  # raise when the stored facts or their meaning change
+FORMAT = 3  # raise when the stored facts or their meaning change
 MOST_JOBS = 4
 
 # RESISTORS
@@ -43,6 +43,12 @@ TEST_FREQUENCY = 1e6  # Hz
 MISMATCH_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 MISMATCH_SIZES = ((2.0, 1.0), (8.0, 4.0))  # W, L in um, one finger each
 SAMPLES = 1000  # per model and size
+
+SWITCH_MODELS = {"nfet_01v8_lvt": (2.5, 0.15), "pfet_01v8_lvt": (6.0, 0.35)}  # finger width and length in um
+SWITCH_FINGERS = 4  # of the measured switch
+SWITCH_LEVELS = (0.2, 1.3, 0.01)  # V, first, last and step of the channel's level
+SWITCH_VOLTAGE = 0.001  # V across the measured switch
+SWITCH_OFF = 1e-12  # S, least conductance kept of a finger that is off
 SAMPLED = ("vth", "id")
 MISMATCH_SEED = 4242  # of the first mismatch run, the next ones count up
 GATE_DRIVE = 0.9  # V, |VGS| of the mismatch samples
@@ -140,6 +146,30 @@ class ResistorFacts:
 
 
 @dataclass(frozen=True)
+class SwitchFacts:
+    """On-conductance of one finger of a switch against the level of its channel. The nfet has its gate at VDD
+    and its bulk at VSS, so its body effect is in; the pfet has its gate at VSS and its well on its source."""
+    corner: str
+    model: str
+    finger: float  # um
+    length: float  # um
+    levels: tuple[float, ...]  # V
+    conductance: tuple[float, ...]  # S per finger
+    overdrive: tuple[float, ...]  # V, |VGS| - |VTH|
+
+    def at(self, level: float, fingers: int = 1) -> float:
+        """Conductance at a level, for a switch of fingers fingers."""
+        least, greatest = self.levels[0], self.levels[-1]
+        if not isinstance(level, (int, float)) or not least - 1e-9 <= level <= greatest + 1e-9:
+            raise KitFactsError(f"{self.model} switch at '{self.corner}' is measured from {least:g} to {greatest:g} V, "
+                                f"not at {level!r} V")
+        return fingers * float(np.interp(level, self.levels, self.conductance))
+
+    def drive(self, level: float) -> float:
+        return float(np.interp(level, self.levels, self.overdrive))
+
+
+@dataclass(frozen=True)
 class CapacitorFacts:
     corner: str
     area: float  # F/um2
@@ -214,6 +244,14 @@ class KitFacts:
     resistors: tuple[ResistorFacts, ...]
     capacitors: tuple[CapacitorFacts, ...]
     mismatches: tuple[MismatchFacts, ...]
+    switches: tuple[SwitchFacts, ...] = ()
+
+    def switch(self, corner: Corner | str, model: str) -> SwitchFacts:
+        name = _name(corner)
+        for facts in self.switches:
+            if facts.corner == name and facts.model == model:
+                return facts
+        raise KitFactsError(f"no switch facts of '{model}' at corner '{name}'; build the kit facts again")
 
     @property
     def corners(self) -> tuple[str, ...]:
@@ -307,6 +345,16 @@ def passive_deck(corner: Corner, models: list[str], kit: KitResistor) -> str:
         tag = _capacitor_tag(index)
         lines += [f"v{tag} n{tag} 0 dc 0 ac 1", f"x{tag} n{tag} 0 {KIT_PREFIX}{CAPACITOR} w={width:g} l={length:g}"]
 
+    # The channel sits at the level of vlevel with a millivolt across it, so its conductance is the on-resistance
+    # that the signal sees.
+    lines += ["", "* SWITCHES", f"vlevel level 0 dc {SWITCH_LEVELS[0]:g}", f"von on 0 dc {corner.vdd:g}"]
+    for model, (finger, length) in SWITCH_MODELS.items():
+        tag = model[0]
+        gate, bulk = ("on", "0") if tag == "n" else ("0", "level")
+        lines += [f"vs{tag} level s{tag} dc 0", f"vd{tag} d{tag} level dc {SWITCH_VOLTAGE:g}",
+                  instance(f"switch{tag}", model, f"d{tag} {gate} s{tag} {bulk}", length, finger * SWITCH_FINGERS,
+                           SWITCH_FINGERS)]
+
     resistors = [_resistor_tag(width, index) for width in RESISTOR_WIDTHS for index in range(len(RESISTOR_LENGTHS))]
     omega = 2 * math.pi * TEST_FREQUENCY
     lines += ["", ".control", "op"]
@@ -318,7 +366,15 @@ def passive_deck(corner: Corner, models: list[str], kit: KitResistor) -> str:
               for index in range(len(CAPACITOR_SIZES))]
     lines += [f"print {' '.join(f'farads_{tag}' for tag in resistors)}",
               f"print {' '.join(f'farads_{_capacitor_tag(index)}' for index in range(len(CAPACITOR_SIZES)))}",
-              "echo passives done", ".endc", ".end", ""]
+              f"dc vlevel {SWITCH_LEVELS[0]:g} {SWITCH_LEVELS[1]:g} {SWITCH_LEVELS[2]:g}"]
+    thresholds = []
+    for model in SWITCH_MODELS:
+        tag = model[0]
+        lines.append(f"let g{tag} = -i(vs{tag}) / {SWITCH_VOLTAGE:g}")
+        thresholds.append(f"@{device_vector(f'switch{tag}', model)}[vth]")
+    lines += [f"wrdata switches.txt gn gp v(level)", "echo passives done", ".endc", ".end", ""]
+    lines.insert(lines.index(".control") + 1, f"save all {' '.join(thresholds)}")
+    lines.insert(len(lines) - 4, f"wrdata thresholds.txt {' '.join(thresholds)}")
     return "\n".join(lines)
 
 
@@ -386,6 +442,33 @@ def read_passives(log: str, corner: Corner, source: str, ports: list[str],
     facts = [fit_resistor(corner.name, width, tuple(values[f"ohms_{tag}"] for tag in tags),
                           tuple(values[f"farads_{tag}"] for tag in tags), coefficients) for width, tags in resistors]
     return facts, fit_capacitor(corner.name, tuple(values[f"farads_{tag}"] for tag in capacitors), 0.0)
+
+
+def read_switches(folder: Path, corner: Corner) -> list[SwitchFacts]:
+    conductance = read_rows(folder / "switches.txt", "switch conductances")
+    thresholds = read_rows(folder / "thresholds.txt", "switch thresholds")
+    first, last, step = SWITCH_LEVELS
+    count = round((last - first) / step) + 1
+    if conductance.shape != (count, 6) or thresholds.shape != (count, 2 * len(SWITCH_MODELS)):
+        raise KitFactsError(f"{folder}: the switch sweep has {conductance.shape[0]} rows of {conductance.shape[1]} and "
+                            f"{thresholds.shape[0]} of {thresholds.shape[1]} columns, expected {count} of 6 and 4")
+    if not (np.all(np.isfinite(conductance)) and np.all(np.isfinite(thresholds))):
+        raise KitFactsError(f"{folder}: a switch value is not finite")
+    levels = conductance[:, 5]
+    if np.abs(levels - (first + step * np.arange(count))).max() > 1e-6:
+        raise KitFactsError(f"{folder}: the switch sweep does not follow its levels")
+    facts = []
+    for index, (model, (finger, length)) in enumerate(SWITCH_MODELS.items()):
+        values = conductance[:, 1 + 2 * index] / SWITCH_FINGERS
+        drive = corner.vdd - levels if model.startswith("nfet") else levels
+        overdrive = drive - np.abs(thresholds[:, 1 + 2 * index])
+        # Far below threshold the solver's rounding can leave a conductance of zero or just under it.
+        if not np.all((values > 0) | (overdrive < -0.2)):
+            raise KitFactsError(f"{folder}: the {model} switch has a conductance that is not positive while it is on")
+        values = np.maximum(values, SWITCH_OFF)
+        facts.append(SwitchFacts(corner.name, model, finger, length, tuple(float(value) for value in levels),
+                                 tuple(float(value) for value in values), tuple(float(value) for value in overdrive)))
+    return facts
 
 
 def mismatch_size(model: str, width: float, length: float, seed: int, vth: np.ndarray,
@@ -482,7 +565,37 @@ def to_json(facts: KitFacts) -> dict:
         "capacitors": [vars(item) for item in facts.capacitors],
         "mismatch": [{"model": item.model, "corner": item.corner, "sizes": [vars(size) for size in item.sizes]}
                      for item in facts.mismatches],
+        "switches": [{**vars(item), "levels": list(item.levels), "conductance": list(item.conductance),
+                      "overdrive": list(item.overdrive)} for item in facts.switches],
     }
+
+
+SWITCH_SERIES = ("levels", "conductance", "overdrive")
+
+
+def _switch_record(path: Path, entry: object) -> SwitchFacts:
+    if not isinstance(entry, dict):
+        raise KitFactsError(f"{path} is garbled: a switch entry is {entry!r}")
+    series = {}
+    for name in SWITCH_SERIES:
+        values = entry.get(name)
+        if (not isinstance(values, list) or len(values) < 2
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                           for value in values)):
+            raise KitFactsError(f"{path} is garbled: switch {name} must be a list of finite numbers")
+        series[name] = tuple(float(value) for value in values)
+    if len({len(values) for values in series.values()}) != 1:
+        raise KitFactsError(f"{path} is garbled: the switch series differ in length")
+    scalar = _record(path, _SwitchScalars, {key: value for key, value in entry.items() if key not in SWITCH_SERIES})
+    return SwitchFacts(**vars(scalar), **series)
+
+
+@dataclass(frozen=True)
+class _SwitchScalars:
+    corner: str
+    model: str
+    finger: float
+    length: float
 
 
 def _record(path: Path, cls, entry: object, nested: dict | None = None):
@@ -518,25 +631,27 @@ def read(path: Path) -> KitFacts:
         data = json.loads(path.read_text(encoding="utf-8"))
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise KitFactsError(f"{path} is garbled ({error}); build the kit facts again") from None
-    keys = {"format", "key", "kit", "ngspice", "resistors", "capacitors", "mismatch"}
+    keys = {"format", "key", "kit", "ngspice", "resistors", "capacitors", "mismatch", "switches"}
     if not isinstance(data, dict) or set(data) != keys:
         raise KitFactsError(f"{path} is garbled: expected exactly the keys {sorted(keys)}")
     if data["format"] != FORMAT:
         raise KitFactsError(f"{path} is of format {data['format']!r}, not {FORMAT}; build the kit facts again")
     if not all(isinstance(data[name], str) for name in ("key", "kit", "ngspice")):
         raise KitFactsError(f"{path} is garbled: key, kit and ngspice must be text")
-    for name in ("resistors", "capacitors", "mismatch"):
+    for name in ("resistors", "capacitors", "mismatch", "switches"):
         if not isinstance(data[name], list) or not data[name]:
             raise KitFactsError(f"{path} is garbled: {name} must be a list of entries")
     facts = KitFacts(data["key"], data["kit"], data["ngspice"],
                      tuple(_record(path, ResistorFacts, entry) for entry in data["resistors"]),
                      tuple(_record(path, CapacitorFacts, entry) for entry in data["capacitors"]),
-                     tuple(_record(path, MismatchFacts, entry, {"sizes": MismatchSize}) for entry in data["mismatch"]))
+                     tuple(_record(path, MismatchFacts, entry, {"sizes": MismatchSize}) for entry in data["mismatch"]),
+                     tuple(_switch_record(path, entry) for entry in data["switches"]))
 
     # Look-ups take the first match, so a repeated entry would hide another.
     for kind, names in (("resistor", [(item.corner, item.width) for item in facts.resistors]),
                         ("capacitor", [item.corner for item in facts.capacitors]),
-                        ("mismatch", [item.model for item in facts.mismatches])):
+                        ("mismatch", [item.model for item in facts.mismatches]),
+                        ("switch", [(item.corner, item.model) for item in facts.switches])):
         if repeated := sorted({str(name) for name in names if names.count(name) > 1}):
             raise KitFactsError(f"{path} is garbled: {kind} entries {repeated} are given more than once")
     return facts
@@ -580,25 +695,27 @@ def build(design, limits, folder: Path, jobs: int | None = None, echo=print) -> 
         if deck.model:
             result = read_mismatch(run_folder / "mismatch.txt", deck.model, *deck.size, deck.seed)
         else:
-            result = read_passives(log, deck.corner, source, work.ports[deck.corner.name],
-                                   work.coefficients[deck.corner.name])
+            result = (*read_passives(log, deck.corner, source, work.ports[deck.corner.name],
+                                     work.coefficients[deck.corner.name]), read_switches(run_folder, deck.corner))
         echo(f"kit facts: {deck.name} done ({time.monotonic() - started:.0f} s)")
         return deck, result
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(one, work.decks))
 
-    resistors, capacitors, sizes = [], [], {}
+    resistors, capacitors, switches, sizes = [], [], [], {}
     for deck, result in results:
         if deck.model:
             sizes.setdefault((deck.model, deck.corner.name), []).append(result)
         else:
             resistors.extend(result[0])
             capacitors.append(result[1])
+            switches.extend(result[2])
     mismatches = tuple(MismatchFacts(model, corner, tuple(members)) for (model, corner), members in sizes.items())
     for facts in mismatches:
         check_scaling(facts)
-    facts = KitFacts(work.key, work.kit, work.ngspice, tuple(resistors), tuple(capacitors), mismatches)
+    facts = KitFacts(work.key, work.kit, work.ngspice, tuple(resistors), tuple(capacitors), mismatches,
+                     tuple(switches))
     write_atomic(path, lambda stream: stream.write(json.dumps(to_json(facts), indent=1).encode()))
     echo(f"kit facts: written to {path} ({time.monotonic() - started:.0f} s)")
     return facts

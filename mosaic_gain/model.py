@@ -7,13 +7,17 @@ import numpy as np
 
 from mosaic_gain.sizing import GAINS, NFET, PFET, Device, Stage
 from mosaic_gain.stb import loop_gain
+from mosaic_gain.kitfacts import KitFactsError
 from mosaic_gain.tables import BOLTZMANN, KELVIN, DevicePoint, TableError
 
 NWELL_CAPACITANCE = 0.12e-15  # F/um2 to substrate, the figure of the kit's Magic extraction rules
 WIRING = 10e-15  # F on each output, until the layout is extracted
 SATURATION_MARGIN = 0.1  # V, least VDS - VDSAT of every biased device
 BOOST_SHARE = 0.1  # the gm-boost term may reach RS times this
+OUTPUT_SWING = 0.3  # V peak to peak, differential, of the linearity rows
+SOURCE_TOLERANCE = 0.25  # V, S may sit this far from its target at any corner
 GMIN = 1e-12  # S, from every node to ground in the DC solve
+OPEN_SWITCH = 1e-12  # S per finger of an open switch
 SWITCH_VDS = 0.05  # V, lowest VDS of the tables
 REFERENCE_MHZ = 1.0
 GAIN_MHZ = 4.0
@@ -46,6 +50,7 @@ class Operating:
     capacitance: dict[str, float]  # F, each MIM plate
     supply: float  # A, from VDD plus IBIAS
     body: dict[str, float] = field(default_factory=dict)  # F, each resistor string to substrate
+    drives: dict[str, float] = field(default_factory=dict)  # V, overdrive of each measured switch when on
 
     def margin(self, name: str) -> float:
         return self.points[name].saturation_margin
@@ -92,6 +97,15 @@ def _degenerated(table, device: Device, gate: float, drain: float, ohms: float) 
     return point
 
 
+def _measured(facts, corner: str, device: Device) -> bool:
+    """Whether the kit facts hold a switch drawn like this one."""
+    try:
+        measured = facts.switch(corner, device.model)
+    except KitFactsError:
+        return False
+    return (abs(measured.finger - device.finger_width) < 1e-6 and abs(measured.length - device.length) < 1e-6)
+
+
 def operating(stage: Stage, tables, facts, corner) -> Operating:
     """Bias of every device at a corner. Each mirror copies its reference's VGS at its own VDS, M2 takes what
     MI1 gives less what MI2 sinks, M3 copies M2's VGS, and the CMFB sets ML to carry M3's current, which
@@ -104,11 +118,11 @@ def operating(stage: Stage, tables, facts, corner) -> Operating:
     points: dict[str, DevicePoint] = {}
     v: dict[str, float] = {"VDD": vdd, "VSS": 0.0}
 
-    resistance = {resistor.name: resistor.units * facts.resistance(name, resistor.width, resistor.length)
+    resistance = {resistor.name: resistor.units * facts.resistance(name, resistor.width, resistor.length) / resistor.strips
                   for resistor in (*stage.resistors.resistors, *stage.degeneration, stage.headroom)}
     capacitance = {capacitor.name: facts.capacitance(name, capacitor.width, capacitor.length)
                    for capacitor in stage.capacitors.capacitors}
-    body = {resistor.name: resistor.units * facts.resistor(name, resistor.width).capacitance(resistor.length)
+    body = {resistor.name: resistor.units * resistor.strips * facts.resistor(name, resistor.width).capacitance(resistor.length)
             for resistor in (*stage.resistors.resistors, *stage.degeneration, stage.headroom)}
 
     # REFERENCE
@@ -190,24 +204,35 @@ def operating(stage: Stage, tables, facts, corner) -> Operating:
     if c.common_mode is not None:
         for replica in ("MR1", "MR2", "MR3", "MR4"):
             points.pop(replica, None)
-    v["SCM"] = v["SP"]
-
     # SWITCHES
+    # The channel of an RS or CS switch sits at S, that of a compensation switch at D and that of a load switch at
+    # CMS. Their on-conductance comes from
+    # the kit facts, which hold the nfet's body effect that the tables, swept with the bulk on the source, leave out.
+    for node in {terminal for item in stage.devices if item.kind == "switch" for terminal in (item.drain, item.source)}:
+        if node not in v:
+            v[node] = v["CMS"] if node.startswith("L") else v["DP"] if node.startswith("E") else v["SP"]
     switches: dict[tuple[str, bool], DevicePoint] = {}
+    drives: dict[str, float] = {}
     for item in stage.devices:
         if item.kind != "switch":
             continue
         model = table[item.model]
-        drive = vdd - v["CMS"] if item.model == NFET else v["SCM"]
-        switches[(item.name, True)] = model.biased(item.length, item.width, SWITCH_VDS, min(drive, 1.5))
-        switches[(item.name, False)] = model.biased(item.length, item.width, SWITCH_VDS, 0.0)
-    for gain in GAINS:
-        v[f"L{gain}P"] = v[f"L{gain}N"] = v["CMS"]
-        v[f"C{gain}P"] = v[f"C{gain}N"] = v["SCM"]
+        level = v[item.source]
+        drive = vdd - level if item.model == NFET else level
+        on = model.biased(item.length, item.width, SWITCH_VDS, min(max(drive, 0.0), 1.5))
+        if facts is not None and _measured(facts, name, item):
+            measured = facts.switch(name, item.model)
+            on = replace(on, gds=measured.at(level, item.fingers))
+            drives[item.name] = measured.drive(level)
+        switches[(item.name, True)] = on
+        # An open switch has its gate at the far rail from a channel near mid-supply, so it conducts far less than
+        # the tables' VGS = 0 row, which at ff_125 would leak like a few kOhm on a wide pfet.
+        off = model.biased(item.length, item.width, SWITCH_VDS, 0.0)
+        switches[(item.name, False)] = replace(off, gds=OPEN_SWITCH * item.fingers)
 
     supply = c.reference + sum(points[item.name].current for item in stage.devices
                                if item.model == PFET and item.source == "VDD" and item.name in points)
-    return Operating(name, corner.temp, vdd, v, points, switches, resistance, capacitance, supply, body)
+    return Operating(name, corner.temp, vdd, v, points, switches, resistance, capacitance, supply, body, drives)
 
 
 # SMALL-SIGNAL CIRCUIT
@@ -317,6 +342,11 @@ def circuit(stage: Stage, op: Operating, gain: int, next_gain: int | None = None
         for capacitor in stage.capacitors.capacitors:
             builder.admittance(rename(prefix, capacitor.top), rename(prefix, capacitor.bottom),
                                bias.capacitance[capacitor.name], "C")
+        if layout:
+            for device in stage.devices:
+                if device.kind == "switch" and device.model == PFET:
+                    area = switch_well_area(device)
+                    builder.admittance(rename(prefix, device.bulk), "VSS", NWELL_CAPACITANCE * area, "C")
         for side in "PN":
             if layout:
                 builder.admittance(rename(prefix, f"S{side}"), "VSS", NWELL_CAPACITANCE * stage.well_area, "C")
@@ -471,15 +501,33 @@ def phase_margin(hertz: np.ndarray, ratio: np.ndarray) -> float:
     return float(min(margins))
 
 
-def load_ohms(op: Operating, gain: int) -> float:
+def load_ohms(stage: Stage, op: Operating, gain: int) -> float:
     """RL of one half at a code: the string from the output to the code's tap, without the switch."""
-    return sum(op.resistance[f"RL{step}P"] for step in GAINS[:GAINS.index(gain) + 1])
+    return sum(op.resistance[f"RL{tap}P"] for tap in stage.resistors.tap_segments(gain))
 
 
-def switch_ohms(op: Operating, gain: int) -> float:
-    """On-resistance of the code's load switch; the highest gain has none."""
-    key = (f"MSL{gain}P", True)
+def switch_ohms(stage: Stage, op: Operating, gain: int) -> float:
+    """On-resistance of the code's load switch; the innermost tap has none."""
+    key = (f"MSL{stage.resistors.tap(gain)}P", True)
     return 1 / op.switches[key].gds if key in op.switches else 0.0
+
+
+def source_switch_ohms(stage: Stage, op: Operating, gain: int) -> float:
+    """On-resistance of the switch of the code's RS branch, every device of it; 0 for an unswitched branch."""
+    branch = stage.resistors.branch(gain)
+    conductance = sum(point.gds for (name, on), point in op.switches.items()
+                      if on and name in (f"MSR{branch}", f"MSR{branch}Q"))
+    return 1 / conductance if conductance else 0.0
+
+
+def source_ohms(stage: Stage, op: Operating, gain: int) -> float:
+    """RS of one half at a code, half its switch included."""
+    return op.resistance[f"RS{stage.resistors.branch(gain)}P"] + source_switch_ohms(stage, op, gain) / 2
+
+
+def switch_well_area(device: Device) -> float:
+    """n-well of a pfet switch, half a micron of well and tap around its diffusion."""
+    return (device.finger_width + 1.0) * (device.fingers * (device.length + 0.36) + 2.0)
 
 
 def node_capacitance(stage: Stage, op: Operating, node: str, gain: int) -> list[tuple[str, float]]:
@@ -512,8 +560,7 @@ def node_capacitance(stage: Stage, op: Operating, node: str, gain: int) -> list[
 
 
 def _switch_on(device: Device, gain: int) -> bool:
-    code = device.name[3:-1] if device.name.startswith(("MSL", "MSK")) else device.name[3:]
-    return code == str(gain)
+    return gain in device.on
 
 
 def _point(op: Operating, device: Device, gain: int) -> DevicePoint | None:
@@ -537,34 +584,73 @@ class Boost:
     corner: str
     term: float  # Ohm, 1/(gm1 gm2 ro1)
     zs: float  # Ohm, 1/(gm1 gm2 rD)
-    rs: float  # Ohm at the corner
+    rs: float  # Ohm at the corner, half the switch included
+    gain: int = GAINS[-1]  # code of the RS branch
 
 
-def boost(stage: Stage, op: Operating) -> Boost:
+def boost(stage: Stage, op: Operating, gain: int = GAINS[-1]) -> Boost:
     m1, m2, sink = op.points["M1P"], op.points["M2P"], op.points["MI2P"]
     degeneration = op.resistance["RDEGP"]
     sink_resistance = (1 + (sink.gm + sink.gmb) * degeneration) / sink.gds + degeneration
     rd = 1 / (m1.gds + 1 / sink_resistance)
-    rs = op.resistance["RSP"]
-    return Boost(op.corner, 1 / (m1.gm * m2.gm / m1.gds), 1 / (m1.gm * m2.gm * rd), rs)
+    rs = source_ohms(stage, op, gain)
+    return Boost(op.corner, 1 / (m1.gm * m2.gm / m1.gds), 1 / (m1.gm * m2.gm * rd), rs, gain)
+
+
+def input_swing(gain: int = GAINS[0], swing: float = OUTPUT_SWING) -> float:
+    """Peak of each input, and so of each S, at a code's full output swing (Vpp differential)."""
+    return swing / 4 / 10 ** (gain / 20)
 
 
 def refusals(stage: Stage, operating_points: list[Operating]) -> list[str]:
     """Every reason to refuse a sizing, worst first within each kind. A diode-connected device has VDS = VGS, so
-    it cannot leave saturation and its margin is reported but not held to the limit."""
+    it cannot leave saturation and its margin is reported but not held to the limit. M1 and MI1 lose the swing of
+    S at the lowest code, where the input is largest."""
     reasons = []
     diodes = {device.name for device in stage.devices if device.kind == "diode"}
-    short = [(op.margin(name), name, op.corner) for op in operating_points for name in op.points
-             if name not in diodes and op.margin(name) < SATURATION_MARGIN]
-    for margin, name, corner in sorted(short):
+    swing = input_swing()
+    swung = {f"{role}{side}" for role in ("M1", "MI1") for side in "PN"}
+
+    def margin(op: Operating, name: str) -> float:
+        return op.margin(name) - (swing if name in swung else 0.0)
+
+    short = [(margin(op, name), name, op.corner) for op in operating_points for name in op.points
+             if name not in diodes and margin(op, name) < SATURATION_MARGIN]
+    for value, name, corner in sorted(short):
         point = next(op for op in operating_points if op.corner == corner).points[name]
-        reasons.append(f"saturation margin of {name} at {corner} is {margin * 1000:.0f} mV (VDS {point.vds:.3f} V, "
-                       f"VDSAT {point.vdsat:.3f} V), under {SATURATION_MARGIN * 1000:.0f} mV")
-    terms = [boost(stage, op) for op in operating_points]
+        extra = f", less {swing * 1000:.0f} mV of swing at S" if name in swung else ""
+        reasons.append(f"saturation margin of {name} at {corner} is {value * 1000:.0f} mV (VDS {point.vds:.3f} V, "
+                       f"VDSAT {point.vdsat:.3f} V{extra}), under {SATURATION_MARGIN * 1000:.0f} mV")
+
+    # SWITCHES
+    # A switch of the signal path is held to the same margin as overdrive, by its better device where it has two.
+    weak = []
+    for op in operating_points:
+        for device in stage.devices:
+            if device.kind != "switch" or device.role != "switch" or device.name.endswith("Q"):
+                continue
+            drives = [op.drives[name] for name in (device.name, device.name + "Q") if name in op.drives]
+            if not drives:
+                weak.append((-math.inf, device.name, op.corner, "has no measured on-resistance"))
+            elif max(drives) < SATURATION_MARGIN:
+                weak.append((max(drives), device.name, op.corner, f"has {max(drives) * 1000:.0f} mV of overdrive"))
+    for _, name, corner, text in sorted(weak):
+        reasons.append(f"switch {name} at {corner} {text}, under {SATURATION_MARGIN * 1000:.0f} mV")
+
+    # LEVEL OF S
+    target = stage.choice.source_level
+    if target is not None:
+        for op in sorted(operating_points, key=lambda op: -abs(op.voltages["SP"] - target)):
+            if abs(op.voltages["SP"] - target) > SOURCE_TOLERANCE:
+                reasons.append(f"S at {op.corner} is {op.voltages['SP']:.3f} V, more than "
+                               f"{SOURCE_TOLERANCE * 1000:.0f} mV from its target of {target:.3f} V")
+
+    # GM BOOST
+    terms = [boost(stage, op, gain) for op in operating_points for gain in GAINS]
     for item in sorted(terms, key=lambda item: item.rs * BOOST_SHARE - item.term):
         if item.term > BOOST_SHARE * item.rs:
-            reasons.append(f"gm-boost term 1/(gm1 gm2 ro1) at {item.corner} is {item.term:.0f} Ohm, over RS/10 = "
-                           f"{BOOST_SHARE * item.rs:.0f} Ohm (with rD in place of ro1: {item.zs:.0f} Ohm)")
+            reasons.append(f"gm-boost term 1/(gm1 gm2 ro1) at {item.corner}, {item.gain} dB, is {item.term:.0f} Ohm, "
+                           f"over RS/10 = {BOOST_SHARE * item.rs:.0f} Ohm (with rD in place of ro1: {item.zs:.0f} Ohm)")
     return reasons
 
 
@@ -640,8 +726,8 @@ def mismatch_sigma(stage: Stage, op: Operating, facts, gain: int) -> float:
 def clipping_hd3(stage: Stage, op: Operating, gain: int, swing: float = 0.3) -> float:
     """HD3 (dBc) of the half circuits at a differential output of swing Vpp, from the loop's finite gain in
     M2 and hard clipping once M2 runs out of current. Other sources of distortion are left out."""
-    rl = load_ohms(op, gain)
-    rs = op.resistance["RSP"]
+    rl = load_ohms(stage, op, gain)
+    rs = source_ohms(stage, op, gain)
     m2 = op.points["M2P"]
     bias = m2.current
     slope = m2.current / m2.gm  # n UT in weak inversion
@@ -707,4 +793,5 @@ def predict(stage: Stage, operating_list: list[Operating], facts, band_edge: flo
             record(Figure("hd3", clipping_hd3(stage, op, gain), op.corner, str(gain)))
             if gain == GAINS[-1]:
                 record(Figure("hd3_18db", clipping_hd3(stage, op, gain), op.corner, str(gain)))
-    return Prediction(worst.figures, operating_list, [boost(stage, op) for op in operating_list], details)
+    return Prediction(worst.figures, operating_list, [boost(stage, op, gain) for op in operating_list for gain in gains],
+                      details)

@@ -87,10 +87,16 @@ def resistor_model(width: float) -> str:
 def _resistor_units(resistor: Resistor) -> list[str]:
     if not isinstance(resistor.units, int) or resistor.units < 1:
         raise NetlistError(f"{resistor.name} must have one or more units, not {resistor.units!r}")
+    if not isinstance(resistor.strips, int) or resistor.strips < 1:
+        raise NetlistError(f"{resistor.name} must have one or more strips in a unit, not {resistor.strips!r}")
     model = resistor_model(resistor.width)
     nodes = [resistor.plus, *(f"{resistor.name}_{index}" for index in range(1, resistor.units)), resistor.minus]
-    return [f"X{resistor.name}_{index} {nodes[index - 1]} {nodes[index]} VSS {model} L={number(resistor.length)}"
-            for index in range(1, resistor.units + 1)]
+    lines = []
+    for index in range(1, resistor.units + 1):
+        for strip in range(resistor.strips):
+            name = f"X{resistor.name}_{index}" + (f"_{chr(ord('A') + strip)}" if resistor.strips > 1 else "")
+            lines.append(f"{name} {nodes[index - 1]} {nodes[index]} VSS {model} L={number(resistor.length)}")
+    return lines
 
 
 def stage_netlist(stage: Stage, origin: str, *, design: Design) -> str:

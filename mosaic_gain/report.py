@@ -5,7 +5,7 @@ import math
 from dataclasses import asdict, fields
 from pathlib import Path
 
-from mosaic_gain.model import Prediction, load_ohms
+from mosaic_gain.model import Prediction, load_ohms, source_switch_ohms
 from mosaic_gain.search import SCALE, Candidate, margin
 from mosaic_gain.sizing import GAINS, Choice, SizingError, Stage
 
@@ -71,14 +71,29 @@ def passives_table(stage: Stage, typical) -> str:
     return table(("Element", "Nodes", "Unit", "Units", "Value at tt_27"), rows)
 
 
-def resistance_table(prediction: Prediction) -> str:
-    """Each resistor at every corner, with the body's temperature coefficient that ngspice leaves out applied."""
+def resistance_table(stage: Stage, prediction: Prediction) -> str:
+    """Each resistor at every corner, with the body's temperature coefficient that ngspice leaves out applied, and
+    S with the on-resistance of the RS switch of each code."""
     rows = []
     for op in prediction.operating:
-        rows.append((op.corner, f"{op.temp:g}", f"{op.resistance['RSP']:.0f}", f"{load_ohms(op, GAINS[-1]):.0f}",
-                     f"{op.resistance['RDEGP']:.0f}", f"{op.resistance['RHEAD']:.0f}"))
-    return table(("Corner", "T (C)", "RS (Ohm)", f"RL at {GAINS[-1]} dB (Ohm)", "MI2 degeneration (Ohm)",
-                  "Replica head (Ohm)"), rows)
+        rows.append((op.corner, f"{op.temp:g}", f"{op.voltages['SP']:.3f}",
+                     *(f"{op.resistance[f'RS{stage.resistors.branch(gain)}P']:.0f} + "
+                       f"{source_switch_ohms(stage, op, gain) / 2:.0f}" for gain in GAINS),
+                     f"{load_ohms(stage, op, GAINS[-1]):.0f}", f"{op.resistance['RDEGP']:.0f}",
+                     f"{op.resistance['RHEAD']:.0f}"))
+    return table(("Corner", "T (C)", "S (V)", *(f"RS + Ron/2 at {gain} dB (Ohm)" for gain in GAINS),
+                  f"RL at {GAINS[-1]} dB (Ohm)", "MI2 degeneration (Ohm)", "Replica head (Ohm)"), rows)
+
+
+def partition_table(stage: Stage) -> str:
+    """The tap and branch of each code in whole units, and what the rounding costs."""
+    array = stage.resistors
+    rows = []
+    for gain, error in zip(GAINS, array.rounding):
+        tap, branch = array.tap(gain), array.branch(gain)
+        rows.append((f"{gain}", f"{tap}", f"{array.load_units[array.taps.index(tap)]}", f"{branch}",
+                     f"{array.source_units[array.branches.index(branch)]}", f"{error:+.3f}"))
+    return table(("Gain (dB)", "Load tap", "RL units", "RS branch", "RS units", "Rounding (dB)"), rows)
 
 
 def capacitance_table(stage: Stage, typical, gain: int = GAINS[-1]) -> str:
@@ -104,9 +119,15 @@ def margins_table(prediction: Prediction) -> str:
 
 
 def boost_table(prediction: Prediction) -> str:
-    return table(("Corner", "1/(gm1 gm2 ro1) (Ohm)", "Zs with rD (Ohm)", "RS/10 (Ohm)", "VCM (V)"),
-                 [(item.corner, f"{item.term:.0f}", f"{item.zs:.0f}", f"{item.rs / 10:.0f}",
-                   f"{op.voltages['VCM']:.3f}") for item, op in zip(prediction.boosts, prediction.operating)])
+    """The code of the least RS at each corner, where the refusal binds."""
+    voltages = {op.corner: op.voltages for op in prediction.operating}
+    least = {}
+    for item in prediction.boosts:
+        if item.corner not in least or item.rs < least[item.corner].rs:
+            least[item.corner] = item
+    return table(("Corner", "Code (dB)", "1/(gm1 gm2 ro1) (Ohm)", "Zs with rD (Ohm)", "RS/10 (Ohm)", "VCM (V)"),
+                 [(item.corner, f"{item.gain}", f"{item.term:.0f}", f"{item.zs:.0f}", f"{item.rs / 10:.0f}",
+                   f"{voltages[item.corner]['VCM']:.3f}") for item in least.values()])
 
 
 def choice_record(choice: Choice) -> dict:
@@ -127,8 +148,15 @@ def choice_from(record: object, source: str) -> Choice:
     if not isinstance(scale, list) or len(scale) != len(GAINS) or not all(_number(item) for item in scale):
         raise SizingError(f"{source}: the chosen point is garbled (capacitance_scale is {scale!r})")
     values["capacitance_scale"] = tuple(scale)
+    for name in ("load_taps", "source_branches"):
+        gains = values[name]
+        if not isinstance(gains, list) or len(gains) != len(GAINS) or not all(
+                isinstance(item, int) and not isinstance(item, bool) for item in gains):
+            raise SizingError(f"{source}: the chosen point is garbled ({name} is {gains!r})")
+        values[name] = tuple(gains)
     for name, value in values.items():
-        if name == "capacitance_scale" or (name == "common_mode" and value is None):
+        if name in ("capacitance_scale", "load_taps", "source_branches") or (
+                name in ("common_mode", "source_level") and value is None):
             continue
         if not _number(value):
             raise SizingError(f"{source}: the chosen point is garbled ({name} is not a number but {value!r})")

@@ -67,6 +67,12 @@ def grid(design) -> list[Choice]:
     values: dict[str, list] = {}
     for key, value in table.items():
         items = value if isinstance(value, list) else [value]
+        if key in ("load_taps", "source_branches"):
+            if (not isinstance(value, list) or len(value) != len(GAINS)
+                    or not all(isinstance(item, int) and not isinstance(item, bool) for item in value)):
+                raise SpecError(f"[sizing] {key} takes a list of {len(GAINS)} gains in dB, one per code, not {value!r}")
+            values[key] = [tuple(value)]
+            continue
         if key == "capacitance_scale":
             if not isinstance(value, list) or not value:
                 raise SpecError(f"[sizing] capacitance_scale takes a list of {len(GAINS)} numbers, one per gain")
@@ -99,23 +105,37 @@ def grid(design) -> list[Choice]:
 
 
 def settle(choice: Choice, tables, facts, corners) -> Stage:
-    """Build the stage three times. The second pass folds the typical Zs, switch resistance and output
-    resistance into RL and sizes CS on the load that the first pass sees. The third scales each RL by what
-    the model's typical gain still lacks, which takes in what the fold leaves out (M3 copying M2 at another
-    VDS, for one)."""
+    """Build the stage four times. The second pass puts S on its target, the third folds the typical Zs,
+    switch resistance and output resistance into the strings, sizes CS on the load that the first passes see and
+    the switches at the level that S takes at each corner. The last scales each code by what the model's typical
+    gain still lacks, which takes in what the fold leaves out (M3 copying M2 at another VDS, for one)."""
     typical_corner = next(corner for corner in corners if corner.name == sizing.DESIGN_CORNER)
     stage = sizing.build(choice, tables, facts)
     typical = model.operating(stage, tables, facts, typical_corner)
+    if choice.source_level is not None:
+        # The first pass sets the replica's head from a rough VGS of its M2 copy.
+        stage = sizing.build(choice, tables, facts, level_error=typical.voltages["SP"] - choice.source_level)
+        typical = model.operating(stage, tables, facts, typical_corner)
+    levels, gates = dict(stage.levels), {}
+    for corner in corners:
+        try:
+            voltages = model.operating(stage, tables, facts, corner).voltages
+        except (ModelError, TableError):
+            continue
+        levels[corner.name], gates[corner.name] = voltages["SP"], voltages["DP"]
     settings = dict(load=model.output_load(stage, typical), zs=model.boost(stage, typical).zs,
-                    switch_resistance=tuple(model.switch_ohms(typical, gain) for gain in GAINS),
-                    output_resistance=1 / (typical.points["M3P"].gds + typical.points["MLP"].gds))
+                    switch_resistance=tuple(model.switch_ohms(stage, typical, gain) for gain in GAINS),
+                    output_resistance=1 / (typical.points["M3P"].gds + typical.points["MLP"].gds), levels=levels,
+                    level_error=stage.level_error, gates=gates or None,
+                    node_load=sum(value for name, value in model.node_capacitance(stage, typical, "DP", GAINS[-1])
+                                  if not name.startswith("CD")))
     stage = sizing.build(choice, tables, facts, **settings)
     typical = model.operating(stage, tables, facts, typical_corner)
     correction = []
     for gain in GAINS:
         low = abs(model.differential_gain(model.circuit(stage, typical, gain), FOLD_HZ)[0])
         correction.append(10 ** (gain / 20) / low)
-    return sizing.build(choice, tables, facts, correction=tuple(correction), **settings)
+    return sizing.build(choice, tables, facts, correction=tuple(correction), switch_type=stage.switch_type, **settings)
 
 
 def evaluate(choice: Choice, tables, facts, limits, band_edge: float, gains=SCREEN_GAINS, next_gains=(18,),

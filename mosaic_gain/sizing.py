@@ -1,7 +1,8 @@
 from __future__ import annotations
 
+import itertools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from mosaic_gain.decoder import Decoder, default_decoder
 from mosaic_gain.spec import MINIMUM_FINGER, MINIMUM_LENGTH
@@ -35,10 +36,14 @@ class Device:
     fingers: int
     current: float  # A, nominal drain current; 0 for switches
     kind: str = "saturated"  # saturated, diode or switch
+    on: tuple[int, ...] = ()  # gains at which a switch conducts
 
     @property
     def finger_width(self) -> float:
         return self.width / self.fingers
+
+    def with_on(self, gains: tuple[int, ...]) -> Device:
+        return replace(self, on=tuple(gains))
 
 
 @dataclass(frozen=True)
@@ -49,6 +54,7 @@ class Resistor:
     width: float  # um, one unit
     length: float  # um, one unit
     units: int  # in series
+    strips: int = 1  # in parallel in each unit
 
 
 @dataclass(frozen=True)
@@ -62,12 +68,28 @@ class Capacitor:
 
 @dataclass(frozen=True)
 class ResistorArray:
-    width: float  # um, unit resistor
+    width: float  # um, one strip of the unit resistor
     length: float  # um
     ohms: float  # one unit at the design corner
-    source_units: int  # RS of one half
-    load_units: tuple[int, ...]  # RL of one half, per gain: units from the output to the gain's tap
+    strips: int  # in parallel in each unit
+    branches: tuple[int, ...]  # RS branches, named by the gain of the code that defines each
+    source_units: tuple[int, ...]  # RS of one half, per branch
+    taps: tuple[int, ...]  # load taps from the output inwards, named likewise
+    load_units: tuple[int, ...]  # RL of one half, per tap: units from the output to the tap
+    code_taps: tuple[int, ...]  # per gain, the tap it uses
+    code_branches: tuple[int, ...]  # per gain, the RS branch it uses
+    rounding: tuple[float, ...]  # dB, gain lost to whole units, per gain
     resistors: tuple[Resistor, ...]
+
+    def branch(self, gain: int) -> int:
+        return self.code_branches[GAINS.index(gain)]
+
+    def tap(self, gain: int) -> int:
+        return self.code_taps[GAINS.index(gain)]
+
+    def tap_segments(self, gain: int) -> tuple[int, ...]:
+        """The load segments from the output to the tap of a gain."""
+        return self.taps[:self.taps.index(self.tap(gain)) + 1]
 
 
 @dataclass(frozen=True)
@@ -108,7 +130,12 @@ class Choice:
     diode_gm_id: float = 8.0  # CMFB nfet diodes
     diode_length: float = 1.0
     switch_share: float = 0.03  # load switch resistance over RL at the design corner
+    source_switch_share: float = 0.05  # half the RS switch's resistance over RS(k), at its worst corner
+    source_level: float | None = None  # V, target of S at the design corner, in place of headroom
+    load_taps: tuple[int, ...] = GAINS  # per gain, the tap it uses
+    source_branches: tuple[int, ...] = (GAINS[-1],) * len(GAINS)  # per gain, the RS branch it uses
     capacitance_scale: tuple[float, ...] = (1.0, 1.0, 1.0, 1.0, 1.0)  # CS over its cancelling value, per gain
+    compensation_scale: float = 0.0  # CD over the value that holds the loop's unity-gain frequency, 0 for none
     common_mode: float | None = None  # V, a fixed input and output common mode in place of the replica
 
 
@@ -125,6 +152,9 @@ class Stage:
     mirror_fingers: int
     load_estimate: float  # F, per output at the design corner, for the CS values
     well_area: float  # um2, n-well of each M1, tied to its S
+    switch_type: str = "nfet"  # of the RS and CS switches
+    levels: dict[str, float] | None = None  # V, S at each corner that the switches were sized at
+    level_error: float = 0.0  # V, correction of the replica's head for S at its target
 
     def device(self, name: str) -> Device:
         for device in self.devices:
@@ -184,6 +214,88 @@ SHORTEST_RESISTOR = 0.5  # um
 MIM_SIDE_LIMIT = 30.0  # um, longest plate side of the kit's generator
 SWITCH_LENGTH = {NFET: MINIMUM_LENGTH[NFET], PFET: MINIMUM_LENGTH[PFET]}
 KEEPER_WIDTH = 0.42  # um
+SOURCE_LEVEL = 0.75  # V, S assumed before the first operating point
+GATE_LEVEL = 0.5  # V, D likewise
+MOST_SOURCE_UNITS = 12  # units in the RS branch of the highest gain
+ROUNDING_LIMIT = 0.2  # dB, gain that whole units may cost at any code
+MOST_STRIPS = 3  # in parallel in one unit
+RS_LATITUDE = 0.05  # RS of the highest gain may move this far from its chosen value for whole units
+SWITCH_POLE = 200e6  # Hz, least 1/(2 pi Ron CS) at the worst corner
+SWITCH_TYPES = ("nfet", "pfet", "transmission")
+SWITCH_MODELS = {"nfet": (NFET,), "pfet": (PFET,), "transmission": (NFET, PFET)}
+
+
+# PARTITION
+def partition(choice: Choice) -> tuple[tuple[int, ...], tuple[int, ...]]:
+    """Each gain's load tap and RS branch. A tap or branch is named by the gain that sets it, and a switched one is
+    driven by that gain's select line, so it may serve that gain alone."""
+    found = []
+    for name in ("load_taps", "source_branches"):
+        values = getattr(choice, name)
+        if (not isinstance(values, tuple) or len(values) != len(GAINS)
+                or not all(isinstance(value, int) and not isinstance(value, bool) and value in GAINS for value in values)):
+            raise SizingError(f"{name} takes one gain of {', '.join(map(str, GAINS))} dB per code, not {values!r}")
+        found.append(values)
+    taps, branches = found
+    if branches[-1] != GAINS[-1]:
+        raise SizingError(f"the {GAINS[-1]} dB code must use the branch of RS as chosen ({GAINS[-1]}), not {branches[-1]}")
+    for name, values in (("branch", branches), ("tap", taps)):
+        for value in set(values):
+            users = [gain for gain, used in zip(GAINS, values) if used == value]
+            shared = name == "branch" and len(users) == len(GAINS)
+            innermost = name == "tap" and value == max(values, key=lambda item: GAINS.index(item))
+            if not shared and not innermost and users != [value]:
+                raise SizingError(f"{name} {value} is used by the {', '.join(map(str, users))} dB codes; a switched "
+                                  f"{name} serves only the code of its own gain")
+    return taps, branches
+
+
+# SWITCHES
+@dataclass(frozen=True)
+class SwitchUnit:
+    kind: str
+    worst: float  # Ohm of one unit at its worst corner
+    typical: float  # Ohm of one unit at the design corner
+    corner: str  # the worst
+    area: float  # um2 of gate in one unit
+
+
+def switch_unit(facts, kind: str, levels: dict[str, float]) -> SwitchUnit:
+    """One unit of a switch type (a finger of each of its devices) with its channel at S of every corner."""
+    if kind not in SWITCH_TYPES:
+        raise SizingError(f"switch type {kind!r} is not one of {', '.join(SWITCH_TYPES)}")
+    ohms = {}
+    area = 0.0
+    for corner, level in levels.items():
+        conductance = 0.0
+        area = 0.0
+        for model in SWITCH_MODELS[kind]:
+            switch = facts.switch(corner, model)
+            conductance += switch.at(level)
+            area += switch.finger * switch.length
+        ohms[corner] = 1 / conductance
+    worst = max(ohms, key=ohms.get)
+    if DESIGN_CORNER not in ohms:
+        raise SizingError(f"the switches need the level of S at {DESIGN_CORNER}")
+    return SwitchUnit(kind, ohms[worst], ohms[DESIGN_CORNER], worst, area)
+
+
+def choose_switch(facts, levels: dict[str, float]) -> str:
+    """The type whose worst resistance costs the least gate area at the levels that S takes over the corners."""
+    units = [switch_unit(facts, kind, levels) for kind in SWITCH_TYPES]
+    return min(units, key=lambda unit: unit.worst * unit.area).kind
+
+
+def switch_devices(name: str, kind: str, plus: str, minus: str, gain: int, fingers: int) -> list[Device]:
+    """The nfet takes the select line and the pfet its complement, with its well on the plus side."""
+    devices = []
+    for model in SWITCH_MODELS[kind]:
+        finger = LONGEST_FINGER[model]
+        suffix = "Q" if kind == "transmission" and model == PFET else ""
+        gate, bulk = (f"SEL{gain}", "VSS") if model == NFET else (f"SELB{gain}", plus)
+        devices.append(Device(name + suffix, "switch", model, plus, gate, minus, bulk, round(finger * fingers, 6),
+                              SWITCH_LENGTH[model], fingers, 0.0, "switch", (gain,)))
+    return devices
 
 
 def sized_width(tables, model: str, length: float, gm_id: float, current: float, vds: float = 0.4) -> float:
@@ -221,9 +333,13 @@ def plate(farads: float, facts) -> tuple[float, float]:
 
 def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: float = 150e-15,
           zs: float = 0.0, switch_resistance: tuple[float, ...] | None = None,
-          output_resistance: float = math.inf, correction: tuple[float, ...] | None = None) -> Stage:
-    """The stage of a candidate. load, zs, the switch resistances and the output resistance of M3 and ML are
-    the typical values that the model returns; the first pass takes rough ones."""
+          output_resistance: float = math.inf, correction: tuple[float, ...] | None = None,
+          levels: dict[str, float] | None = None, switch_type: str | None = None, level_error: float = 0.0,
+          node_load: float = 150e-15, gates: dict[str, float] | None = None) -> Stage:
+    """The stage of a candidate. load, zs, the load switch resistances per gain, the output resistance of M3 and ML
+    and the level of S at each corner are the values that the model returns; the first pass takes rough ones.
+    level_error is how far the model puts S above its target at the design corner on an earlier pass, node_load
+    the capacitance of D at the highest gain and gates the level of D at each corner."""
     decoder = decoder or default_decoder()
     c = choice
     i1, i2 = c.input_current, c.mirror_current
@@ -291,7 +407,14 @@ def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: f
                        c.mirror_length, replica_mirror, mirror_current, "diode"),
                 Device("MR3", "MR3", PFET, "VCM", "VCM", "REPS", "REPS", round(input_finger * replica_input, 6),
                        c.input_length, replica_input, follower_current, "diode")]
-    headroom_ohms = c.headroom / mirror_current
+    drop = c.headroom
+    if c.source_level is not None:
+        # S sits near the replica's head, since MR3 copies M1 at its density: VGS of MR2 plus the head's drop.
+        diode = tables.table(NFET, DESIGN_CORNER).point(c.mirror_length, 0.4, i2, gm_id=c.mirror_gm_id).vgs
+        drop = c.source_level - diode - level_error
+        if drop <= 0:
+            raise SizingError(f"S of {c.source_level:g} V is below the {diode:.3f} V of the replica's M2 diode")
+    headroom_ohms = drop / mirror_current
     headroom = Resistor("RHEAD", "REPS", "REPD", HEADROOM_WIDTH,
                         resistor_length(facts, HEADROOM_WIDTH, headroom_ohms / 4, "replica headroom"), 4)
 
@@ -310,74 +433,170 @@ def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: f
     devices += [mirror_out, loads.device("MCP", "MCP", "CMG CMG VDD VDD", mirror_out.current, "diode")]
     devices += [loads.device(f"ML{side}", "ML", f"OUT{side} CMG VDD VDD", i2) for side in "PN"]
 
-    # LOAD ARRAY
-    # RS is split into the count of units that leaves the least rounding error on the five gains.
+    # GAIN PARTITION
+    # Each code's gain is RL of its tap over RS of its branch. The branch of the highest gain is RS as chosen, and
+    # every other tap and branch follows from the code that sets it, with the typical Zs, switch resistances and
+    # output resistance folded in.
+    code_taps, code_branches = partition(c)
     switch_resistance = switch_resistance or (0.0,) * len(GAINS)
+    targets = [10 ** (gain / 20) * factor for gain, factor in zip(GAINS, correction or (1.0,) * len(GAINS))]
+    load_ron = {tap: ron for tap, ron in zip(code_taps, switch_resistance) if ron}
+    levels = dict(levels or {corner: c.source_level or SOURCE_LEVEL for corner in facts.corners})
+    always = {branch for branch in code_branches if code_branches.count(branch) == len(GAINS)}
+    switch_type = switch_type or choose_switch(facts, levels)
+    unit_d = switch_unit(facts, "nfet", dict(gates or {corner: GATE_LEVEL for corner in levels}))
+
+    def wanted(unit_source: float, source_ron: dict[int, float]) -> tuple[dict[int, float], dict[int, float]]:
+        source = {code_branches[-1]: unit_source}
+        strings: dict[int, float] = {}
+        for position in reversed(range(len(GAINS))):
+            tap, branch, gain = code_taps[position], code_branches[position], targets[position]
+            series = source.get(branch, 0.0) + source_ron.get(branch, 0.0) / 2 + zs
+            if branch in source and tap not in strings:
+                strings[tap] = 1 / (1 / (gain * series) - 1 / output_resistance) - load_ron.get(tap, 0.0)
+            elif tap in strings and branch not in source:
+                output = 1 / (1 / (strings[tap] + load_ron.get(tap, 0.0)) + 1 / output_resistance)
+                source[branch] = output / gain - zs - source_ron.get(branch, 0.0) / 2
+            elif tap not in strings:
+                raise SizingError(f"the {GAINS[position]} dB code uses tap {tap} and branch {branch}, and no other "
+                                  f"code sets either")
+        for name, values in (("RS branch", source), ("load tap", strings)):
+            if bad := [key for key, value in values.items() if not value > 0]:
+                raise SizingError(f"{name} {bad[0]} comes out at {values[bad[0]]:.0f} Ohm")
+        return source, strings
+
+    # RS SWITCHES
+    # Each switch is sized so that half its resistance at its worst corner stays within a share of RS(k).
+    source, _ = wanted(c.rs, {})
+    unit = switch_unit(facts, switch_type, levels)
+    source_fingers = {branch: max(1, math.ceil(unit.worst / (2 * c.source_switch_share * source[branch]) - 1e-9))
+                      for branch in source if branch not in always}
+    source_ron = {branch: unit.typical / fingers for branch, fingers in source_fingers.items()}
+
+    # WHOLE UNITS
+    # A branch of a few units cannot hold every ratio within ROUNDING_LIMIT, so the unit's length is searched on the
+    # drawing grid, with RS of the highest gain allowed to move by RS_LATITUDE, for the least rounding error.
+    # Where no unit of one strip does, each unit is two or more strips in parallel, which costs capacitance.
     options = []
-    for count in SOURCE_UNITS:
-        try:
-            unit_length = resistor_length(facts, LOAD_UNIT_WIDTH, c.rs / count, "RS unit")
-        except SizingError:
-            continue
-        unit_ohms = facts.resistance(DESIGN_CORNER, LOAD_UNIT_WIDTH, unit_length)
-        rs = count * unit_ohms
-        units, error = [], 0.0
-        for gain, ron, factor in zip(GAINS, switch_resistance, correction or (1.0,) * len(GAINS)):
-            effective = 10 ** (gain / 20) * (rs + zs)
-            wanted = (1 / (1 / effective - 1 / output_resistance) - ron) * factor
-            units.append(max(1, round(wanted / unit_ohms)))
-            error = max(error, abs(math.log(units[-1] * unit_ohms / wanted)))
-        options.append((error, count, unit_length, unit_ohms, rs, units))
+    for strips, count in itertools.product(range(1, MOST_STRIPS + 1), range(1, MOST_SOURCE_UNITS + 1)):
+        if options and strips > options[-1][0] and min(options)[1] <= ROUNDING_LIMIT:
+            break
+        lengths = []
+        for bound in (c.rs * (1 - RS_LATITUDE) / count, c.rs * (1 + RS_LATITUDE) / count):
+            try:
+                lengths.append(resistor_length(facts, LOAD_UNIT_WIDTH, bound * strips, "RS unit"))
+            except SizingError:
+                lengths.append(SHORTEST_RESISTOR)
+        for step in range(round(lengths[0] * 100), round(lengths[1] * 100) + 1):
+            unit_length = step / 100
+            if unit_length < SHORTEST_RESISTOR:
+                continue
+            unit_ohms = facts.resistance(DESIGN_CORNER, LOAD_UNIT_WIDTH, unit_length) / strips
+            if abs(count * unit_ohms - c.rs) > RS_LATITUDE * c.rs:
+                continue
+            source, strings = wanted(count * unit_ohms, source_ron)
+            source_units = {branch: max(1, round(value / unit_ohms)) for branch, value in source.items()}
+            source_units[code_branches[-1]] = count
+            order = sorted(strings, key=strings.get)
+            load_units: dict[int, int] = {}
+            for tap in order:
+                load_units[tap] = max(round(strings[tap] / unit_ohms), max(load_units.values(), default=0) + 1)
+            rounding = []
+            for position, gain in enumerate(GAINS):
+                tap, branch = code_taps[position], code_branches[position]
+                output = 1 / (1 / (load_units[tap] * unit_ohms + load_ron.get(tap, 0.0)) + 1 / output_resistance)
+                series = source_units[branch] * unit_ohms + source_ron.get(branch, 0.0) / 2 + zs
+                rounding.append(20 * math.log10(output / series / targets[position]))
+            error = max(abs(value) for value in rounding)
+            options.append((strips, round(error, 4), -count, -unit_length, unit_length, unit_ohms, source_units,
+                            order, load_units, rounding))
     if not options:
         raise SizingError(f"RS of {c.rs:.0f} Ohm cannot be split into units of {SHORTEST_RESISTOR:g} um or longer")
-    _, source_units, unit_length, unit_ohms, rs, load_units = min(options)
-    resistors = [Resistor("RSP", "SP", "SCM", LOAD_UNIT_WIDTH, unit_length, source_units),
-                 Resistor("RSN", "SN", "SCM", LOAD_UNIT_WIDTH, unit_length, source_units)]
-    # One string from each output to CMS, tapped where each lower gain ends. A selected tap is switched to CMS,
-    # and at 18 dB no switch is closed, so the highest gain, whose output pole is lowest, carries no
-    # switch in its load and only small open ones hang on the string.
-    for index in range(1, len(load_units)):
-        load_units[index] = max(load_units[index], load_units[index - 1] + 1)
-    switch_on = tables.table(NFET, DESIGN_CORNER)
-    conductance = switch_on.biased(SWITCH_LENGTH[NFET], 1.0, 0.05, 0.9).gds
-    previous = 0
-    for gain, units in zip(GAINS, load_units):
-        end = "CMS" if gain == GAINS[-1] else "L{gain}{side}"
+    strips, error, _, _, unit_length, unit_ohms, source_units, order, load_units, rounding = min(
+        options, key=lambda item: (item[1] > ROUNDING_LIMIT, item[:4]))
+    if error > ROUNDING_LIMIT:
+        raise SizingError(f"no unit of res_xhigh_po rounds every code within {ROUNDING_LIMIT:g} dB with RS within "
+                          f"{RS_LATITUDE:.0%} of {c.rs:.0f} Ohm; the best leaves {error:.2f} dB")
+
+    # RS BRANCHES
+    # Each branch is S+, RS(k), switch, RS(k), S-. A branch that every code uses has no switch.
+    resistors: list[Resistor] = []
+    branches = tuple(sorted(source_units, key=lambda branch: -source_units[branch]))
+    for branch in branches:
+        inner = (f"B{branch}P", f"B{branch}P" if branch in always else f"B{branch}N")
+        resistors += [Resistor(f"RS{branch}{side}", f"S{side}", node, LOAD_UNIT_WIDTH, unit_length,
+                               source_units[branch], strips) for side, node in zip("PN", inner)]
+        if branch not in always:
+            devices += switch_devices(f"MSR{branch}", switch_type, *inner, branch, source_fingers[branch])
+
+    # LOAD STRING
+    # One string from each output to CMS, tapped where each shorter tap ends. A selected tap is switched to CMS,
+    # and the innermost tap has no switch, so the code whose output pole is lowest carries none in its load.
+    conductance = tables.table(NFET, DESIGN_CORNER).biased(SWITCH_LENGTH[NFET], 1.0, 0.05, 0.9).gds
+    previous, previous_tap = 0, None
+    for tap in order:
+        innermost = tap == order[-1]
+        end = "CMS" if innermost else "L{tap}{side}"
         for side in "PN":
-            start = f"OUT{side}" if previous == 0 else f"L{GAINS[GAINS.index(gain) - 1]}{side}"
-            resistors.append(Resistor(f"RL{gain}{side}", start, end.format(gain=gain, side=side), LOAD_UNIT_WIDTH,
-                                      unit_length, units - previous))
-        previous = units
-        if gain == GAINS[-1]:
+            start = f"OUT{side}" if previous_tap is None else f"L{previous_tap}{side}"
+            resistors.append(Resistor(f"RL{tap}{side}", start, end.format(tap=tap, side=side), LOAD_UNIT_WIDTH,
+                                      unit_length, load_units[tap] - previous, strips))
+        previous, previous_tap = load_units[tap], tap
+        if innermost:
             break
-        target = c.switch_share * units * unit_ohms
+        users = tuple(gain for gain, used in zip(GAINS, code_taps) if used == tap)
+        target = c.switch_share * load_units[tap] * unit_ohms
         for side in "PN":
-            devices.append(mos(f"MSL{gain}{side}", "switch", NFET, f"L{gain}{side} SEL{gain} CMS VSS",
-                               max(1 / (target * conductance), MINIMUM_FINGER), SWITCH_LENGTH[NFET], 0.0, "switch"))
-    array = ResistorArray(LOAD_UNIT_WIDTH, unit_length, unit_ohms, source_units, tuple(load_units), tuple(resistors))
+            devices.append(mos(f"MSL{tap}{side}", "switch", NFET, f"L{tap}{side} SEL{tap} CMS VSS",
+                               max(1 / (target * conductance), MINIMUM_FINGER), SWITCH_LENGTH[NFET], 0.0, "switch")
+                           .with_on(users))
+    array = ResistorArray(LOAD_UNIT_WIDTH, unit_length, unit_ohms, strips, branches,
+                          tuple(source_units[branch] for branch in branches), tuple(order),
+                          tuple(load_units[tap] for tap in order), code_taps, code_branches, tuple(rounding),
+                          tuple(resistors))
 
     # DEGENERATION CAPACITORS
+    # Each CS branch is S+, CS(k), switch, CS(k), S-, with CS(k) the half-circuit value that puts the zero
+    # 1/(2 pi RS CS) on the output pole RL CL, scaled. Keepers short each plate pair to its S while the code is off.
     plates, farads, capacitors = [], [], []
-    pswitch = tables.table(PFET, DESIGN_CORNER)
-    for gain, units, scale in zip(GAINS, load_units, c.capacitance_scale):
-        wanted = scale * units * unit_ohms * load / rs
-        side = plate(wanted, facts)
+    for gain, scale in zip(GAINS, c.capacitance_scale):
+        tap, branch = array.tap(gain), array.branch(gain)
+        value = scale * load_units[tap] * load / source_units[branch]
+        side = plate(value, facts)
         plates.append(side)
         value = facts.capacitance(DESIGN_CORNER, *side)
         farads.append(value)
         capacitors += [Capacitor(f"CS{gain}P", "SP", f"C{gain}P", *side), Capacitor(f"CS{gain}N", "SN", f"C{gain}N", *side)]
-        # The switch pole 1/(2 pi Ron CS) stays above 200 MHz with a factor of two for the corners.
-        ron = 1 / (2 * math.pi * 400e6 * value)
-        conductance = pswitch.biased(SWITCH_LENGTH[PFET], 1.0, 0.05, 0.8).gds
-        devices.append(mos(f"MSC{gain}", "switch", PFET, f"C{gain}P SELB{gain} C{gain}N VDD",
-                           max(1 / (ron * conductance), MINIMUM_FINGER), SWITCH_LENGTH[PFET], 0.0, "switch"))
+        fingers = max(1, math.ceil(unit.worst * 2 * math.pi * SWITCH_POLE * value - 1e-9))
+        devices += switch_devices(f"MSC{gain}", switch_type, f"C{gain}P", f"C{gain}N", gain, fingers)
         for side in "PN":
-            devices.append(mos(f"MSK{gain}{side}", "keeper", PFET, f"C{gain}{side} SELB{gain} SCM VDD", KEEPER_WIDTH,
-                               SWITCH_LENGTH[PFET], 0.0, "switch"))
+            devices.append(Device(f"MSK{gain}{side}", "keeper", NFET, f"C{gain}{side}", f"SELB{gain}", f"S{side}",
+                                  "VSS", KEEPER_WIDTH, SWITCH_LENGTH[NFET], 1, 0.0, "switch",
+                                  tuple(other for other in GAINS if other != gain)))
+
+    # COMPENSATION AT D
+    # The local loop's unity-gain frequency grows with RS(k), so each code with a larger RS than the highest gain
+    # gets a branch D+, CD(k), switch, CD(k), D- that holds gm1 gm2 RS(k)/CD at the highest gain's value. It loads
+    # the differential loop only, whose margin falls with RS; the common-mode loop does not see RS.
+    top = source_units[code_branches[-1]]
+    for gain in GAINS:
+        wanted_farads = c.compensation_scale * node_load * (source_units[array.branch(gain)] / top - 1)
+        if wanted_farads < facts.capacitance(DESIGN_CORNER, 2.0, 2.0):
+            continue
+        side = plate(wanted_farads, facts)
+        value = facts.capacitance(DESIGN_CORNER, *side)
+        capacitors += [Capacitor(f"CD{gain}P", "DP", f"E{gain}P", *side), Capacitor(f"CD{gain}N", "DN", f"E{gain}N", *side)]
+        fingers = max(1, math.ceil(unit_d.worst * 2 * math.pi * SWITCH_POLE * value - 1e-9))
+        devices += switch_devices(f"MSD{gain}", "nfet", f"E{gain}P", f"E{gain}N", gain, fingers)
+        for side_name in "PN":
+            devices.append(Device(f"MSE{gain}{side_name}", "keeper", NFET, f"E{gain}{side_name}", f"SELB{gain}",
+                                  f"D{side_name}", "VSS", KEEPER_WIDTH, SWITCH_LENGTH[NFET], 1, 0.0, "switch",
+                                  tuple(other for other in GAINS if other != gain)))
     capacitor_array = CapacitorArray(tuple(plates), tuple(farads), tuple(capacitors))
 
     return Stage(choice, tuple(devices), array, tuple(degeneration), headroom, capacitor_array, decoder,
-                 input_fingers, mirror_fingers, load, well_area(input_width, c.input_length, input_fingers))
+                 input_fingers, mirror_fingers, load, well_area(input_width, c.input_length, input_fingers),
+                 switch_type, levels, level_error)
 
 
 def well_area(width: float, length: float, fingers: int) -> float:
