@@ -241,18 +241,26 @@ def compare_prediction(design_path: Path, out: Path, folders: list[Path], doc: P
     logs = prediction.read_logs(folders, corner_list)
     folder = offset.find_folder(folders)
     sampled = offset.sampled_corners(folder, limits.corners)
-    sample_sets = [offset.read_samples(folder, corner, limits.row("offset").samples) for corner in sampled]
+    row = limits.row("offset")
     stage, specification, table_set, kit = sized_stage(design_path, out)
     figures = prediction.predicted(stage, table_set, kit, specification, corner_list)
     comparisons = prediction.compare(figures, logs, [corner.name for corner in corner_list])
-    offsets = offset.compare(offset.predicted(stage, table_set, kit, sampled), sample_sets)
+    offsets = []
+    for gain, figure in offset.FIGURES.items():
+        sample_sets = [offset.read_samples(folder, corner, row.samples, figure) for corner in sampled]
+        offsets += offset.compare(offset.predicted(stage, table_set, kit, sampled, gain), sample_sets, gain,
+                                  min(abs(row.minimum), abs(row.maximum)))
     text = prediction.report(comparisons) + "\n" + offset.report(offsets)
     print(text, end="")
     misses = [item for item in comparisons if item.miss]
     offset_misses = [item for item in offsets if item.miss]
+    row_misses = [f"{item.gain} dB at {item.corner} ({item.samples.row_figure:+.2f} mV)" for item in offsets
+                  if item.row_miss]
     print(f"prediction: {len(comparisons)} comparisons at {len(corner_list)} corners, {len(misses)} outside "
-          f"tolerance; offset at {', '.join(item.corner for item in offsets)}, {len(offset_misses)} outside tolerance "
+          f"tolerance; offset at {len(offsets)} code and corner pairs, {len(offset_misses)} outside tolerance "
           "(listed, not failing)")
+    print(f"offset row on the samples: {'misses at ' + ', '.join(row_misses) if row_misses else 'met'} "
+          "(the row is on signoff/pending while it misses)")
     if doc:
         command = " ".join(["mosaic-gain compare", *(f"--logs {folder}" for folder in folders), f"--doc {doc}"])
         doc.parent.mkdir(parents=True, exist_ok=True)

@@ -15,6 +15,7 @@ FREQUENCY = 4e6  # Hz
 TARGET = 0.3  # V, differential output fundamental, peak to peak
 WINDOW = 0.01  # of TARGET, either side
 LEAST_PERIODS = 4
+CUT_OFF = 0.01  # of the load stage's mean M2 current
 HARMONICS = 5
 STEP_TOLERANCE = 1e-6  # of the time step
 WAVEFORM = re.compile(r"(hd3|next|m2p|m2n)_(\d+)_(\d+)\.txt")
@@ -32,10 +33,13 @@ class LoadStage:
     output_pp: float  # V, fundamental of its differential output, peak to peak
     least_current: float  # A, the least of XM2P and XM2N
     device: str  # the instance in XMIRROR that carries the least
+    mean_current: float = math.inf  # A, of that instance over the same span
 
     @property
     def conducts(self) -> bool:
-        return self.least_current > 0
+        # A cut-off device still leaks a few nanoamperes, so its current counts as zero below a hundredth of its
+        # mean.
+        return self.least_current > CUT_OFF * self.mean_current
 
 
 @dataclass(frozen=True)
@@ -182,10 +186,12 @@ def measure_load(folder: Path, tone: Tone) -> LoadStage:
     least = []
     for device, instance in MIRROR.items():
         current_path = folder / current_name(device, tone.code, tone.load)
-        least.append((least_current(*read_waveform(current_path), tone.start, tone.stop, tone.step,
-                                    str(current_path)), instance))
-    current, device = min(least)
-    return LoadStage(2 * amplitudes[0], current, device)
+        times, values = read_waveform(current_path)
+        span = (times >= tone.start) & (times <= tone.stop)
+        least.append((least_current(times, values, tone.start, tone.stop, tone.step, str(current_path)), instance,
+                      float(np.mean(values[span])) if span.any() else math.inf))
+    current, device, mean = min(least)
+    return LoadStage(2 * amplitudes[0], current, device, mean)
 
 
 # BENCH
@@ -198,7 +204,8 @@ def report(tones: Sequence[Tone]) -> str:
                   f"hd2_dbc = {20 * math.log10(max(tone.amplitudes[1], 1e-300) / tone.amplitudes[0]):.3f}"]
         if tone.load_stage is not None:
             lines += [f"load_vout_pp_mv = {tone.load_stage.output_pp * 1e3:.3f}",
-                      f"load_m2_least_ua = {tone.load_stage.least_current * 1e6:.6g}"]
+                      f"load_m2_least_ua = {tone.load_stage.least_current * 1e6:.6g}",
+                      f"load_m2_mean_ua = {tone.load_stage.mean_current * 1e6:.6g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -230,8 +237,9 @@ def judge(folder: Path, pairs: Sequence[tuple[int, int]]) -> tuple[list[Tone], l
         else:
             if not tone.load_stage.conducts:
                 problems.append(f"code {code}, load stage code {load}: the load stage's {tone.load_stage.device} "
-                                f"current reaches {tone.load_stage.least_current * 1e6:.4g} uA, at or below zero, "
-                                f"so the load stage cuts off and bends the output that is judged")
+                                f"current reaches {tone.load_stage.least_current * 1e6:.4g} uA, at or below "
+                                f"{CUT_OFF:.0%} of its mean of {tone.load_stage.mean_current * 1e6:.4g} uA, so the load "
+                                f"stage cuts off and bends the output that is judged")
         tones.append(tone)
     return tones, problems
 

@@ -112,12 +112,14 @@ def sampled_corners(folder: Path, corner_list: Iterable) -> list:
 
 
 # MODEL
-def predicted(stage, table_set, facts, corner_list: Sequence) -> dict[str, float]:
-    """The model's 3 sigma input-referred offset in mV at the offset bench's code, by corner."""
+def predicted(stage, table_set, facts, corner_list: Sequence, gain: int = GAIN) -> dict[str, float]:
+    """The model's 3 sigma input-referred offset in mV at a code of the offset bench, by corner."""
+    if gain not in FIGURES:
+        raise OffsetError(f"the offset bench measures at {' and '.join(map(str, FIGURES))} dB, not at {gain} dB")
     operating, failures = model.operating_points(stage, table_set, facts, corner_list)
     if failures:
         raise OffsetError("; ".join(failures))
-    return {op.corner: 3 * model.mismatch_sigma(stage, op, facts, GAIN) * 1e3 for op in operating}
+    return {op.corner: 3 * model.mismatch_sigma(stage, op, facts, gain) * 1e3 for op in operating}
 
 
 # COMPARISON
@@ -126,6 +128,12 @@ class Comparison:
     corner: str
     predicted: float  # mV, 3 sigma
     samples: Samples
+    gain: int = GAIN  # dB
+    limit: float | None = None  # mV, the offset row's bound on mean plus and minus 3 sigma
+
+    @property
+    def row_miss(self) -> bool:
+        return self.limit is not None and not abs(self.samples.row_figure) <= self.limit
 
     @property
     def error(self) -> float:
@@ -136,7 +144,8 @@ class Comparison:
         return not abs(self.error) <= TOLERANCE
 
 
-def compare(figures: Mapping[str, float], sample_sets: Sequence[Samples]) -> list[Comparison]:
+def compare(figures: Mapping[str, float], sample_sets: Sequence[Samples], gain: int = GAIN,
+            limit: float | None = None) -> list[Comparison]:
     comparisons = []
     for samples in sample_sets:
         if samples.corner not in figures:
@@ -146,7 +155,7 @@ def compare(figures: Mapping[str, float], sample_sets: Sequence[Samples]) -> lis
             raise OffsetError(f"the model's offset at {samples.corner} is {value}, not a positive number")
         if not samples.three_sigma > 0:
             raise OffsetError(f"the offset samples at {samples.corner} do not spread, so they leave no relative error")
-        comparisons.append(Comparison(samples.corner, value, samples))
+        comparisons.append(Comparison(samples.corner, value, samples, gain, limit))
     if not comparisons:
         raise OffsetError("no offset samples to compare")
     return comparisons
@@ -160,15 +169,19 @@ def largest(comparisons: Sequence[Comparison]) -> Comparison:
 
 
 def report(comparisons: Sequence[Comparison]) -> str:
-    rows = [("Corner", "Samples", "Mean (mV)", "Sigma (mV)", "3 sigma bench (mV)", "Mean +- 3 sigma (mV)",
-             "3 sigma model (mV)", "Error", "Verdict")]
+    """The model against the samples, and each code's samples against the offset row where its bound is given.
+    signoff judges the 2 dB code alone (vos_mv), so the row column is the only judge of the 18 dB code."""
+    rows = [("Code (dB)", "Corner", "Samples", "Mean (mV)", "Sigma (mV)", "3 sigma bench (mV)",
+             "Mean +- 3 sigma (mV)", "Row", "3 sigma model (mV)", "Error", "Verdict")]
     for item in comparisons:
         samples = item.samples
-        rows.append((item.corner, str(len(samples.values)), f"{samples.mean:+.3f}", f"{samples.sigma:.3f}",
-                     f"{samples.three_sigma:.3f}", f"{samples.row_figure:+.3f}", f"{item.predicted:.3f}",
-                     f"{item.error * 100:+.1f}%", "miss" if item.miss else "ok"))
+        row = "" if item.limit is None else ("miss" if item.row_miss else "meets")
+        rows.append((str(item.gain), item.corner, str(len(samples.values)), f"{samples.mean:+.3f}",
+                     f"{samples.sigma:.3f}", f"{samples.three_sigma:.3f}", f"{samples.row_figure:+.3f}", row,
+                     f"{item.predicted:.3f}", f"{item.error * 100:+.1f}%", "miss" if item.miss else "ok"))
     worst = largest(comparisons)
-    return (f"Input-referred offset at {GAIN} dB, model against {len(worst.samples.values)} mismatch samples of the "
+    codes = " and ".join(str(gain) for gain in dict.fromkeys(item.gain for item in comparisons))
+    return (f"Input-referred offset at {codes} dB, model against {len(worst.samples.values)} mismatch samples of the "
             f"offset bench, tolerance {TOLERANCE * 100:g}% of the bench's 3 sigma, read from "
             f"{worst.samples.folder}/<corner>_sample_<n>/{LOG}\n\n{_table(rows)}\n"
-            f"Largest error {worst.error * 100:+.1f}% at {worst.corner}\n")
+            f"Largest error {worst.error * 100:+.1f}% at {worst.corner}, {worst.gain} dB\n")

@@ -187,8 +187,10 @@ def test_script_prints_every_pair_and_passes(tmp_path, capsys) -> None:
     assert printed[2] == "vout_pp_mv = 300.000"
     assert printed[4] == "load_vout_pp_mv = 378.000"
     assert printed[5] == f"load_m2_least_ua = {(BIAS - SWING) * 1e6:.6g}"
-    assert printed[6] == "code 4, load stage code 1"
-    assert printed[7] == "hd3_dbc = -56.000"
+    assert printed[6].startswith("load_m2_mean_ua = ")
+    assert float(printed[6].split("=")[1]) == pytest.approx(BIAS * 1e6, rel=1e-3)
+    assert printed[7] == "code 4, load stage code 1"
+    assert printed[8] == "hd3_dbc = -56.000"
 
 
 def test_script_fails_after_printing_when_a_pair_misses_the_window(tmp_path, capsys) -> None:
@@ -212,7 +214,7 @@ def test_script_fails_after_printing_when_the_load_stage_cuts_off(tmp_path, caps
 
     assert status == 1
     assert "load_m2_least_ua = -0.001" in output.out
-    assert "code 4, load stage code 0: the load stage's XM2N current reaches -0.001 uA, at or below zero" in output.err
+    assert "code 4, load stage code 0: the load stage's XM2N current reaches -0.001 uA, at or below 1% of its mean" in output.err
 
 
 def test_script_without_run_folder_fails(capsys) -> None:
@@ -235,14 +237,16 @@ def test_load_stage_output_and_least_current(tmp_path) -> None:
     assert load.conducts
 
 
-@pytest.mark.parametrize("least, conducts", [(1e-12, True), (0.0, False), (-1e-12, False)])
-def test_least_current_just_above_at_and_below_zero(tmp_path, least, conducts) -> None:
+@pytest.mark.parametrize("share, conducts", [(1.02, True), (0.98, False), (0.0, False), (-1e-6, False)])
+def test_least_current_just_above_and_below_the_cut_off(tmp_path, share, conducts) -> None:
+    least = share * hd3.CUT_OFF * BIAS  # the mean stays within 0.1% of BIAS, so 2% either side is clear
     write_pair(tmp_path, 4, 0)
     write_load(tmp_path, 4, 0, m2p=current_samples(dip=least))
 
     tones, problems = hd3.judge(tmp_path, [(4, 0)])
 
-    assert tones[0].load_stage.least_current == least
+    assert tones[0].load_stage.mean_current == pytest.approx(BIAS, rel=1e-3)
+    assert tones[0].load_stage.least_current == pytest.approx(least, abs=1e-15)
     assert tones[0].load_stage.device == "XM2P"
     assert tones[0].load_stage.conducts is conducts
     assert bool(problems) is not conducts

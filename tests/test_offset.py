@@ -6,6 +6,7 @@ import pytest
 
 from mosaic_gain import cli, offset, prediction
 from mosaic_gain.offset import Comparison, OffsetError, Samples
+from mosaic_gain.sizing import GAINS
 from mosaic_gain.spec import load_specification
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -292,3 +293,34 @@ def test_model_offset_against_bench(tmp_path, sizing_inputs, corners) -> None:
     print(f"offset at tt_27: model {item.predicted:.4g} mV, bench {samples.three_sigma:.4g} mV, "
           f"error {item.error:+.3g}")
     assert not item.miss
+
+
+# ROW AT EACH CODE
+@pytest.mark.parametrize("step, miss", [(-1e-6, False), (1e-6, True)])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_offset_row_just_inside_and_past(step, miss, sign) -> None:
+    mean = sign * (5.0 - 3 * math.sqrt(2.0) + step)  # two samples 1 mV either side: sigma sqrt(2) mV
+    samples = Samples("tt_27", (mean - 1.0, mean + 1.0), Path("."))
+    comparison = offset.compare({"tt_27": 4.0}, [samples], GAINS[0], 5.0)[0]
+    assert comparison.row_miss is miss
+    assert comparison.gain == GAINS[0]
+
+
+def test_offset_row_without_a_limit_judges_nothing() -> None:
+    comparison = offset.compare({"tt_27": 4.0}, [samples_of(2.0)])[0]
+    assert not comparison.row_miss
+
+
+def test_report_names_the_code_and_the_row_verdict() -> None:
+    comparisons = (offset.compare({"tt_27": 3.0}, [samples_of(1.0)], GAINS[-1], 5.0)
+                   + offset.compare({"tt_27": 20.0}, [samples_of(6.0)], GAINS[0], 5.0))
+    text = offset.report(comparisons)
+    assert "at 18 and 2 dB" in text
+    rows = [[cell.strip() for cell in line.split("|")[1:-1]] for line in text.splitlines() if "tt_27" in line
+            and line.startswith("|")]
+    assert [(row[0], row[7]) for row in rows] == [("18", "meets"), ("2", "miss")]
+
+
+def test_model_at_a_code_the_bench_does_not_measure_fails() -> None:
+    with pytest.raises(OffsetError, match="not at 10 dB"):
+        offset.predicted(None, None, None, [], 10)

@@ -34,7 +34,7 @@ The look-up (`mosaic_gain.tables`) takes a device, corner, L from the table and 
 
 ## Sizing
 
-`mosaic-gain size` (`make size`) sizes the whole stage. It searches the grid of the [sizing] table of designs/pga2.toml, biases each candidate from the gm/ID tables and the kit facts at every corner, and refuses one with less than 100 mV of saturation margin on any biased device that is not diode-connected, or with a gm-boost term 1/(gm1 gm2 ro1) above RS/10, at any corner. The best survivor gets its CS sized code by code and is predicted whole by a nodal model (numpy) at every code, loaded by a full copy of the next stage at each of its codes. The command prints the devices, the passives, the gm-boost term and VCM per corner, the least margin of every device and the predicted table, and writes build/sizing/pga2.json and pga2.md. It runs again only when one of its inputs changes. `make sizing-doc` writes the same tables to doc/sizing.md, which is committed.
+`mosaic-gain size` (`make size`) sizes the whole stage. It searches the grid of the [sizing] table of designs/pga2.toml, biases each candidate from the gm/ID tables and the kit facts at every corner, and refuses one with less than 100 mV of saturation margin on any biased device that is not diode-connected (M1 and MI1 less the swing of S at 2 dB), less than 100 mV of overdrive on a signal switch, S more than 250 mV from its target, or a gm-boost term 1/(gm1 gm2 ro1) above a tenth of the code's RS with half its switch, at any corner and code. The best survivor gets its CS sized code by code and is predicted whole by a nodal model (numpy) at every code, loaded by a full copy of the next stage at each of its codes. The command prints the devices, the passives, the gm-boost term and VCM per corner, the least margin of every device and the predicted table, and writes build/sizing/pga2.json and pga2.md. It runs again only when one of its inputs changes. `make sizing-doc` writes the same tables to doc/sizing.md, which is committed.
 
 The stage as written has these parts besides the matched groups:
 
@@ -44,9 +44,11 @@ The stage as written has these parts besides the matched groups:
 | current sources | MI1 (BP) into S, MI2 (BN) from D with a res_xhigh_po source resistor, ML (CMG) into OUT | bias of M1 and M2, high resistance at D |
 | replica | MR1 (BP), RHEAD, MR2 (M2's density), MR3 (M1's density, diode), MR4 | VCM = VGS2 plus the RHEAD drop less VSG1, brought out on VCM |
 | CMFB | pair MC1 (CMS) and MC2 (VCM) on tail MCT, diodes MCA and MCB, MCN into the diode MCP | sets the ML gate line CMG |
-| load array | one res_xhigh_po string from each output to CMS, tapped at 2, 6, 10 and 14 dB, an nfet from each tap to CMS | RL by code; no switch at 18 dB |
-| CS array | per code, a MIM plate from each S to a pfet switch, with two small pfet keepers to SCM | degeneration zero by code |
-| decoder | pga2_decoder, 40 transistors | G2 G1 G0 into SEL2 to SEL14 and SELB2 to SELB18 |
+| RS branches | per code, S+, RS(k), switch, RS(k), S-, from one unit of res_xhigh_po; the switch (MSR) selected by the code | RS by code, gain partition of designs/pga2.toml |
+| load string | one res_xhigh_po string from each output to CMS, tapped only where a code of the partition uses a tap of its own, with an nfet from each such tap to CMS | RL; every code of the switched partition uses the whole string |
+| CS array | per code, S+, CS(k), switch (MSC), CS(k), S-, with two nfet keepers (MSK) that short the plates to S while the code is off | degeneration zero by code |
+| compensation | per code with a larger RS than at 18 dB, D+, CD(k), switch (MSD), CD(k), D-, with keepers (MSE) to D | holds the local loop's unity-gain frequency of the 18 dB code |
+| decoder | pga2_decoder, 42 transistors | G2 G1 G0 into SEL2 to SEL18 and SELB2 to SELB18 |
 
 `mosaic-gain tables` also measures the kit facts that the sizing needs (build/kitfacts.json): res_xhigh_po sheet and head resistance and body capacitance per width, cap_mim_m3_1 area and perimeter capacitance, each at every corner, and the threshold mismatch of both devices from 1000 instances of two sizes in the kit's tt_mm models. The resistors of the kit-facts decks go through the same edit as the benches' netlists, so the sheet resistance is the body's at the corner's temperature, and the facts record the body and head coefficients and the body factor applied. Every mirror is drawn in whole fingers of the tables' finger width (2.5 um nfet, 6 um pfet) and set by its finger count, because the kit's models are binned by finger width.
 
