@@ -631,11 +631,12 @@ def read(path: Path) -> KitFacts:
         data = json.loads(path.read_text(encoding="utf-8"))
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise KitFactsError(f"{path} is garbled ({error}); build the kit facts again") from None
+    # An older format holds other keys, so its format is named before the keys are held to this one's.
+    if isinstance(data, dict) and "format" in data and data["format"] != FORMAT:
+        raise KitFactsError(f"{path} is of format {data['format']!r}, not {FORMAT}; build the kit facts again")
     keys = {"format", "key", "kit", "ngspice", "resistors", "capacitors", "mismatch", "switches"}
     if not isinstance(data, dict) or set(data) != keys:
         raise KitFactsError(f"{path} is garbled: expected exactly the keys {sorted(keys)}")
-    if data["format"] != FORMAT:
-        raise KitFactsError(f"{path} is of format {data['format']!r}, not {FORMAT}; build the kit facts again")
     if not all(isinstance(data[name], str) for name in ("key", "kit", "ngspice")):
         raise KitFactsError(f"{path} is garbled: key, kit and ngspice must be text")
     for name in ("resistors", "capacitors", "mismatch", "switches"):

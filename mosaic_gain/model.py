@@ -660,7 +660,7 @@ def operating_points(stage: Stage, tables, facts, corners) -> tuple[list[Operati
     for corner in corners:
         try:
             found.append(operating(stage, tables, facts, corner))
-        except (ModelError, TableError) as error:
+        except (ModelError, TableError, KitFactsError) as error:
             failures.append(f"no operating point at {corner.name}: {error}")
     return found, failures
 

@@ -120,7 +120,7 @@ def settle(choice: Choice, tables, facts, corners) -> Stage:
     for corner in corners:
         try:
             voltages = model.operating(stage, tables, facts, corner).voltages
-        except (ModelError, TableError):
+        except (ModelError, TableError, KitFactsError):
             continue
         levels[corner.name], gates[corner.name] = voltages["SP"], voltages["DP"]
     settings = dict(load=model.output_load(stage, typical), zs=model.boost(stage, typical).zs,

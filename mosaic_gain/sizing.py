@@ -2,17 +2,16 @@ from __future__ import annotations
 
 import itertools
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from mosaic_gain.decoder import Decoder, default_decoder
-from mosaic_gain.spec import MINIMUM_FINGER, MINIMUM_LENGTH
+from mosaic_gain.spec import MINIMUM_LENGTH
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 GAINS = (2, 6, 10, 14, 18)  # dB, in code order
 DESIGN_CORNER = "tt_27"  # widths are set here, every other corner is a check
 LONGEST_FINGER = {NFET: 2.5, PFET: 6.0}  # um, the finger of the tables
-GRID = 0.005  # um
 RESISTOR = "res_xhigh_po"
 CAPACITOR = "cap_mim_m3_1"
 
@@ -41,9 +40,6 @@ class Device:
     @property
     def finger_width(self) -> float:
         return self.width / self.fingers
-
-    def with_on(self, gains: tuple[int, ...]) -> Device:
-        return replace(self, on=tuple(gains))
 
 
 @dataclass(frozen=True)
@@ -164,18 +160,6 @@ class Stage:
 
 
 # ROUNDING
-def on_grid(value: float) -> float:
-    return round(value / GRID) * GRID
-
-
-def drawn(width: float, model: str, multiple: int = 1) -> tuple[float, int]:
-    """Width split into fingers no wider than the tables' finger, finger count a multiple of multiple."""
-    longest = LONGEST_FINGER[model]
-    fingers = max(multiple, multiple * math.ceil(width / (longest * multiple) - 1e-9))
-    finger = max(on_grid(width / fingers), MINIMUM_FINGER)
-    return round(finger * fingers, 6), fingers
-
-
 def in_table_fingers(width: float, model: str, multiple: int = 1) -> tuple[float, int]:
     """Width rounded to whole fingers of the tables' finger width, so the device sits in the tables' bin."""
     finger = LONGEST_FINGER[model]
@@ -301,12 +285,6 @@ def switch_devices(name: str, kind: str, plus: str, minus: str, gain: int, finge
 def sized_width(tables, model: str, length: float, gm_id: float, current: float, vds: float = 0.4) -> float:
     """Width at the design corner for a gm/ID and current."""
     return tables.table(model, DESIGN_CORNER).point(length, vds, current, gm_id=gm_id).width
-
-
-def mos(name, role, model, nodes, width, length, current, kind="saturated", multiple=1) -> Device:
-    drain, gate, source, bulk = nodes.split()
-    width, fingers = drawn(width, model, multiple)
-    return Device(name, role, model, drain, gate, source, bulk, width, length, fingers, current, kind)
 
 
 def resistor_length(facts, width: float, ohms: float, what: str) -> float:
@@ -546,10 +524,11 @@ def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: f
             break
         users = tuple(gain for gain, used in zip(GAINS, code_taps) if used == tap)
         target = c.switch_share * load_units[tap] * unit_ohms
+        # Whole fingers of the kit facts' switch, so that its overdrive and on-resistance are the measured ones.
+        width, fingers = in_table_fingers(1 / (target * conductance), NFET)
         for side in "PN":
-            devices.append(mos(f"MSL{tap}{side}", "switch", NFET, f"L{tap}{side} SEL{tap} CMS VSS",
-                               max(1 / (target * conductance), MINIMUM_FINGER), SWITCH_LENGTH[NFET], 0.0, "switch")
-                           .with_on(users))
+            devices.append(Device(f"MSL{tap}{side}", "switch", NFET, f"L{tap}{side}", f"SEL{tap}", "CMS", "VSS", width,
+                                  SWITCH_LENGTH[NFET], fingers, 0.0, "switch", users))
     array = ResistorArray(LOAD_UNIT_WIDTH, unit_length, unit_ohms, strips, branches,
                           tuple(source_units[branch] for branch in branches), tuple(order),
                           tuple(load_units[tap] for tap in order), code_taps, code_branches, tuple(rounding),

@@ -1,5 +1,6 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -27,3 +28,22 @@ def typical_choice(design) -> sizing.Choice:
         if all(math.isclose(getattr(choice, name), value) for name, value in TYPICAL_POINT.items()):
             return choice
     raise AssertionError(f"the [sizing] grid no longer holds the point {TYPICAL_POINT}")
+
+
+class RoundPassives:
+    """Passives with round numbers at every corner: 2 kOhm per square of res_xhigh_po plus 40 Ohm of heads, and
+    2 fF/um2 plus 0.04 fF/um of MIM."""
+    sheet, end = 2000.0, 40.0
+    area, perimeter = 2e-15, 0.04e-15
+
+    def resistance(self, corner, width, length):
+        return self.end + self.sheet * length / width
+
+    def resistor_length(self, corner, width, ohms):
+        return (ohms - self.end) * width / self.sheet
+
+    def capacitor(self, corner):
+        return SimpleNamespace(area=self.area, perimeter=self.perimeter)
+
+    def capacitance(self, corner, width, length):
+        return self.area * width * length + self.perimeter * 2 * (width + length)

@@ -10,9 +10,9 @@ from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.spec import Corner, kit_folder, load_specification
 
 ROOT = Path(__file__).resolve().parents[1]
-PORTS = "G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS"
+PORTS = "G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SEL18 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS"
 CORNERS = ("tt_27", "ss_m40", "ff_125")
-DEVICES = 40  # 3 input inverters, 4 NAND3, 5 output inverters
+DEVICES = 42  # 3 input inverters, 4 NAND3, the SELB18 inverter, 5 select drivers
 
 
 def instances(text: str) -> list[list[str]]:
@@ -85,7 +85,7 @@ def ideal(corners=CORNERS, vdd: float = 1.5) -> list[CodeResult]:
     results = []
     for corner in corners:
         for code, gain in decoder.CODES.items():
-            outputs = {f"SEL{step}": vdd if step == gain else 0.0 for step in decoder.GAINS[:-1]}
+            outputs = {f"SEL{step}": vdd if step == gain else 0.0 for step in decoder.GAINS}
             outputs |= {f"SELB{step}": 0.0 if step == gain else vdd for step in decoder.GAINS}
             results.append(CodeResult(corner, code, vdd, outputs, 1e-9))
     return results
@@ -116,6 +116,14 @@ def test_complement_wrong() -> None:
     found = decoder.faults(changed(ideal(), "ss_m40", 2, SELB10=1.5), CORNERS)
 
     assert found == ["ss_m40 code 2: SELB10 at 1.5 V, not below 0.15 V"]
+
+
+@pytest.mark.parametrize("code, value, message", [
+    (0, 1.5, "tt_27 code 0: SEL18 at 1.5 V, not below 0.15 V"),
+    (6, 0.0, "tt_27 code 6: SEL18 at 0 V, not above 1.35 V"),
+])
+def test_select_of_highest_gain_is_judged(code: int, value: float, message: str) -> None:
+    assert decoder.faults(changed(ideal(), "tt_27", code, SEL18=value), CORNERS) == [message]
 
 
 def test_every_fault_is_named() -> None:

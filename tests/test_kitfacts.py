@@ -211,6 +211,104 @@ def test_read_mismatch(tmp_path, monkeypatch) -> None:
         kitfacts.read_mismatch(tmp_path / "missing.txt", "nfet_01v8_lvt", 2.0, 1.0, 5)
 
 
+# SWITCHES
+
+def test_switch_look_up(facts) -> None:
+    switch = facts.switch("ss_m40", "pfet_01v8_lvt")
+    assert (switch.corner, switch.finger, switch.length) == ("ss_m40", 6.0, 0.35)
+    with pytest.raises(KitFactsError, match="no switch facts of 'pfet_01v8_lvt' at corner 'ff_125'"):
+        facts.switch("ff_125", "pfet_01v8_lvt")
+    with pytest.raises(KitFactsError, match="no switch facts of 'nfet_01v8' at corner 'tt_27'"):
+        facts.switch("tt_27", "nfet_01v8")
+
+
+def test_switch_interpolates(facts) -> None:
+    nfet, pfet = facts.switch("tt_27", "nfet_01v8_lvt"), facts.switch("tt_27", "pfet_01v8_lvt")
+    assert nfet.at(0.45) == pytest.approx(3e-4)
+    assert nfet.at(0.95, fingers=4) == pytest.approx(4 * 1.25e-4)
+    assert pfet.at(0.7) == pytest.approx(1.5e-4)
+    assert nfet.drive(0.45) == pytest.approx(0.65)
+    assert pfet.drive(1.0) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("level, kept", [(0.2, True), (0.2 - 1e-6, False), (1.2, True), (1.2 + 1e-6, False),
+                                         (math.nan, False), ("0.7", False)])
+def test_switch_outside_its_levels_refused(facts, level, kept) -> None:
+    switch = facts.switch("ss_m40", "nfet_01v8_lvt")
+    if kept:
+        assert switch.at(level) > 0
+        return
+    with pytest.raises(KitFactsError, match="switch at 'ss_m40' is measured from 0.2 to 1.2 V"):
+        switch.at(level)
+
+
+SWITCH_COUNT = round((kitfacts.SWITCH_LEVELS[1] - kitfacts.SWITCH_LEVELS[0]) / kitfacts.SWITCH_LEVELS[2]) + 1
+
+
+def switch_files(folder: Path, rows: int = SWITCH_COUNT, columns: int = 6) -> tuple[np.ndarray, np.ndarray]:
+    """A sweep with 4 and 6 uS per finger and thresholds of 0.4 and -0.45 V, as the passive deck writes it."""
+    levels = kitfacts.SWITCH_LEVELS[0] + kitfacts.SWITCH_LEVELS[2] * np.arange(rows)
+    fingers = kitfacts.SWITCH_FINGERS
+    conductance = np.column_stack([levels, np.full(rows, 4e-6 * fingers), levels, np.full(rows, 6e-6 * fingers),
+                                   levels, levels])[:, :columns]
+    thresholds = np.column_stack([levels, np.full(rows, 0.4), levels, np.full(rows, -0.45)])
+    np.savetxt(folder / "switches.txt", conductance)
+    np.savetxt(folder / "thresholds.txt", thresholds)
+    return conductance, thresholds
+
+
+def test_read_switches(tmp_path) -> None:
+    switch_files(tmp_path)
+    nfet, pfet = kitfacts.read_switches(tmp_path, corner())
+    assert (nfet.model, nfet.finger, nfet.length) == ("nfet_01v8_lvt", 2.5, 0.15)
+    assert (pfet.model, pfet.finger, pfet.length) == ("pfet_01v8_lvt", 6.0, 0.35)
+    assert len(nfet.levels) == SWITCH_COUNT and nfet.levels[0] == pytest.approx(0.2)
+    assert nfet.at(0.7) == pytest.approx(4e-6) and pfet.at(0.7) == pytest.approx(6e-6)
+    assert nfet.drive(0.7) == pytest.approx(1.5 - 0.7 - 0.4)
+    assert pfet.drive(0.7) == pytest.approx(0.7 - 0.45)
+
+
+def test_read_switches_missing(tmp_path) -> None:
+    with pytest.raises(SimulationError, match="ngspice wrote no switch conductances"):
+        kitfacts.read_switches(tmp_path, corner())
+    switch_files(tmp_path)
+    (tmp_path / "thresholds.txt").unlink()
+    with pytest.raises(SimulationError, match="ngspice wrote no switch thresholds"):
+        kitfacts.read_switches(tmp_path, corner())
+
+
+@pytest.mark.parametrize("rows, columns", [(SWITCH_COUNT - 1, 6), (SWITCH_COUNT + 1, 6), (SWITCH_COUNT, 5)])
+def test_read_switches_wrong_shape(tmp_path, rows, columns) -> None:
+    switch_files(tmp_path, rows, columns)
+    with pytest.raises(KitFactsError, match=f"expected {SWITCH_COUNT} of 6 and 4"):
+        kitfacts.read_switches(tmp_path, corner())
+
+
+def test_read_switches_garbled(tmp_path) -> None:
+    conductance, thresholds = switch_files(tmp_path)
+    broken = conductance.copy()
+    broken[5, 1] = np.nan
+    np.savetxt(tmp_path / "switches.txt", broken)
+    with pytest.raises(KitFactsError, match="not finite"):
+        kitfacts.read_switches(tmp_path, corner())
+
+    shifted = conductance.copy()
+    shifted[:, 5] += 0.005
+    np.savetxt(tmp_path / "switches.txt", shifted)
+    with pytest.raises(KitFactsError, match="does not follow its levels"):
+        kitfacts.read_switches(tmp_path, corner())
+
+    dead = conductance.copy()
+    dead[0, 1] = 0.0
+    np.savetxt(tmp_path / "switches.txt", dead)
+    with pytest.raises(KitFactsError, match="nfet_01v8_lvt switch has a conductance that is not positive"):
+        kitfacts.read_switches(tmp_path, corner())
+
+    (tmp_path / "switches.txt").write_text("0.2 1e-5 0.2 oops 0.2 0.2\n")
+    with pytest.raises(SimulationError, match="switches.txt"):
+        kitfacts.read_switches(tmp_path, corner())
+
+
 # FITS
 
 def test_fit_resistor() -> None:
@@ -353,9 +451,16 @@ def test_round_trip(facts, tmp_path) -> None:
     ("kitfacts_fraction_samples.json", "samples must be a whole number"),
     ("kitfacts_text_head_tc1.json", "ResistorFacts head_tc1 must be a finite number, not '-4.3e-4/K'"),
     ("kitfacts_no_body_factor.json", "ResistorFacts entry has the keys"),
-    ("kitfacts_old_format.json", "is of format 1, not 2"),
+    ("kitfacts_old_format.json", "is of format 1, not 3"),
+    ("kitfacts_format_2.json", "is of format 2, not 3"),
     ("kitfacts_number_kit.json", "key, kit and ngspice must be text"),
     ("kitfacts_no_mismatch.json", "mismatch must be a list of entries"),
+    ("kitfacts_no_switches.json", "expected exactly the keys"),
+    ("kitfacts_text_switch_conductance.json", "switch conductance must be a list of finite numbers"),
+    ("kitfacts_short_overdrive.json", "the switch series differ in length"),
+    ("kitfacts_no_overdrive.json", "switch overdrive must be a list of finite numbers"),
+    ("kitfacts_no_switch_finger.json", r"entry has the keys \['corner', 'length', 'model'\]"),
+    ("kitfacts_repeated_switch.json", r"switch entries \[.*'tt_27', 'nfet_01v8_lvt'.*\] are given more than once"),
     ("kitfacts_missing.json", "is missing"),
 ])
 def test_read_refused(name, message) -> None:
@@ -404,6 +509,19 @@ def test_build_covers_every_corner(built) -> None:
     for model in kitfacts.MISMATCH_MODELS:
         assert [(size.width, size.length, size.samples) for size in facts.mismatch(model).sizes] == [
             (2.0, 1.0, 1000), (8.0, 4.0, 1000)]
+
+
+def test_build_measures_switches(built) -> None:
+    """The nfet conducts less as its channel rises toward VDD, and the pfet with its well on the channel more."""
+    specification, _, facts, _, _ = built
+    first, last, _ = kitfacts.SWITCH_LEVELS
+    for item in specification.limits.corners:
+        nfet, pfet = (facts.switch(item.name, model) for model in kitfacts.SWITCH_MODELS)
+        for switch in (nfet, pfet):
+            assert switch.levels[0] == pytest.approx(first) and switch.levels[-1] == pytest.approx(last)
+            assert (switch.finger, switch.length) == kitfacts.SWITCH_MODELS[switch.model]
+        assert nfet.at(0.5) > nfet.at(1.0) and nfet.drive(0.5) > nfet.drive(1.0)
+        assert pfet.at(1.0) > pfet.at(0.5) and pfet.drive(1.0) > pfet.drive(0.5)
 
 
 def test_build_resistor_by_hand(built) -> None:

@@ -29,12 +29,15 @@ def with_margin(op: model.Operating, name: str, margin: float) -> model.Operatin
     return with_point(op, name, vds=op.points[name].vdsat + margin)
 
 
-def with_boost(op: model.Operating, share: float) -> model.Operating:
-    """M1P and M2P set so that 1/(gm1 gm2 ro1) is share times RS/10."""
+def with_boost(stage, op: model.Operating, share: float, gain: int = sizing.GAINS[-1]) -> model.Operating:
+    """M1P and M2P set so that 1/(gm1 gm2 ro1) is share times RS/10 of a code, half its switch included."""
     gm1, gm2 = 400e-6, 250e-6
-    term = share * op.resistance["RSP"] * model.BOOST_SHARE
+    term = share * model.source_ohms(stage, op, gain) * model.BOOST_SHARE
     op = with_point(op, "M2P", gm=gm2)
     return with_point(op, "M1P", gm=gm1, gds=term * gm1 * gm2)
+
+
+SWING = model.input_swing()  # V, lost by M1 and MI1 at the lowest code
 
 
 # BANDWIDTH, PEAKING AND FLATNESS
@@ -212,53 +215,167 @@ def test_typical_point_is_accepted(typical) -> None:
     assert model.refusals(stage, list(operating.values())) == []
 
 
-def test_saturation_margin_just_under_limit_is_refused(typical) -> None:
+def test_input_swing_is_that_of_the_lowest_code() -> None:
+    assert SWING == pytest.approx(0.3 / 4 / 10 ** (2 / 20))
+    assert model.input_swing(18) == pytest.approx(0.3 / 4 / 10 ** (18 / 20))
+
+
+@pytest.mark.parametrize("name", ["M1P", "MI1N"])
+def test_saturation_margin_less_swing_just_under_limit_is_refused(typical, name: str) -> None:
     stage, operating, _ = typical
-    reasons = model.refusals(stage, [with_margin(operating["tt_27"], "M1P", 0.099)])
+    reasons = model.refusals(stage, [with_margin(operating["tt_27"], name, 0.099 + SWING)])
     print(*reasons, sep="\n")
     assert len(reasons) == 1
-    assert reasons[0].startswith("saturation margin of M1P at tt_27 is 99 mV")
+    assert reasons[0].startswith(f"saturation margin of {name} at tt_27 is 99 mV")
+    assert "less 60 mV of swing at S" in reasons[0]
 
 
-def test_saturation_margin_just_over_limit_is_accepted(typical) -> None:
+@pytest.mark.parametrize("name", ["M1P", "MI1N"])
+def test_saturation_margin_less_swing_just_over_limit_is_accepted(typical, name: str) -> None:
     stage, operating, _ = typical
-    assert model.refusals(stage, [with_margin(operating["tt_27"], "M1P", 0.101)]) == []
+    assert model.refusals(stage, [with_margin(operating["tt_27"], name, 0.101 + SWING)]) == []
+
+
+def test_saturation_margin_of_device_without_swing(typical) -> None:
+    stage, operating, _ = typical
+    reasons = model.refusals(stage, [with_margin(operating["tt_27"], "M2P", 0.099)])
+    assert len(reasons) == 1
+    assert reasons[0].startswith("saturation margin of M2P at tt_27 is 99 mV")
+    assert "swing" not in reasons[0]
+    assert model.refusals(stage, [with_margin(operating["tt_27"], "M2P", 0.101)]) == []
 
 
 def test_boost_term_just_over_limit_is_refused(typical) -> None:
     stage, operating, _ = typical
-    op = with_boost(operating["tt_27"], 1.01)
+    op = with_boost(stage, operating["tt_27"], 1.01)
     term = model.boost(stage, op).term
-    assert term == pytest.approx(1.01 * op.resistance["RSP"] / 10)
+    rs = op.resistance["RS18P"] + model.source_switch_ohms(stage, op, 18) / 2
+    assert term == pytest.approx(1.01 * rs / 10)
     reasons = model.refusals(stage, [op])
     print(*reasons, sep="\n")
     assert len(reasons) == 1
-    assert reasons[0].startswith(f"gm-boost term 1/(gm1 gm2 ro1) at tt_27 is {term:.0f} Ohm")
+    assert reasons[0].startswith(f"gm-boost term 1/(gm1 gm2 ro1) at tt_27, 18 dB, is {term:.0f} Ohm, "
+                                 f"over RS/10 = {rs / 10:.0f} Ohm")
 
 
 def test_boost_term_just_under_limit_is_accepted(typical) -> None:
     stage, operating, _ = typical
-    assert model.refusals(stage, [with_boost(operating["tt_27"], 0.99)]) == []
+    assert model.refusals(stage, [with_boost(stage, operating["tt_27"], 0.99)]) == []
+
+
+def test_boost_limit_counts_half_the_switch(typical) -> None:
+    stage, operating, _ = typical
+    op = operating["tt_27"]
+    switch = model.source_switch_ohms(stage, op, 18)
+    assert switch > 0
+    # Just past RS/10 of the resistor alone, but under it once half the switch is added
+    share = 1.005 * op.resistance["RS18P"] / model.source_ohms(stage, op, 18)
+    assert share < 0.995
+    assert model.refusals(stage, [with_boost(stage, op, share)]) == []
+
+
+def test_boost_term_is_held_at_every_code(typical) -> None:
+    stage, operating, _ = typical
+    op = with_boost(stage, operating["tt_27"], 1.01, gain=14)
+    reasons = model.refusals(stage, [op])
+    print(*reasons, sep="\n")
+    assert [reason.split(" is ")[0] for reason in reasons] == ["gm-boost term 1/(gm1 gm2 ro1) at tt_27, 18 dB,",
+                                                                "gm-boost term 1/(gm1 gm2 ro1) at tt_27, 14 dB,"]
 
 
 @pytest.mark.parametrize("margins, worst", [((0.05, 0.08), "tt_27"), ((0.08, 0.05), "ss_125")])
 @pytest.mark.parametrize("reverse", [False, True], ids=["tt first", "ss first"])
 def test_least_saturation_margin_comes_first(typical, margins, worst: str, reverse: bool) -> None:
     stage, operating, _ = typical
-    points = [with_margin(operating[name], "M1P", margin) for name, margin in zip(("tt_27", "ss_125"), margins)]
+    points = [with_margin(operating[name], "M1P", margin + SWING) for name, margin in zip(("tt_27", "ss_125"), margins)]
     reasons = model.refusals(stage, points[::-1] if reverse else points)
     assert len(reasons) == 2
     assert reasons[0].startswith(f"saturation margin of M1P at {worst} is 50 mV")
+    assert reasons[1].startswith("saturation margin of M1P at " + ({"tt_27", "ss_125"} - {worst}).pop() + " is 80 mV")
 
 
-@pytest.mark.parametrize("shares, worst", [((4.0, 1.5), "tt_27"), ((1.5, 4.0), "ss_125")])
+@pytest.mark.parametrize("shares, worst", [((1.3, 1.1), "tt_27"), ((1.1, 1.3), "ss_125")])
 @pytest.mark.parametrize("reverse", [False, True], ids=["tt first", "ss first"])
 def test_largest_boost_term_comes_first(typical, shares, worst: str, reverse: bool) -> None:
     stage, operating, _ = typical
-    points = [with_boost(operating[name], share) for name, share in zip(("tt_27", "ss_125"), shares)]
+    points = [with_boost(stage, operating[name], share) for name, share in zip(("tt_27", "ss_125"), shares)]
     reasons = model.refusals(stage, points[::-1] if reverse else points)
     assert len(reasons) == 2
-    assert reasons[0].startswith(f"gm-boost term 1/(gm1 gm2 ro1) at {worst}")
+    assert reasons[0].startswith(f"gm-boost term 1/(gm1 gm2 ro1) at {worst}, 18 dB,")
+
+
+# SWITCHES AND THE LEVEL OF S
+def with_drives(op: model.Operating, **drives: float) -> model.Operating:
+    return replace(op, drives={**op.drives, **drives})
+
+
+def test_switch_overdrive_just_under_limit_is_refused(typical) -> None:
+    stage, operating, _ = typical
+    reasons = model.refusals(stage, [with_drives(operating["tt_27"], MSR18=0.099)])
+    assert reasons == ["switch MSR18 at tt_27 has 99 mV of overdrive, under 100 mV"]
+
+
+def test_switch_overdrive_just_over_limit_is_accepted(typical) -> None:
+    stage, operating, _ = typical
+    assert model.refusals(stage, [with_drives(operating["tt_27"], MSR18=0.101)]) == []
+
+
+def test_switch_without_measured_resistance_is_refused(typical) -> None:
+    stage, operating, _ = typical
+    op = operating["tt_27"]
+    unmeasured = replace(op, drives={name: value for name, value in op.drives.items() if name != "MSC6"})
+    assert model.refusals(stage, [unmeasured]) == ["switch MSC6 at tt_27 has no measured on-resistance, under 100 mV"]
+
+
+@pytest.mark.parametrize("better, kept", [(0.101, True), (0.099, False)])
+def test_transmission_switch_is_held_by_its_better_device(typical, better: float, kept: bool) -> None:
+    stage, operating, _ = typical
+    switch = stage.device("MSR18")
+    partner = replace(switch, name="MSR18Q", model=sizing.PFET if switch.model == sizing.NFET else sizing.NFET)
+    paired = replace(stage, devices=stage.devices + (partner,))
+    op = with_drives(operating["tt_27"], MSR18=0.05, MSR18Q=better)
+    reasons = model.refusals(paired, [op])
+    assert reasons == ([] if kept else ["switch MSR18 at tt_27 has 99 mV of overdrive, under 100 mV"])
+
+
+@pytest.mark.parametrize("drives, worst", [((0.05, 0.08), "tt_27"), ((0.08, 0.05), "ss_125")])
+@pytest.mark.parametrize("reverse", [False, True], ids=["tt first", "ss first"])
+def test_least_switch_overdrive_comes_first(typical, drives, worst: str, reverse: bool) -> None:
+    stage, operating, _ = typical
+    points = [with_drives(operating[name], MSR2=drive) for name, drive in zip(("tt_27", "ss_125"), drives)]
+    reasons = model.refusals(stage, points[::-1] if reverse else points)
+    assert len(reasons) == 2
+    assert reasons[0] == f"switch MSR2 at {worst} has 50 mV of overdrive, under 100 mV"
+
+
+def with_source(op: model.Operating, level: float) -> model.Operating:
+    return replace(op, voltages={**op.voltages, "SP": level})
+
+
+@pytest.mark.parametrize("offset", [model.SOURCE_TOLERANCE - 1e-3, -model.SOURCE_TOLERANCE + 1e-3])
+def test_source_level_just_inside_tolerance_is_accepted(typical, offset: float) -> None:
+    stage, operating, _ = typical
+    target = stage.choice.source_level
+    assert model.refusals(stage, [with_source(operating["tt_27"], target + offset)]) == []
+
+
+@pytest.mark.parametrize("offset", [model.SOURCE_TOLERANCE + 1e-3, -model.SOURCE_TOLERANCE - 1e-3])
+def test_source_level_just_outside_tolerance_is_refused(typical, offset: float) -> None:
+    stage, operating, _ = typical
+    target = stage.choice.source_level
+    reasons = model.refusals(stage, [with_source(operating["tt_27"], target + offset)])
+    assert reasons == [f"S at tt_27 is {target + offset:.3f} V, more than 250 mV from its target of {target:.3f} V"]
+
+
+@pytest.mark.parametrize("offsets, worst", [((0.3, -0.27), "tt_27"), ((0.27, -0.3), "ss_125")])
+@pytest.mark.parametrize("reverse", [False, True], ids=["tt first", "ss first"])
+def test_farthest_source_level_comes_first(typical, offsets, worst: str, reverse: bool) -> None:
+    stage, operating, _ = typical
+    target = stage.choice.source_level
+    points = [with_source(operating[name], target + offset) for name, offset in zip(("tt_27", "ss_125"), offsets)]
+    reasons = model.refusals(stage, points[::-1] if reverse else points)
+    assert len(reasons) == 2
+    assert reasons[0].startswith(f"S at {worst} is ")
 
 
 # HAND CHECKS AT THE TYPICAL CORNER
@@ -268,19 +385,21 @@ def low_frequency_gain(stage, op, gain: int) -> float:
     return float(response.real)
 
 
-def load(op, gain: int) -> float:
+def load(stage, op, gain: int) -> float:
     """RL of one half with its closed switch."""
-    return model.load_ohms(op, gain) + model.switch_ohms(op, gain)
+    return model.load_ohms(stage, op, gain) + model.switch_ohms(stage, op, gain)
 
 
 @pytest.mark.xfail(strict=True, reason="the model loads RL with the output resistance of M3 and ML (near "
-                                       "120 kOhm at tt_27), which RL/(RS + Zs) leaves out, so the high codes sit "
-                                       "several percent under it")
+                                       "110 kOhm at tt_27) and copies M2 into M3 by gm3/gm2 (near 0.92), which "
+                                       "RL/(RS + Zs) leaves out, so every code, each on the 18 dB load, sits 13 to "
+                                       "17% under it")
 def test_gain_against_load_over_degeneration(typical) -> None:
     stage, operating, _ = typical
     op = operating["tt_27"]
-    zs, rs = model.boost(stage, op).zs, op.resistance["RSP"]
-    ratios = {gain: low_frequency_gain(stage, op, gain) / (load(op, gain) / (rs + zs)) for gain in sizing.GAINS}
+    zs = model.boost(stage, op).zs
+    ratios = {gain: low_frequency_gain(stage, op, gain) * (model.source_ohms(stage, op, gain) + zs)
+              / load(stage, op, gain) for gain in sizing.GAINS}
     print(ratios)
     assert all(ratio == pytest.approx(1, rel=0.02) for ratio in ratios.values())
 
@@ -289,11 +408,14 @@ def test_gain_against_load_over_degeneration(typical) -> None:
 def test_gain_against_load_with_output_resistance(typical, gain: int) -> None:
     stage, operating, _ = typical
     op = operating["tt_27"]
-    zs, rs = model.boost(stage, op).zs, op.resistance["RSP"]
+    zs, rs = model.boost(stage, op).zs, model.source_ohms(stage, op, gain)
     output = op.points["M3P"].gds + op.points["MLP"].gds
     # M3 copies the signal current of M2 in the ratio of their gm, because its VDS is not M2's.
     copy = op.points["M3P"].gm / op.points["M2P"].gm
-    expected = copy / (1 / load(op, gain) + output) / (rs + zs)
+    # S follows the input, so the output conductances of MI1 and M2 on S draw signal current that M2 must also
+    # absorb. Beside RS(2 dB) near 6.7 kOhm that is about 4%.
+    at_source = op.points["MI1P"].gds + op.points["M2P"].gds
+    expected = copy / (1 / load(stage, op, gain) + output) / (1 / (1 / rs + at_source) + zs)
     assert low_frequency_gain(stage, op, gain) == pytest.approx(expected, rel=0.02)
 
 
@@ -306,7 +428,7 @@ def test_noise_against_hand_formula(typical) -> None:
 
     thermal = 4 * BOLTZMANN * (op.temp + KELVIN)
     m1, m2, m3, mi1, mi2, ml = (op.points[name] for name in ("M1P", "M2P", "M3P", "MI1P", "MI2P", "MLP"))
-    rs, rl = op.resistance["RSP"], load(op, 18)
+    rs, rl = model.source_ohms(stage, op, 18), load(stage, op, 18)
 
     # MI2 as seen at D: its own noise and that of its resistor R, both divided down by its degeneration
     resistor = op.resistance["RDEGP"]
@@ -330,7 +452,7 @@ def test_offset_against_hand_sum(typical) -> None:
         return facts.mismatch(device.model).avt / math.sqrt(device.width * device.length)
 
     # Threshold mismatch only, each half on its own, referred through RS or 1/gm1 + RS
-    points, rs = op.points, op.resistance["RSP"]
+    points, rs = op.points, model.source_ohms(stage, op, 18)
     sink = points["MI2P"]
     degeneration = 1 + sink.gm * op.resistance["RDEGP"]
     sigmas = {

@@ -88,10 +88,10 @@ def stage_at_typical(sizing_inputs):
 
 def test_hd3_at_small_swing_against_the_cubic_term(stage_at_typical) -> None:
     stage, op = stage_at_typical
-    rs, zs = op.resistance["RSP"], model.boost(stage, op).zs
+    rs, zs = model.source_ohms(stage, op, 18), model.boost(stage, op).zs
     bias = op.points["M2P"].current
     swing = 0.1
-    peak = swing / 2 / (2 * model.load_ohms(op, 18))
+    peak = swing / 2 / (2 * model.load_ohms(stage, op, 18))
     # Expanding the log terms of the half circuit to third order gives HD3 = zs i^2 / (12 I^2 (RS + zs)).
     expected = 20 * math.log10(zs * peak ** 2 / (12 * bias ** 2 * (rs + zs)))
 
@@ -101,7 +101,7 @@ def test_hd3_at_small_swing_against_the_cubic_term(stage_at_typical) -> None:
 def test_hd3_past_clipping_is_high(stage_at_typical) -> None:
     stage, op = stage_at_typical
     bias = op.points["M2P"].current
-    swing = 4 * 2 * model.load_ohms(op, 2) * bias  # twice the current M2 can give
+    swing = 4 * 2 * model.load_ohms(stage, op, 2) * bias  # twice the current M2 can give
 
     assert model.clipping_hd3(stage, op, 2, swing) > -20
 

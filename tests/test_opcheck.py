@@ -293,8 +293,11 @@ def test_deck_runs_the_bodies_at_the_corner_temperature(sized, specification) ->
     bias = model.operating(stage, table_set, facts, corner)
     text = opcheck.deck(stage, specification.design, bias, corner, kitfacts.corner_models(kit_folder("sky130"), corner))
     drawn = netlist.stage_netlist(stage, "mosaic_gain.opcheck", design=specification.design)
-    unit = next(line for line in drawn.splitlines() if line.startswith("XRSP_1 "))
-    edited = next(line for line in text.splitlines() if line.startswith("XRSP_1 "))
+    source = stage.resistors.resistors[0]
+    assert source.name.startswith("RS")
+    first = f"X{source.name}_1{'_A' if source.strips > 1 else ''} "
+    unit = next(line for line in drawn.splitlines() if line.startswith(first))
+    edited = next(line for line in text.splitlines() if line.startswith(first))
     length, shorter = (float(re.search(r"L=(\S+)", line)[1]) for line in (unit, edited))
 
     assert shorter < 0.85 * length

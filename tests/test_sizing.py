@@ -32,8 +32,21 @@ def test_first_budget_is_refused(sizing_inputs) -> None:
     typical = next(op for op in points if op.corner == "tt_27")
     boost = model.boost(stage, typical)
     assert boost.term > 3 * boost.rs / 10
-    assert any(reason.startswith("gm-boost term 1/(gm1 gm2 ro1) at tt_27 ") for reason in reasons)
+    assert any(reason.startswith("gm-boost term 1/(gm1 gm2 ro1) at tt_27, 18 dB, ") for reason in reasons)
     assert any(re.match(r"saturation margin of M1[PN] at (tt|ss|ff)_125 ", reason) for reason in reasons)
+
+
+def test_load_switches_are_measured(sizing_inputs) -> None:
+    """The reference partition switches RL, so its load switches are held to the overdrive refusal as well."""
+    specification, table_set, facts = sizing_inputs
+    stage = sizing.build(FIRST_BUDGET, table_set, facts)
+    switches = [device.name for device in stage.devices if device.name.startswith("MSL")]
+    assert len(switches) == 2 * (len(sizing.GAINS) - 1)
+    points, _ = model.operating_points(stage, table_set, facts, specification.limits.corners)
+    assert points
+    for op in points:
+        assert set(switches) <= set(op.drives)
+        assert not [reason for reason in model.refusals(stage, [op]) if reason.startswith("switch ")]
 
 
 def test_first_budget_evaluation_is_refused(sizing_inputs) -> None:
@@ -49,17 +62,29 @@ def test_first_budget_evaluation_is_refused(sizing_inputs) -> None:
 def test_corner_without_operating_point_is_refused(sizing_inputs) -> None:
     specification, table_set, facts = sizing_inputs
     corners = specification.limits.corners
-    # A fixed 0.8 V common mode leaves MI1 no VDS at the cold corners while tt_27 still biases.
-    choice = replace(typical_choice(specification.design), common_mode=0.8)
+    # A fixed 0.75 V common mode leaves MI1 no VDS at the cold corners while tt_27 still biases.
+    choice = replace(typical_choice(specification.design), common_mode=0.75)
     points, failures = model.operating_points(sizing.build(choice, table_set, facts), table_set, facts, corners)
     print("corners without an operating point:", *failures, sep="\n  ")
-    assert failures
+    assert any(failure.startswith("no operating point at ss_m40: MI1P ") for failure in failures)
     assert "tt_27" in {op.corner for op in points}
 
     candidate = search.evaluate(choice, table_set, facts, specification.limits, specification.design.band.upper_edge_mhz)
     assert candidate.score == -math.inf
     for failure in failures:
         assert any(reason.startswith(failure.split(":")[0] + ":") for reason in candidate.reasons)
+
+
+def test_source_past_the_measured_switch_is_a_failed_corner(sizing_inputs) -> None:
+    specification, table_set, facts = sizing_inputs
+    # At 0.8 V S sits near 1.34 V at tt_27, past the top of the levels the switches were measured at.
+    choice = replace(typical_choice(specification.design), common_mode=0.8)
+    stage = sizing.build(choice, table_set, facts)
+    points, failures = model.operating_points(stage, table_set, facts, specification.limits.corners)
+    assert "tt_27" not in {op.corner for op in points}
+    assert [failure for failure in failures if failure.startswith("no operating point at tt_27: ")] == [
+        next(failure for failure in failures if "tt_27" in failure)]
+    assert re.search(r"switch at 'tt_27' is measured from 0.2 to 1.3 V, not at 1\.3\d+ V", " ".join(failures))
 
 
 # SEARCH GRID
@@ -72,8 +97,11 @@ def test_grid_of_design_file(sizing_inputs) -> None:
     specification, _, _ = sizing_inputs
     table = specification.design.sizing
     choices = search.grid(specification.design)
+    fixed = ("capacitance_scale", "load_taps", "source_branches")  # one list per candidate
     assert len(choices) == math.prod(len(value) for key, value in table.items()
-                                     if isinstance(value, list) and key != "capacitance_scale")
+                                     if isinstance(value, list) and key not in fixed)
+    assert {(choice.load_taps, choice.source_branches) for choice in choices} == {
+        (tuple(table["load_taps"]), tuple(table["source_branches"]))}
     assert {choice.mirror_current for choice in choices} == {value * 1e-6 for value in table["mirror_current"]}
 
 
@@ -197,13 +225,18 @@ def test_resistors_follow_the_corner_temperature(sizing_inputs) -> None:
     limits = specification.limits
     stage = search.settle(typical_choice(specification.design), table_set, facts, limits.corners)
     operating = [model.operating(stage, table_set, facts, limits.corner(name)) for name in ("ss_m40", "tt_27", "ff_125")]
-    source = stage.resistors.resistors[0]
-    values = [op.resistance["RSP"] for op in operating]
+    for source in stage.resistors.resistors:
+        values = [op.resistance[source.name] for op in operating]
+        for op, value in zip(operating, values):
+            assert value == pytest.approx(source.units * facts.resistance(op.corner, source.width, source.length)
+                                          / source.strips)
+        assert values[0] > 1.1 * values[1] > 1.1 * 1.1 * values[2]
 
-    for op, value in zip(operating, values):
-        assert value == pytest.approx(source.units * facts.resistance(op.corner, source.width, source.length))
-    assert values[0] > 1.1 * values[1] > 1.1 * 1.1 * values[2]
-    lines = report.resistance_table(SimpleNamespace(operating=operating)).splitlines()
-    assert lines[0].startswith("| Corner | T (C) | RS (Ohm) | RL at 18 dB (Ohm) |")
-    assert lines[2].startswith(f"| ss_m40 | -40 | {values[0]:.0f} | {model.load_ohms(operating[0], 18):.0f} |")
-    assert lines[4].startswith(f"| ff_125 | 125 | {values[2]:.0f} |")
+    lines = report.resistance_table(stage, SimpleNamespace(operating=operating)).splitlines()
+    sources = " | ".join(f"RS + Ron/2 at {gain} dB (Ohm)" for gain in sizing.GAINS)
+    assert lines[0].startswith(f"| Corner | T (C) | S (V) | {sources} | RL at 18 dB (Ohm) |")
+    for line, op in zip(lines[2:], operating):
+        sources = [f"{op.resistance[f'RS{stage.resistors.branch(gain)}P']:.0f} + "
+                   f"{model.source_switch_ohms(stage, op, gain) / 2:.0f}" for gain in sizing.GAINS]
+        assert line.startswith(f"| {op.corner} | {op.temp:g} | {op.voltages['SP']:.3f} | " + " | ".join(sources) +
+                               f" | {model.load_ohms(stage, op, 18):.0f} |")

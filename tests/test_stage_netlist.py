@@ -1,14 +1,16 @@
 import re
 from dataclasses import replace
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
 from mosaic_gain import decoder, groups, netlist, sizing, tables
+from mosaic_gain.kitfacts import SwitchFacts
 from mosaic_gain.netlist import KIT_PREFIX, NetlistError, group_choices, stage_netlist
 from mosaic_gain.spec import load_specification
 from mosaic_gain.tables import diffusion
+
+from conftest import RoundPassives
 
 ROOT = Path(__file__).resolve().parents[1]
 ORIGIN = "designs/pga2.toml"
@@ -19,24 +21,21 @@ CHOICE = sizing.Choice(rs=1000, input_current=32e-6, mirror_current=16e-6, input
                        pair_gm_id=14, diode_gm_id=16, load_length=0.5, bias_current=2.5e-6, replica_input=1.5e-6,
                        replica_mirror=1.5e-6, tail=4e-6, follower=4e-6, headroom=0.35, degeneration=0.15,
                        capacitance_scale=(0.5,) * 5)
+PARTITIONS = {
+    "reference": CHOICE,
+    "switched": replace(CHOICE, load_taps=(18,) * 5, source_branches=sizing.GAINS, compensation_scale=1.0),
+}
 
 
-class Facts:
-    """Passives with round numbers at every corner: 2 kOhm per square plus 40 Ohm of heads, 2 fF/um2."""
-    sheet, end = 2000.0, 40.0
-    area, perimeter = 2e-15, 0.04e-15
+class Facts(RoundPassives):
+    """Each switch finger conducts 0.4 mS (nfet) or 0.3 mS (pfet) at the far end of its levels, falling to a
+    twentieth."""
+    corners = ("tt_27", "ss_m40")
 
-    def resistance(self, corner, width, length):
-        return self.end + self.sheet * length / width
-
-    def resistor_length(self, corner, width, ohms):
-        return (ohms - self.end) * width / self.sheet
-
-    def capacitor(self, corner):
-        return SimpleNamespace(area=self.area, perimeter=self.perimeter)
-
-    def capacitance(self, corner, width, length):
-        return self.area * width * length + self.perimeter * 2 * (width + length)
+    def switch(self, corner, model):
+        finger, length = sizing.LONGEST_FINGER[model], sizing.SWITCH_LENGTH[model]
+        conductance, overdrive = ((4e-4, 2e-5), (0.9, -0.2)) if model == sizing.NFET else ((1.5e-5, 3e-4), (-0.2, 0.9))
+        return SwitchFacts(corner, model, finger, length, (0.2, 1.3), conductance, overdrive)
 
 
 @pytest.fixture(scope="module")
@@ -44,10 +43,10 @@ def specification():
     return load_specification(ROOT / ORIGIN)
 
 
-@pytest.fixture(scope="module")
-def stage(specification):
+@pytest.fixture(scope="module", params=list(PARTITIONS))
+def stage(specification, request):
     table_set = tables.load(specification.design, specification.limits, ROOT / "build" / "tables")
-    return sizing.build(CHOICE, table_set, Facts())
+    return sizing.build(PARTITIONS[request.param], table_set, Facts())
 
 
 @pytest.fixture(scope="module")
@@ -79,8 +78,10 @@ def nodes_and_cell(words: list[str]) -> tuple[list[str], str]:
     return plain[:-1], plain[-1]
 
 
-def units(resistor) -> list[str]:
-    return [f"X{resistor.name}_{index}" for index in range(1, resistor.units + 1)]
+def units(resistor) -> list[list[str]]:
+    """The instance names of each unit, one per parallel strip."""
+    letters = [f"_{chr(ord('A') + strip)}" for strip in range(resistor.strips)] if resistor.strips > 1 else [""]
+    return [[f"X{resistor.name}_{index}{letter}" for letter in letters] for index in range(1, resistor.units + 1)]
 
 
 def all_resistors(stage):
@@ -116,7 +117,7 @@ def test_every_element_exactly_once(text, stage) -> None:
     grouped = {"M1P", "M1N", "M2P", "M2N", "M3P", "M3N"}
     expected = ["XPAIR", "XMIRROR", "XDECODER"]
     expected += [f"X{device.name}" for device in stage.devices if device.name not in grouped]
-    expected += [name for resistor in all_resistors(stage) for name in units(resistor)]
+    expected += [name for resistor in all_resistors(stage) for strips in units(resistor) for name in strips]
     expected += [f"X{capacitor.name}" for capacitor in stage.capacitors.capacitors]
     found = [words[0] for words in cells(text)["pga2"][1]]
     assert sorted(found) == sorted(expected)
@@ -156,13 +157,17 @@ def test_resistor_units_in_series(text, stage) -> None:
     lines = {words[0]: words for words in cells(text)["pga2"][1]}
     for resistor in all_resistors(stage):
         chain = [resistor.plus]
-        for name in units(resistor):
-            words = lines[name]
-            assert words[1] == chain[-1]
-            assert words[3] == "VSS"
-            assert words[4] == netlist.resistor_model(resistor.width)
-            assert words[5:] == [f"L={netlist.number(resistor.length)}"]
-            chain.append(words[2])
+        for strips in units(resistor):
+            ends = set()
+            for name in strips:
+                words = lines[name]
+                assert words[1] == chain[-1]
+                assert words[3] == "VSS"
+                assert words[4] == netlist.resistor_model(resistor.width)
+                assert words[5:] == [f"L={netlist.number(resistor.length)}"]
+                ends.add(words[2])
+            assert len(ends) == 1
+            chain.append(ends.pop())
         assert chain[-1] == resistor.minus
         assert chain[1:-1] == [f"{resistor.name}_{index}" for index in range(1, resistor.units)]
 
@@ -185,7 +190,7 @@ def test_capacitor_top_plate_first(text, stage) -> None:
         words = lines[f"X{capacitor.name}"]
         assert words[1:4] == [capacitor.top, capacitor.bottom, f"{KIT_PREFIX}cap_mim_m3_1"]
         assert words[4:] == [f"W={netlist.number(capacitor.width)}", f"L={netlist.number(capacitor.length)}"]
-        assert capacitor.top in ("SP", "SN")
+        assert capacitor.top == {"CS": "S", "CD": "D"}[capacitor.name[:2]] + capacitor.name[-1]
 
 
 # KIT DEVICES ONLY
@@ -250,8 +255,65 @@ def test_repeated_name_refused(stage, specification) -> None:
 
 
 @pytest.mark.parametrize("count", [0, -1, 2.0])
-def test_resistor_without_units_refused(stage, specification, count) -> None:
-    resistors = replace(stage.resistors, resistors=(replace(stage.resistors.resistors[0], units=count),
-                                                    *stage.resistors.resistors[1:]))
-    with pytest.raises(NetlistError, match=f"RSP must have one or more units, not {count!r}"):
+@pytest.mark.parametrize("field, message", [("units", "units"), ("strips", "strips in a unit")])
+def test_resistor_without_units_refused(stage, specification, count, field: str, message: str) -> None:
+    first = stage.resistors.resistors[0]
+    resistors = replace(stage.resistors, resistors=(replace(first, **{field: count}), *stage.resistors.resistors[1:]))
+    with pytest.raises(NetlistError, match=f"{first.name} must have one or more {message}, not {count!r}"):
         stage_netlist(replace(stage, resistors=resistors), ORIGIN, design=specification.design)
+
+
+# GAIN PARTITION
+
+def ends(lines: dict[str, list[str]], resistor) -> tuple[str, str]:
+    return lines[units(resistor)[0][0]][1], lines[units(resistor)[-1][0]][2]
+
+
+def test_source_branches_and_their_switches(text, stage) -> None:
+    lines = {words[0]: words for words in cells(text)["pga2"][1]}
+    array = stage.resistors
+    by_name = {resistor.name: resistor for resistor in array.resistors}
+    for branch in array.branches:
+        users = tuple(gain for gain, used in zip(sizing.GAINS, array.code_branches) if used == branch)
+        switched = len(users) < len(sizing.GAINS)
+        inner = f"B{branch}N" if switched else f"B{branch}P"
+        assert ends(lines, by_name[f"RS{branch}P"]) == ("SP", f"B{branch}P")
+        assert ends(lines, by_name[f"RS{branch}N"]) == ("SN", inner)
+        switches = [device for device in stage.devices if device.name.startswith(f"MSR{branch}")
+                    and device.name[len(f"MSR{branch}"):] in ("", "Q")]
+        if not switched:
+            assert switches == []
+            continue
+        assert switches and all(device.on == users == (branch,) for device in switches)
+        for device in switches:
+            words = lines[f"X{device.name}"]
+            gate, bulk = (f"SEL{branch}", "VSS") if device.model == sizing.NFET else (f"SELB{branch}", f"B{branch}P")
+            assert words[1:5] == [f"B{branch}P", gate, f"B{branch}N", bulk]
+
+
+@pytest.mark.parametrize("gain", sizing.GAINS)
+def test_degeneration_capacitor_by_hand(text, stage, gain) -> None:
+    """Review finding RV4: each plate of a CS branch is the half-circuit CS, so S+ to S- sees CS/2."""
+    lines = {words[0]: words for words in cells(text)["pga2"][1]}
+    plates = []
+    for side in "PN":
+        words = lines[f"XCS{gain}{side}"]
+        assert words[1:4] == [f"S{side}", f"C{gain}{side}", f"{KIT_PREFIX}cap_mim_m3_1"]
+        width, length = (float(word.split("=")[1]) for word in words[4:6])
+        plates.append(2e-15 * width * length + 0.04e-15 * 2 * (width + length))
+    switch = lines[f"XMSC{gain}"]
+    assert (switch[1], switch[3]) == (f"C{gain}P", f"C{gain}N")
+    for side in "PN":
+        assert lines[f"XMSK{gain}{side}"][1:4] == [f"C{gain}{side}", f"SELB{gain}", f"S{side}"]
+
+    half_circuit = stage.capacitors.farads[sizing.GAINS.index(gain)]
+    assert plates[0] == pytest.approx(half_circuit, rel=1e-9)
+    assert plates[1] == pytest.approx(half_circuit, rel=1e-9)
+    assert plates[0] * plates[1] / (plates[0] + plates[1]) == pytest.approx(half_circuit / 2, rel=1e-9)
+
+    # The zero 1/(2 pi RS CS) on the output pole RL CL, scaled: CS = scale RL/RS CL.
+    array = stage.resistors
+    load = array.load_units[array.taps.index(array.tap(gain))]
+    ratio = load / array.source_units[array.branches.index(array.branch(gain))]
+    wanted = stage.choice.capacitance_scale[sizing.GAINS.index(gain)] * ratio * stage.load_estimate
+    assert half_circuit == pytest.approx(wanted, rel=0.02)
