@@ -623,3 +623,79 @@ outside the work saw MS1 to MS4. RUN2 is `make size`, `make signoff` and
      - test_build_resistor_follows_temperature at tt_125 and tt_m40 within
        0.5% of the kit's formula, test_resistors_follow_the_corner_temperature,
        test_deck_runs_the_bodies_at_the_corner_temperature.
+
+The gain partition
+------------------
+
+After the model and the benches were corrected, the gain partition changed:
+RS is switched by code as well as RL, and designs/pga2.toml gives each code's
+load tap and RS branch. The plan's revision was reviewed by one fresh reviewer
+who saw only the requirements and the revised plan. Its findings RV1 to RV6
+are below, with the run or test of this project that now covers each. RUN3 is
+the signoff run of the tree of commit f86c9a4 (switched partition) in
+/work/main on eight cores, recorded in "PGA2 study" (Attempt 1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - RV1
+     - The local loop is least stable at the largest RS, where its
+       unity-gain frequency is highest and the pole at S lowest.
+     - serious
+     - The model stamps every RS branch, on and off, with its switch and
+       the M1 well at S. A compensation branch at D per code holds the
+       differential loop's unity-gain frequency at that of the 18 dB code.
+       In RUN3 the differential margin held (70 deg least), but both
+       common-mode loops failed, so the committed point keeps the reference
+       partition until the search finds a stable switched point.
+     - The stb bench at every DUT and load code at the seven corners
+       (RUN3 and CI); `mosaic-gain compare` at 2 and 18 dB.
+   * - RV2
+     - Offset judged at 18 dB alone, where it is smallest.
+     - serious
+     - The offset bench measures at 18 dB and at 2 dB. signoff judges one
+       figure a sample, vos_mv, which is the 2 dB code; `mosaic-gain
+       compare` holds both codes' mean plus and minus 3 sigma to the row and
+       the model to both. RUN3 gave 32.3 mV at 2 dB.
+     - tests/test_offset.py (row just inside and past, both codes); the
+       offset bench of every CI run.
+   * - RV3
+     - A pfet RS switch with its well at VDD near S of 0.66 to 0.80 V varies
+       12 to 44 times over the corners.
+     - serious
+     - The design states a target for S (source_level, 1.0 V at tt_27), the
+       refusal holds S within 250 mV of it at every corner, and the switch
+       type (nfet, pfet with its well on the branch, or transmission gate)
+       is chosen from kit facts measured at the level of S at each corner.
+       Switches join the refusal with 100 mV of overdrive. The op bench
+       prints S and the selected switch's resistance.
+     - tests/test_partition.py (switch type, refusals just past each
+       limit); the op bench at seven corners.
+   * - RV4
+     - The CS branch as written doubled CS.
+     - serious
+     - CS and RS are defined once as half-circuit values in the sizing,
+       which the netlist and the model both read.
+     - tests/test_partition.py, the netlisted plates of every CS branch by
+       hand against the model's CS.
+   * - RV5
+     - A plain MI2 as a noise lever made noise worse.
+     - minor
+     - The lever is not used; MI2 stays degenerated.
+     - The noise bench at ff_125 (pending row noise/schematic).
+   * - RV6
+     - The HD3 load stage at 2 dB is driven harder than stated.
+     - minor
+     - The HD3 benches load the DUT with the next stage at its 2 dB code,
+       print its output and the least and mean current of its M2, and fail
+       where the least falls below a hundredth of the mean, since a cut-off
+       device still leaks nanoamperes. In RUN3 the load stage reached 248
+       to 293 mVpp and its M2 fell to 0.1 nA or less.
+     - tests/test_hd3.py (cut-off just above and below); the hd3 benches of
+       every CI run.

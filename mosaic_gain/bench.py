@@ -20,6 +20,7 @@ CELL = "pga2"
 DUT = "xdut"  # the decks' instance of the stage
 # A deck line that the command replaces with the on-conductance of each RS switch, read from the netlist.
 RS_SWITCH_MARKER = "*@rs_switch_gds"
+UNSWITCHED = "1e12"  # S, the conductance written for an RS without a switch
 RS_GAINS = (2, 6, 10, 14, 18)  # dB, the RS branches of codes 0 to 4
 RS_SWITCH = re.compile(r"XMSR(\d+)(Q?)", re.IGNORECASE)  # the nfet of a branch, and its pfet where it is a gate
 
@@ -99,7 +100,7 @@ def cell_lines(text: str, cell: str = CELL, source: str = "netlist") -> list[str
 def rs_switches(text: str, cell: str = CELL, source: str = "netlist") -> dict[int, list[tuple[str, str]]]:
     """The switch instances of each RS branch by gain, as (instance, subcircuit): XMSR<gain> first, then
     XMSR<gain>Q where the branch is a transmission gate. Every branch of RS_GAINS must have its XMSR<gain>, and no
-    other XMSR instance may exist."""
+    other XMSR instance may exist. A stage without any holds one RS that every code shares, with no switch."""
     found: dict[int, dict[str, tuple[str, str]]] = {}
     for line in cell_lines(text, cell, source):
         words = line.split()
@@ -113,6 +114,8 @@ def rs_switches(text: str, cell: str = CELL, source: str = "netlist") -> dict[in
         if kind in found.setdefault(gain, {}):
             raise SimulationError(f"{source}: {words[0]} appears twice")
         found[gain][kind] = (words[0], words[5])
+    if not found:
+        return {gain: [] for gain in RS_GAINS}
     for gain in RS_GAINS:
         if "" not in found.get(gain, {}):
             raise SimulationError(f"{source}: the subcircuit {cell} has no RS switch XMSR{gain}")
@@ -127,7 +130,8 @@ def rs_switch_lines(text: str, cell: str = CELL, instance: str = DUT, source: st
              f"let rs_switch_gds = vector({len(RS_GAINS)})"]
     for index, (gain, devices) in enumerate(rs_switches(text, cell, source).items()):
         terms = [f"@m.{instance}.{name}.m{model}[gds]".lower() for name, model in devices]
-        lines.append(f"let rs_switch_gds[{index}] = {' + '.join(terms)}")
+        # An RS that every code shares has no switch, so its on-resistance prints as a picoohm.
+        lines.append(f"let rs_switch_gds[{index}] = {' + '.join(terms) or UNSWITCHED}")
     return "\n".join(lines)
 
 

@@ -219,3 +219,11 @@ def test_marker_twice_fails() -> None:
 
     with pytest.raises(bench.SimulationError, match="2 lines"):
         bench.fill_rs_switches(deck, STANDIN)
+
+
+def test_stage_without_any_rs_switch_shares_one_unswitched_rs() -> None:
+    text = "\n".join(line for line in STANDIN.splitlines() if not line.upper().startswith("XMSR"))
+
+    assert bench.rs_switches(text) == {gain: [] for gain in (2, 6, 10, 14, 18)}
+    lines = bench.rs_switch_lines(text).splitlines()
+    assert lines[2:] == [f"let rs_switch_gds[{index}] = {bench.UNSWITCHED}" for index in range(5)]

@@ -36,8 +36,11 @@ def test_gain_against_hand_formula(typical_at_corner) -> None:
     branch = stage.resistors.branch(CODE)
     half = next(resistor for resistor in stage.resistors.resistors if resistor.name == f"RS{branch}P")
     switches = [device for device in stage.devices if device.name in (f"MSR{branch}", f"MSR{branch}Q")]
-    assert switches and all(CODE in device.on for device in switches)
-    switch = 1 / sum(facts.switch(CORNER, device.model).at(op.voltages["SP"], device.fingers) for device in switches)
+    # A branch that every code shares has no switch.
+    shared = stage.resistors.code_branches.count(branch) == len(stage.resistors.code_branches)
+    assert bool(switches) is not shared and all(CODE in device.on for device in switches)
+    switch = 1 / sum(facts.switch(CORNER, device.model).at(op.voltages["SP"], device.fingers)
+                     for device in switches) if switches else 0.0
     rs = half.units * facts.resistance(CORNER, half.width, half.length) / half.strips + switch / 2
     rl = model.load_ohms(stage, op, CODE) + model.switch_ohms(stage, op, CODE)
 

@@ -15,7 +15,10 @@ from conftest import typical_choice
 def typical(sizing_inputs):
     specification, table_set, facts = sizing_inputs
     corners = specification.limits.corners
-    stage = search.settle(typical_choice(specification.design), table_set, facts, corners)
+    # The switched partition, whatever the design file keeps, so that every code has a branch and a switch.
+    choice = replace(typical_choice(specification.design), load_taps=(sizing.GAINS[-1],) * len(sizing.GAINS),
+                     source_branches=sizing.GAINS)
+    stage = search.settle(choice, table_set, facts, corners)
     operating = {name: model.operating(stage, table_set, facts, specification.limits.corner(name))
                  for name in ("tt_27", "ss_125")}
     return stage, operating, facts

@@ -2,7 +2,7 @@
 .subckt pga2 VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0
 XPAIR INP INN SP SN DP DN VSS pga2_input_pair
 XMIRROR DP DN SP SN OUTP OUTN VSS pga2_mirror
-XDECODER G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS pga2_decoder
+XDECODER G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SEL18 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS pga2_decoder
 XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=7.5 nf=3 ad=1.35 as=1.35 pd=8.58 ps=8.58
 XMB1 BP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=5 nf=2 ad=0.9 as=0.9 pd=5.72 ps=5.72
 XMR4 VCM IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt L=2 W=2.5 nf=1 ad=0.45 as=0.45 pd=2.86 ps=2.86
@@ -25,119 +25,433 @@ XMCN CMG CA VSS VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=2.5 nf=1 ad=0.45 as=0.45 p
 XMCP CMG CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
 XMLP OUTP CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=24 nf=4 ad=4.32 as=4.32 pd=25.44 ps=25.44
 XMLN OUTN CMG VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=24 nf=4 ad=4.32 as=4.32 pd=25.44 ps=25.44
-XMSL2P L2P SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=61.375 nf=25 ad=11.0475 as=11.0475 pd=70.375 ps=70.375
-XMSL2N L2N SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=61.375 nf=25 ad=11.0475 as=11.0475 pd=70.375 ps=70.375
-XMSL6P L6P SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=36.825 nf=15 ad=6.6285 as=6.6285 pd=42.225 ps=42.225
-XMSL6N L6N SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=36.825 nf=15 ad=6.6285 as=6.6285 pd=42.225 ps=42.225
-XMSL10P L10P SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24.55 nf=10 ad=4.419 as=4.419 pd=28.15 ps=28.15
-XMSL10N L10N SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=24.55 nf=10 ad=4.419 as=4.419 pd=28.15 ps=28.15
-XMSL14P L14P SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=14.73 nf=6 ad=2.6514 as=2.6514 pd=16.89 ps=16.89
-XMSL14N L14N SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=14.73 nf=6 ad=2.6514 as=2.6514 pd=16.89 ps=16.89
-XMSC2 C2P SELB2 C2N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.405 nf=1 ad=0.7929 as=0.7929 pd=4.765 ps=4.765
-XMSK2P C2P SELB2 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSK2N C2N SELB2 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSC6 C6P SELB6 C6N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.47 nf=1 ad=0.2646 as=0.2646 pd=1.83 ps=1.83
-XMSK6P C6P SELB6 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSK6N C6N SELB6 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSC10 C10P SELB10 C10N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2.205 nf=1 ad=0.3969 as=0.3969 pd=2.565 ps=2.565
-XMSK10P C10P SELB10 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSK10N C10N SELB10 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSC14 C14P SELB14 C14N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3.675 nf=1 ad=0.6615 as=0.6615 pd=4.035 ps=4.035
-XMSK14P C14P SELB14 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSK14N C14N SELB14 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSC18 C18P SELB18 C18N VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.02 nf=2 ad=1.0836 as=1.0836 pd=6.74 ps=6.74
-XMSK18P C18P SELB18 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSK18N C18N SELB18 SCM VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XRSP_1 SP RSP_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRSP_2 RSP_1 RSP_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRSP_3 RSP_2 RSP_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRSP_4 RSP_3 SCM VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRSN_1 SN RSN_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRSN_2 RSN_1 RSN_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRSN_3 RSN_2 RSN_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRSN_4 RSN_3 SCM VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2P_1 OUTP RL2P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2P_2 RL2P_1 RL2P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2P_3 RL2P_2 RL2P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2P_4 RL2P_3 RL2P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2P_5 RL2P_4 RL2P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2P_6 RL2P_5 L2P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2N_1 OUTN RL2N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2N_2 RL2N_1 RL2N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2N_3 RL2N_2 RL2N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2N_4 RL2N_3 RL2N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2N_5 RL2N_4 RL2N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL2N_6 RL2N_5 L2N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL6P_1 L2P RL6P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL6P_2 RL6P_1 RL6P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL6P_3 RL6P_2 RL6P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL6P_4 RL6P_3 L6P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL6N_1 L2N RL6N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL6N_2 RL6N_1 RL6N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL6N_3 RL6N_2 RL6N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL6N_4 RL6N_3 L6N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL10P_1 L6P RL10P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL10P_2 RL10P_1 RL10P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL10P_3 RL10P_2 RL10P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL10P_4 RL10P_3 RL10P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL10P_5 RL10P_4 L10P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL10N_1 L6N RL10N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL10N_2 RL10N_1 RL10N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL10N_3 RL10N_2 RL10N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL10N_4 RL10N_3 RL10N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL10N_5 RL10N_4 L10N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14P_1 L10P RL14P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14P_2 RL14P_1 RL14P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14P_3 RL14P_2 RL14P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14P_4 RL14P_3 RL14P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14P_5 RL14P_4 RL14P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14P_6 RL14P_5 RL14P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14P_7 RL14P_6 RL14P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14P_8 RL14P_7 RL14P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14P_9 RL14P_8 RL14P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14P_10 RL14P_9 L14P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14N_1 L10N RL14N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14N_2 RL14N_1 RL14N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14N_3 RL14N_2 RL14N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14N_4 RL14N_3 RL14N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14N_5 RL14N_4 RL14N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14N_6 RL14N_5 RL14N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14N_7 RL14N_6 RL14N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14N_8 RL14N_7 RL14N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14N_9 RL14N_8 RL14N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL14N_10 RL14N_9 L14N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_1 L14P RL18P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_2 RL18P_1 RL18P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_3 RL18P_2 RL18P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_4 RL18P_3 RL18P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_5 RL18P_4 RL18P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_6 RL18P_5 RL18P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_7 RL18P_6 RL18P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_8 RL18P_7 RL18P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_9 RL18P_8 RL18P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_10 RL18P_9 RL18P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_11 RL18P_10 RL18P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_12 RL18P_11 RL18P_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_13 RL18P_12 RL18P_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_14 RL18P_13 RL18P_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_15 RL18P_14 RL18P_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18P_16 RL18P_15 CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_1 L14N RL18N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_2 RL18N_1 RL18N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_3 RL18N_2 RL18N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_4 RL18N_3 RL18N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_5 RL18N_4 RL18N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_6 RL18N_5 RL18N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_7 RL18N_6 RL18N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_8 RL18N_7 RL18N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_9 RL18N_8 RL18N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_10 RL18N_9 RL18N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_11 RL18N_10 RL18N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_12 RL18N_11 RL18N_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_13 RL18N_12 RL18N_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_14 RL18N_13 RL18N_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_15 RL18N_14 RL18N_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
-XRL18N_16 RL18N_15 CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.62
+XMSL2P L2P SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=24 ad=10.8 as=10.8 pd=68.64 ps=68.64
+XMSL2N L2N SEL2 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=24 ad=10.8 as=10.8 pd=68.64 ps=68.64
+XMSL6P L6P SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=37.5 nf=15 ad=6.75 as=6.75 pd=42.9 ps=42.9
+XMSL6N L6N SEL6 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=37.5 nf=15 ad=6.75 as=6.75 pd=42.9 ps=42.9
+XMSL10P L10P SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25 nf=10 ad=4.5 as=4.5 pd=28.6 ps=28.6
+XMSL10N L10N SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25 nf=10 ad=4.5 as=4.5 pd=28.6 ps=28.6
+XMSL14P L14P SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=6 ad=2.7 as=2.7 pd=17.16 ps=17.16
+XMSL14N L14N SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=6 ad=2.7 as=2.7 pd=17.16 ps=17.16
+XMSC2 C2P SELB2 C2N C2P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
+XMSK2P C2P SELB2 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK2N C2N SELB2 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC6 C6P SELB6 C6N C6P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
+XMSK6P C6P SELB6 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK6N C6N SELB6 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC10 C10P SELB10 C10N C10P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
+XMSK10P C10P SELB10 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK10N C10N SELB10 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC14 C14P SELB14 C14N C14P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
+XMSK14P C14P SELB14 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK14N C14N SELB14 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC18 C18P SELB18 C18N C18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
+XMSK18P C18P SELB18 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK18N C18N SELB18 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XRS18P_1_A SP RS18P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_1_B SP RS18P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_2_A RS18P_1 RS18P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_2_B RS18P_1 RS18P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_3_A RS18P_2 RS18P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_3_B RS18P_2 RS18P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_4_A RS18P_3 RS18P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_4_B RS18P_3 RS18P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_5_A RS18P_4 RS18P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_5_B RS18P_4 RS18P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_6_A RS18P_5 RS18P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_6_B RS18P_5 RS18P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_7_A RS18P_6 RS18P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_7_B RS18P_6 RS18P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_8_A RS18P_7 RS18P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_8_B RS18P_7 RS18P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_9_A RS18P_8 B18P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18P_9_B RS18P_8 B18P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_1_A SN RS18N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_1_B SN RS18N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_2_A RS18N_1 RS18N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_2_B RS18N_1 RS18N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_3_A RS18N_2 RS18N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_3_B RS18N_2 RS18N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_4_A RS18N_3 RS18N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_4_B RS18N_3 RS18N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_5_A RS18N_4 RS18N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_5_B RS18N_4 RS18N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_6_A RS18N_5 RS18N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_6_B RS18N_5 RS18N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_7_A RS18N_6 RS18N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_7_B RS18N_6 RS18N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_8_A RS18N_7 RS18N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_8_B RS18N_7 RS18N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_9_A RS18N_8 B18P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRS18N_9_B RS18N_8 B18P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_1_A OUTP RL2P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_1_B OUTP RL2P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_2_A RL2P_1 RL2P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_2_B RL2P_1 RL2P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_3_A RL2P_2 RL2P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_3_B RL2P_2 RL2P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_4_A RL2P_3 RL2P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_4_B RL2P_3 RL2P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_5_A RL2P_4 RL2P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_5_B RL2P_4 RL2P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_6_A RL2P_5 RL2P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_6_B RL2P_5 RL2P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_7_A RL2P_6 RL2P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_7_B RL2P_6 RL2P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_8_A RL2P_7 RL2P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_8_B RL2P_7 RL2P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_9_A RL2P_8 RL2P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_9_B RL2P_8 RL2P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_10_A RL2P_9 RL2P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_10_B RL2P_9 RL2P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_11_A RL2P_10 RL2P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_11_B RL2P_10 RL2P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_12_A RL2P_11 RL2P_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_12_B RL2P_11 RL2P_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_13_A RL2P_12 L2P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2P_13_B RL2P_12 L2P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_1_A OUTN RL2N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_1_B OUTN RL2N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_2_A RL2N_1 RL2N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_2_B RL2N_1 RL2N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_3_A RL2N_2 RL2N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_3_B RL2N_2 RL2N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_4_A RL2N_3 RL2N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_4_B RL2N_3 RL2N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_5_A RL2N_4 RL2N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_5_B RL2N_4 RL2N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_6_A RL2N_5 RL2N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_6_B RL2N_5 RL2N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_7_A RL2N_6 RL2N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_7_B RL2N_6 RL2N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_8_A RL2N_7 RL2N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_8_B RL2N_7 RL2N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_9_A RL2N_8 RL2N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_9_B RL2N_8 RL2N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_10_A RL2N_9 RL2N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_10_B RL2N_9 RL2N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_11_A RL2N_10 RL2N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_11_B RL2N_10 RL2N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_12_A RL2N_11 RL2N_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_12_B RL2N_11 RL2N_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_13_A RL2N_12 L2N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL2N_13_B RL2N_12 L2N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_1_A L2P RL6P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_1_B L2P RL6P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_2_A RL6P_1 RL6P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_2_B RL6P_1 RL6P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_3_A RL6P_2 RL6P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_3_B RL6P_2 RL6P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_4_A RL6P_3 RL6P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_4_B RL6P_3 RL6P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_5_A RL6P_4 RL6P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_5_B RL6P_4 RL6P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_6_A RL6P_5 RL6P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_6_B RL6P_5 RL6P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_7_A RL6P_6 RL6P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_7_B RL6P_6 RL6P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_8_A RL6P_7 L6P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6P_8_B RL6P_7 L6P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_1_A L2N RL6N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_1_B L2N RL6N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_2_A RL6N_1 RL6N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_2_B RL6N_1 RL6N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_3_A RL6N_2 RL6N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_3_B RL6N_2 RL6N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_4_A RL6N_3 RL6N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_4_B RL6N_3 RL6N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_5_A RL6N_4 RL6N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_5_B RL6N_4 RL6N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_6_A RL6N_5 RL6N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_6_B RL6N_5 RL6N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_7_A RL6N_6 RL6N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_7_B RL6N_6 RL6N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_8_A RL6N_7 L6N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL6N_8_B RL6N_7 L6N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_1_A L6P RL10P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_1_B L6P RL10P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_2_A RL10P_1 RL10P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_2_B RL10P_1 RL10P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_3_A RL10P_2 RL10P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_3_B RL10P_2 RL10P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_4_A RL10P_3 RL10P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_4_B RL10P_3 RL10P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_5_A RL10P_4 RL10P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_5_B RL10P_4 RL10P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_6_A RL10P_5 RL10P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_6_B RL10P_5 RL10P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_7_A RL10P_6 RL10P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_7_B RL10P_6 RL10P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_8_A RL10P_7 RL10P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_8_B RL10P_7 RL10P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_9_A RL10P_8 RL10P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_9_B RL10P_8 RL10P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_10_A RL10P_9 RL10P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_10_B RL10P_9 RL10P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_11_A RL10P_10 RL10P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_11_B RL10P_10 RL10P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_12_A RL10P_11 L10P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10P_12_B RL10P_11 L10P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_1_A L6N RL10N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_1_B L6N RL10N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_2_A RL10N_1 RL10N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_2_B RL10N_1 RL10N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_3_A RL10N_2 RL10N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_3_B RL10N_2 RL10N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_4_A RL10N_3 RL10N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_4_B RL10N_3 RL10N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_5_A RL10N_4 RL10N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_5_B RL10N_4 RL10N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_6_A RL10N_5 RL10N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_6_B RL10N_5 RL10N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_7_A RL10N_6 RL10N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_7_B RL10N_6 RL10N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_8_A RL10N_7 RL10N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_8_B RL10N_7 RL10N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_9_A RL10N_8 RL10N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_9_B RL10N_8 RL10N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_10_A RL10N_9 RL10N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_10_B RL10N_9 RL10N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_11_A RL10N_10 RL10N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_11_B RL10N_10 RL10N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_12_A RL10N_11 L10N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL10N_12_B RL10N_11 L10N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_1_A L10P RL14P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_1_B L10P RL14P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_2_A RL14P_1 RL14P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_2_B RL14P_1 RL14P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_3_A RL14P_2 RL14P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_3_B RL14P_2 RL14P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_4_A RL14P_3 RL14P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_4_B RL14P_3 RL14P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_5_A RL14P_4 RL14P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_5_B RL14P_4 RL14P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_6_A RL14P_5 RL14P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_6_B RL14P_5 RL14P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_7_A RL14P_6 RL14P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_7_B RL14P_6 RL14P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_8_A RL14P_7 RL14P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_8_B RL14P_7 RL14P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_9_A RL14P_8 RL14P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_9_B RL14P_8 RL14P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_10_A RL14P_9 RL14P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_10_B RL14P_9 RL14P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_11_A RL14P_10 RL14P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_11_B RL14P_10 RL14P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_12_A RL14P_11 RL14P_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_12_B RL14P_11 RL14P_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_13_A RL14P_12 RL14P_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_13_B RL14P_12 RL14P_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_14_A RL14P_13 RL14P_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_14_B RL14P_13 RL14P_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_15_A RL14P_14 RL14P_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_15_B RL14P_14 RL14P_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_16_A RL14P_15 RL14P_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_16_B RL14P_15 RL14P_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_17_A RL14P_16 RL14P_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_17_B RL14P_16 RL14P_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_18_A RL14P_17 RL14P_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_18_B RL14P_17 RL14P_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_19_A RL14P_18 RL14P_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_19_B RL14P_18 RL14P_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_20_A RL14P_19 RL14P_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_20_B RL14P_19 RL14P_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_21_A RL14P_20 L14P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14P_21_B RL14P_20 L14P VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_1_A L10N RL14N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_1_B L10N RL14N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_2_A RL14N_1 RL14N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_2_B RL14N_1 RL14N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_3_A RL14N_2 RL14N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_3_B RL14N_2 RL14N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_4_A RL14N_3 RL14N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_4_B RL14N_3 RL14N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_5_A RL14N_4 RL14N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_5_B RL14N_4 RL14N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_6_A RL14N_5 RL14N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_6_B RL14N_5 RL14N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_7_A RL14N_6 RL14N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_7_B RL14N_6 RL14N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_8_A RL14N_7 RL14N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_8_B RL14N_7 RL14N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_9_A RL14N_8 RL14N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_9_B RL14N_8 RL14N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_10_A RL14N_9 RL14N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_10_B RL14N_9 RL14N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_11_A RL14N_10 RL14N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_11_B RL14N_10 RL14N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_12_A RL14N_11 RL14N_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_12_B RL14N_11 RL14N_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_13_A RL14N_12 RL14N_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_13_B RL14N_12 RL14N_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_14_A RL14N_13 RL14N_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_14_B RL14N_13 RL14N_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_15_A RL14N_14 RL14N_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_15_B RL14N_14 RL14N_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_16_A RL14N_15 RL14N_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_16_B RL14N_15 RL14N_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_17_A RL14N_16 RL14N_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_17_B RL14N_16 RL14N_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_18_A RL14N_17 RL14N_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_18_B RL14N_17 RL14N_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_19_A RL14N_18 RL14N_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_19_B RL14N_18 RL14N_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_20_A RL14N_19 RL14N_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_20_B RL14N_19 RL14N_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_21_A RL14N_20 L14N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL14N_21_B RL14N_20 L14N VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_1_A L14P RL18P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_1_B L14P RL18P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_2_A RL18P_1 RL18P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_2_B RL18P_1 RL18P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_3_A RL18P_2 RL18P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_3_B RL18P_2 RL18P_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_4_A RL18P_3 RL18P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_4_B RL18P_3 RL18P_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_5_A RL18P_4 RL18P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_5_B RL18P_4 RL18P_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_6_A RL18P_5 RL18P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_6_B RL18P_5 RL18P_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_7_A RL18P_6 RL18P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_7_B RL18P_6 RL18P_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_8_A RL18P_7 RL18P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_8_B RL18P_7 RL18P_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_9_A RL18P_8 RL18P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_9_B RL18P_8 RL18P_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_10_A RL18P_9 RL18P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_10_B RL18P_9 RL18P_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_11_A RL18P_10 RL18P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_11_B RL18P_10 RL18P_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_12_A RL18P_11 RL18P_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_12_B RL18P_11 RL18P_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_13_A RL18P_12 RL18P_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_13_B RL18P_12 RL18P_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_14_A RL18P_13 RL18P_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_14_B RL18P_13 RL18P_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_15_A RL18P_14 RL18P_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_15_B RL18P_14 RL18P_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_16_A RL18P_15 RL18P_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_16_B RL18P_15 RL18P_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_17_A RL18P_16 RL18P_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_17_B RL18P_16 RL18P_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_18_A RL18P_17 RL18P_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_18_B RL18P_17 RL18P_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_19_A RL18P_18 RL18P_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_19_B RL18P_18 RL18P_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_20_A RL18P_19 RL18P_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_20_B RL18P_19 RL18P_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_21_A RL18P_20 RL18P_21 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_21_B RL18P_20 RL18P_21 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_22_A RL18P_21 RL18P_22 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_22_B RL18P_21 RL18P_22 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_23_A RL18P_22 RL18P_23 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_23_B RL18P_22 RL18P_23 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_24_A RL18P_23 RL18P_24 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_24_B RL18P_23 RL18P_24 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_25_A RL18P_24 RL18P_25 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_25_B RL18P_24 RL18P_25 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_26_A RL18P_25 RL18P_26 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_26_B RL18P_25 RL18P_26 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_27_A RL18P_26 RL18P_27 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_27_B RL18P_26 RL18P_27 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_28_A RL18P_27 RL18P_28 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_28_B RL18P_27 RL18P_28 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_29_A RL18P_28 RL18P_29 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_29_B RL18P_28 RL18P_29 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_30_A RL18P_29 RL18P_30 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_30_B RL18P_29 RL18P_30 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_31_A RL18P_30 RL18P_31 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_31_B RL18P_30 RL18P_31 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_32_A RL18P_31 RL18P_32 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_32_B RL18P_31 RL18P_32 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_33_A RL18P_32 RL18P_33 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_33_B RL18P_32 RL18P_33 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_34_A RL18P_33 RL18P_34 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_34_B RL18P_33 RL18P_34 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_35_A RL18P_34 RL18P_35 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_35_B RL18P_34 RL18P_35 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_36_A RL18P_35 RL18P_36 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_36_B RL18P_35 RL18P_36 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_37_A RL18P_36 RL18P_37 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_37_B RL18P_36 RL18P_37 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_38_A RL18P_37 CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18P_38_B RL18P_37 CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_1_A L14N RL18N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_1_B L14N RL18N_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_2_A RL18N_1 RL18N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_2_B RL18N_1 RL18N_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_3_A RL18N_2 RL18N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_3_B RL18N_2 RL18N_3 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_4_A RL18N_3 RL18N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_4_B RL18N_3 RL18N_4 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_5_A RL18N_4 RL18N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_5_B RL18N_4 RL18N_5 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_6_A RL18N_5 RL18N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_6_B RL18N_5 RL18N_6 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_7_A RL18N_6 RL18N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_7_B RL18N_6 RL18N_7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_8_A RL18N_7 RL18N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_8_B RL18N_7 RL18N_8 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_9_A RL18N_8 RL18N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_9_B RL18N_8 RL18N_9 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_10_A RL18N_9 RL18N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_10_B RL18N_9 RL18N_10 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_11_A RL18N_10 RL18N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_11_B RL18N_10 RL18N_11 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_12_A RL18N_11 RL18N_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_12_B RL18N_11 RL18N_12 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_13_A RL18N_12 RL18N_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_13_B RL18N_12 RL18N_13 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_14_A RL18N_13 RL18N_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_14_B RL18N_13 RL18N_14 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_15_A RL18N_14 RL18N_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_15_B RL18N_14 RL18N_15 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_16_A RL18N_15 RL18N_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_16_B RL18N_15 RL18N_16 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_17_A RL18N_16 RL18N_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_17_B RL18N_16 RL18N_17 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_18_A RL18N_17 RL18N_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_18_B RL18N_17 RL18N_18 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_19_A RL18N_18 RL18N_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_19_B RL18N_18 RL18N_19 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_20_A RL18N_19 RL18N_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_20_B RL18N_19 RL18N_20 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_21_A RL18N_20 RL18N_21 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_21_B RL18N_20 RL18N_21 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_22_A RL18N_21 RL18N_22 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_22_B RL18N_21 RL18N_22 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_23_A RL18N_22 RL18N_23 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_23_B RL18N_22 RL18N_23 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_24_A RL18N_23 RL18N_24 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_24_B RL18N_23 RL18N_24 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_25_A RL18N_24 RL18N_25 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_25_B RL18N_24 RL18N_25 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_26_A RL18N_25 RL18N_26 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_26_B RL18N_25 RL18N_26 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_27_A RL18N_26 RL18N_27 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_27_B RL18N_26 RL18N_27 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_28_A RL18N_27 RL18N_28 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_28_B RL18N_27 RL18N_28 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_29_A RL18N_28 RL18N_29 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_29_B RL18N_28 RL18N_29 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_30_A RL18N_29 RL18N_30 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_30_B RL18N_29 RL18N_30 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_31_A RL18N_30 RL18N_31 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_31_B RL18N_30 RL18N_31 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_32_A RL18N_31 RL18N_32 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_32_B RL18N_31 RL18N_32 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_33_A RL18N_32 RL18N_33 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_33_B RL18N_32 RL18N_33 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_34_A RL18N_33 RL18N_34 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_34_B RL18N_33 RL18N_34 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_35_A RL18N_34 RL18N_35 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_35_B RL18N_34 RL18N_35 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_36_A RL18N_35 RL18N_36 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_36_B RL18N_35 RL18N_36 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_37_A RL18N_36 RL18N_37 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_37_B RL18N_36 RL18N_37 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_38_A RL18N_37 CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
+XRL18N_38_B RL18N_37 CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
 XRDEGP_1 SINKP VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
 XRDEGN_1 SINKN VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
 XRDEGB_1 SINKB RDEGB_1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
@@ -148,23 +462,23 @@ XRDEGB_5 RDEGB_4 RDEGB_5 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
 XRDEGB_6 RDEGB_5 RDEGB_6 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
 XRDEGB_7 RDEGB_6 RDEGB_7 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
 XRDEGB_8 RDEGB_7 VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
-XRHEAD_1 REPS RHEAD_1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.93
-XRHEAD_2 RHEAD_1 RHEAD_2 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.93
-XRHEAD_3 RHEAD_2 RHEAD_3 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.93
-XRHEAD_4 RHEAD_3 REPD VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.93
-XCS2P SP C2P sky130_fd_pr__cap_mim_m3_1 W=7.09 L=7.09
-XCS2N SN C2N sky130_fd_pr__cap_mim_m3_1 W=7.09 L=7.09
-XCS6P SP C6P sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-XCS6N SN C6N sky130_fd_pr__cap_mim_m3_1 W=4.03 L=4.03
-XCS10P SP C10P sky130_fd_pr__cap_mim_m3_1 W=4.97 L=4.97
-XCS10N SN C10N sky130_fd_pr__cap_mim_m3_1 W=4.97 L=4.97
-XCS14P SP C14P sky130_fd_pr__cap_mim_m3_1 W=6.46 L=6.46
-XCS14N SN C14N sky130_fd_pr__cap_mim_m3_1 W=6.46 L=6.46
-XCS18P SP C18P sky130_fd_pr__cap_mim_m3_1 W=8.31 L=8.31
-XCS18N SN C18N sky130_fd_pr__cap_mim_m3_1 W=8.31 L=8.31
+XRHEAD_1 REPS RHEAD_1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.62
+XRHEAD_2 RHEAD_1 RHEAD_2 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.62
+XRHEAD_3 RHEAD_2 RHEAD_3 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.62
+XRHEAD_4 RHEAD_3 REPD VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.62
+XCS2P SP C2P sky130_fd_pr__cap_mim_m3_1 W=6.95 L=6.95
+XCS2N SN C2N sky130_fd_pr__cap_mim_m3_1 W=6.95 L=6.95
+XCS6P SP C6P sky130_fd_pr__cap_mim_m3_1 W=3.89 L=3.89
+XCS6N SN C6N sky130_fd_pr__cap_mim_m3_1 W=3.89 L=3.89
+XCS10P SP C10P sky130_fd_pr__cap_mim_m3_1 W=4.91 L=4.91
+XCS10N SN C10N sky130_fd_pr__cap_mim_m3_1 W=4.91 L=4.91
+XCS14P SP C14P sky130_fd_pr__cap_mim_m3_1 W=6.32 L=6.32
+XCS14N SN C14N sky130_fd_pr__cap_mim_m3_1 W=6.32 L=6.32
+XCS18P SP C18P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCS18N SN C18N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 .ends
 * pga2_decoder, written by mosaic-gain
-.subckt pga2_decoder G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS
+.subckt pga2_decoder G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SEL18 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS
 XMINVG2N G2B G2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1
 XMINVG2P G2B G2 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1
 XMINVG1N G1B G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1
@@ -205,4 +519,6 @@ XMINV10N SEL10 SELB10 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1
 XMINV10P SEL10 SELB10 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1
 XMINV14N SEL14 SELB14 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1
 XMINV14P SEL14 SELB14 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1
+XMINV18N SEL18 SELB18 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1
+XMINV18P SEL18 SELB18 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=1 W=1.68 nf=1
 .ends

@@ -68,9 +68,9 @@ Each pair of codes makes exactly three transient runs, as review finding SR3 ask
 
 With `--hd3-codes` and `--loads` the command, after ngspice, reads each waveform (mosaic_gain/hd3.py), takes the DFT over the whole periods from its first sample, and prints hd3_dbc, the fundamental reached as vout_pp_mv, and hd2_dbc per pair. A waveform that is missing or garbled, or whose fundamental lies outside 300 mVpp +-1% (297 to 303 mVpp), fails the run after every pair has been printed, so a code that cannot reach 300 mVpp voids its run and the figures of the other codes stay in command.log. The amplitude comes from a fixed count of runs, so no measure is expected to fail and neither bench lists any under may_fail. hd3_max_gain carries only the 18 dB code, so a clipping code cannot void hd3_18db (review finding DR10).
 
-The load stage sits at its 2 dB code in both benches. With RS switched it is least driven there: it carries 75 mV/RS(2 dB), about 1.26 times the DUT's 18 dB signal current, and at a higher code it clips (Linearity, and review finding RV6). The deck saves the outputs of both stages and the drain currents of the load stage's M2 (`@m.xnext.xmirror.xm2p.msky130_fd_pr__nfet_01v8_lvt[id]` and its XM2N twin) and writes, beside the judged waveform, the load stage's differential output on the same grid (next_CODE_LOAD.txt) and each current at the simulator's own time points (m2p_ and m2n_CODE_LOAD.txt), so that the grid does not smooth the least current. The command prints load_vout_pp_mv, the fundamental of the load stage's output over the judged whole periods, and load_m2_least_ua, the least of both currents over the same span. A run fails where that current is at or below zero, and where a load record is missing, garbled, cut short of the judged span or off the judged grid. No row names either figure.
+The load stage sits at its 2 dB code in both benches. With RS switched it is least driven there: it carries 75 mV/RS(2 dB), about 1.26 times the DUT's 18 dB signal current, and at a higher code it clips (Linearity, and review finding RV6). The deck saves the outputs of both stages and the drain currents of the load stage's M2 (`@m.xnext.xmirror.xm2p.msky130_fd_pr__nfet_01v8_lvt[id]` and its XM2N twin) and writes, beside the judged waveform, the load stage's differential output on the same grid (next_CODE_LOAD.txt) and each current at the simulator's own time points (m2p_ and m2n_CODE_LOAD.txt), so that the grid does not smooth the least current. The command prints load_vout_pp_mv, the fundamental of the load stage's output over the judged whole periods, load_m2_least_ua, the least of both currents over the same span, and load_m2_mean_ua, the mean current of that device over the span. A run fails where the least current is at or below a hundredth of the mean, and where a load record is missing, garbled, cut short of the judged span or off the judged grid. No row names either figure.
 
-With today's fixed RS the load stage at 2 dB clips at every DUT code. At tt_27 (`signoff sim signoff/pga2.toml hd3 --corner tt_27 --schematic`, not kept) its output reached 130 to 166 mVpp against about 378 mVpp unclipped, and its least M2 current was 0.04 to 0.34 nA: the device cuts off, yet its current stays above zero, because a cut-off nfet with its drain above its source still carries leakage. The check at zero therefore does not fire on a cut-off M2, and only the printed figure shows it. A limit at a fraction of the quiescent current would.
+With the fixed RS of the reference partition the load stage at 2 dB clips at every DUT code. At tt_27 (`signoff sim signoff/pga2.toml hd3 --corner tt_27 --schematic`, not kept) its output reached 130 to 166 mVpp against about 378 mVpp unclipped, and its least M2 current was 0.04 to 0.34 nA. A cut-off nfet with its drain above its source still carries that much leakage, so a test at zero never fires, and the bench takes a hundredth of the mean current as zero instead. With RS switched (run RUN3 of the design review notes) the load stage still reached only 248 to 293 mVpp with its M2 at 0.1 nA or less, while its common-mode loops were unstable.
 
 Before the switched-RS plan the load stage sat at its 10 dB code. The hd3_max_gain bench was run once with all five load codes at every corner on the schematic (sizing of commit dedfb8b, not kept), and HD3 moved by at most 0.03 dB with the load code. On today's netlist at tt_27, 18 dB, the 2 dB load gives -35.03 dBc and a hand run of the same deck with the 10 dB load -35.04 dBc (not kept); the load stage clips at both.
 
@@ -80,9 +80,9 @@ The grid was chosen from one-off runs (not kept). At tt_27 and 18 dB a run with 
 
 The bench finds the differential output at zero input, the DC gain from a 1 mV step, and the input offset as the output over the gain. A third operating point with the input at minus that offset corrects the estimate by one Newton step. The figure is the input-referred offset as a source in series with INP, dc_gain_db the DC gain of that sample and output_offset_mv its output offset. The bench measures at 18 dB and at 2 dB, the code with the largest RS, which bound the row (review finding RV2), and prints each code's figures under a line `code N, load stage code 4`. Signoff runs the bench once for each of 40 seeds with the kit's mismatch on and holds the mean plus and minus 3 sigma (sample sigma) to the row.
 
-Signoff judges one value of a figure a sample under a statistic. A throwaway configuration with a command bench printing vos_mv twice a sample (4 samples, 3sigma, not kept) was refused: "vos_mv was printed 2 times, and a statistic needs one value a sample", and every run gave no value. It neither pools the values nor takes them by position. Without a statistic, every value of every sample is judged. The bench therefore prints vos_mv once, at 2 dB, and the 18 dB code's offset as vos_18db_mv, which no row names and signoff does not judge. The 2 dB code bounds the row in expectation, since the current-mismatch part only adds to M1's at the larger RS, but 40 samples of the 18 dB code could still spread wider. The 18 dB code's mean and 3 sigma against the row are left to our own check, which does not exist yet.
+Signoff judges one value of a figure a sample under a statistic. A throwaway configuration with a command bench printing vos_mv twice a sample (4 samples, 3sigma, not kept) was refused: "vos_mv was printed 2 times, and a statistic needs one value a sample", and every run gave no value. It neither pools the values nor takes them by position. Without a statistic, every value of every sample is judged. The bench therefore prints vos_mv once, at 2 dB, and the 18 dB code's offset as vos_18db_mv, which no row names and signoff does not judge. The 2 dB code bounds the row in expectation, since the current-mismatch part only adds to M1's at the larger RS, but 40 samples of the 18 dB code could still spread wider. `mosaic-gain compare` holds each code's mean plus and minus 3 sigma against the row and prints the codes and corners that miss. While the row is on signoff/pending the misses are listed and do not fail.
 
-`mosaic-gain compare` holds the model's 3 sigma at 18 dB against vos_18db_mv at each corner where signoff ran the samples, with a tolerance of 30% of the bench's figure (review finding DR4). The model is not yet compared at 2 dB.
+`mosaic-gain compare` holds the model's 3 sigma at 18 dB against vos_18db_mv and at 2 dB against vos_mv, at each corner where signoff ran the samples, with a tolerance of 30% of the bench's figure (review finding DR4).
 
 With today's fixed RS both codes give the same offset. At tt_27 (`signoff sim signoff/pga2.toml offset --corner tt_27 --schematic`, not kept) vos_mv ran from -7.52 to +8.48 mV at 3 sigma (mean +0.48, sigma 2.67 mV) and vos_18db_mv had the same sigma, 2.67 mV.
 
@@ -153,7 +153,7 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 | tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in three runs from gains 0.7 dB off, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the HD3 reader. The stand-in's XMIRROR holds two level-1 nfets in triode, whose drains follow the stage's input, under the kit's device name: the load stage's output agrees with the 2 dB gain within 0.1%, the least M2 current with its closed form within 1%, and the bench fails with the current just below zero (-2.0 uA) and passes just above it (+2.5 uA). vos_18db_mv and vos_mv agree with the offset at both codes and vos_mv is printed once; psrr_db and supply_gain_db agree with their closed forms. |
 | tests/test_resistors.py | One 1.41 x 10 um unit through the edit against the kit's formula within 0.5% at -40, 27 and 125 C (11.566 kOhm at 125 C), which fails if ngspice or the kit ever apply the body's coefficient as well; the same unit unedited at its room value, which shows the fault; .noise of the unit, fixed-width and generic, equal to sqrt(4kTR) within 1% at -40 and 125 C with R from the same run; a 5.73 x 0.55 um unit keeping the kit's capacitance within 0.5% at -40 and 125 C (the edit without its capacitors misses by 3.2 and 4.1%); the coefficient at high and low sheet resistance; two units with mismatch whose draws the edit leaves equal; unknown, garbled and parallel resistor lines and a changed kit, which fail. |
 | tests/test_bench.py | The bench command around the stand-in with a kit header: the deck runs on the edited copy and prints the same figures, --noise adds the body noise, the HD3 reader judges the waveforms, the op deck gets one switch line per branch with the pfet only where it exists, and a branch without its switch, an unknown gain, a twice-named or short switch line, a missing or doubled pga2 and a doubled marker fail, signoff's start-up file is used where it gives one, and a missing or garbled setting, an unknown resistor, an analysis at another temperature, a missing deck and a deck without a title fail. |
-| tests/test_hd3.py | The HD3 reader on built tones: HD3 at -40, -50 and -75 dBc within 0.5 dB, the fundamental as peak to peak, the window just inside and just past 1% on both sides, and missing, garbled, uneven, off-grid or short waveforms, which fail. The load stage: its output and least M2 current, the least at +1e-12, 0 and -1e-12 A, the lesser of XM2P and XM2N in both orders, a dip before the judged span left out, and missing, garbled, cut, falling or off-grid records, which fail. |
+| tests/test_hd3.py | The HD3 reader on built tones: HD3 at -40, -50 and -75 dBc within 0.5 dB, the fundamental as peak to peak, the window just inside and just past 1% on both sides, and missing, garbled, uneven, off-grid or short waveforms, which fail. The load stage: its output, least and mean M2 current, the least at 1.02 and 0.98 of the cut-off (a hundredth of the mean), at 0 and below, the lesser of XM2P and XM2N in both orders, a dip before the judged span left out, and missing, garbled, cut, falling or off-grid records, which fail. |
 | tests/test_offset.py | The sample reader by code (vos_mv at 2 dB, vos_18db_mv at 18 dB) and its statistics (sample sigma, the side of mean +- 3 sigma further from zero), the 30% tolerance just inside and past on both sides, the largest error in both orders, missing, extra, garbled and wrong-corner samples, which fail, the model's offset against the input pair alone, and the model against 40 committed samples of the bench before it measured at 2 dB, read as vos_mv (a listed miss). |
 
 ## Run time
