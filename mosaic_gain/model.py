@@ -206,8 +206,8 @@ def operating(stage: Stage, tables, facts, corner) -> Operating:
             points.pop(replica, None)
     # SWITCHES
     # The channel of an RS or CS switch sits at S, that of a compensation switch at D and that of a load switch at
-    # CMS. Their on-conductance comes from
-    # the kit facts, which hold the nfet's body effect that the tables, swept with the bulk on the source, leave out.
+    # CMS. Their on-conductance comes from the kit facts, which hold the nfet's body effect that the tables, swept
+    # with the bulk on the source, leave out.
     for node in {terminal for item in stage.devices if item.kind == "switch" for terminal in (item.drain, item.source)}:
         if node not in v:
             v[node] = v["CMS"] if node.startswith("L") else v["DP"] if node.startswith("E") else v["SP"]
@@ -723,7 +723,7 @@ def mismatch_sigma(stage: Stage, op: Operating, facts, gain: int) -> float:
     return math.sqrt(total)
 
 
-def clipping_hd3(stage: Stage, op: Operating, gain: int, swing: float = 0.3) -> float:
+def clipping_hd3(stage: Stage, op: Operating, gain: int, swing: float = OUTPUT_SWING) -> float:
     """HD3 (dBc) of the half circuits at a differential output of swing Vpp, from the loop's finite gain in
     M2 and hard clipping once M2 runs out of current. Other sources of distortion are left out."""
     rl = load_ohms(stage, op, gain)

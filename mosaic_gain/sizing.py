@@ -248,8 +248,9 @@ def switch_unit(facts, kind: str, levels: dict[str, float]) -> SwitchUnit:
     """One unit of a switch type (a finger of each of its devices) with its channel at S of every corner."""
     if kind not in SWITCH_TYPES:
         raise SizingError(f"switch type {kind!r} is not one of {', '.join(SWITCH_TYPES)}")
+    if DESIGN_CORNER not in levels:
+        raise SizingError(f"the switches need the level of S at {DESIGN_CORNER}")
     ohms = {}
-    area = 0.0
     for corner, level in levels.items():
         conductance = 0.0
         area = 0.0
@@ -259,8 +260,6 @@ def switch_unit(facts, kind: str, levels: dict[str, float]) -> SwitchUnit:
             area += switch.finger * switch.length
         ohms[corner] = 1 / conductance
     worst = max(ohms, key=ohms.get)
-    if DESIGN_CORNER not in ohms:
-        raise SizingError(f"the switches need the level of S at {DESIGN_CORNER}")
     return SwitchUnit(kind, ohms[worst], ohms[DESIGN_CORNER], worst, area)
 
 
