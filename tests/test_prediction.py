@@ -429,9 +429,6 @@ def test_model_noise_against_bench(model_at_tt, corners) -> None:
     assert not item.miss
 
 
-@pytest.mark.xfail(strict=True, reason="the fixture logs are of the fixed-RS sizing (stb gave 64 deg at 18/18 dB, "
-                                       "tt_27), not of the switched-RS sizing with compensation at D that the model "
-                                       "now predicts, and must be refreshed from the next signoff run")
 def test_model_margin_against_bench(model_at_tt, corners) -> None:
     item = model_against_bench(model_at_tt, corners, "pm_local")
     assert not item.miss

@@ -154,7 +154,7 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 | tests/test_resistors.py | One 1.41 x 10 um unit through the edit against the kit's formula within 0.5% at -40, 27 and 125 C (11.566 kOhm at 125 C), which fails if ngspice or the kit ever apply the body's coefficient as well; the same unit unedited at its room value, which shows the fault; .noise of the unit, fixed-width and generic, equal to sqrt(4kTR) within 1% at -40 and 125 C with R from the same run; a 5.73 x 0.55 um unit keeping the kit's capacitance within 0.5% at -40 and 125 C (the edit without its capacitors misses by 3.2 and 4.1%); the coefficient at high and low sheet resistance; two units with mismatch whose draws the edit leaves equal; unknown, garbled and parallel resistor lines and a changed kit, which fail. |
 | tests/test_bench.py | The bench command around the stand-in with a kit header: the deck runs on the edited copy and prints the same figures, --noise adds the body noise, the HD3 reader judges the waveforms, the op deck gets one switch line per branch with the pfet only where it exists, and a branch without its switch, an unknown gain, a twice-named or short switch line, a missing or doubled pga2 and a doubled marker fail, signoff's start-up file is used where it gives one, and a missing or garbled setting, an unknown resistor, an analysis at another temperature, a missing deck and a deck without a title fail. |
 | tests/test_hd3.py | The HD3 reader on built tones: HD3 at -40, -50 and -75 dBc within 0.5 dB, the fundamental as peak to peak, the window just inside and just past 1% on both sides, and missing, garbled, uneven, off-grid or short waveforms, which fail. The load stage: its output, least and mean M2 current, the least at 1.02 and 0.98 of the cut-off (a hundredth of the mean), at 0 and below, the lesser of XM2P and XM2N in both orders, a dip before the judged span left out, and missing, garbled, cut, falling or off-grid records, which fail. |
-| tests/test_offset.py | The sample reader by code (vos_mv at 2 dB, vos_18db_mv at 18 dB) and its statistics (sample sigma, the side of mean +- 3 sigma further from zero), the 30% tolerance just inside and past on both sides, the largest error in both orders, missing, extra, garbled and wrong-corner samples, which fail, the model's offset against the input pair alone, and the model against 40 committed samples of the bench before it measured at 2 dB, read as vos_mv (a listed miss). |
+| tests/test_offset.py | The sample reader by code (vos_mv at 2 dB, vos_18db_mv at 18 dB) and its statistics (sample sigma, the side of mean +- 3 sigma further from zero), the 30% tolerance just inside and past on both sides, the largest error in both orders, missing, extra, garbled and wrong-corner samples, which fail, the model's offset against the input pair alone, and the model against 40 committed samples at 18 dB (vos_18db_mv) from the signoff run of the reference partition's sizing. |
 
 ## Run time
 
