@@ -4,7 +4,7 @@ export PIP_BREAK_SYSTEM_PACKAGES := 1
 TOOL = $(PYTHON) -m mosaic_gain.cli
 CELLS = pga2_input_pair pga2_mirror
 
-.PHONY: all setup spec tables check-tables facts size sizing-doc check-op prediction prediction-doc check-codes views refresh-views gds check-rings signoff test pictures
+.PHONY: all setup spec tables check-tables facts size sizing-doc check-op prediction prediction-doc check-codes views refresh-views gds check-rings signoff stb-full test pictures
 
 # MAIN JOB
 all: setup spec check-tables size check-op views check-rings signoff check-codes prediction
@@ -77,6 +77,11 @@ signoff:
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 	signoff run signoff/pga2.toml
+
+# The stb bench in its full form, every DUT code against every load-stage code at the seven corners on the
+# schematic, outside CI. It prints every pair and judges the loop-margin rows on them (no sign-off).
+stb-full: views
+	signoff sim signoff/pga2.toml stb --schematic -D stb_form=full
 
 # TESTS
 # The model, offset and views tests read the sizing of build/sizing, so the target sizes the stage first

@@ -7,7 +7,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
-from mosaic_gain import model, ngspice
+from mosaic_gain import model, ngspice, stb
 from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.sizing import GAINS
 
@@ -20,10 +20,9 @@ FIGURES = {"ac": ("gain_db", "gain_error_db", "bw_mhz", "band_flatness_db", "pea
            "stb": ("pm_differential_deg", "pm_common_deg", "pm_local_deg", "pm_cm_deg")}
 PAIRS = {"ac": tuple((code, load) for code in CODES for load in CODES),
          "noise": tuple((NOISE_CODE, load) for load in CODES),
-         "stb": tuple((code, load) for code in CODES for load in CODES)}
-# The stb log must hold every pair, but its margin is compared with the DUT and the load stage at the same code
-# only. The load stage's code moves the bench's margin by a fraction of a degree.
-COMPARED = {"stb": tuple((code, code) for code in CODES)}
+         "stb": tuple((code, load) for code in CODES for load in stb.FORMS["short"])}
+# The stb bench that signoff runs is the short form, with the load stage at one code.
+COMPARED = {"stb": PAIRS["stb"]}
 # The stb command prints only its report, so the corner and temperatures are read from ngspice's log of the run.
 RUN_LOG = {"stb": Path("stb") / "stb.log"}
 PM_TOLERANCE = 5.0  # deg, model less bench
@@ -378,9 +377,9 @@ itself in the same way, so each pair of codes at each corner is one comparison. 
 
 {figures}
 The local-loop phase margin is the smaller of the differential and common-mode margins of the M1 and M2 loop,
-in the model as on the bench. It is compared at one pair per code, with the DUT and the load stage at the same
-code, because the load stage's code moves the bench's margin by a fraction of a degree. The stb log must still
-hold all 25 pairs. The stb command prints only its margins, so its corner and analysis temperatures are checked
+in the model as on the bench. It is compared at the pairs of the stb bench's short form, which signoff runs: every
+DUT code with the load stage at code 0, since the load stage's code moves the bench's margin by a fraction of a
+degree. The stb command prints only its margins, so its corner and analysis temperatures are checked
 in ngspice's log of the run (stb/stb.log beside command.log).
 
 The model's input-referred offset, summed over every device from the kit's mismatch coefficients, is held against

@@ -17,6 +17,11 @@ from mosaic_gain.resistors import ResistorError
 
 COPY = f"{STAGE_CELL}_stb"
 CODES = (0, 1, 2, 3, 4)
+# Load-stage codes of each form. CI runs the short form. In the full form of the CI signoff run of 35b9ff1, code 0
+# of the load stage gave the least margin at 22 (pm_local) and 23 (pm_cm) of the 35 corner and DUT-code points, and
+# at most 0.10 deg (pm_local) and 0.02 deg (pm_cm) above the least of the five load codes elsewhere. The full form
+# stays a make target outside CI (make stb-full).
+FORMS = {"short": (0,), "full": CODES}
 REFERENCE = 5e-6  # A, into each stage's IBIAS pin
 SWEEP = "dec 40 1k 10g"
 MOSFET_PORTS = ("D", "G", "S", "B")
@@ -222,7 +227,7 @@ def result_file(loop: Loop, kind: str, code: int, load: int) -> str:
     return f"{loop.name}_{kind}_{code}_{load}.txt"
 
 
-def deck(header: Path, netlist: Path, text: str, vdd: float, corner: str) -> str:
+def deck(header: Path, netlist: Path, text: str, vdd: float, corner: str, loads: Sequence[int] = CODES) -> str:
     lines = [f"* PGA2 stb bench at {corner}", f'.include "{header}"', f'.include "{netlist}"', "",
              break_loops(text, source=str(netlist)).rstrip("\n"), "",
              "* SUPPLIES", f"vdd VDD 0 dc {vdd:g}", f"vnext NEXT 0 dc {vdd:g}", "vss VSS 0 dc 0",
@@ -243,7 +248,7 @@ def deck(header: Path, netlist: Path, text: str, vdd: float, corner: str) -> str
     lines += ["", ".option noopiter gminsteps=0", "", ".control", f"save {' '.join(saved_vectors(BREAKS))}"]
     state: dict[str, tuple[int, int]] = {}
     for code in CODES:
-        for load in CODES:
+        for load in loads:
             lines += ["", f"* CODE {code}, LOAD STAGE CODE {load}"]
             for prefix, value in (("vg", code), ("vn", load)):
                 levels = code_levels(value, vdd)
@@ -350,16 +355,16 @@ class Pair:
 
 
 def simulate(header: Path, netlist: Path, vdd: float, corner: str, folder: Path,
-             startup: str | None = ngspice.SPICEINIT) -> list[Pair]:
+             startup: str | None = ngspice.SPICEINIT, loads: Sequence[int] = CODES) -> list[Pair]:
     if not header.is_file():
         raise SimulationError(f"{header}: no simulation header")
     if not netlist.is_file():
         raise SimulationError(f"{netlist}: no netlist")
-    log = ngspice.run(deck(header, netlist, netlist.read_text(), vdd, corner), folder, "stb", startup)
+    log = ngspice.run(deck(header, netlist, netlist.read_text(), vdd, corner, loads), folder, "stb", startup)
     if DONE not in log:
         raise SimulationError(f"{folder / 'stb.log'}: ngspice stopped before the end of the deck")
     return [Pair(code, load, {loop.name: loop_margin(folder, loop, code, load) for loop in LOOPS})
-            for code in CODES for load in CODES]
+            for code in CODES for load in loads]
 
 
 def report(pairs: Iterable[Pair]) -> str:
@@ -373,8 +378,19 @@ def report(pairs: Iterable[Pair]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def main(environment: Mapping[str, str] = os.environ) -> int:
+def form(arguments: Sequence[str]) -> tuple[int, ...]:
+    """The load codes of the form named by the command line, --form short or --form full."""
+    if len(arguments) != 2 or arguments[0] != "--form":
+        raise SimulationError(f"the stb command takes --form and one of {', '.join(FORMS)}, not "
+                              f"'{' '.join(arguments)}'")
+    if arguments[1] not in FORMS:
+        raise SimulationError(f"no stb form '{arguments[1]}'; the forms are {', '.join(FORMS)}")
+    return FORMS[arguments[1]]
+
+
+def main(environment: Mapping[str, str] = os.environ, arguments: Sequence[str] | None = None) -> int:
     try:
+        loads = form(sys.argv[1:] if arguments is None else arguments)
         vdd_text = bench.setting(environment, "SIGNOFF_VDD")
         try:
             vdd = float(vdd_text)
@@ -382,7 +398,7 @@ def main(environment: Mapping[str, str] = os.environ) -> int:
             raise SimulationError(f"$SIGNOFF_VDD is '{vdd_text}', not a voltage") from None
         chosen = bench.settings(environment)
         pairs = simulate(chosen.header, bench.edited_netlist(chosen), vdd, chosen.corner, chosen.folder / "stb",
-                         bench.startup(environment))
+                         bench.startup(environment), loads)
     except (BreakError, MarginError, ResistorError, SimulationError) as error:
         print(f"stb: {error}", file=sys.stderr)
         return 1

@@ -399,7 +399,7 @@ def test_offset_figures_at_both_codes(tmp_path, offset) -> None:
                                        f"offset.log, code {key[0]}")
               for key, text in split_blocks(log).items()}
 
-    assert list(blocks) == [(4, 4), (0, 4)]
+    assert list(blocks) == [(4, None), (0, None)]
     for (code, _), figures in blocks.items():
         gain = 10 ** ((2 + 4 * code) / 20)
         assert figures[OFFSET_FIGURES[code]] == pytest.approx(offset * 1e3, abs=1e-3)

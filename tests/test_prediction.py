@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 AC_PAIRS = ((0, 0), (4, 3), (4, 4))
 NOISE_PAIRS = ((4, 0), (4, 4))
-SAME_CODE = tuple((code, code) for code in range(5))
+SHORT_FORM = tuple((code, 0) for code in range(5))  # the stb pairs that signoff runs
 QUANTITY = {quantity.name: quantity for quantity in QUANTITIES}
 RESPONSE_TABLE = "Gain at 4 MHz in dB, noise at 4 MHz in nV/rtHz referred to the input, codes as DUT/load stage"
 MARGIN_TABLE = "Local-loop phase margin at one pair per code, the DUT and the load stage at the same code"
@@ -165,11 +165,16 @@ def test_noise_log_read_with_the_default_pairs(corners, tmp_path) -> None:
 def test_stb_log_read(corners) -> None:
     log = read_stb(corners)
 
-    assert len(log.blocks) == 25
+    assert sorted(log.blocks) == list(SHORT_FORM)
     assert log.run == CASES / "prediction_stb_run_tt_27.txt"
-    assert log.blocks[(2, 2)] == {"pm_differential_deg": pytest.approx(79.813), "pm_common_deg": pytest.approx(72.792),
-                                  "pm_local_deg": pytest.approx(72.792), "pm_cm_deg": pytest.approx(64.869)}
-    assert log.blocks[(4, 4)]["pm_local_deg"] == pytest.approx(64.361)
+    assert log.blocks[(2, 0)] == {"pm_differential_deg": pytest.approx(79.816), "pm_common_deg": pytest.approx(72.779),
+                                  "pm_local_deg": pytest.approx(72.779), "pm_cm_deg": pytest.approx(64.862)}
+    assert log.blocks[(4, 0)]["pm_local_deg"] == pytest.approx(64.460)
+
+
+def test_stb_log_of_the_full_form_refused(corners) -> None:
+    with pytest.raises(PredictionError, match="code 0, load stage code 1 is not a pair of the stb bench"):
+        read_stb(corners, "full_form")
 
 
 def stb_folder(tmp_path: Path, run: str | None) -> Path:
@@ -211,8 +216,8 @@ def test_stb_run_log_of_its_own_corner(corners) -> None:
 
 
 @pytest.mark.parametrize("case, message", [
-    ("garbled", r"line 59: pm_local_deg = '74.6A7' is not a number"),
-    ("missing_pair", "no figures for code 2, load stage code 3$"),
+    ("garbled", r"line 14: pm_local_deg = '74.A57' is not a number"),
+    ("missing_pair", "no figures for code 2, load stage code 0$"),
 ])
 def test_bad_stb_log_fails(corners, case, message) -> None:
     with pytest.raises(PredictionError, match=message):
@@ -257,8 +262,8 @@ def test_relative_tolerance(corners, name, code, load, simulated, ratio, miss) -
 @pytest.mark.parametrize("offset, miss", [(5.01, True), (4.99, False), (-5.01, True), (-4.99, False)])
 def test_margin_tolerance(corners, offset, miss) -> None:
     logs = good_logs(corners)
-    comparisons = compare(figures_at(logs, {("pm_local", 2, 2): 72.792 + offset}), logs, ["tt_27"])
-    item = found(comparisons, "pm_local", 2, 2)
+    comparisons = compare(figures_at(logs, {("pm_local", 2, 0): 72.779 + offset}), logs, ["tt_27"])
+    item = found(comparisons, "pm_local", 2, 0)
 
     assert prediction.PM_TOLERANCE == 5.0
     assert item.error == pytest.approx(offset)
@@ -266,18 +271,18 @@ def test_margin_tolerance(corners, offset, miss) -> None:
     assert not any(other.miss for other in comparisons if other is not item)
 
 
-def test_margin_off_the_same_code_not_compared(corners) -> None:
+def test_margin_off_the_short_form_not_compared(corners) -> None:
     logs = good_logs(corners)
     comparisons = compare(figures_at(logs, {("pm_local", 2, 3): 10.0}), logs, ["tt_27"])
     assert not any(item.miss for item in comparisons)
 
 
-def test_margin_missing_pair_of_same_code(corners) -> None:
+def test_margin_missing_pair_of_the_short_form(corners) -> None:
     logs = good_logs(corners)
     stb = logs[("stb", "tt_27")]
     logs[("stb", "tt_27")] = BenchLog("stb", "tt_27", stb.path, {pair: block for pair, block in stb.blocks.items()
-                                                                  if pair != (3, 3)}, stb.run)
-    with pytest.raises(PredictionError, match="no pm_local_deg for code 3, load stage code 3$"):
+                                                                  if pair != (3, 0)}, stb.run)
+    with pytest.raises(PredictionError, match="no pm_local_deg for code 3, load stage code 0$"):
         compare(figures_at(logs), logs, ["tt_27"])
 
 
@@ -285,7 +290,7 @@ def test_every_pair_compared(corners) -> None:
     comparisons = compare(figures_at(good_logs(corners)), good_logs(corners), ["tt_27"])
     expected = [(name, *pair) for name in ("gain", "bandwidth") for pair in AC_PAIRS]
     expected += [("noise", *pair) for pair in NOISE_PAIRS]
-    expected += [("pm_local", *pair) for pair in SAME_CODE]
+    expected += [("pm_local", *pair) for pair in SHORT_FORM]
 
     assert sorted((item.quantity.name, item.code, item.load) for item in comparisons) == sorted(expected)
     assert not any(item.miss for item in comparisons)
@@ -357,16 +362,16 @@ def test_report_gain_cells(corners, code, value, codes, cells) -> None:
 
 def test_report_margin_cells(corners) -> None:
     logs = good_logs(corners)
-    text = prediction.report(compare(figures_at(logs, {("pm_local", 2, 2): 72.792 + 5.01}), logs, ["tt_27"]))
+    text = prediction.report(compare(figures_at(logs, {("pm_local", 2, 0): 72.779 + 5.01}), logs, ["tt_27"]))
     rows = table_under(text, MARGIN_TABLE)
 
-    assert list(rows) == ["2/2", "6/6", "10/10", "14/14", "18/18"]
-    assert rows["10/10"] == ["tt_27", "10/10", "77.80", "72.79", "+5.01 deg", "miss: pm_local"]
-    assert rows["18/18"] == ["tt_27", "18/18", "64.36", "64.36", "+0.00 deg", "ok"]
+    assert list(rows) == ["2/2", "6/2", "10/2", "14/2", "18/2"]
+    assert rows["10/2"] == ["tt_27", "10/2", "77.79", "72.78", "+5.01 deg", "miss: pm_local"]
+    assert rows["18/2"] == ["tt_27", "18/2", "64.46", "64.46", "+0.00 deg", "ok"]
     assert "pm_local" not in " ".join(" ".join(cells) for cells in table_under(text, RESPONSE_TABLE).values())
     summary = next(line for line in text.splitlines() if line.startswith("| pm_local"))
     assert [cell.strip() for cell in summary.split("|")[1:-1]] == ["pm_local (deg)", "5 deg", "5", "1", "+5.01 deg",
-                                                                   "tt_27", "10/10"]
+                                                                   "tt_27", "10/2"]
 
 
 def test_document_says_how_it_was_made(corners) -> None:
@@ -392,25 +397,27 @@ def test_command_fails_without_logs(tmp_path, capsys) -> None:
 # MODEL AGAINST THE BENCH
 @pytest.fixture(scope="module")
 def model_at_tt(sizing_inputs, corners):
-    """The model's figures of the recorded sizing at tt_27, DUT and load stage both at 18 dB."""
+    """The model's figures of the recorded sizing at tt_27, the DUT at 18 dB and the load stage at 2 and 18 dB."""
     specification, table_set, facts = sizing_inputs
     key = cli.sizing_key(ROOT / "designs" / "pga2.toml", specification, facts)
     choice = report.read(ROOT / "build" / "sizing" / "pga2.json", key)
     stage = search.settle(choice, table_set, facts, specification.limits.corners)
     return prediction.predicted(stage, table_set, facts, specification, [corners["tt_27"]], gains=(18,),
-                                next_gains=(18,))
+                                next_gains=(2, 18))
 
 
 def model_against_bench(model_at_tt, corners, name: str) -> Comparison:
-    # Logs of the signoff run of the recorded sizing at tt_27, cut to the 18/18 dB pair, so they go stale with it.
+    # Logs of the signoff run of the recorded sizing at tt_27, cut to the 18/18 dB pair (18/2 dB for stb, the pair of
+    # its short form), so they go stale with it.
     logs = {("ac", "tt_27"): read_log(CASES / "prediction_ac_sized.txt", "ac", corners["tt_27"], ((4, 4),)),
             ("noise", "tt_27"): read_log(CASES / "prediction_noise_sized.txt", "noise", corners["tt_27"], ((4, 4),)),
             ("stb", "tt_27"): read_log(CASES / "prediction_stb_sized.txt", "stb", corners["tt_27"],
                                        run=CASES / "prediction_stb_run_tt_27.txt")}
     quantity = QUANTITY[name]
-    simulated = logs[(quantity.bench, "tt_27")].blocks[(4, 4)][quantity.figure]
-    item = Comparison(quantity, "tt_27", 4, 4, model_at_tt[(name, "tt_27", 4, 4)], simulated)
-    print(f"{name} at 18/18 dB, tt_27: model {item.predicted:.4g}, bench {item.simulated:.4g}, error {item.error:+.4g}")
+    load = 0 if quantity.bench == "stb" else 4
+    simulated = logs[(quantity.bench, "tt_27")].blocks[(4, load)][quantity.figure]
+    item = Comparison(quantity, "tt_27", 4, load, model_at_tt[(name, "tt_27", 4, load)], simulated)
+    print(f"{name} at 18/{2 + 4 * load} dB, tt_27: model {item.predicted:.4g}, bench {item.simulated:.4g}, error {item.error:+.4g}")
     return item
 
 

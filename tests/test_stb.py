@@ -120,7 +120,7 @@ def settings(folder: Path, netlist: str) -> dict[str, str]:
 def test_bench_fails_on_a_netlist_without_the_sense_device(tmp_path, capsys) -> None:
     environment = settings(tmp_path, SMALL.replace("XMC1 CA CMS", "XMC9 CA CMS"))
 
-    assert stb.main(environment) == 1
+    assert stb.main(environment, SHORT) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "no instance XMC1" in captured.err
@@ -131,7 +131,7 @@ def test_bench_fails_on_a_netlist_without_the_sense_device(tmp_path, capsys) -> 
 def test_bench_fails_on_a_resistor_the_edit_does_not_know(tmp_path, capsys) -> None:
     environment = settings(tmp_path, SMALL.replace("res_xhigh_po_5p73", "res_xhigh_po_5p00"))
 
-    assert stb.main(environment) == 1
+    assert stb.main(environment, SHORT) == 1
     assert "the edit does not know XRLP" in capsys.readouterr().err
     assert not (tmp_path / "stb").exists()
 
@@ -145,10 +145,37 @@ def test_bench_fails_on_a_resistor_the_edit_does_not_know(tmp_path, capsys) -> N
 def test_bench_fails_without_its_settings(tmp_path, capsys, name, value, message) -> None:
     environment = settings(tmp_path, SMALL) | {name: value}
 
-    assert stb.main(environment) == 1
+    assert stb.main(environment, SHORT) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert re.search(message, captured.err)
+
+
+SHORT = ["--form", "short"]
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ([], "takes --form and one of short, full, not ''"),
+    (["--form"], "takes --form and one of short, full, not '--form'"),
+    (["--form", "long"], "no stb form 'long'; the forms are short, full"),
+    (["--loads", "0"], "takes --form and one of short, full, not '--loads 0'"),
+])
+def test_bench_refuses_a_form_it_does_not_know(tmp_path, capsys, arguments, message) -> None:
+    environment = settings(tmp_path, SMALL)
+
+    assert stb.main(environment, arguments) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "stb").exists()
+
+
+def test_short_form_holds_the_load_stage_at_code_0() -> None:
+    deck = stb.deck(Path("header.spice"), Path("cells.spice"), SMALL, 1.5, "tt_27", stb.form(SHORT))
+
+    assert deck.count("\nac dec") == 5 * 6
+    assert [int(line.split()[-1]) for line in deck.splitlines() if line.startswith("* CODE ")] == [0] * 5
+    assert "alter vg2 dc = 1.5\nalter vg1 dc = 0\nalter vg0 dc = 0\nalter vn2 dc = 0\nalter vn1 dc = 0\n" \
+           "alter vn0 dc = 0\n" in deck
+    assert stb.form(["--form", "full"]) == (0, 1, 2, 3, 4)
 
 
 def test_deck_runs_every_pair_with_its_own_load_codes() -> None:

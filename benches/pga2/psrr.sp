@@ -2,10 +2,8 @@
 
 * SUPPLIES
 vdd VDD 0 dc {vdd} ac 0
-vnext NEXT 0 dc {vdd}
 vss VSS 0 dc 0
 ibias VDD IBIAS dc 5u
-inext NEXT NIBIAS dc 5u
 
 * INPUT
 * One source drives both inputs through ideal halves, so v(in) is the differential input.
@@ -17,14 +15,12 @@ einn INN VCM IN 0 -0.5
 vg2 G2 0 dc 0
 vg1 G1 0 dc 0
 vg0 G0 0 dc 0
-vn2 N2 0 dc {vdd}
-vn1 N1 0 dc 0
-vn0 N0 0 dc 0
 
 * STAGES
-* Only the supply of xdut carries the ripple, so xnext adds none of its own.
+* The stage has no load here. Its outputs would drive only the gates of a next stage, which draw no current at DC
+* and little at 1 MHz. At tt_27 with M1P 2% and M2P 1% wide, the load stage moved the offset by under 0.01 uV and
+* psrr_db by under 0.04 dB at any code (doc/benches.md), and leaving it out cuts a run to about 40% of its time.
 xdut VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0 pga2
-xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 
 * The operating point comes from source stepping alone. From gmin stepping the load stage settled with its
 * outputs at 72 mV at ff_m40 and the stage with CMS above the supply at ss_m40, since the kit's resistor body
