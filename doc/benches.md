@@ -2,7 +2,7 @@
 
 The benches of PGA2 are ngspice decks in benches/pga2/ and the stb bench of the tool, which `signoff run signoff/pga2.toml` runs at the seven corners of the specification. The offset and psrr benches run with mismatch instead, 40 fixed-seed samples at tt_27, as signoff runs every row that names its samples. The whole stage is not laid out yet, so every row is judged on the schematic through its ROW/schematic item, and its layout part stays on the pending list.
 
-Each bench places the stage as xdut and loads it with a second instance, xnext, whose inputs are the outputs of xdut. Both stages are fed from ideal sources outside the stage.
+Each bench places the stage as xdut and loads it with a second instance, xnext, whose inputs are the outputs of xdut, except the offset and psrr benches (below). Both stages are fed from ideal sources outside the stage.
 
 | Source | Connection | Value |
 |---|---|---|
@@ -34,13 +34,13 @@ The edit writes numbers, not the kit's parameter names, because a kit parameter 
 | Bench | Analysis | Prints | Row |
 |---|---|---|---|
 | ac | AC from 100 kHz to 3 GHz, 40 points a decade, every code of xdut against every code of xnext (25 pairs) | gain_db, gain_error_db, bw_mhz, band_flatness_db, peaking_db per pair | gain_error, bandwidth, band_flatness, peaking |
-| stb | loop gain by Tian's method in a copy of the netlist, 1 kHz to 10 GHz, the same 25 pairs | pm_local_deg, pm_cm_deg, pm_differential_deg, pm_common_deg per pair | pm_local, pm_cm |
+| stb | loop gain by Tian's method in a copy of the netlist, 1 kHz to 10 GHz, every code of xdut with xnext at code 0 (short form, 5 pairs); `make stb-full` runs all 25 pairs outside CI | pm_local_deg, pm_cm_deg, pm_differential_deg, pm_common_deg per pair | pm_local, pm_cm |
 | noise | .noise at 4 MHz, 18 dB code, xnext at each of its five codes | vn_in_nv, vn_out_nv per pair | noise |
 | op | operating point at all eight codes, then a transient through the codes | idd_ua, vsd_m1p_mv, vsd_m1n_mv, vsd_mi1p_mv, vsd_mi1n_mv, output_cm_mv, vcm_mv, v_sp_mv, v_sn_mv, rs_switch_ohm per code; cm_held_mv, cm_glitch_mv | supply_current |
 | hd3_max_gain | transient at 4 MHz, 18 dB code, load stage at 2 dB, three runs with the input corrected, then `python3 -m mosaic_gain.hd3` on the waveforms | hd3_dbc, vout_pp_mv, hd2_dbc, load_vout_pp_mv, load_m2_least_ua | hd3_18db |
 | hd3 | the same at codes 0 to 4 | the same per code | hd3 |
-| offset | three operating points at the 18 dB code and three at 2 dB, one mismatch sample a run | vos_18db_mv at 18 dB, vos_mv at 2 dB, dc_gain_db and output_offset_mv at both | offset (vos_mv only) |
-| psrr | AC at 1 MHz from the input and from the xdut supply, codes 0 to 4, one mismatch sample a run | psrr_db, supply_gain_db per code | psrr (stretch) |
+| offset | three operating points at the 18 dB code and three at 2 dB, one mismatch sample a run, no xnext | vos_18db_mv at 18 dB, vos_mv at 2 dB, dc_gain_db and output_offset_mv at both | offset (vos_mv only) |
+| psrr | AC at 1 MHz from the input and from the xdut supply, codes 0 to 4, one mismatch sample a run, no xnext | psrr_db, supply_gain_db per code | psrr (stretch) |
 
 ### ac
 
@@ -49,6 +49,8 @@ The gain is the differential output over the differential input. gain_error_db i
 ### stb
 
 The bench is `python3 -m mosaic_gain.stb`, which signoff runs with the netlist of each corner. It copies the cell pga2 as pga2_stb and breaks three nets: the gates of M2 and M3 on each half (the DP and DN pins of XMIRROR), and the gate of the CMFB sense device MC1 (CMS). At each break a 0 V source and a current source sit in the bench. The M1-M2 loop is broken in both halves at once and driven once in differential and once in common mode, and pm_local_deg is the smaller of the two margins (review findings SR2 and DR7). The CMFB loop is broken at its sense point. Each loop has one run with voltage injection and one with current injection, and the loop gain is T = (i - v)/(1 + v - i) from the gate-side voltage v of the first run and the probe current i of the second (Tian's method). The phase margin is 180 deg plus the phase at the worst unity crossing. A loop with no crossing in the sweep, or not negative at 1 kHz, is refused. The operating point comes from source stepping, as in the decks. A 1e15 ohm shunt on every node, which an earlier version used against singular steps of gmin stepping, ended on outputs at 3.3 V at ss_m40 once the resistors were edited.
+
+The command takes `--form short` or `--form full`, and signoff/pga2.toml passes its `stb_form` variable, "short". The full form runs every DUT code against every load-stage code, six AC runs a pair, and cost 3659 s of processor time over the seven corners in the CI signoff run of 35b9ff1 (8 cores), a third of all bench time. The short form holds the load stage at code 0. In that full-form run code 0 gave the least margin at 22 (pm_local) and 23 (pm_cm) of the 35 points of corner and DUT code, and elsewhere stood at most 0.10 deg (pm_local) and 0.02 deg (pm_cm) above the least of the five load codes; the least margin of each corner moved by at most 0.034 deg. This is the exception that the rules for the later benches in the design review notes allow, and the reason is written in mosaic_gain/stb.py. `make stb-full` runs the full form outside CI (`signoff sim signoff/pga2.toml stb --schematic -D stb_form=full`), which prints and judges all 25 pairs at the seven corners without signing off. The ac bench keeps all 25 pairs, because the load code moved bandwidth by up to 1.2 MHz and peaking by up to 0.10 dB in the same run and no one load code was worst for every ac figure.
 
 ### noise
 
@@ -64,7 +66,7 @@ Today's netlist has no RS switch, so the op bench fails under the command until 
 
 ### hd3_max_gain and hd3
 
-Each pair of codes makes exactly three transient runs, as review finding SR3 asks. The first run drives the input for 300 mVpp at the code's nominal gain, and each run scales the input by 300 mVpp over the differential fundamental it reached. A run settles for 0.25 us from the operating point and reads the fundamental by a DFT on a 2.5 ns grid, over one period of 4 MHz in the first two runs and over four in the last. The deck writes the last run's differential output (`wrdata`, hd3_CODE_LOAD.txt) and prints ngspice's own `fourier` of it to the log.
+Each pair of codes makes exactly three transient runs, as review finding SR3 asks. The first run drives the input for 300 mVpp at the code's nominal gain, and each run scales the input by 300 mVpp over the differential fundamental it reached. A run settles for 0.25 us from the operating point and reads the fundamental by a DFT, over one period of 4 MHz in the first two runs and over four in the last. The first two runs only set the input, so they take 5 ns steps and a 5 ns grid, and the judged last run 2.5 ns. At tt_27 and 18 dB (one-off run on the netlist of 35b9ff1, not kept) the coarse run read the fundamental 0.12% below the fine one (295.20 against 295.56 mVpp) in 10.6 s against 18.1 s, and the last run still landed at 300.36 mVpp, inside the 1% window. The deck writes the last run's differential output (`wrdata`, hd3_CODE_LOAD.txt) and prints ngspice's own `fourier` of it to the log.
 
 With `--hd3-codes` and `--loads` the command, after ngspice, reads each waveform (mosaic_gain/hd3.py), takes the DFT over the whole periods from its first sample, and prints hd3_dbc, the fundamental reached as vout_pp_mv, and hd2_dbc per pair. A waveform that is missing or garbled, or whose fundamental lies outside 300 mVpp +-1% (297 to 303 mVpp), fails the run after every pair has been printed, so a code that cannot reach 300 mVpp voids its run and the figures of the other codes stay in command.log. The amplitude comes from a fixed count of runs, so no measure is expected to fail and neither bench lists any under may_fail. hd3_max_gain carries only the 18 dB code, so a clipping code cannot void hd3_18db (review finding DR10).
 
@@ -78,7 +80,7 @@ The grid was chosen from one-off runs (not kept). At tt_27 and 18 dB a run with 
 
 ### offset
 
-The bench finds the differential output at zero input, the DC gain from a 1 mV step, and the input offset as the output over the gain. A third operating point with the input at minus that offset corrects the estimate by one Newton step. The figure is the input-referred offset as a source in series with INP, dc_gain_db the DC gain of that sample and output_offset_mv its output offset. The bench measures at 18 dB and at 2 dB, the code with the largest RS, which bound the row (review finding RV2), and prints each code's figures under a line `code N, load stage code 4`. Signoff runs the bench once for each of 40 seeds with the kit's mismatch on and holds the mean plus and minus 3 sigma (sample sigma) to the row.
+The bench finds the differential output at zero input, the DC gain from a 1 mV step, and the input offset as the output over the gain. A third operating point with the input at minus that offset corrects the estimate by one Newton step. The figure is the input-referred offset as a source in series with INP, dc_gain_db the DC gain of that sample and output_offset_mv its output offset. The bench measures at 18 dB and at 2 dB, the code with the largest RS, which bound the row (review finding RV2), and prints each code's figures under a line `code N`. Signoff runs the bench once for each of 40 seeds with the kit's mismatch on and holds the mean plus and minus 3 sigma (sample sigma) to the row.
 
 Signoff judges one value of a figure a sample under a statistic. A throwaway configuration with a command bench printing vos_mv twice a sample (4 samples, 3sigma, not kept) was refused: "vos_mv was printed 2 times, and a statistic needs one value a sample", and every run gave no value. It neither pools the values nor takes them by position. Without a statistic, every value of every sample is judged. The bench therefore prints vos_mv once, at 2 dB, and the 18 dB code's offset as vos_18db_mv, which no row names and signoff does not judge. The 2 dB code bounds the row in expectation, since the current-mismatch part only adds to M1's at the larger RS, but 40 samples of the 18 dB code could still spread wider. `mosaic-gain compare` holds each code's mean plus and minus 3 sigma against the row and prints the codes and corners that miss. While the row is on signoff/pending the misses are listed and do not fail.
 
@@ -88,7 +90,11 @@ With today's fixed RS both codes give the same offset. At tt_27 (`signoff sim si
 
 ### psrr
 
-At each code the bench runs AC at 1 MHz once from vin and once from the xdut supply, and psrr_db is the differential gain over the supply-to-differential-output gain. The load stage has its own supply, so it adds no ripple of its own. Without mismatch the two halves cancel, which is why the stretch row asks for the worst of 40 samples.
+At each code the bench runs AC at 1 MHz once from vin and once from the xdut supply, and psrr_db is the differential gain over the supply-to-differential-output gain. Without mismatch the two halves cancel, which is why the stretch row asks for the worst of 40 samples.
+
+### No load stage in offset and psrr
+
+The offset and psrr benches run without xnext. The outputs would drive only the gates of the next stage, which draw no current at DC and little at 1 MHz, while the load stage costs 60% of each run: an offset sample took 17.0 s with it and 7.0 s without, a psrr sample 36.3 and 14.3 s (tt_27, one core, decks of the CI signoff run of 35b9ff1, not kept). We held both forms against each other at tt_27 on the nominal models with a fixed imbalance, M1P 2% and M2P 1% wider in a copy of the edited netlist (one-off runs, not kept): the offset was -1.0576 mV at both codes with and without the load stage, equal to 0.01 uV, and psrr_db differed by at most 0.034 dB at any code (79.724 against 79.755 dB at 2 dB, 76.829 against 76.839 dB at 18 dB). Without xnext the kit's mismatch draws fall on other devices, so each seed gives another sample than before, and the row's figures of runs before this change are not comparable sample by sample.
 
 ## Results on the schematic
 
@@ -139,16 +145,16 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 
 ## The model against the benches
 
-`mosaic-gain compare` (`make prediction`, a CI stage after signoff) holds the sizing model's gain at 4 MHz, bandwidth and noise against the ac and noise logs at tt_27, ss_m40 and ff_125, at every pair, and its local-loop phase margin against the stb log at the five pairs where the DUT and the load stage share a code. The tolerances are 0.2 dB, 10%, 10% and 5 deg, and a case outside them is listed without failing CI. The model now stamps each device's whole capacitance matrix, applies the resistors' temperature coefficient and measures its loops at the stb bench's probes (findings RR3 and MS1 to MS3 of the design review). On the signoff run of commit b1358ad's tree its gain agrees within 0.024 dB, its bandwidth within 1.3% and its noise within 0.4% at every pair, where 100 of 165 comparisons missed before, and its local-loop margin is 0.1 to 6.9 deg above the bench's, outside 5 deg at 4 of 15 points. The table is "PGA2 model against the benches", generated from that run. The figures in the tables above are those of RUN1 and of the sizing before this change. The sizing chosen since misses bandwidth (38.9 MHz at ff_125) and supply_current (159.6 uA) on the schematic, and signoff/pending gives every row's figure from the same run.
+`mosaic-gain compare` (`make prediction`, a CI stage after signoff) holds the sizing model's gain at 4 MHz, bandwidth and noise against the ac and noise logs at tt_27, ss_m40 and ff_125, at every pair, and its local-loop phase margin against the stb log at the five pairs of its short form, every DUT code with the load stage at code 0 (at the five pairs where the DUT and the load stage shared a code before the short form). The tolerances are 0.2 dB, 10%, 10% and 5 deg, and a case outside them is listed without failing CI. The model now stamps each device's whole capacitance matrix, applies the resistors' temperature coefficient and measures its loops at the stb bench's probes (findings RR3 and MS1 to MS3 of the design review). On the signoff run of commit b1358ad's tree its gain agrees within 0.024 dB, its bandwidth within 1.3% and its noise within 0.4% at every pair, where 100 of 165 comparisons missed before, and its local-loop margin is 0.1 to 6.9 deg above the bench's, outside 5 deg at 4 of 15 points. The table is "PGA2 model against the benches", generated from that run. The figures in the tables above are those of RUN1 and of the sizing before this change. The sizing chosen since misses bandwidth (38.9 MHz at ff_125) and supply_current (159.6 uA) on the schematic, and signoff/pending gives every row's figure from the same run.
 
 ## Tests of the benches
 
 | Test | What it holds |
 |---|---|
 | tests/test_benches.py | Each deck run by ngspice on a stand-in pga2 of ideal elements with a known second-order response, noise resistors, a code-dependent supply current and known common-mode steps and glitches. Every printed figure agrees with its closed-form value (bandwidth within 0.5%, gains within 0.002 dB), and a stand-in without the pin or the cell fails the run. The stand-in's RS switches are level-1 devices, transmission gates at 2 and 6 dB and nfets alone elsewhere, and rs_switch_ohm agrees with kp W/L (VGS - VT) at every code within 0.01%. |
-| tests/test_stb.py | The break editor, the phase-margin reader just above and below 45 deg, the worst of several crossings in both orders, refused loop data, and Tian's formula in ngspice on a two-half loop of ideal transconductors against its hand loop gain (within 2% and 1 deg). |
+| tests/test_stb.py | The break editor, the phase-margin reader just above and below 45 deg, the worst of several crossings in both orders, refused loop data, Tian's formula in ngspice on a two-half loop of ideal transconductors against its hand loop gain (within 2% and 1 deg), the short form's five pairs with the load stage at code 0, and a missing, unknown or garbled form, which fails. |
 | tests/test_codesteps.py | The op log reader and the 50 mV limit just inside and just past it, with garbled, missing and wrong-corner logs. |
-| tests/test_prediction.py | The bench log readers (the stb log with its corner taken from ngspice's log beside it), the tolerances on both sides, the printed cells, and the model's gain, bandwidth, noise and local-loop margin at 18/18 dB against tt_27 logs of the signoff run of the recorded sizing. |
+| tests/test_prediction.py | The bench log readers (the stb log with its corner taken from ngspice's log beside it), the tolerances on both sides, the printed cells, and the model's gain, bandwidth and noise at 18/18 dB and local-loop margin at 18/2 dB against tt_27 logs of the signoff run of the recorded sizing. The stb logs hold the short form's five pairs, cut from that run's full form, and a full-form log is refused. |
 | tests/test_gain_hand.py | The model's gain at 10 dB and tt_27 against RL/(RS + 1/(gm1 gm2 rD)) from the model's own device figures, within 2%. |
 | tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in three runs from gains 0.7 dB off, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the HD3 reader. The stand-in's XMIRROR holds two level-1 nfets in triode, whose drains follow the stage's input, under the kit's device name: the load stage's output agrees with the 2 dB gain within 0.1%, the least M2 current with its closed form within 1%, and the bench fails with the current just below zero (-2.0 uA) and passes just above it (+2.5 uA). vos_18db_mv and vos_mv agree with the offset at both codes and vos_mv is printed once; psrr_db and supply_gain_db agree with their closed forms. |
 | tests/test_resistors.py | One 1.41 x 10 um unit through the edit against the kit's formula within 0.5% at -40, 27 and 125 C (11.566 kOhm at 125 C), which fails if ngspice or the kit ever apply the body's coefficient as well; the same unit unedited at its room value, which shows the fault; .noise of the unit, fixed-width and generic, equal to sqrt(4kTR) within 1% at -40 and 125 C with R from the same run; a 5.73 x 0.55 um unit keeping the kit's capacitance within 0.5% at -40 and 125 C (the edit without its capacitors misses by 3.2 and 4.1%); the coefficient at high and low sheet resistance; two units with mismatch whose draws the edit leaves equal; unknown, garbled and parallel resistor lines and a changed kit, which fail. |
@@ -160,4 +166,4 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 
 Signoff runs the corners in parallel. In the two-core run of commit 7bb4e7e a run took, with both cores busy, about 32 s for ac, 6 s for noise, 58 s for op and 157 s for stb, which computes 150 operating points a corner. The hd3 bench took about 2.4 minutes a corner and hd3_max_gain 24 s. An offset sample took about 4 s and a psrr sample about 11 s. Against the run of commit 7b787a7 the benches cost 35% more in all, from source stepping, the resistor edit and the bench command, most of it in stb (+235 s), psrr (+208 s) and hd3 (+199 s). The CI budget on two cores is in "CI budget".
 
-The stb bench runs every DUT code 0 to 4 against every load code 0 to 4 at each corner. On this machine (8 cores, shared with other work) it took 91 s at tt_27 alone, and 208 to 272 s a corner with all seven corners at once (`signoff sim signoff/pga2.toml stb --schematic`, 4.6 minutes in all, 14.6 minutes of processor time, slowest ss_m40), not kept. The offset bench now makes six operating points a sample instead of three. The hd3 bench at tt_27 took 149 s and hd3_max_gain 60 s, both with other runs beside them.
+Before the short form, the stb bench ran every DUT code 0 to 4 against every load code 0 to 4 at each corner. On this machine (8 cores, shared with other work) it took 91 s at tt_27 alone, and 208 to 272 s a corner with all seven corners at once (`signoff sim signoff/pga2.toml stb --schematic`, 4.6 minutes in all, 14.6 minutes of processor time, slowest ss_m40), not kept. The offset bench now makes six operating points a sample instead of three. The hd3 bench at tt_27 took 149 s and hd3_max_gain 60 s, both with other runs beside them.
