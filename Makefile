@@ -4,7 +4,7 @@ export PIP_BREAK_SYSTEM_PACKAGES := 1
 TOOL = $(PYTHON) -m mosaic_gain.cli
 CELLS = pga2_input_pair pga2_mirror
 
-.PHONY: all setup spec tables check-tables facts size sizing-doc check-op prediction prediction-doc check-codes views refresh-views gds check-rings signoff stb-full test pictures
+.PHONY: all setup spec tables check-tables facts size search sizing-doc check-op prediction prediction-doc check-codes views refresh-views gds check-rings signoff stb-full test pictures
 
 # MAIN JOB
 all: setup spec check-tables size check-op views check-rings signoff check-codes prediction
@@ -35,9 +35,13 @@ facts: setup tables
 	$(TOOL) facts $(JOBS_FLAG)
 
 # SIZING
-# The search runs again only when the design, the limits, the tables, the kit facts or the sizing code change.
+# CI sizes the point of [sizing] in designs/pga2.toml, again only when the design, the limits, the tables, the kit
+# facts or the sizing code change. The search runs outside CI on every core and writes its best point there.
 size: tables
 	$(TOOL) size $(JOBS_FLAG)
+
+search: tables
+	$(TOOL) search $(JOBS_FLAG)
 
 sizing-doc: size
 	$(TOOL) size --doc doc/sizing.md

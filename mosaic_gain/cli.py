@@ -156,16 +156,10 @@ def size(design_path: Path, out: Path, jobs: int | None) -> int:
             print((folder / "pga2.md").read_text(), end="")
             print(f"sizing: {folder / 'pga2.json'} is up to date")
             return 0
-    edge = design.band.upper_edge_mhz
-    chosen, screened = search.run(design, limits, table_set, kit, edge, jobs or os.cpu_count() or 1)
+    chosen = search.size_point(search.point(design), table_set, kit, limits, design.band.upper_edge_mhz)
     stage, prediction = chosen.stage, chosen.prediction
     typical = next(op for op in prediction.operating if op.corner == sizing.DESIGN_CORNER)
-    reasons: dict[str, int] = {}
-    for candidate in screened:
-        for reason in candidate.reasons:
-            kind = reason.split(" of ")[0] if reason.startswith("saturation") else reason.split(" at ")[0]
-            reasons[kind] = reasons.get(kind, 0) + 1
-    text = sizing_text(stage, prediction, limits, typical, reasons, len(screened), chosen, origin())
+    text = sizing_text(stage, prediction, limits, typical, chosen, origin(), chosen_by(design_path))
     folder.mkdir(parents=True, exist_ok=True)
     report.save(folder / "pga2.json", chosen, key)
     (folder / "pga2.md").write_text(text)
@@ -174,9 +168,18 @@ def size(design_path: Path, out: Path, jobs: int | None) -> int:
     return 0
 
 
-def sizing_text(stage, prediction, limits, typical, reasons, count, chosen, made_by) -> str:
+def chosen_by(design_path: Path) -> str:
+    """The note that make search left in [sizing], or what stands there instead."""
+    for line in design_path.read_text().splitlines():
+        if line.startswith(search.MARK):
+            return line[len(search.MARK):].strip()
+    return "no search (the design file's [sizing] carries no note of one)"
+
+
+def sizing_text(stage, prediction, limits, typical, chosen, made_by, searched) -> str:
     choice = stage.choice
-    lines = [f"Sizing of PGA2 from {made_by}: best of {count} candidates, score {chosen.score:.3f}\n",
+    lines = [f"Sizing of PGA2 from {made_by}: the point of [sizing], score {chosen.score:.3f}\n",
+             f"The point was chosen by {searched}\n",
              "Chosen point\n",
              report.table(("Parameter", "Value"), [(name, f"{value:g}" if isinstance(value, float) else value)
                                                    for name, value in report.choice_record(choice).items()]),
@@ -190,10 +193,38 @@ def sizing_text(stage, prediction, limits, typical, reasons, count, chosen, made
              "Least saturation margin per device\n", report.margins_table(prediction),
              "Predicted rows (worst over every corner, DUT code/next-stage code)\n",
              report.table(("Row", "Limit", "Predicted", "Corner", "Code", "Margin", "Verdict"),
-                          report.predicted_rows(prediction, limits)),
-             "Refusals among the candidates\n",
-             report.table(("Reason", "Candidates"), sorted(reasons.items())) if reasons else "None.\n"]
+                          report.predicted_rows(prediction, limits))]
     return "\n".join(lines)
+
+
+def search_design(design_path: Path, out: Path, jobs: int | None) -> int:
+    """Screen the grid of [search] on every core, and write the best admitted point into [sizing]."""
+    specification = load_specification(design_path)
+    design, limits = specification.design, specification.limits
+    if not design.search:
+        raise SpecError(f"{design_path}: no [search] table, so there is nothing to search")
+    table_set = tables.load(design, limits, out / "tables")
+    kit = kitfacts.load(design, limits, out)
+    combinations = search.combinations(search.search_table(design), "[search]")
+    choices = [search.choice_of(values) for values in combinations]
+    screened = search.screen(choices, table_set, kit, limits, design.band.upper_edge_mhz,
+                             jobs or os.cpu_count() or 1)
+    chosen = search.choose(screened)
+    values = combinations[screened.index(chosen)]
+    reasons: dict[str, int] = {}
+    for candidate in screened:
+        for reason in candidate.reasons:
+            kind = reason.split(" of ")[0] if reason.startswith("saturation") else reason.split(" at ")[0]
+            reasons[kind] = reasons.get(kind, 0) + 1
+    admitted = sum(1 for candidate in screened if not candidate.reasons)
+    print(report.table(("Reason", "Candidates"), sorted(reasons.items())) if reasons else "No refusals.")
+    note = (f"`make search` (mosaic-gain search) from {origin()}: best of {len(screened)} candidates of [search], "
+            f"{admitted} admitted, screened score {chosen.score:.3f}")
+    searched = {key: values[key] for key in design.search}
+    design_path.write_text(search.write_point(design_path, searched, note))
+    print(report.table(("Parameter", "Chosen"), [(key, search.toml_value(value)) for key, value in searched.items()]))
+    print(f"wrote the point into [sizing] of {design_path}")
+    return 0
 
 
 def check_tables(specification: Specification, table_set: tables.TableSet, out: Path,
@@ -291,7 +322,8 @@ def main(argv: list[str] | None = None) -> int:
     commands.add_parser("check-rings", help="our own check of the guard ring around every matched group")
     commands.add_parser("spec", help="print the corners, the rows and the single-pole bandwidth rule")
     for name, text in (("tables", "build the gm/ID tables and the kit facts by ngspice, rebuilding stale ones"),
-                       ("size", "size the whole stage from the tables and print the predicted rows"),
+                       ("size", "size the point of [sizing] from the tables and print the predicted rows"),
+                       ("search", "screen the grid of [search] and write the best point into [sizing]"),
                        ("check-op", "simulate the written netlist's operating point at every corner against the model"),
                        ("check-tables", "simulate one device per model and corner directly against its table"),
                        ("facts", "write doc/device_facts.md and its plots from the tables")):
@@ -336,6 +368,8 @@ def main(argv: list[str] | None = None) -> int:
                 arguments.doc.write_text(report.document(text, "make sizing-doc", origin()))
                 print(f"wrote {arguments.doc}")
             return status
+        if arguments.command == "search":
+            return search_design(arguments.design, arguments.build, arguments.jobs)
         if arguments.command == "check-tables":
             specification = load_specification(arguments.design)
             table_set = tables.load(specification.design, specification.limits, arguments.build / "tables")

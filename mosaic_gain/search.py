@@ -4,8 +4,10 @@ import contextlib
 import itertools
 import math
 import multiprocessing
+import re
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import MISSING, dataclass, fields, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -58,50 +60,75 @@ def score(prediction: Prediction, limits, rows=tuple(SCALE)) -> float:
     return min(values)
 
 
-def grid(design) -> list[Choice]:
-    """Every candidate of the design file's [sizing] table; a list is searched, a number is fixed."""
-    table = design.sizing
+LIST_KEYS = ("load_taps", "source_branches")  # one list per candidate, never searched
+MICROAMPERES = ("input_current", "mirror_current", "reference", "bias_current", "replica_input", "replica_mirror",
+                "tail", "follower")  # uA in the design file
+
+
+def combinations(table, name: str = "[sizing]") -> list[dict]:
+    """Every combination of a design table, in the design file's units; a list is searched, a number is fixed."""
     known = {item.name: item for item in fields(Choice)}
     if unknown := sorted(set(table) - set(known)):
-        raise SpecError(f"[sizing] has unknown keys {unknown}; it takes {', '.join(sorted(known))}")
+        raise SpecError(f"{name} has unknown keys {unknown}; it takes {', '.join(sorted(known))}")
     values: dict[str, list] = {}
     for key, value in table.items():
         items = value if isinstance(value, list) else [value]
-        if key in ("load_taps", "source_branches"):
+        if key in LIST_KEYS:
             if (not isinstance(value, list) or len(value) != len(GAINS)
                     or not all(isinstance(item, int) and not isinstance(item, bool) for item in value)):
-                raise SpecError(f"[sizing] {key} takes a list of {len(GAINS)} gains in dB, one per code, not {value!r}")
+                raise SpecError(f"{name} {key} takes a list of {len(GAINS)} gains in dB, one per code, not {value!r}")
             values[key] = [tuple(value)]
             continue
         if key == "capacitance_scale":
             if not isinstance(value, list) or not value:
-                raise SpecError(f"[sizing] capacitance_scale takes a list of {len(GAINS)} numbers, one per gain")
+                raise SpecError(f"{name} capacitance_scale takes a list of {len(GAINS)} numbers, one per gain")
             items = [tuple(value)] if not isinstance(value[0], list) else [tuple(item) for item in value]
             if any(len(item) != len(GAINS) for item in items):
-                raise SpecError(f"[sizing] capacitance_scale takes {len(GAINS)} numbers, one per gain, not {value!r}")
+                raise SpecError(f"{name} capacitance_scale takes {len(GAINS)} numbers, one per gain, not {value!r}")
         if not items:
-            raise SpecError(f"[sizing] {key} is an empty list")
+            raise SpecError(f"{name} {key} is an empty list")
         for item in items:
             numbers = item if isinstance(item, tuple) else (item,)
             if not all(isinstance(number, (int, float)) and not isinstance(number, bool) and math.isfinite(number)
                        and number > 0 for number in numbers):
-                raise SpecError(f"[sizing] {key} takes positive numbers, not {item!r}")
+                raise SpecError(f"{name} {key} takes positive numbers, not {item!r}")
         values[key] = items
     required = [item.name for item in fields(Choice) if item.default is MISSING]
-    if missing := sorted(name for name in required if name not in values):
-        raise SpecError(f"[sizing] lacks {missing}")
+    if missing := sorted(item for item in required if item not in values):
+        raise SpecError(f"{name} lacks {missing}")
     keys = list(values)
-    choices = []
-    for combination in itertools.product(*(values[key] for key in keys)):
-        arguments = dict(zip(keys, combination))
-        for key in ("rs",):
-            arguments[key] = float(arguments[key])
-        for key in ("input_current", "mirror_current", "reference", "bias_current", "replica_input",
-                    "replica_mirror", "tail", "follower"):
-            if key in arguments:
-                arguments[key] = arguments[key] * 1e-6  # uA in the design file
-        choices.append(Choice(**arguments))
-    return choices
+    return [dict(zip(keys, combination)) for combination in itertools.product(*(values[key] for key in keys))]
+
+
+def choice_of(values: dict) -> Choice:
+    """The candidate of one combination, in SI units."""
+    arguments = dict(values)
+    arguments["rs"] = float(arguments["rs"])
+    for key in MICROAMPERES:
+        if key in arguments:
+            arguments[key] = arguments[key] * 1e-6
+    return Choice(**arguments)
+
+
+def search_table(design) -> dict:
+    """[sizing] with every key of [search] in place of its value there."""
+    return {**design.sizing, **design.search}
+
+
+def grid(design) -> list[Choice]:
+    """Every candidate of the search: [sizing] with the lists of [search] in place."""
+    return [choice_of(values) for values in combinations(search_table(design), "[search]" if design.search
+                                                          else "[sizing]")]
+
+
+def point(design) -> Choice:
+    """The one point of [sizing], which the search wrote and CI sizes."""
+    if searched := [key for key, value in design.sizing.items()
+                    if isinstance(value, list) and key not in LIST_KEYS
+                    and (key != "capacitance_scale" or (value and isinstance(value[0], list)))]:
+        raise SpecError(f"[sizing] holds a list for {', '.join(searched)}; it holds one point, and a grid belongs in "
+                        f"[search], which make search reads")
+    return choice_of(combinations(design.sizing)[0])
 
 
 def settle(choice: Choice, tables, facts, corners) -> Stage:
@@ -191,13 +218,16 @@ def _screen(choice: Choice) -> Candidate:
     return evaluate(choice, shared["tables"], shared["facts"], shared["limits"], shared["edge"])
 
 
-def run(design, limits, tables, facts, band_edge: float, jobs: int = 1, echo=print) -> tuple[Candidate, list[Candidate]]:
-    """Screen every candidate of the grid, take the best, size its CS code by code and predict it whole."""
-    choices = grid(design)
-    echo(f"sizing: {len(choices)} candidates on {jobs} processes")
+def screen(choices: list[Choice], tables, facts, limits, band_edge: float, jobs: int = 1,
+           echo=print) -> list[Candidate]:
+    """Every candidate evaluated at the screening codes, in the order given, with a progress line every 2%."""
+    echo(f"search: {len(choices)} candidates on {jobs} processes")
+    step = max(1, len(choices) // 50)
     # The workers are forked, so they find the tables here without pickling them.
     _SHARED.update(tables=tables, facts=facts, limits=limits, edge=band_edge)
     screened: list[Candidate] = []
+    admitted = 0
+    top = -math.inf
     try:
         with contextlib.ExitStack() as stack:
             if jobs > 1:
@@ -207,21 +237,75 @@ def run(design, limits, tables, facts, band_edge: float, jobs: int = 1, echo=pri
                 results = map(_screen, choices)
             for candidate in results:
                 screened.append(candidate)
-                if len(screened) % 10 == 0 or len(screened) == len(choices):
-                    echo(f"  screened {len(screened)} of {len(choices)}")
+                if not candidate.reasons:
+                    admitted += 1
+                    top = max(top, candidate.score)
+                if len(screened) % step == 0 or len(screened) == len(choices):
+                    echo(f"  screened {len(screened)} of {len(choices)}, {admitted} admitted, best score "
+                         + (f"{top:.3f}" if admitted else "none yet"))
     finally:
         _SHARED.clear()
+    return screened
+
+
+def choose(screened: list[Candidate]) -> Candidate:
+    """The best admitted candidate."""
     admitted = [candidate for candidate in screened if not candidate.reasons]
-    echo(f"  {len(admitted)} admitted, {len(screened) - len(admitted)} refused")
     if not admitted:
         raise SizingError("every candidate is refused; first reasons: " +
                           "; ".join(reason for candidate in screened[:3] for reason in candidate.reasons[:1]))
-    chosen = best(admitted)
-    echo(f"  best screened score {chosen.score:.3f}; sizing CS code by code")
-    tuned = tune_capacitors(chosen, tables, facts, limits, band_edge, echo)
+    return best(admitted)
+
+
+def size_point(choice: Choice, tables, facts, limits, band_edge: float, echo=print) -> Candidate:
+    """One point held to the refusals, its CS sized code by code, and predicted whole."""
+    screened = evaluate(choice, tables, facts, limits, band_edge)
+    if screened.reasons:
+        raise SizingError("the point of [sizing] is refused: " + "; ".join(screened.reasons))
+    echo(f"sizing: the point of [sizing], screened score {screened.score:.3f}; sizing CS code by code")
+    tuned = tune_capacitors(screened, tables, facts, limits, band_edge, echo)
     echo("  predicting every code against every code of the next stage at every corner")
     final = evaluate(tuned.choice, tables, facts, limits, band_edge, gains=GAINS, next_gains=GAINS,
                      per_decade=model.POINTS_PER_DECADE)
     if final.reasons:
         raise SizingError("the chosen point is refused in its final prediction: " + "; ".join(final.reasons))
-    return final, screened
+    return final
+
+
+# THE DESIGN FILE
+MARK = "# Point chosen by "
+TABLE_HEADER = re.compile(r"\s*\[\[?[\w.-]+\]\]?\s*(#.*)?$")
+
+
+def toml_value(value) -> str:
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SpecError(f"cannot write {value!r} into the design file")
+    return repr(value)
+
+
+def write_point(path: Path, values: dict, note: str) -> str:
+    """The design file with each value given written into [sizing], each line's comment kept, and the note as the
+    first line of the table. Nothing outside [sizing] changes."""
+    lines = Path(path).read_text().splitlines(keepends=True)
+    try:
+        start = next(number for number, line in enumerate(lines) if line.strip() == "[sizing]")
+    except StopIteration:
+        raise SpecError(f"{path}: no [sizing] table to write the point into") from None
+    end = next((number for number in range(start + 1, len(lines)) if TABLE_HEADER.match(lines[number])), len(lines))
+    body = lines[start + 1:end]
+    if body and body[0].startswith(MARK):
+        body = body[1:]
+    written = set()
+    for number, line in enumerate(body):
+        key = line.split("=", 1)[0].strip() if "=" in line and not line.lstrip().startswith("#") else None
+        if key in values:
+            code, hash_, comment = line.rstrip("\n").partition("  #")
+            text = code.split("=", 1)[1].strip()
+            if text.startswith("[") and text.count("[") != text.count("]"):
+                raise SpecError(f"{path}: [sizing] {key} spans lines, which the search does not rewrite")
+            body[number] = f"{key} = {toml_value(values[key])}" + (f"  #{comment}" if hash_ else "") + "\n"
+            written.add(key)
+    body += [f"{key} = {toml_value(values[key])}\n" for key in values if key not in written]
+    return "".join(lines[:start + 1] + [f"{MARK}{note}\n"] + body + lines[end:])

@@ -92,7 +92,8 @@ class Design:
     limits: Path
     band: Band
     tables: TablePlan
-    sizing: Mapping[str, object] = field(default_factory=dict)  # the search grid, read by the sizing
+    sizing: Mapping[str, object] = field(default_factory=dict)  # the point that CI sizes
+    search: Mapping[str, object] = field(default_factory=dict)  # the grid of make search, over [sizing]
 
     @property
     def groups(self) -> tuple[GroupChoice, ...]:
@@ -272,16 +273,16 @@ def _tables(path: Path, table: object) -> TablePlan:
     return TablePlan(float(table["vgs_step"]), float(table["vds_step"]), float(noise), devices)
 
 
-def _sizing(path: Path, table: object) -> dict:
+def _sizing(path: Path, table: object, name: str = "sizing") -> dict:
     if not isinstance(table, dict):
-        raise SpecError(f"{path}: [sizing] must be a table")
+        raise SpecError(f"{path}: [{name}] must be a table")
     return dict(table)
 
 
 def load_design(path: Path | str) -> Design:
     path = Path(path)
     data = _read_toml(path)
-    if unknown := sorted(set(data) - {"kit", "limits", "input_pair", "mirror", "band", "tables", "sizing"}):
+    if unknown := sorted(set(data) - {"kit", "limits", "input_pair", "mirror", "band", "tables", "sizing", "search"}):
         raise SpecError(f"{path}: unknown tables or keys {unknown}")
     kit = data.get("kit")
     if not isinstance(kit, str):
@@ -292,7 +293,7 @@ def load_design(path: Path | str) -> Design:
         raise SpecError(f"{path}: limits is missing (the path of the limits file, relative to this file)")
     return Design(kit, _group(path, "input_pair", data.get("input_pair")), _group(path, "mirror", data.get("mirror")),
                   (path.parent / limits).resolve(), _band(path, data.get("band")), _tables(path, data.get("tables")),
-                  _sizing(path, data.get("sizing", {})))
+                  _sizing(path, data.get("sizing", {})), _sizing(path, data.get("search", {}), "search"))
 
 
 # LIMITS FILE

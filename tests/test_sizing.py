@@ -89,13 +89,15 @@ def test_source_past_the_measured_switch_is_a_failed_corner(sizing_inputs) -> No
 
 # SEARCH GRID
 def design_with(specification, **changes):
-    table = {**specification.design.sizing, **changes}
-    return replace(specification.design, sizing={key: value for key, value in table.items() if value is not None})
+    """The design with the whole search grid in [sizing], changed."""
+    table = {**search.search_table(specification.design), **changes}
+    return replace(specification.design, sizing={key: value for key, value in table.items() if value is not None},
+                   search={})
 
 
 def test_grid_of_design_file(sizing_inputs) -> None:
     specification, _, _ = sizing_inputs
-    table = specification.design.sizing
+    table = search.search_table(specification.design)
     choices = search.grid(specification.design)
     fixed = ("capacitance_scale", "load_taps", "source_branches")  # one list per candidate
     assert len(choices) == math.prod(len(value) for key, value in table.items()
