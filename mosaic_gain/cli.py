@@ -217,13 +217,46 @@ def search_design(design_path: Path, out: Path, jobs: int | None) -> int:
             kind = reason.split(" of ")[0] if reason.startswith("saturation") else reason.split(" at ")[0]
             reasons[kind] = reasons.get(kind, 0) + 1
     admitted = sum(1 for candidate in screened if not candidate.reasons)
-    print(report.table(("Reason", "Candidates"), sorted(reasons.items())) if reasons else "No refusals.")
-    note = (f"`make search` (mosaic-gain search) from {origin()}: best of {len(screened)} candidates of [search], "
+    made = origin()
+    note = (f"`make search` (mosaic-gain search) from {made}: best of {len(screened)} candidates of [search], "
             f"{admitted} admitted, screened score {chosen.score:.3f}")
     searched = {key: values[key] for key in design.search}
+    current_limit = limits.row("supply_current").maximum
+    best_front = search.front(screened, current_limit)
+    keys = list(design.search)
+
+    def cells(candidate) -> list[str]:
+        figures = candidate.prediction.figures
+        return ([search.toml_value(combinations[screened.index(candidate)][key]) for key in keys]
+                + [f"{figures['noise'].value:.2f}", f"{figures['bandwidth'].value:.1f}",
+                   f"{figures['supply_current'].value:.1f}", f"{candidate.score:.3f}"])
+
+    text = "\n".join([
+        f"Search of PGA2 from {made}: {len(screened)} candidates of [search], {admitted} admitted\n",
+        "Refusals\n", report.table(("Reason", "Candidates"), sorted(reasons.items())) if reasons else "None.\n",
+        f"Front of noise against the least bandwidth within {current_limit:g} uA (screening codes "
+        f"{', '.join(str(gain) for gain in search.SCREEN_GAINS)} dB against an 18 dB load, worst corner)\n",
+        report.table((*keys, "Noise (nV/rtHz)", "Bandwidth (MHz)", "Supply (uA)", "Score"),
+                     [cells(candidate) for candidate in best_front]) if best_front else "No admitted candidate.\n",
+        "Chosen point (best score)\n", report.table((*keys, "Noise (nV/rtHz)", "Bandwidth (MHz)", "Supply (uA)",
+                                                      "Score"), [cells(chosen)])])
+    folder = out / "search"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "pga2.md").write_text(text)
+    with (folder / "candidates.csv").open("w") as stream:
+        stream.write(",".join([*keys, "admitted", "first_refusal", "score", "noise_nv", "bandwidth_mhz",
+                               "supply_ua"]) + "\n")
+        for candidate, combination in zip(screened, combinations):
+            figures = candidate.prediction.figures if candidate.prediction else {}
+            stream.write(",".join([*(search.toml_value(combination[key]).replace(",", ";") for key in keys),
+                                   "no" if candidate.reasons else "yes",
+                                   candidate.reasons[0].replace(",", ";") if candidate.reasons else "",
+                                   f"{candidate.score:.4f}",
+                                   *(f"{figures[row].value:.4f}" if row in figures else ""
+                                     for row in ("noise", "bandwidth", "supply_current"))]) + "\n")
     design_path.write_text(search.write_point(design_path, searched, note))
-    print(report.table(("Parameter", "Chosen"), [(key, search.toml_value(value)) for key, value in searched.items()]))
-    print(f"wrote the point into [sizing] of {design_path}")
+    print(text, end="")
+    print(f"wrote {folder / 'pga2.md'}, {folder / 'candidates.csv'} and the point into [sizing] of {design_path}")
     return 0
 
 

@@ -27,6 +27,7 @@ CAPACITANCE_SCALES = (0.2, 0.35, 0.5, 0.65, 0.8, 1.0)
 RESPONSE_ROWS = {"gain_error": "gain_error", "bandwidth": "bandwidth", "band_flatness": "band_flatness",
                  "peaking": "peaking", "pm_differential": "pm_local", "pm_cm": "pm_cm"}  # figure: its row
 SCREEN_GAINS = (2, 18)
+FRONT_ROWS = ("noise", "bandwidth", "supply_current")  # the front trades the first two within a limit on the third
 FOLD_HZ = np.array([1e3])  # the typical gain that the third pass of the build corrects
 
 
@@ -255,6 +256,26 @@ def choose(screened: list[Candidate]) -> Candidate:
         raise SizingError("every candidate is refused; first reasons: " +
                           "; ".join(reason for candidate in screened[:3] for reason in candidate.reasons[:1]))
     return best(admitted)
+
+
+def front(candidates: list[Candidate], current_limit: float) -> list[Candidate]:
+    """The admitted candidates within the current limit that no other beats on both noise and least bandwidth, by
+    rising noise."""
+    within = []
+    for candidate in candidates:
+        if candidate.reasons:
+            continue
+        figures = candidate.prediction.figures
+        if missing := [row for row in FRONT_ROWS if row not in figures]:
+            raise SizingError(f"a candidate's prediction has no {', '.join(missing)}, which the front needs")
+        if figures["supply_current"].value <= current_limit:
+            within.append(candidate)
+    within.sort(key=lambda item: (item.prediction.figures["noise"].value, -item.prediction.figures["bandwidth"].value))
+    kept: list[Candidate] = []
+    for candidate in within:
+        if not kept or candidate.prediction.figures["bandwidth"].value > kept[-1].prediction.figures["bandwidth"].value:
+            kept.append(candidate)
+    return kept
 
 
 def size_point(choice: Choice, tables, facts, limits, band_edge: float, echo=print) -> Candidate:

@@ -8,7 +8,8 @@ from mosaic_gain import kitfacts, search, sizing, tables
 from mosaic_gain.spec import load_specification
 
 ROOT = Path(__file__).resolve().parents[1]
-TYPICAL_POINT = {"rs": 900.0, "input_current": 26e-6, "input_length": 1.5, "input_area": 200, "mirror_length": 0.75}
+TYPICAL_POINT = {"rs": 900.0, "input_current": 26e-6, "mirror_current": 16e-6, "input_length": 1.5, "input_area": 200,
+                 "mirror_length": 0.75, "mirror_gm_id": 20, "source_level": 1.0, "degeneration": 0.15}
 
 
 @pytest.fixture(scope="session")

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from mosaic_gain import cli, search, sizing
+from mosaic_gain.model import Figure, Prediction
 from mosaic_gain.sizing import SizingError
 from mosaic_gain.spec import SpecError, load_design
 
@@ -175,3 +176,36 @@ def test_chosen_by_reads_the_note(tmp_path) -> None:
     assert cli.chosen_by(path).startswith("no search")
     path.write_text(search.write_point(path, {"rs": 900}, "`make search` from commit abc"))
     assert cli.chosen_by(path) == "`make search` from commit abc"
+
+
+# THE FRONT
+def predicted(noise: float, bandwidth: float, supply: float, reasons: tuple[str, ...] = ()) -> search.Candidate:
+    figures = {"noise": Figure("noise", noise, "ss_125", "18/18"),
+               "bandwidth": Figure("bandwidth", bandwidth, "ss_125", "18/18"),
+               "supply_current": Figure("supply_current", supply, "ff_125", "all")}
+    return replace(scored(-1.0, reasons), prediction=Prediction(figures, [], [], {}))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_front_keeps_what_nothing_beats_in_both_orders(order) -> None:
+    low_noise = predicted(14.0, 30.0, 149.0)
+    fast = predicted(19.0, 60.0, 150.0)
+    beaten = predicted(16.0, 29.0, 140.0)  # noisier and slower than low_noise
+    middle = predicted(16.5, 45.0, 120.0)
+    candidates = [low_noise, fast, beaten, middle][::order]
+
+    assert search.front(candidates, 150.0) == [low_noise, middle, fast]
+
+
+def test_front_leaves_out_refused_and_over_current() -> None:
+    over = predicted(10.0, 90.0, 150.1)
+    refused = predicted(9.0, 95.0, 100.0, ("gm-boost at ff_125",))
+    kept = predicted(18.0, 40.0, 149.9)
+    assert search.front([over, refused, kept], 150.0) == [kept]
+
+
+def test_front_refuses_a_prediction_without_noise() -> None:
+    candidate = predicted(14.0, 30.0, 140.0)
+    del candidate.prediction.figures["noise"]
+    with pytest.raises(SizingError, match="has no noise, which the front needs"):
+        search.front([candidate], 150.0)
