@@ -9,9 +9,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Mapping, Sequence
 
-from mosaic_gain import hd3, ngspice, resistors
+from mosaic_gain import hd3, ngspice, noise, resistors
 from mosaic_gain.hd3 import WaveformError
 from mosaic_gain.ngspice import SimulationError
+from mosaic_gain.noise import NoiseError
 from mosaic_gain.resistors import ResistorError
 
 COPY = "resistors.spice"  # the edited netlist, beside signoff's own
@@ -170,12 +171,18 @@ def main(arguments: Sequence[str] | None = None, environment: Mapping[str, str] 
     parser.add_argument("--noise", action="store_true", help="add the body noise of every res_xhigh_po")
     parser.add_argument("--hd3-codes", type=int, nargs="+", help="judge the HD3 waveforms of these codes")
     parser.add_argument("--loads", type=int, nargs="+", help="codes of the load stage, with --hd3-codes")
+    parser.add_argument("--sources", type=int, nargs=2, metavar=("CODE", "LOAD"),
+                        help="print each source's share of the input noise that the deck wrote at this pair")
     options = parser.parse_args(arguments)
     if bool(options.hd3_codes) != bool(options.loads):
         parser.error("--hd3-codes and --loads go together")
     try:
         log, folder = run(options.deck, environment, options.noise)
         print(log, end="" if log.endswith("\n") else "\n")
+        if options.sources:
+            code, load = options.sources
+            path = folder / noise.raw_name(code, load)
+            print(noise.text(code, load, noise.sources(noise.read_raw(path), str(path))), end="")
         if options.hd3_codes:
             tones, problems = hd3.judge(folder, hd3.pair_list(options.hd3_codes, options.loads))
             print(hd3.report(tones), end="")
@@ -183,7 +190,7 @@ def main(arguments: Sequence[str] | None = None, environment: Mapping[str, str] 
                 for problem in problems:
                     print(f"hd3: {problem}", file=sys.stderr)
                 return 1
-    except (ResistorError, SimulationError, WaveformError) as error:
+    except (NoiseError, ResistorError, SimulationError, WaveformError) as error:
         print(f"bench: {error}", file=sys.stderr)
         return 1
     return 0

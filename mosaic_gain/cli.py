@@ -16,7 +16,7 @@ from mosaic_gain.kitfacts import KitFactsError
 from mosaic_gain.layout.groups import draw_input_pair, draw_mirror, write_gds
 from mosaic_gain.layout.primitives import LayoutError
 from mosaic_gain.lef import macro
-from mosaic_gain.model import ModelError
+from mosaic_gain.model import NOISE_MHZ, ModelError
 from mosaic_gain.netlist import subcircuit
 from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.sizing import SizingError
@@ -176,6 +176,7 @@ def size(design_path: Path, out: Path, jobs: int | None) -> int:
 
 def sizing_text(stage, prediction, limits, typical, reasons, count, chosen, made_by) -> str:
     choice = stage.choice
+    noise_figure = prediction.figures["noise"]
     lines = [f"Sizing of PGA2 from {made_by}: best of {count} candidates, score {chosen.score:.3f}\n",
              "Chosen point\n",
              report.table(("Parameter", "Value"), [(name, f"{value:g}" if isinstance(value, float) else value)
@@ -191,6 +192,9 @@ def sizing_text(stage, prediction, limits, typical, reasons, count, chosen, made
              "Predicted rows (worst over every corner, DUT code/next-stage code)\n",
              report.table(("Row", "Limit", "Predicted", "Corner", "Code", "Margin", "Verdict"),
                           report.predicted_rows(prediction, limits)),
+             f"Input noise by source at {noise_figure.corner}, {noise_figure.code} dB, {NOISE_MHZ:g} MHz (the noise "
+             "row's worst figure)\n",
+             report.noise_table(stage, prediction),
              "Refusals among the candidates\n",
              report.table(("Reason", "Candidates"), sorted(reasons.items())) if reasons else "None.\n"]
     return "\n".join(lines)

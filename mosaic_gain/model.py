@@ -243,7 +243,7 @@ class Circuit:
     conductance: np.ndarray
     capacitance: np.ndarray
     drive: dict[str, np.ndarray] = field(default_factory=dict)  # input node: its column (G and C parts)
-    noise: list[tuple[str, str, float]] = field(default_factory=list)  # (node, node, A^2/Hz)
+    noise: list[tuple[str, str, str, float]] = field(default_factory=list)  # (source, node, node, A^2/Hz)
     transconductors: dict[str, tuple[str, str, str, float]] = field(default_factory=dict)  # name: d, g, s, gm
     probes: dict[str, str] = field(default_factory=dict)  # net: node of the gates moved off it
     elements: list[tuple[str, str | None, str, str, float, str]] = field(default_factory=list)  # as _Builder.entries
@@ -292,7 +292,7 @@ def _stamp_device(builder: _Builder, prefix, rename, device: Device, point: Devi
                 builder.add("C", out, None, control, b, matrix[row, column])
     builder.admittance(d, b, point.cjd, "C")
     builder.admittance(s, b, point.cjs, "C")
-    noise.append((d, s, point.noise ** 2))
+    noise.append((prefix + device.name, d, s, point.noise ** 2))
     transconductors[prefix + device.name] = (d, g, s, point.gm)
 
 
@@ -306,7 +306,7 @@ def circuit(stage: Stage, op: Operating, gain: int, next_gain: int | None = None
     if stage.choice.common_mode is not None:
         fixed.add("VCM")
     builder = _Builder(fixed)
-    noise: list[tuple[str, str, float]] = []
+    noise: list[tuple[str, str, str, float]] = []
     transconductors: dict[str, tuple[str, str, str, float]] = {}
 
     def rename(prefix: str, node: str) -> str:
@@ -334,7 +334,7 @@ def circuit(stage: Stage, op: Operating, gain: int, next_gain: int | None = None
             ohms = bias.resistance[resistor.name]
             a, z = rename(prefix, resistor.plus), rename(prefix, resistor.minus)
             builder.admittance(a, z, 1 / ohms, "G")
-            noise.append((a, z, 4 * BOLTZMANN * temperature / ohms))
+            noise.append((prefix + resistor.name, a, z, 4 * BOLTZMANN * temperature / ohms))
             # The body's capacitance to substrate, half at each end of the string.
             body = bias.body.get(resistor.name, 0.0)
             builder.admittance(a, "VSS", body / 2, "C")
@@ -420,18 +420,28 @@ def loop_gains(net: Circuit, hertz: np.ndarray, loops=LOOPS) -> dict[str, np.nda
     return gains
 
 
-def output_noise(net: Circuit, hertz: float) -> tuple[float, list[tuple[str, str, float]]]:
-    """Differential output noise density (V^2/Hz) and each source's share."""
+def output_noise(net: Circuit, hertz: float) -> tuple[float, dict[str, float]]:
+    """Differential output noise density (V^2/Hz) and each source's share, by the source's name (the element's,
+    with the load stage's prefix)."""
     omega = 2 * math.pi * hertz
     system = net.conductance + 1j * omega * net.capacitance
     select = np.zeros(len(net.nodes))
     select[net.nodes["OUTP"]], select[net.nodes["OUTN"]] = 1.0, -1.0
     adjoint = np.linalg.solve(system.T, select)
-    shares = []
-    for a, z, density in net.noise:
+    shares: dict[str, float] = {}
+    for name, a, z, density in net.noise:
+        if name in shares:
+            raise ModelError(f"two noise sources are named {name}")
         transfer = (adjoint[net.nodes[a]] if a in net.nodes else 0) - (adjoint[net.nodes[z]] if z in net.nodes else 0)
-        shares.append((a, z, float(abs(transfer) ** 2 * density)))
-    return sum(share for *_, share in shares), shares
+        shares[name] = float(abs(transfer) ** 2 * density)
+    return sum(shares.values()), shares
+
+
+def input_noise(net: Circuit, hertz: float) -> tuple[float, dict[str, float]]:
+    """Output noise referred to the differential input (V^2/Hz), whole and by source."""
+    total, shares = output_noise(net, hertz)
+    gain = abs(differential_gain(net, np.array([hertz]))[0]) ** 2
+    return total / gain, {name: share / gain for name, share in shares.items()}
 
 
 # MEASURES
@@ -754,12 +764,14 @@ class Prediction:
     operating: list[Operating]
     boosts: list[Boost]
     details: dict[str, list[Figure]]  # every figure per row, for the tables of the report
+    noise_sources: dict[tuple[str, str], dict[str, float]] = field(default_factory=dict)  # (corner, code): V^2/Hz
 
 
 def predict(stage: Stage, operating_list: list[Operating], facts, band_edge: float, next_gains=GAINS,
             per_decade: int = POINTS_PER_DECADE, gains=GAINS, layout: bool = True) -> Prediction:
     worst = Worst()
     details: dict[str, list[Figure]] = {}
+    noise_sources: dict[tuple[str, str], dict[str, float]] = {}
     hertz = frequencies(per_decade=per_decade)
 
     def record(figure: Figure) -> None:
@@ -786,12 +798,12 @@ def predict(stage: Stage, operating_list: list[Operating], facts, band_edge: flo
                 record(Figure("pm_differential", differential, op.corner, code))
                 record(Figure("pm_cm", phase_margin(hertz, loops["cmfb"]), op.corner, code))
                 if gain == GAINS[-1]:
-                    density, _ = output_noise(net, NOISE_MHZ * 1e6)
-                    at = abs(_at(hertz, response, NOISE_MHZ * 1e6))
-                    record(Figure("noise", math.sqrt(density) / at * 1e9, op.corner, code))
+                    density, sources = input_noise(net, NOISE_MHZ * 1e6)
+                    record(Figure("noise", math.sqrt(density) * 1e9, op.corner, code))
+                    noise_sources[(op.corner, code)] = sources
             record(Figure("offset", 3 * mismatch_sigma(stage, op, facts, gain) * 1e3, op.corner, str(gain)))
             record(Figure("hd3", clipping_hd3(stage, op, gain), op.corner, str(gain)))
             if gain == GAINS[-1]:
                 record(Figure("hd3_18db", clipping_hd3(stage, op, gain), op.corner, str(gain)))
     return Prediction(worst.figures, operating_list, [boost(stage, op, gain) for op in operating_list for gain in gains],
-                      details)
+                      details, noise_sources)

@@ -7,13 +7,14 @@ from datetime import datetime, timezone
 from pathlib import Path
 from typing import Iterable, Mapping, Sequence
 
-from mosaic_gain import model, ngspice, stb
+from mosaic_gain import model, ngspice, noise, stb
 from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.sizing import GAINS
 
 CORNERS = ("tt_27", "ss_m40", "ff_125")
 CODES = tuple(range(len(GAINS)))
 NOISE_CODE = CODES[-1]  # the noise bench runs the 18 dB code only
+SOURCES_PAIR = (NOISE_CODE, 0)  # where the noise bench prints its sources (--sources in signoff/pga2.toml)
 LOG = "command.log"  # what a command bench printed, which signoff judged
 FIGURES = {"ac": ("gain_db", "gain_error_db", "bw_mhz", "band_flatness_db", "peaking_db"),
            "noise": ("vn_in_nv", "vn_out_nv"),
@@ -190,6 +191,12 @@ def read_log(path: Path, bench: str, corner, pairs: Sequence[tuple[int, int]] | 
     if missing := [item for item in expected if item not in blocks]:
         raise PredictionError(f"{path}: no figures for {'; '.join(pair_text(item) for item in missing)}")
     return BenchLog(bench, corner.name, path, blocks, run)
+
+
+def read_sources(path: Path, corner, pair: tuple[int, int] = SOURCES_PAIR) -> noise.Printed:
+    """Each source's input noise that the noise bench printed at a pair of codes, from a log of the corner."""
+    path = Path(path)
+    return noise.parse(log_lines(path, "noise", corner), str(path), *pair)
 
 
 def find_log(folders: Sequence[Path], bench: str, corner: str) -> Path:

@@ -5,6 +5,7 @@ import math
 from dataclasses import asdict, fields
 from pathlib import Path
 
+from mosaic_gain import noise
 from mosaic_gain.model import Prediction, load_ohms, source_switch_ohms
 from mosaic_gain.search import SCALE, Candidate, margin
 from mosaic_gain.sizing import GAINS, Choice, SizingError, Stage
@@ -130,6 +131,24 @@ def boost_table(prediction: Prediction) -> str:
                    f"{voltages[item.corner]['VCM']:.3f}") for item in least.values()])
 
 
+def noise_table(stage: Stage, prediction: Prediction, listed: int = 4) -> str:
+    """The noise row's worst figure split over groups of sources, each group's density referred to the input and
+    its share of the power. A group of more than listed sources gives their count."""
+    figure = prediction.figures["noise"]
+    powers = prediction.noise_sources.get((figure.corner, figure.code))
+    if not powers:
+        raise SizingError(f"the prediction holds no noise sources at {figure.corner}, {figure.code}")
+    total = sum(powers.values())
+    if not math.isclose(math.sqrt(total) * 1e9, figure.value, rel_tol=1e-9):
+        raise SizingError(f"the noise sources at {figure.corner}, {figure.code} add up to "
+                          f"{math.sqrt(total) * 1e9:.4g} nV/rtHz, not the {figure.value:.4g} nV/rtHz predicted")
+    rows = [(label, ", ".join(names) if len(names) <= listed else f"{len(names)} sources",
+             f"{math.sqrt(power) * 1e9:.2f}", f"{100 * power / total:.1f}")
+            for label, names, power in noise.grouped(stage, powers)]
+    rows.append(("total", "", f"{figure.value:.2f}", "100.0"))
+    return table(("Group", "Sources", "Density (nV/rtHz)", "Share of the power (%)"), rows)
+
+
 def choice_record(choice: Choice) -> dict:
     return asdict(choice)
 
@@ -209,9 +228,12 @@ The nodal model holds every device of both stages with gm, gds, gmb, its full ca
 noise from the tables, every switch by its state with the on-resistance of the kit facts, the resistors with
 their body capacitance, the MIM plates, an estimate of the M1 and switch n-wells (0.12 fF/um2, the figure of the
 kit's extraction rules, on an estimate of the drawn well) and 10 fF of wiring on each output. Loop margins come
-from Tian's method at the stb bench's probe points. Offset sums the threshold and current-factor mismatch of
-every biased device of the DUT from the kit facts. HD3 counts only the loop's finite gain in M2 and hard
-clipping, so it is a bound on that mechanism and not a full prediction. PSRR and area are not predicted.
+from Tian's method at the stb bench's probe points. The input noise adds the drain noise of every device and the
+4kT/R of every resistor, each source under the name of its element (X. before those of the next stage), and the
+table of input noise by source groups them at the noise row's worst corner and codes. Offset sums the threshold
+and current-factor mismatch of every biased device of the DUT from the kit facts. HD3 counts only the loop's
+finite gain in M2 and hard clipping, so it is a bound on that mechanism and not a full prediction. PSRR and area
+are not predicted.
 
 {body}"""
 

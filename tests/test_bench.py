@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from mosaic_gain import bench, kitfacts
+from mosaic_gain import bench, kitfacts, noise
 from mosaic_gain.spec import Corner, kit_folder
-from test_benches import AC_FIGURES, CASES, FLAT, HD3_CUBIC, Standin, read_blocks, response_db
+from test_benches import AC_FIGURES, CASES, FLAT, HD3_CUBIC, NOISE_FIGURES, Standin, read_blocks, response_db
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "pga2"
@@ -56,6 +56,24 @@ def test_noise_option_adds_body_noise(tmp_path, capsys) -> None:
     assert "1 res_xhigh_po bodies edited, 1 with body noise" in copy
     assert "fnoise_XSPARE XSPARE.x0.t1 XSPARE.x0.t2 vnoise_XSPARE 1" in copy
     assert "vn_in_nv" in capsys.readouterr().out
+
+
+def test_noise_sources_printed(tmp_path, capsys) -> None:
+    environment = signoff_folder(tmp_path)
+
+    assert bench.main([str(BENCHES / "noise.sp"), "--noise", "--sources", "4", "0"], environment) == 0
+    out = capsys.readouterr().out
+    printed = noise.parse(out.splitlines(), "stdout", 4, 0)
+    assert list(printed.densities)[:2] in (["RINN", "RINP"], ["RINP", "RINN"])
+    assert printed.shares["RINP"] == pytest.approx(50.0, rel=0.01)
+    assert printed.total == pytest.approx(read_blocks(out, NOISE_FIGURES, "stdout")[(4, 0)]["vn_in_nv"], rel=1e-5)
+
+
+def test_noise_sources_of_a_pair_without_summary_fail(tmp_path, capsys) -> None:
+    environment = signoff_folder(tmp_path)
+
+    assert bench.main([str(BENCHES / "noise.sp"), "--noise", "--sources", "4", "3"], environment) == 1
+    assert "noise_sources_4_3.raw: ngspice wrote no noise sources" in capsys.readouterr().err
 
 
 def test_hd3_waveforms_are_judged(tmp_path, capsys) -> None:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from mosaic_gain import bench as command, hd3, ngspice
+from mosaic_gain import bench as command, hd3, ngspice, noise
 from mosaic_gain.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -201,6 +201,24 @@ def test_noise_figures(tmp_path) -> None:
     for figures in blocks.values():
         assert figures["vn_in_nv"] == pytest.approx(noise_density(FLAT) * 1e9, rel=0.02)
         assert figures["vn_out_nv"] == pytest.approx(noise_density(FLAT) * output_gain * 1e9, rel=0.02)
+
+
+def test_noise_sources_against_hand(tmp_path) -> None:
+    """Each input resistor adds its 4kTR at the input, the filter resistor its own behind the 18 dB gain, and no
+    other element of either stand-in reaches the outputs."""
+    run_bench("noise", tmp_path)
+    found = noise.sources(noise.read_raw(tmp_path / "noise" / noise.raw_name(4, 0)))
+    thermal = 4 * BOLTZMANN * (TEMPERATURE + 273.15)
+
+    assert sorted(path.name for path in (tmp_path / "noise").glob("*.raw")) == [noise.raw_name(4, 0)]
+    assert found.density("RINP") == pytest.approx(math.sqrt(thermal * FLAT.input_resistance) * 1e9, rel=0.01)
+    assert found.density("RINN") == pytest.approx(math.sqrt(thermal * FLAT.input_resistance) * 1e9, rel=0.01)
+    assert found.density("RFILTER") == pytest.approx(math.sqrt(thermal * FILTER_RESISTANCE) / 10 ** (18 / 20) * 1e9,
+                                                     rel=0.01)
+    assert math.sqrt(found.total) == pytest.approx(noise_density(FLAT), rel=0.02)
+    others = {name: share for name, share in found.powers.items() if name not in ("RINP", "RINN", "RFILTER")}
+    assert {"X.RINP", "MSR2Q", "M2P", "RKICK"} <= set(others)
+    assert sum(others.values()) < 1e-6 * found.total
 
 
 # OP BENCH

@@ -17,7 +17,7 @@ def divider() -> Circuit:
     conductance = np.diag([1e-3 + 1 / 3e3, 1e-3 + 1 / 3e3])
     capacitance = np.diag([1e-12, 1e-12])
     drive = {"INP": np.array([[1e-3, 0.0], [0.0, 0.0]]), "INN": np.array([[0.0, 1e-3], [0.0, 0.0]])}
-    noise = [("OUTP", "VSS", 4 * BOLTZMANN * 300 / 3e3)]
+    noise = [("R3", "OUTP", "VSS", 4 * BOLTZMANN * 300 / 3e3)]
     return Circuit({"OUTP": 0, "OUTN": 1}, conductance, capacitance, drive, noise)
 
 
@@ -37,7 +37,7 @@ def test_resistor_noise_against_hand() -> None:
     expected = 4 * BOLTZMANN * 300 / 3e3 * 750.0 ** 2
 
     assert density == pytest.approx(expected, rel=1e-6)
-    assert len(shares) == 1
+    assert shares == {"R3": pytest.approx(expected, rel=1e-6)}
 
 
 def two_pole_loop(gm_a: float, gm_b: float, sign: float, gate: float) -> Circuit:

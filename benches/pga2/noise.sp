@@ -31,13 +31,21 @@ xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 .option noopiter gminsteps=0
 
 .control
+set filetype=ascii
 foreach next 0 1 2 3 4
   let load = $next
   alter vn2 dc = @vdd[dc] * floor(load / 4)
   alter vn1 dc = @vdd[dc] * (floor(load / 2) - 2 * floor(load / 4))
   alter vn0 dc = @vdd[dc] * (load - 2 * floor(load / 2))
-  * One frequency gives one plot of spectra and no plot of totals, so the spectra are the current plot.
-  noise v(outp, outn) vin lin 1 4e6 4e6
+  * One frequency gives one plot of spectra and no plot of totals, so the spectra are the current plot. With the
+  * load stage at code 0 a summary at every point adds each device's output density to the plot, and the plot goes
+  * to a file for the bench command's --sources 4 0.
+  if load = 0
+    noise v(outp, outn) vin lin 1 4e6 4e6 1
+    write noise_sources_4_0.raw
+  else
+    noise v(outp, outn) vin lin 1 4e6 4e6
+  end
   let vn_in_nv = inoise_spectrum * 1e9
   let vn_out_nv = onoise_spectrum * 1e9
   echo "code 4, load stage code $next"

@@ -98,7 +98,7 @@ The four devices are interdigitated in one row as A B C D D C B A (M2P, M3P, M3N
 
 The benches are in benches/pga2/ (ac, noise, op, hd3_max_gain, hd3, offset and psrr decks) and in `mosaic_gain.stb` (the stb bench, which breaks the loops in a copy of the netlist). Signoff runs them on the schematic at the seven corners, and runs offset and psrr with 40 fixed-seed mismatch samples at tt_27.
 
-ngspice drops the body temperature coefficient of res_xhigh_po and gives its body no noise, so no deck runs on the netlist as signoff hands it over. Each bench is a command, `python3 -m mosaic_gain.bench DECK` (the stb bench edits the same way). In the corner's run folder it writes a copy of the netlist, resistors.spice, in which every res_xhigh_po body has the length that gives the kit's coefficient at the corner's temperature and sheet resistance (the heads keep their own), and the capacitance to substrate that the kit draws over that length is put back with a plain capacitor at each end. The noise bench adds `--noise`, which puts a 4kT/R current across the inner nodes of each body. The edit knows all six subcircuit names of the layer and fails on a resistor it cannot edit, and the command fails when an analysis runs at another temperature. It then runs the deck on the copy in run/ and prints ngspice's log, which signoff judges as it would a deck's. For the hd3 benches `--hd3-codes` and `--loads` make the command also read the last waveform of each pair, print hd3_dbc and the fundamental reached, and fail the run when that fundamental is not 300 mVpp within 1%. The benches are described in doc/benches.md with the figures of the last recorded run. After signoff, CI runs two commands of ours on the logs that it leaves:
+ngspice drops the body temperature coefficient of res_xhigh_po and gives its body no noise, so no deck runs on the netlist as signoff hands it over. Each bench is a command, `python3 -m mosaic_gain.bench DECK` (the stb bench edits the same way). In the corner's run folder it writes a copy of the netlist, resistors.spice, in which every res_xhigh_po body has the length that gives the kit's coefficient at the corner's temperature and sheet resistance (the heads keep their own), and the capacitance to substrate that the kit draws over that length is put back with a plain capacitor at each end. The noise bench adds `--noise`, which puts a 4kT/R current across the inner nodes of each body. The edit knows all six subcircuit names of the layer and fails on a resistor it cannot edit, and the command fails when an analysis runs at another temperature. It then runs the deck on the copy in run/ and prints ngspice's log, which signoff judges as it would a deck's. For the hd3 benches `--hd3-codes` and `--loads` make the command also read the last waveform of each pair, print hd3_dbc and the fundamental reached, and fail the run when that fundamental is not 300 mVpp within 1%. For the noise bench `--sources 4 0` makes it print each noise source's density at the input and share of the power at 18 dB with the load stage at 2 dB. The benches are described in doc/benches.md with the figures of the last recorded run. After signoff, CI runs two commands of ours on the logs that it leaves:
 
 - `mosaic-gain check-codes` (`make check-codes`) fails when the output common mode moves more than 50 mV from 100 ns after a code step, at any corner, and lists the glitches at the steps.
 - `mosaic-gain compare` (`make prediction`) holds the model's gain at 4 MHz, bandwidth and noise against the ac and noise benches at tt_27, ss_m40 and ff_125, its local-loop phase margin against the stb bench at one pair per code (5 deg), and the model's 3 sigma offset against the 40 offset samples within 30%. The model runs there without its estimates of the M1 well and the output wiring, which the schematic does not hold. A figure outside its tolerance is listed and does not fail; a missing or garbled log does. `make prediction-doc` writes doc/prediction.md.
@@ -131,7 +131,7 @@ The RS fault moves every gain by 3.7 to 3.9 dB, but gain_error already misses on
 |---|---|
 | designs/pga2.toml | the choices that the sizing does not derive, its search grid, the band plan and the table grid |
 | views/pga2.spice | committed netlist of the whole stage, written by `make refresh-views` |
-| mosaic_gain/ | the tool: spec and design reading, ngspice runs, gm/ID tables and their check, kit facts, device facts, sizing, nodal model, search, report, operating-point check, decoder, matched groups, netlist, layout (rules, primitives, MOS strips, group placement), LEF, checks, bench command and its resistor edit, stb bench, HD3 reader, model against the benches (prediction, offset), code-step check, command line |
+| mosaic_gain/ | the tool: spec and design reading, ngspice runs, gm/ID tables and their check, kit facts, device facts, sizing, nodal model, search, report, operating-point check, decoder, matched groups, netlist, layout (rules, primitives, MOS strips, group placement), LEF, checks, bench command and its resistor edit, stb bench, HD3 reader, noise sources, model against the benches (prediction, offset), code-step check, command line |
 | signoff/pga2.toml | sign-off configuration, which includes the locked signoff/pga2.limits.toml |
 | signoff/pending | the one list of what is not met or not built yet |
 | benches/pga2/ | the ac, noise, op, hd3_max_gain, hd3, offset and psrr benches |

@@ -35,7 +35,7 @@ The edit writes numbers, not the kit's parameter names, because a kit parameter 
 |---|---|---|---|
 | ac | AC from 100 kHz to 3 GHz, 40 points a decade, every code of xdut against every code of xnext (25 pairs) | gain_db, gain_error_db, bw_mhz, band_flatness_db, peaking_db per pair | gain_error, bandwidth, band_flatness, peaking |
 | stb | loop gain by Tian's method in a copy of the netlist, 1 kHz to 10 GHz, every code of xdut with xnext at code 0 (short form, 5 pairs); `make stb-full` runs all 25 pairs outside CI | pm_local_deg, pm_cm_deg, pm_differential_deg, pm_common_deg per pair | pm_local, pm_cm |
-| noise | .noise at 4 MHz, 18 dB code, xnext at each of its five codes | vn_in_nv, vn_out_nv per pair | noise |
+| noise | .noise at 4 MHz, 18 dB code, xnext at each of its five codes | vn_in_nv, vn_out_nv per pair; each source's input density and share of the power at 18/2 dB | noise |
 | op | operating point at all eight codes, then a transient through the codes | idd_ua, vsd_m1p_mv, vsd_m1n_mv, vsd_mi1p_mv, vsd_mi1n_mv, output_cm_mv, vcm_mv, v_sp_mv, v_sn_mv, rs_switch_ohm per code; cm_held_mv, cm_glitch_mv | supply_current |
 | hd3_max_gain | transient at 4 MHz, 18 dB code, load stage at 2 dB, three runs with the input corrected, then `python3 -m mosaic_gain.hd3` on the waveforms | hd3_dbc, vout_pp_mv, hd2_dbc, load_vout_pp_mv, load_m2_least_ua | hd3_18db |
 | hd3 | the same at codes 0 to 4 | the same per code | hd3 |
@@ -55,6 +55,30 @@ The command takes `--form short` or `--form full`, and signoff/pga2.toml passes 
 ### noise
 
 The differential input comes from one source (vin) through two ideal VCVS of gain 0.5 and -0.5, so ngspice refers the output noise to the differential input. vn_in_nv is its density at 4 MHz in nV/rtHz. The bench runs with `--noise`, so the body of every res_xhigh_po in both stages carries its thermal noise.
+
+With the load stage at code 0 (2 dB) the analysis keeps a summary at its one point (`noise v(outp, outn) vin lin 1 4e6 4e6 1`). ngspice then adds to the plot the output density of every device and of every generator inside it, about 10,000 vectors for the two stages, and the deck writes the plot as an ASCII raw file, noise_sources_4_0.raw (about 0.9 MB). With `--sources 4 0` the command reads that file and prints, after the log, a block headed "noise sources, code 4, load stage code 0" with one line per source, largest first: its density referred to the input in nV/rtHz and its share of the power in %, then the total. The lines hold no "=", so signoff reads no figure from them.
+
+Each source is named as the sizing model names it. A transistor takes its instance name in pga2 (the devices of XPAIR and XMIRROR their own), a resistor string its element, with the heads of its units and the edit's body-noise resistors added in, and the decoder counts as one source. The load stage's sources carry the prefix X. Only a device's own total is added, never the generators inside it (.id, .1overf and the like of BSIM4, _thermal and _1overf of a resistor). The command fails when the file is missing or garbled, when a source lies outside both stages, and when the devices do not add up to onoise_spectrum within 1e-6 of the power. The summary costs no time that we could measure: the deck at tt_27 on one core took 15.5 to 17.2 s with it and 15.6 to 18.7 s without it (three runs each beside other work, not kept).
+
+At tt_27 and 18/2 dB the model, without its layout estimates, splits the noise as the bench does. The bench figures are those of `signoff sim signoff/pga2.toml noise --schematic --corner tt_27` on the recorded sizing, whose log tests/test_noise.py keeps.
+
+| Group | Model (nV/rtHz) | Model share (%) | Bench (nV/rtHz) | Bench share (%) |
+|---|---|---|---|---|
+| M1 pair | 9.30 | 32.35 | 9.31 | 32.27 |
+| MI2 degeneration (RDEGP, RDEGN) | 6.84 | 17.51 | 6.85 | 17.46 |
+| RS | 5.90 | 13.03 | 5.90 | 12.94 |
+| MI2 sinks | 5.72 | 12.25 | 5.81 | 12.55 |
+| M3 output copies | 4.67 | 8.15 | 4.68 | 8.13 |
+| M2 mirror | 4.21 | 6.63 | 4.22 | 6.61 |
+| MI1 sources | 3.92 | 5.74 | 3.92 | 5.71 |
+| ML loads | 2.65 | 2.63 | 2.66 | 2.63 |
+| RL | 2.12 | 1.69 | 2.12 | 1.68 |
+| bias and replica | 0.01 | 0.00 | 0.19 | 0.01 |
+| load stage | 0.16 | 0.01 | 0.16 | 0.01 |
+| switches | 0.07 | 0.00 | 0.05 | 0.00 |
+| total | 16.35 | 100 | 16.40 | 100 |
+
+The MI2 sinks differ most, the model's share 2.4% under the bench's. The bias lines reach the differential output on the bench only through the small imbalance of its two halves (M1N gives 6.596 and M1P 6.577 nV/rtHz), which the symmetric model cannot have, and they stay under 0.01% of the power. The model gives each open CS switch the noise of the tables' VGS = 0 row, although it sets its conductance to 1 pS a finger. At ff_125 MSC2 to MSC14 add 0.51 nV/rtHz each in the model (0.3% of the power), where the bench gives each of them under 0.001 nV/rtHz at tt_27.
 
 ### op
 
@@ -151,14 +175,15 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 
 | Test | What it holds |
 |---|---|
-| tests/test_benches.py | Each deck run by ngspice on a stand-in pga2 of ideal elements with a known second-order response, noise resistors, a code-dependent supply current and known common-mode steps and glitches. Every printed figure agrees with its closed-form value (bandwidth within 0.5%, gains within 0.002 dB), and a stand-in without the pin or the cell fails the run. The stand-in's RS switches are level-1 devices, transmission gates at 2 and 6 dB and nfets alone elsewhere, and rs_switch_ohm agrees with kp W/L (VGS - VT) at every code within 0.01%. |
+| tests/test_benches.py | Each deck run by ngspice on a stand-in pga2 of ideal elements with a known second-order response, noise resistors, a code-dependent supply current and known common-mode steps and glitches. Every printed figure agrees with its closed-form value (bandwidth within 0.5%, gains within 0.002 dB), and a stand-in without the pin or the cell fails the run. The stand-in's RS switches are level-1 devices, transmission gates at 2 and 6 dB and nfets alone elsewhere, and rs_switch_ohm agrees with kp W/L (VGS - VT) at every code within 0.01%. The noise deck's sources on the stand-in: each input resistor's 4kTR at the input and the filter resistor's behind the 18 dB gain within 1%, and every other element of both stand-ins under 1e-6 of the power. |
 | tests/test_stb.py | The break editor, the phase-margin reader just above and below 45 deg, the worst of several crossings in both orders, refused loop data, Tian's formula in ngspice on a two-half loop of ideal transconductors against its hand loop gain (within 2% and 1 deg), the short form's five pairs with the load stage at code 0, and a missing, unknown or garbled form, which fails. |
 | tests/test_codesteps.py | The op log reader and the 50 mV limit just inside and just past it, with garbled, missing and wrong-corner logs. |
 | tests/test_prediction.py | The bench log readers (the stb log with its corner taken from ngspice's log beside it), the tolerances on both sides, the printed cells, and the model's gain, bandwidth and noise at 18/18 dB and local-loop margin at 18/2 dB against tt_27 logs of the signoff run of the recorded sizing. The stb logs hold the short form's five pairs, cut from that run's full form, and a full-form log is refused. |
+| tests/test_noise.py | The raw-file reader on a written file of five sources, and cut, garbled, doubled or missing files, which fail. The source names of devices, resistor units and heads, body-noise resistors, the decoder and the load stage, and a source outside both stages, which fails. Devices that add up to onoise_spectrum and devices that do not. The printed block read back, largest first from either order, and blocks that are missing, printed twice, garbled, negative, short, repeated or without their total, which fail, with the total against the sources just inside and just past 0.1% of the power. The report's groups and its table against the predicted figure. The model's sources at tt_27 and 18/2 dB, named after every biased device and resistor of both stages and adding up to the total, and the shares of the M1 pair, MI2, its degeneration and RS within 10% of the bench's and in the bench's order, from the tt_27 log of the signoff run of the recorded sizing. The same comparison catches the M1 pair doubled, RS 12% or 40% larger and MI2 swapped with its resistor, and passes RS 8% larger. |
 | tests/test_gain_hand.py | The model's gain at 10 dB and tt_27 against RL/(RS + 1/(gm1 gm2 rD)) from the model's own device figures, within 2%. |
 | tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in three runs from gains 0.7 dB off, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the HD3 reader. The stand-in's XMIRROR holds two level-1 nfets in triode, whose drains follow the stage's input, under the kit's device name: the load stage's output agrees with the 2 dB gain within 0.1%, the least M2 current with its closed form within 1%, and the bench fails with the current just below zero (-2.0 uA) and passes just above it (+2.5 uA). vos_18db_mv and vos_mv agree with the offset at both codes and vos_mv is printed once; psrr_db and supply_gain_db agree with their closed forms. |
 | tests/test_resistors.py | One 1.41 x 10 um unit through the edit against the kit's formula within 0.5% at -40, 27 and 125 C (11.566 kOhm at 125 C), which fails if ngspice or the kit ever apply the body's coefficient as well; the same unit unedited at its room value, which shows the fault; .noise of the unit, fixed-width and generic, equal to sqrt(4kTR) within 1% at -40 and 125 C with R from the same run; a 5.73 x 0.55 um unit keeping the kit's capacitance within 0.5% at -40 and 125 C (the edit without its capacitors misses by 3.2 and 4.1%); the coefficient at high and low sheet resistance; two units with mismatch whose draws the edit leaves equal; unknown, garbled and parallel resistor lines and a changed kit, which fail. |
-| tests/test_bench.py | The bench command around the stand-in with a kit header: the deck runs on the edited copy and prints the same figures, --noise adds the body noise, the HD3 reader judges the waveforms, the op deck gets one switch line per branch with the pfet only where it exists, and a branch without its switch, an unknown gain, a twice-named or short switch line, a missing or doubled pga2 and a doubled marker fail, signoff's start-up file is used where it gives one, and a missing or garbled setting, an unknown resistor, an analysis at another temperature, a missing deck and a deck without a title fail. |
+| tests/test_bench.py | The bench command around the stand-in with a kit header: the deck runs on the edited copy and prints the same figures, --noise adds the body noise, --sources prints the noise block that adds up to vn_in_nv and fails for a pair that the deck did not summarize, the HD3 reader judges the waveforms, the op deck gets one switch line per branch with the pfet only where it exists, and a branch without its switch, an unknown gain, a twice-named or short switch line, a missing or doubled pga2 and a doubled marker fail, signoff's start-up file is used where it gives one, and a missing or garbled setting, an unknown resistor, an analysis at another temperature, a missing deck and a deck without a title fail. |
 | tests/test_hd3.py | The HD3 reader on built tones: HD3 at -40, -50 and -75 dBc within 0.5 dB, the fundamental as peak to peak, the window just inside and just past 1% on both sides, and missing, garbled, uneven, off-grid or short waveforms, which fail. The load stage: its output, least and mean M2 current, the least at 1.02 and 0.98 of the cut-off (a hundredth of the mean), at 0 and below, the lesser of XM2P and XM2N in both orders, a dip before the judged span left out, and missing, garbled, cut, falling or off-grid records, which fail. |
 | tests/test_offset.py | The sample reader by code (vos_mv at 2 dB, vos_18db_mv at 18 dB) and its statistics (sample sigma, the side of mean +- 3 sigma further from zero), the 30% tolerance just inside and past on both sides, the largest error in both orders, missing, extra, garbled and wrong-corner samples, which fail, the model's offset against the input pair alone, and the model against 40 committed samples at 18 dB (vos_18db_mv) from the signoff run of the reference partition's sizing. |
 
