@@ -16,7 +16,7 @@ from mosaic_gain.kitfacts import KitFactsError
 from mosaic_gain.layout.groups import draw_input_pair, draw_mirror, write_gds
 from mosaic_gain.layout.primitives import LayoutError
 from mosaic_gain.lef import macro
-from mosaic_gain.model import ModelError
+from mosaic_gain.model import NOISE_MHZ, ModelError
 from mosaic_gain.netlist import subcircuit
 from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.sizing import SizingError
@@ -178,6 +178,7 @@ def chosen_by(design_path: Path) -> str:
 
 def sizing_text(stage, prediction, limits, typical, chosen, made_by, searched) -> str:
     choice = stage.choice
+    noise_figure = prediction.figures["noise"]
     lines = [f"Sizing of PGA2 from {made_by}: the point of [sizing], score {chosen.score:.3f}\n",
              f"The point was chosen by {searched}\n",
              "Chosen point\n",
@@ -193,7 +194,10 @@ def sizing_text(stage, prediction, limits, typical, chosen, made_by, searched) -
              "Least saturation margin per device\n", report.margins_table(prediction),
              "Predicted rows (worst over every corner, DUT code/next-stage code)\n",
              report.table(("Row", "Limit", "Predicted", "Corner", "Code", "Margin", "Verdict"),
-                          report.predicted_rows(prediction, limits))]
+                          report.predicted_rows(prediction, limits)),
+             f"Input noise by source at {noise_figure.corner}, {noise_figure.code} dB, {NOISE_MHZ:g} MHz (the noise "
+             "row's worst figure)\n",
+             report.noise_table(stage, prediction)]
     return "\n".join(lines)
 
 
