@@ -725,8 +725,9 @@ def mismatch_sigma(stage: Stage, op: Operating, facts, gain: int) -> float:
 
 def clipping_hd3(stage: Stage, op: Operating, gain: int, swing: float = OUTPUT_SWING) -> float:
     """HD3 (dBc) of the half circuits at a differential output of swing Vpp, from the loop's finite gain in
-    M2 and hard clipping once M2 runs out of current. Other sources of distortion are left out."""
-    rl = load_ohms(stage, op, gain)
+    M2 and hard clipping once M2 runs out of current. M3 copies M2's signal current by their width ratio. Other
+    sources of distortion are left out."""
+    rl = load_ohms(stage, op, gain) * (stage.device("M3P").width / stage.device("M2P").width)
     rs = source_ohms(stage, op, gain)
     m2 = op.points["M2P"]
     bias = m2.current

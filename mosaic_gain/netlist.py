@@ -58,17 +58,21 @@ def _group_sizes(stage: Stage, names: tuple[str, ...]) -> Device:
 
 
 def group_choices(stage: Stage, design: Design) -> tuple[GroupChoice, GroupChoice]:
-    """The design's matched groups at the stage's sizes."""
+    """The design's matched groups at the stage's sizes, the mirror's at the size of M2."""
     pair = _group_sizes(stage, ("M1P", "M1N"))
-    mirror = _group_sizes(stage, ("M2P", "M2N", "M3P", "M3N"))
+    mirror = _group_sizes(stage, ("M2P", "M2N"))
     return (replace(design.input_pair, width=pair.width, length=pair.length, fingers=pair.fingers),
             replace(design.mirror, width=mirror.width, length=mirror.length, fingers=mirror.fingers))
 
 
 def sized_groups(stage: Stage, design: Design) -> tuple[MatchedGroup, MatchedGroup]:
     pair, mirror = group_choices(stage, design)
+    output = _group_sizes(stage, ("M3P", "M3N"))
+    if (output.model, output.length) != (mirror.model, mirror.length):
+        raise NetlistError(f"M3P ({output.model}, L = {output.length:g} um) is no copy of M2P ({mirror.model}, "
+                           f"L = {mirror.length:g} um), so the two cannot share one matched group")
     sized = replace(design, input_pair=pair, mirror=mirror)
-    return groups.input_pair(sized), groups.mirror(sized)
+    return groups.input_pair(sized), groups.mirror(sized, output.width, output.fingers)
 
 
 def group_instances(stage: Stage, design: Design) -> dict[str, MatchedGroup]:

@@ -100,11 +100,12 @@ class Choice:
     """The free parameters of one candidate."""
     rs: float  # Ohm, half circuit
     input_current: float  # A, M1
-    mirror_current: float  # A, M2, M3 and ML
+    mirror_current: float  # A, M2 (M3 and ML carry mirror_ratio times it)
     input_length: float  # um
     input_area: float  # um2 of gate per M1
     mirror_gm_id: float  # 1/V at the design corner
     mirror_length: float
+    mirror_ratio: float = 1.0  # M3 over M2 in width, at the same length and VGS
     source_length: float = 1.0  # MI1 and every device on its gate line
     source_gm_id: float = 8.0
     sink_length: float = 2.0  # MI2
@@ -281,6 +282,19 @@ def switch_devices(name: str, kind: str, plus: str, minus: str, gain: int, finge
     return devices
 
 
+def output_size(ratio: float, width: float, fingers: int) -> tuple[float, int]:
+    """M3 at ratio times the width of M2, in fingers of M2's width, so that both sit in one bin of the kit's
+    models. The mirror group draws each device in two even units a side, so M3 takes a multiple of 4 fingers."""
+    if not isinstance(ratio, (int, float)) or isinstance(ratio, bool) or not math.isfinite(ratio) or ratio <= 0:
+        raise SizingError(f"mirror_ratio must be a positive number, not {ratio!r}")
+    count = ratio * fingers
+    whole = round(count)
+    if abs(count - whole) > 1e-6 or whole < 4 or whole % 4:
+        raise SizingError(f"mirror_ratio {ratio:g} asks for an M3 of {count:g} fingers beside the {fingers} of M2; "
+                          f"M3 is drawn in M2's fingers, a multiple of 4 of them")
+    return round(width / fingers * whole, 6), whole
+
+
 def sized_width(tables, model: str, length: float, gm_id: float, current: float, vds: float = 0.4) -> float:
     """Width at the design corner for a gm/ID and current."""
     return tables.table(model, DESIGN_CORNER).point(length, vds, current, gm_id=gm_id).width
@@ -360,6 +374,9 @@ def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: f
     input_width, input_fingers = in_table_fingers(c.input_area / c.input_length, PFET, 4)
     mirror_width = sized_width(tables, NFET, c.mirror_length, c.mirror_gm_id, i2, 0.8)
     mirror_width, mirror_fingers = in_table_fingers(mirror_width, NFET, 4)
+    output_width, output_fingers = output_size(c.mirror_ratio, mirror_width, mirror_fingers)
+    copy = output_fingers / mirror_fingers
+    i3 = i2 * copy
     for side in "PN":
         devices.append(Device(f"M1{side}", "M1", PFET, f"D{side}", f"IN{side}", f"S{side}", f"S{side}",
                               input_width, c.input_length, input_fingers, i1))
@@ -367,7 +384,7 @@ def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: f
         devices.append(Device(f"M2{side}", "M2", NFET, f"S{side}", f"D{side}", "VSS", "VSS",
                               mirror_width, c.mirror_length, mirror_fingers, i2))
         devices.append(Device(f"M3{side}", "M3", NFET, f"OUT{side}", f"D{side}", "VSS", "VSS",
-                              mirror_width, c.mirror_length, mirror_fingers, i2))
+                              output_width, c.mirror_length, output_fingers, i3))
 
     # REPLICA
     replica = source.device("MR1", "MR1", "REPS BP VDD VDD", c.replica_input + c.replica_mirror)
@@ -408,15 +425,15 @@ def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: f
     mirror_out = diodes.device("MCN", "MCN", "CMG CA VSS VSS", c.follower)
     loads = family(tables, PFET, c.load_length, c.load_gm_id, mirror_out.current, 0.6)
     devices += [mirror_out, loads.device("MCP", "MCP", "CMG CMG VDD VDD", mirror_out.current, "diode")]
-    devices += [loads.device(f"ML{side}", "ML", f"OUT{side} CMG VDD VDD", i2) for side in "PN"]
+    devices += [loads.device(f"ML{side}", "ML", f"OUT{side} CMG VDD VDD", i3) for side in "PN"]
 
     # GAIN PARTITION
-    # Each code's gain is RL of its tap over RS of its branch. The branch of the highest gain is RS as chosen, and
-    # every other tap and branch follows from the code that sets it, with the typical Zs, switch resistances and
-    # output resistance folded in.
+    # Each code's gain is the mirror ratio times RL of its tap over RS of its branch. The branch of the highest gain
+    # is RS as chosen, and every other tap and branch follows from the code that sets it, with the typical Zs,
+    # switch resistances and output resistance folded in.
     code_taps, code_branches = partition(c)
     switch_resistance = switch_resistance or (0.0,) * len(GAINS)
-    targets = [10 ** (gain / 20) * factor for gain, factor in zip(GAINS, correction or (1.0,) * len(GAINS))]
+    targets = [10 ** (gain / 20) * factor / copy for gain, factor in zip(GAINS, correction or (1.0,) * len(GAINS))]
     load_ron = {tap: ron for tap, ron in zip(code_taps, switch_resistance) if ron}
     levels = dict(levels or {corner: c.source_level or SOURCE_LEVEL for corner in facts.corners})
     always = {branch for branch in code_branches if code_branches.count(branch) == len(GAINS)}

@@ -234,12 +234,12 @@ def test_group_choices_follow_the_stage(stage, specification) -> None:
     assert groups.mirror(sized).devices[0].fingers == m2.fingers
 
 
-@pytest.mark.parametrize("name, partner", [("M1N", "M1P"), ("M3N", "M2P")])
+@pytest.mark.parametrize("name, partner", [("M1N", "M1P"), ("M2N", "M2P"), ("M3N", "M3P")])
 def test_unequal_group_members_refused(stage, specification, name, partner) -> None:
     devices = tuple(replace(device, width=device.width * 2) if device.name == name else device
                     for device in stage.devices)
     with pytest.raises(NetlistError, match=f"{name} is not drawn like {partner}"):
-        group_choices(replace(stage, devices=devices), specification.design)
+        netlist.sized_groups(replace(stage, devices=devices), specification.design)
 
 
 def test_group_member_wired_otherwise_refused(stage, specification) -> None:

@@ -70,6 +70,7 @@ class Canvas:
     shapes: dict[Layer, list[Box]] = field(default_factory=lambda: defaultdict(list))
     labels: list[tuple[Layer, str, int, int]] = field(default_factory=list)
     pins: list[tuple[Layer, str, Box]] = field(default_factory=list)
+    units: list[tuple[str, Box]] = field(default_factory=list)  # device name, gate area of one placed unit
 
     def rect(self, layer: Layer, box: Box) -> Box:
         self.shapes[layer].append(box)
@@ -103,6 +104,7 @@ class Canvas:
             moved.shapes[layer] = [move(box) for box in boxes]
         moved.labels = [(layer, text, x + dx, y + dy) for layer, text, x, y in self.labels]
         moved.pins = [(layer, net, move(box)) for layer, net, box in self.pins]
+        moved.units = [(device, move(box)) for device, box in self.units]
         return moved
 
     def to_gdstk(self) -> gdstk.Cell:

@@ -50,6 +50,8 @@ The stage as written has these parts besides the matched groups:
 | compensation | per code with a larger RS than at 18 dB, D+, CD(k), switch (MSD), CD(k), D-, with keepers (MSE) to D | holds the local loop's unity-gain frequency of the 18 dB code |
 | decoder | pga2_decoder, 42 transistors | G2 G1 G0 into SEL2 to SEL18 and SELB2 to SELB18 |
 
+M3 copies M2 at mirror_ratio of [sizing] (M3's width over M2's at the same length and VGS, 1 by default, a number or a list to search). M3 gets M2's finger width and that ratio of M2's fingers, so M3 and ML carry the ratio times M2's current, and the load string is scaled by the ratio so that every code keeps its gain. The supply current grows by the added current of both outputs. The replica copies M1 and M2 alone and is not changed, and the CMFB sets ML to M3's current. A ratio that leaves M3 a count of fingers that is not a whole multiple of 4 cannot be drawn and is refused. The design keeps a ratio of 1. At a ratio of 2 the present grid admits no candidate, because the halved load string rounds by more than 0.2 dB at all points but one, and that one is refused for its gm-boost term as it is at a ratio of 1.
+
 `mosaic-gain tables` also measures the kit facts that the sizing needs (build/kitfacts.json): res_xhigh_po sheet and head resistance and body capacitance per width, cap_mim_m3_1 area and perimeter capacitance, each at every corner, and the threshold mismatch of both devices from 1000 instances of two sizes in the kit's tt_mm models. The resistors of the kit-facts decks go through the same edit as the benches' netlists, so the sheet resistance is the body's at the corner's temperature, and the facts record the body and head coefficients and the body factor applied. Every mirror is drawn in whole fingers of the tables' finger width (2.5 um nfet, 6 um pfet) and set by its finger count, because the kit's models are binned by finger width.
 
 `mosaic-gain check-op` (`make check-op`) simulates the written netlist's operating point at the 7 corners (18 dB code) and holds it against the model. The supply current must agree within 10% and the M1 margins within 60 mV, and no margin may change sign. The other margins are printed and counted when they miss by more than 60 mV. The model copies each mirror's VGS at its own VDS and lets the CMFB move the outputs off VCM, because the first model, which held every mirror to its ratio and the outputs at VCM, missed 37 of the 224 margins.
@@ -90,7 +92,17 @@ Each half is split over two n-wells, placed A B over B A, so the two halves shar
 | OUTP, OUTN | met2 | drains of M3P and M3N |
 | VSS | met1 | sources, dummies and guard ring |
 
-The four devices are interdigitated in one row as A B C D D C B A (M2P, M3P, M3N, M2N), two fingers per unit, with a dummy finger at each end.
+The four devices are interdigitated in one row as A B C D D C B A (M2P, M3P, M3N, M2N), with a dummy finger at each end. Each unit holds half the fingers of its device, an even count, so both its ends are VSS and neighbouring units share them.
+
+M3 is drawn at its own size. With a mirror_ratio other than 1 the sizing gives M3 more or fewer fingers of M2's width, and the row keeps its pattern with longer or shorter B and C units. Where M3's finger width differs from M2's, the two cannot share a diffusion, so we draw three rows instead:
+
+- M3P and M3N as B C in the top row, with their own finger width.
+- M2P and M2N as A D D A in the middle row.
+- M3N and M3P as C B in the bottom row.
+
+Every row has its own dummies and buses, the top and bottom rows lie at the same distance from the middle one, and each device keeps the centroid of the group. DP, DN, OUTP and OUTN join the rows through met3 trunks over the middle of the cell, and the VSS bus of every row reaches the guard ring. The sizing itself never gives M3 another finger width.
+
+Outside CI, signoff's DRC, LVS and LEF checks passed on the three-row mirror (M3 in 8 fingers of 5 um beside M2 in 8 of 2.5 um) and on the one-row mirror at a ratio of 2 (M3 in 16 fingers beside 8), and its DRC and LVS passed on the views that `make views` wrote for a design at a ratio of 0.5. CI signs off only the committed ratio of 1.
 
 ![pga2_mirror](doc/pga2_mirror.png)
 
@@ -111,7 +123,7 @@ Signoff makes every check of the kit's rules, LVS and the specification. We add 
 
 - `mosaic-gain check-rings` (`make check-rings`) reads the GDS of every matched group and fails unless all gates lie inside one closed ring of p+ tap, with licon and mcon along its whole length (no gap longer than 0.5 um) and closed li1 and met1 rings over it.
 - The resistor edit of the bench command (mosaic_gain/resistors.py), its HD3 reader (mosaic_gain/hd3.py) and the offset comparison of `mosaic-gain compare` make what signoff takes as printed; their tests are listed in doc/benches.md.
-- The design reader and the drawing refuse a description that cannot be drawn as asked, with a one-line error: a pfet_01v8_lvt below 0.35 um, fingers that do not split evenly over the common-centroid places, a finger width off the 5 nm grid, a model other than the one the group is drawn in, or more than one dummy finger at a row end.
+- The design reader and the drawing refuse a description that cannot be drawn as asked, with a one-line error: a pfet_01v8_lvt below 0.35 um, fingers that do not split evenly over the common-centroid places, a finger width off the 5 nm grid (M3's included), a model other than the one the group is drawn in, more than one dummy finger at a row end, or a mirror_ratio that is no positive number or does not give M3 a multiple of 4 fingers.
 
 ## Planted faults
 
