@@ -14,7 +14,7 @@ import numpy as np
 FREQUENCY = 4e6  # Hz
 TARGET = 0.3  # V, differential output fundamental, peak to peak
 WINDOW = 0.01  # of TARGET, either side
-LEAST_PERIODS = 4
+LEAST_PERIODS = 2  # the judged run holds two whole periods
 CUT_OFF = 0.01  # of the load stage's mean M2 current
 HARMONICS = 5
 STEP_TOLERANCE = 1e-6  # of the time step

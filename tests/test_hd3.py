@@ -162,8 +162,9 @@ def test_period_off_the_grid_fails() -> None:
 
 
 def test_too_few_periods_fail() -> None:
-    with pytest.raises(WaveformError, match="at least 4"):
-        hd3.harmonics(*tone_samples(periods=3))
+    with pytest.raises(WaveformError, match="1.00 periods, at least 2 needed"):
+        hd3.harmonics(*tone_samples(periods=1, endpoint=False))
+    assert hd3.harmonics(*tone_samples(periods=2))[1] == 2
 
 
 def test_no_fundamental_fails() -> None:

@@ -40,10 +40,11 @@ xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 
 .control
 * Each pair makes exactly three transient runs. Each run settles for 0.25 us and then scales the input by 300 mVpp
-* over the differential fundamental it reached, read over one period in the first two runs and over four in the
+* over the differential fundamental it reached, read over one period in the first two runs and over two in the
 * last. The first two runs only set the input, so they take steps and a grid of 5 ns; at tt_27 and 18 dB that read
-* the fundamental 0.12% low in 40% less time (one-off run). The last run keeps 2.5 ns. The command judges its
-* waveform, and ngspice's own fourier of that waveform goes to the log as a second reading. The load stage's M2
+* the fundamental 0.12% low in 40% less time (one-off run). The last run keeps 2.5 ns. Over its first two periods
+* the judged waveforms of the CI run of 35b9ff1 gave HD3 within 0.04 dB of all four at every code and corner, so it
+* now stops after two. The command judges its waveform, and ngspice's own fourier of that waveform goes to the log as a second reading. The load stage's M2
 * currents are written at the simulator's own time points, so that the least current is not smoothed by the grid.
 let target = 0.3
 let tone = 4e6
@@ -65,7 +66,7 @@ foreach code 0 1 2 3 4
       if attempt lt 3
         tran 5n 0.5u 0.25u
       else
-        tran 2.5n 1.25u 0.25u
+        tran 2.5n 0.75u 0.25u
       end
       if attempt eq 3
         let m2p = @m.xnext.xmirror.xm2p.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -66,7 +66,7 @@ Today's netlist has no RS switch, so the op bench fails under the command until 
 
 ### hd3_max_gain and hd3
 
-Each pair of codes makes exactly three transient runs, as review finding SR3 asks. The first run drives the input for 300 mVpp at the code's nominal gain, and each run scales the input by 300 mVpp over the differential fundamental it reached. A run settles for 0.25 us from the operating point and reads the fundamental by a DFT, over one period of 4 MHz in the first two runs and over four in the last. The first two runs only set the input, so they take 5 ns steps and a 5 ns grid, and the judged last run 2.5 ns. At tt_27 and 18 dB (one-off run on the netlist of 35b9ff1, not kept) the coarse run read the fundamental 0.12% below the fine one (295.20 against 295.56 mVpp) in 10.6 s against 18.1 s, and the last run still landed at 300.36 mVpp, inside the 1% window. The deck writes the last run's differential output (`wrdata`, hd3_CODE_LOAD.txt) and prints ngspice's own `fourier` of it to the log.
+Each pair of codes makes exactly three transient runs, as review finding SR3 asks. The first run drives the input for 300 mVpp at the code's nominal gain, and each run scales the input by 300 mVpp over the differential fundamental it reached. A run settles for 0.25 us from the operating point and reads the fundamental by a DFT, over one period of 4 MHz in the first two runs and over two in the last. The first two runs only set the input, so they take 5 ns steps and a 5 ns grid, and the judged last run 2.5 ns. At tt_27 and 18 dB (one-off run on the netlist of 35b9ff1, not kept) the coarse run read the fundamental 0.12% below the fine one (295.20 against 295.56 mVpp) in 10.6 s against 18.1 s, and the last run still landed at 300.36 mVpp, inside the 1% window. The judged run held four periods until the CI budget called for less. Cut to its first two periods, every judged waveform of the CI signoff run of 35b9ff1 (hd3 and hd3_max_gain, seven corners) gave HD3 within 0.04 dB of the four-period figure, and within 0.001 dB at the codes that reach 300 mVpp, and its fundamental within 0.08%. The HD3 reader now needs two whole periods, where it needed four. The deck writes the last run's differential output (`wrdata`, hd3_CODE_LOAD.txt) and prints ngspice's own `fourier` of it to the log.
 
 With `--hd3-codes` and `--loads` the command, after ngspice, reads each waveform (mosaic_gain/hd3.py), takes the DFT over the whole periods from its first sample, and prints hd3_dbc, the fundamental reached as vout_pp_mv, and hd2_dbc per pair. A waveform that is missing or garbled, or whose fundamental lies outside 300 mVpp +-1% (297 to 303 mVpp), fails the run after every pair has been printed, so a code that cannot reach 300 mVpp voids its run and the figures of the other codes stay in command.log. The amplitude comes from a fixed count of runs, so no measure is expected to fail and neither bench lists any under may_fail. hd3_max_gain carries only the 18 dB code, so a clipping code cannot void hd3_18db (review finding DR10).
 
