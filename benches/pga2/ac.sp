@@ -39,7 +39,7 @@ foreach code 0 1 2 3 4
     alter vn2 dc = @vdd[dc] * floor(load / 4)
     alter vn1 dc = @vdd[dc] * (floor(load / 2) - 2 * floor(load / 4))
     alter vn0 dc = @vdd[dc] * (load - 2 * floor(load / 2))
-    ac dec 40 100k 3g
+    ac dec 40 1meg 3g
     let response = db(v(outp) - v(outn))
     meas ac low find response at=1e6
     meas ac signal find response at=4e6

@@ -3,10 +3,8 @@
 * SUPPLIES
 * IBIAS is drawn from the stage's own supply, so idd_ua counts the reference current.
 vdd VDD 0 dc {vdd}
-vnext NEXT 0 dc {vdd}
 vss VSS 0 dc 0
 ibias VDD IBIAS dc 5u
-inext NEXT NIBIAS dc 5u
 
 * INPUT
 vinp INP VCM dc 0
@@ -18,13 +16,12 @@ vg2 G2 0 dc 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0)
 vg1 G1 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 2u {vdd} 2.001u 0 3u 0 3.001u {vdd} 4u {vdd} 4.001u 0)
 vg0 G0 0 dc 0 pwl(0 0 0.5u 0 0.501u {vdd} 1u {vdd} 1.001u 0 1.5u 0 1.501u {vdd} 2u {vdd} 2.001u 0
 + 2.5u 0 2.501u {vdd} 3u {vdd} 3.001u 0 3.5u 0 3.501u {vdd} 4u {vdd} 4.001u 0)
-vn2 N2 0 dc 0
-vn1 N1 0 dc 0
-vn0 N0 0 dc 0
 
 * STAGES
+* The stage has no load here. Its operating point does not see the gates of a next stage, and in the code steps
+* the load stage's input slows the edges: at ff_125 and ss_125 without it the held figure moved by under 0.005 mV
+* and the glitch figure rose by 4% and 0.3% (doc/benches.md), and the run took half the time.
 xdut VDD VSS INP INN OUTP OUTN VCM IBIAS G2 G1 G0 pga2
-xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 
 * The operating point comes from source stepping alone. From gmin stepping the load stage settled with its
 * outputs at 72 mV at ff_m40 and the stage with CMS above the supply at ss_m40, since the kit's resistor body

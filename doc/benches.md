@@ -2,7 +2,7 @@
 
 The benches of PGA2 are ngspice decks in benches/pga2/ and the stb bench of the tool, which `signoff run signoff/pga2.toml` runs at the seven corners of the specification. The offset and psrr benches run with mismatch instead, 40 fixed-seed samples at tt_27, as signoff runs every row that names its samples. The whole stage is not laid out yet, so every row is judged on the schematic through its ROW/schematic item, and its layout part stays on the pending list.
 
-Each bench places the stage as xdut and loads it with a second instance, xnext, whose inputs are the outputs of xdut, except the offset and psrr benches (below). Both stages are fed from ideal sources outside the stage.
+Each bench places the stage as xdut and loads it with a second instance, xnext, whose inputs are the outputs of xdut, except the op, offset and psrr benches (below). Both stages are fed from ideal sources outside the stage.
 
 | Source | Connection | Value |
 |---|---|---|
@@ -33,10 +33,10 @@ The edit writes numbers, not the kit's parameter names, because a kit parameter 
 
 | Bench | Analysis | Prints | Row |
 |---|---|---|---|
-| ac | AC from 100 kHz to 3 GHz, 40 points a decade, every code of xdut against every code of xnext (25 pairs) | gain_db, gain_error_db, bw_mhz, band_flatness_db, peaking_db per pair | gain_error, bandwidth, band_flatness, peaking |
+| ac | AC from 1 MHz to 3 GHz, 40 points a decade, every code of xdut against every code of xnext (25 pairs) | gain_db, gain_error_db, bw_mhz, band_flatness_db, peaking_db per pair | gain_error, bandwidth, band_flatness, peaking |
 | stb | loop gain by Tian's method in a copy of the netlist, 1 kHz to 10 GHz, every code of xdut with xnext at code 0 (short form, 5 pairs); `make stb-full` runs all 25 pairs outside CI | pm_local_deg, pm_cm_deg, pm_differential_deg, pm_common_deg per pair | pm_local, pm_cm |
 | noise | .noise at 4 MHz, 18 dB code, xnext at each of its five codes | vn_in_nv, vn_out_nv per pair | noise |
-| op | operating point at all eight codes, then a transient through the codes | idd_ua, vsd_m1p_mv, vsd_m1n_mv, vsd_mi1p_mv, vsd_mi1n_mv, output_cm_mv, vcm_mv, v_sp_mv, v_sn_mv, rs_switch_ohm per code; cm_held_mv, cm_glitch_mv | supply_current |
+| op | operating point at all eight codes, then a transient through the codes, no xnext | idd_ua, vsd_m1p_mv, vsd_m1n_mv, vsd_mi1p_mv, vsd_mi1n_mv, output_cm_mv, vcm_mv, v_sp_mv, v_sn_mv, rs_switch_ohm per code; cm_held_mv, cm_glitch_mv | supply_current |
 | hd3_max_gain | transient at 4 MHz, 18 dB code, load stage at 2 dB, three runs with the input corrected, then `python3 -m mosaic_gain.hd3` on the waveforms | hd3_dbc, vout_pp_mv, hd2_dbc, load_vout_pp_mv, load_m2_least_ua | hd3_18db |
 | hd3 | the same at codes 0 to 4 | the same per code | hd3 |
 | offset | three operating points at the 18 dB code and three at 2 dB, one mismatch sample a run, no xnext | vos_18db_mv at 18 dB, vos_mv at 2 dB, dc_gain_db and output_offset_mv at both | offset (vos_mv only) |
@@ -44,7 +44,7 @@ The edit writes numbers, not the kit's parameter names, because a kit parameter 
 
 ### ac
 
-The gain is the differential output over the differential input. gain_error_db is the gain at 4 MHz less the code's nominal gain. bw_mhz is the first frequency above 1 MHz where the gain falls 3 dB below its value at 1 MHz, band_flatness_db the gain at 12.33 MHz less the gain at 1 MHz, and peaking_db the highest gain from 1 MHz up less the gain at 1 MHz. The highest gain includes the 1 MHz point, so a difference below zero is interpolation and is printed as 0. All 25 pairs are printed and judged, so no xnext code is picked by a sweep (review finding SR1).
+The gain is the differential output over the differential input. gain_error_db is the gain at 4 MHz less the code's nominal gain. bw_mhz is the first frequency above 1 MHz where the gain falls 3 dB below its value at 1 MHz, band_flatness_db the gain at 12.33 MHz less the gain at 1 MHz, and peaking_db the highest gain from 1 MHz up less the gain at 1 MHz. The highest gain includes the 1 MHz point, so a difference below zero is interpolation and is printed as 0. All 25 pairs are printed and judged, so no xnext code is picked by a sweep (review finding SR1). The sweep starts at 1 MHz, the lowest frequency that any figure reads; the decade below it, which an earlier sweep held, fed no figure.
 
 ### stb
 
@@ -92,9 +92,9 @@ With today's fixed RS both codes give the same offset. At tt_27 (`signoff sim si
 
 At each code the bench runs AC at 1 MHz once from vin and once from the xdut supply, and psrr_db is the differential gain over the supply-to-differential-output gain. Without mismatch the two halves cancel, which is why the stretch row asks for the worst of 40 samples.
 
-### No load stage in offset and psrr
+### No load stage in op, offset and psrr
 
-The offset and psrr benches run without xnext. The outputs would drive only the gates of the next stage, which draw no current at DC and little at 1 MHz, while the load stage costs 60% of each run: an offset sample took 17.0 s with it and 7.0 s without, a psrr sample 36.3 and 14.3 s (tt_27, one core, decks of the CI signoff run of 35b9ff1, not kept). We held both forms against each other at tt_27 on the nominal models with a fixed imbalance, M1P 2% and M2P 1% wider in a copy of the edited netlist (one-off runs, not kept): the offset was -1.0576 mV at both codes with and without the load stage, equal to 0.01 uV, and psrr_db differed by at most 0.034 dB at any code (79.724 against 79.755 dB at 2 dB, 76.829 against 76.839 dB at 18 dB). Without xnext the kit's mismatch draws fall on other devices, so each seed gives another sample than before, and the row's figures of runs before this change are not comparable sample by sample.
+The op, offset and psrr benches run without xnext. The outputs would drive only the gates of the next stage, which draw no current at DC and little at 1 MHz, while the load stage costs 60% of each run: an offset sample took 17.0 s with it and 7.0 s without, a psrr sample 36.3 and 14.3 s (tt_27, one core, decks of the CI signoff run of 35b9ff1, not kept). We held both forms against each other at tt_27 on the nominal models with a fixed imbalance, M1P 2% and M2P 1% wider in a copy of the edited netlist (one-off runs, not kept): the offset was -1.0576 mV at both codes with and without the load stage, equal to 0.01 uV, and psrr_db differed by at most 0.034 dB at any code (79.724 against 79.755 dB at 2 dB, 76.829 against 76.839 dB at 18 dB). The operating points of the op bench do not see the load stage either. Its code steps do, since the load stage's input slows the output edges. On the decks of the same run at ff_125 and ss_125 (one-off runs, not kept) cm_held_mv was 0.044 against 0.046 mV and 0.096 against 0.100 mV without and with the load stage, and cm_glitch_mv 139.2 against 133.5 mV and 93.6 against 93.3 mV, so the bench without it reads the glitch a little high and the held figure the same. The run at ff_125 took 75 s without the load stage and 162 s with it (one core each, same machine and hour). Without xnext the kit's mismatch draws fall on other devices, so each seed gives another sample than before, and the row's figures of runs before this change are not comparable sample by sample.
 
 ## Results on the schematic
 
