@@ -360,8 +360,9 @@ def test_hd3_bench_runs_every_code(tmp_path) -> None:
 
 
 def test_hd3_bench_fails_where_300_mvpp_cannot_be_reached(tmp_path, monkeypatch, capsys) -> None:
-    # The cubic gain peaks at an output of 2/(3 sqrt(3 cubic)) times the gain, 30 mV at 18 dB.
-    run_bench("hd3_max_gain", tmp_path, Standin(cubic=1e4))
+    # The cubic gain peaks at an output of 2/(3 sqrt(3 cubic)) times the gain, 137 mV at 18 dB, short of the
+    # 150 mV peak of 300 mVpp.
+    run_bench("hd3_max_gain", tmp_path, Standin(cubic=500))
 
     status = hd3.main(["--codes", "4", "--loads", "0"], {"SIGNOFF_DIR": str(tmp_path / "hd3_max_gain")})
 
