@@ -20,7 +20,7 @@ from mosaic_gain.model import NOISE_MHZ, ModelError
 from mosaic_gain.netlist import subcircuit
 from mosaic_gain.ngspice import SimulationError
 from mosaic_gain.sizing import SizingError
-from mosaic_gain.spec import SpecError, Specification, kit_folder, load_design, load_specification
+from mosaic_gain.spec import SpecError, Specification, kit_folder, load_design, load_specification, project_corners
 from mosaic_gain.tables import TableError
 
 DRAWERS = {"input_pair": draw_input_pair, "mirror": draw_mirror}
@@ -209,29 +209,35 @@ def search_design(design_path: Path, out: Path, jobs: int | None) -> int:
         raise SpecError(f"{design_path}: no [search] table, so there is nothing to search")
     table_set = tables.load(design, limits, out / "tables")
     kit = kitfacts.load(design, limits, out)
+    made = origin()
     combinations = search.combinations(search.search_table(design), "[search]")
     choices = [search.choice_of(values) for values in combinations]
-    screened = search.screen(choices, table_set, kit, limits, design.band.upper_edge_mhz,
-                             jobs or os.cpu_count() or 1)
-    chosen = search.choose(screened)
-    values = combinations[screened.index(chosen)]
+    jobs = jobs or os.cpu_count() or 1
+    screened = search.screen(choices, table_set, kit, limits, design.band.upper_edge_mhz, jobs)
+    current_limit = limits.row("supply_current").maximum
+    short = search.shortlist(screened, current_limit)
+    tuned = search.tune_all(short, table_set, kit, limits, design.band.upper_edge_mhz, jobs)
+    chosen = search.choose(tuned)
+    screened_at = {id(candidate): number for number, candidate in enumerate(screened)}
+    shortlisted = {id(after): before for before, after in zip(short, tuned)}
+    values = combinations[screened_at[id(shortlisted[id(chosen)])]]
     reasons: dict[str, int] = {}
     for candidate in screened:
-        for reason in candidate.reasons:
-            kind = reason.split(" of ")[0] if reason.startswith("saturation") else reason.split(" at ")[0]
+        kinds = {reason.split(" of ")[0] if reason.startswith("saturation") else reason.split(" at ")[0]
+                 for reason in candidate.reasons}
+        for kind in kinds:
             reasons[kind] = reasons.get(kind, 0) + 1
     admitted = sum(1 for candidate in screened if not candidate.reasons)
-    made = origin()
     note = (f"`make search` (mosaic-gain search) from {made}: best of {len(screened)} candidates of [search], "
-            f"{admitted} admitted, screened score {chosen.score:.3f}")
+            f"{admitted} admitted, score {chosen.score:.3f} with CS sized")
     searched = {key: values[key] for key in design.search}
-    current_limit = limits.row("supply_current").maximum
     best_front = search.front(screened, current_limit)
     keys = list(design.search)
 
     def cells(candidate) -> list[str]:
         figures = candidate.prediction.figures
-        return ([search.toml_value(combinations[screened.index(candidate)][key]) for key in keys]
+        before = shortlisted.get(id(candidate), candidate)
+        return ([search.toml_value(combinations[screened_at[id(before)]][key]) for key in keys]
                 + [f"{figures['noise'].value:.2f}", f"{figures['bandwidth'].value:.1f}",
                    f"{figures['supply_current'].value:.1f}", f"{candidate.score:.3f}"])
 
@@ -242,8 +248,11 @@ def search_design(design_path: Path, out: Path, jobs: int | None) -> int:
         f"{', '.join(str(gain) for gain in search.SCREEN_GAINS)} dB against an 18 dB load, worst corner)\n",
         report.table((*keys, "Noise (nV/rtHz)", "Bandwidth (MHz)", "Supply (uA)", "Score"),
                      [cells(candidate) for candidate in best_front]) if best_front else "No admitted candidate.\n",
-        "Chosen point (best score)\n", report.table((*keys, "Noise (nV/rtHz)", "Bandwidth (MHz)", "Supply (uA)",
-                                                      "Score"), [cells(chosen)])])
+        f"Shortlist with CS sized code by code (the {search.SHORTLIST} best screened and the front)\n",
+        report.table((*keys, "Noise (nV/rtHz)", "Bandwidth (MHz)", "Supply (uA)", "Score"),
+                     [cells(candidate) for candidate in tuned]),
+        "Chosen point (best score with CS sized)\n", report.table((*keys, "Noise (nV/rtHz)", "Bandwidth (MHz)",
+                                                                  "Supply (uA)", "Score"), [cells(chosen)])])
     folder = out / "search"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "pga2.md").write_text(text)
@@ -337,9 +346,9 @@ def compare_prediction(design_path: Path, out: Path, folders: list[Path], doc: P
     return 0
 
 
-def check_codes(design_path: Path, folder: Path) -> int:
+def check_codes(design_path: Path, folder: Path, config: Path) -> int:
     limits = load_specification(design_path).limits
-    logs = codesteps.read_op_logs(folder, limits.corners)
+    logs = codesteps.read_op_logs(folder, project_corners(config, limits))
     print(codesteps.report(logs), end="")
     failed = [log.corner for log in logs if not log.passed]
     if failed:
@@ -380,6 +389,8 @@ def main(argv: list[str] | None = None) -> int:
     stepper = commands.add_parser("check-codes", help="hold the op bench's code-step transient at every corner")
     stepper.add_argument("--logs", type=Path, default=None,
                          help="folder of op/<corner>/command.log (default: signoff/pga2/spec under the build folder)")
+    stepper.add_argument("--config", type=Path, default=Path("signoff/pga2.toml"),
+                         help="signoff configuration whose own corners are held as well as the locked ones")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
@@ -416,7 +427,8 @@ def main(argv: list[str] | None = None) -> int:
             folders = arguments.logs or [arguments.build / "signoff" / "pga2" / "spec"]
             return compare_prediction(arguments.design, arguments.build, folders, arguments.doc)
         if arguments.command == "check-codes":
-            return check_codes(arguments.design, arguments.logs or arguments.build / "signoff" / "pga2" / "spec")
+            return check_codes(arguments.design, arguments.logs or arguments.build / "signoff" / "pga2" / "spec",
+                               arguments.config)
         if arguments.command == "facts":
             return write_facts(arguments.design, arguments.build, arguments.doc, arguments.jobs)
         return check_rings(arguments.design, arguments.build)

@@ -27,6 +27,7 @@ CAPACITANCE_SCALES = (0.2, 0.35, 0.5, 0.65, 0.8, 1.0)
 RESPONSE_ROWS = {"gain_error": "gain_error", "bandwidth": "bandwidth", "band_flatness": "band_flatness",
                  "peaking": "peaking", "pm_differential": "pm_local", "pm_cm": "pm_cm"}  # figure: its row
 SCREEN_GAINS = (2, 18)
+SHORTLIST = 10  # best screened candidates whose CS the search sizes before it chooses
 FRONT_ROWS = ("noise", "bandwidth", "supply_current")  # the front trades the first two within a limit on the third
 FOLD_HZ = np.array([1e3])  # the typical gain that the third pass of the build corrects
 
@@ -247,6 +248,42 @@ def screen(choices: list[Choice], tables, facts, limits, band_edge: float, jobs:
     finally:
         _SHARED.clear()
     return screened
+
+
+def _tune(candidate: Candidate) -> Candidate:
+    shared = _SHARED
+    return tune_capacitors(candidate, shared["tables"], shared["facts"], shared["limits"], shared["edge"],
+                           echo=lambda text: None)
+
+
+def shortlist(screened: list[Candidate], current_limit: float, count: int = SHORTLIST) -> list[Candidate]:
+    """The best admitted candidates by screened score and the front within the current limit, each once, in the
+    order of the grid."""
+    admitted = [candidate for candidate in screened if not candidate.reasons]
+    ranked = sorted(admitted, key=lambda item: (-round(item.score, 6), -item.tiebreak))[:count]
+    chosen = {id(candidate) for candidate in ranked + front(screened, current_limit)}
+    return [candidate for candidate in screened if id(candidate) in chosen]
+
+
+def tune_all(candidates: list[Candidate], tables, facts, limits, band_edge: float, jobs: int = 1,
+             echo=print) -> list[Candidate]:
+    """Each candidate with its CS sized code by code and scored again, since the screening holds CS at its start."""
+    echo(f"search: sizing CS of {len(candidates)} shortlisted candidates on {jobs} processes")
+    _SHARED.update(tables=tables, facts=facts, limits=limits, edge=band_edge)
+    tuned: list[Candidate] = []
+    try:
+        with contextlib.ExitStack() as stack:
+            if jobs > 1:
+                pool = stack.enter_context(ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")))
+                results = pool.map(_tune, candidates, chunksize=1)
+            else:
+                results = map(_tune, candidates)
+            for candidate in results:
+                tuned.append(candidate)
+                echo(f"  tuned {len(tuned)} of {len(candidates)}, score {candidate.score:.3f}")
+    finally:
+        _SHARED.clear()
+    return tuned
 
 
 def choose(screened: list[Candidate]) -> Candidate:

@@ -388,6 +388,18 @@ def load_limits(path: Path | str) -> Limits:
     return Limits(kind, kit, corners, rows)
 
 
+def project_corners(path: Path | str, limits: Limits) -> tuple[Corner, ...]:
+    """The locked corners and the [[corner]] tables that the project's own signoff configuration adds."""
+    path = Path(path)
+    data = _read_toml(path)
+    added = tuple(_corner(path, f"[[corner]] {index + 1}", table)
+                  for index, table in enumerate(data.get("corner", [])))
+    names = [corner.name for corner in (*limits.corners, *added)]
+    if repeated := sorted({name for name in names if names.count(name) > 1}):
+        raise SpecError(f"{path}: corner names {repeated} are given more than once with the locked ones")
+    return (*limits.corners, *added)
+
+
 # BANDWIDTH
 
 def single_pole_bandwidth_mhz(band: Band) -> tuple[float, int]:

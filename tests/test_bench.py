@@ -87,7 +87,7 @@ def test_hd3_waveforms_are_judged(tmp_path, capsys) -> None:
 
 
 def test_hd3_short_of_300_mvpp_fails(tmp_path, capsys) -> None:
-    environment = signoff_folder(tmp_path, Standin(cubic=500))  # peaks at 273 mVpp
+    environment = signoff_folder(tmp_path, Standin(cubic=1000))  # bends over near 220 mVpp
 
     assert bench.main([str(BENCHES / "hd3_max_gain.sp"), "--hd3-codes", "4", "--loads", "0"], environment) == 1
     assert "outside 300 mVpp +-1%" in capsys.readouterr().err

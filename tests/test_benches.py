@@ -328,8 +328,9 @@ def test_hd3_max_gain_reaches_300_mvpp_and_hand_hd3(tmp_path, standin) -> None:
 
     assert problems == []
     assert [(tone.code, tone.load) for tone in tones] == LOADED
-    assert log.count("run 1 at code 4, load stage code 0") == 1 and log.count("run 3 at code 4") == 1
-    assert "run 4 at" not in log
+    assert log.count("small-signal gain at code 4, load stage code 0") == 1
+    assert log.count("run 1 at code 4, load stage code 0") == 1 and log.count("run 2 at code 4") == 1
+    assert "run 3 at" not in log
     for tone in tones:
         assert tone.fundamental_pp == pytest.approx(0.3, rel=0.01)
         assert tone.hd3_dbc == pytest.approx(hand_hd3(standin, 4, tone.fundamental_pp), abs=0.5)
@@ -360,9 +361,8 @@ def test_hd3_bench_runs_every_code(tmp_path) -> None:
 
 
 def test_hd3_bench_fails_where_300_mvpp_cannot_be_reached(tmp_path, monkeypatch, capsys) -> None:
-    # The cubic gain peaks at an output of 2/(3 sqrt(3 cubic)) times the gain, 137 mV at 18 dB, short of the
-    # 150 mV peak of 300 mVpp.
-    run_bench("hd3_max_gain", tmp_path, Standin(cubic=500))
+    # The cubic bends the 18 dB code's fundamental over near 220 mVpp, short of 300 mVpp.
+    run_bench("hd3_max_gain", tmp_path, Standin(cubic=1000))
 
     status = hd3.main(["--codes", "4", "--loads", "0"], {"SIGNOFF_DIR": str(tmp_path / "hd3_max_gain")})
 

@@ -7,7 +7,7 @@ import pytest
 
 from mosaic_gain import cli, codesteps, prediction
 from mosaic_gain.codesteps import CodeStepError, read_op_log, read_op_logs
-from mosaic_gain.spec import load_specification
+from mosaic_gain.spec import SpecError, load_specification, project_corners
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "pga2.toml"
@@ -150,15 +150,37 @@ def test_missing_log_fails(tmp_path, corners) -> None:
 
 
 # COMMAND
-def test_command_passes_and_fails(tmp_path, corners, capsys) -> None:
-    for corner in corners.values():
-        write(tmp_path, corner, log_at(corner, held=0.1, glitch=200.0))
-    assert cli.main(["--design", str(DESIGN), "check-codes", "--logs", str(tmp_path)]) == 0
-    assert "holds within 50 mV at 7 corners" in capsys.readouterr().out
+CONFIG = ROOT / "signoff" / "pga2.toml"
 
-    write(tmp_path, corners["ff_125"], log_at(corners["ff_125"], held=50.5, glitch=200.0))
-    assert cli.main(["--design", str(DESIGN), "check-codes", "--logs", str(tmp_path)]) == 1
-    assert "leaves 50 mV at ff_125" in capsys.readouterr().out
+
+def test_command_passes_and_fails(tmp_path, capsys) -> None:
+    every = {corner.name: corner for corner in project_corners(CONFIG, load_specification(DESIGN).limits)}
+    assert list(every)[-1] == "fs_125"
+    command = ["--design", str(DESIGN), "check-codes", "--logs", str(tmp_path), "--config", str(CONFIG)]
+    for corner in every.values():
+        write(tmp_path, corner, log_at(corner, held=0.1, glitch=200.0))
+    assert cli.main(command) == 0
+    assert "holds within 50 mV at 8 corners" in capsys.readouterr().out
+
+    write(tmp_path, every["fs_125"], log_at(every["fs_125"], held=50.5, glitch=200.0))
+    assert cli.main(command) == 1
+    assert "leaves 50 mV at fs_125" in capsys.readouterr().out
 
     (tmp_path / "op" / "ss_125" / prediction.LOG).unlink()
-    assert cli.main(["--design", str(DESIGN), "check-codes", "--logs", str(tmp_path)]) == 2
+    assert cli.main(command) == 2
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[corner]]\nname = "tt_27"\nprocess = "tt"\nvdd = 1.5\ntemp = 27\n', "given more than once"),
+    ('[[corner]]\nname = "fs_125"\nprocess = "nokit"\nvdd = 1.5\ntemp = 125\n', "is not one of"),
+], ids=["repeated", "garbled"])
+def test_project_corners_refused(tmp_path, text, message) -> None:
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+    with pytest.raises(SpecError, match=message):
+        project_corners(path, load_specification(DESIGN).limits)
+
+
+def test_project_corners_missing_file(tmp_path) -> None:
+    with pytest.raises(SpecError):
+        project_corners(tmp_path / "absent.toml", load_specification(DESIGN).limits)

@@ -209,3 +209,24 @@ def test_front_refuses_a_prediction_without_noise() -> None:
     del candidate.prediction.figures["noise"]
     with pytest.raises(SizingError, match="has no noise, which the front needs"):
         search.front([candidate], 150.0)
+
+
+# THE SHORTLIST
+def test_shortlist_takes_the_best_and_the_front_once_in_grid_order() -> None:
+    low_noise = predicted(14.0, 30.0, 149.0)
+    best = replace(predicted(19.0, 60.0, 160.0), score=-0.1)
+    second = replace(predicted(19.5, 50.0, 170.0), score=-0.2)
+    third = replace(predicted(20.0, 40.0, 170.0), score=-0.3)
+    refused = predicted(10.0, 90.0, 100.0, ("gm-boost at ff_125",))
+    screened = [third, low_noise, refused, second, best]
+
+    assert search.shortlist(screened, 150.0, count=2) == [low_noise, second, best]
+    assert search.shortlist(screened, 150.0, count=5) == [third, low_noise, second, best]
+
+
+def test_tune_all_keeps_the_order(monkeypatch) -> None:
+    monkeypatch.setattr(search, "_tune", lambda candidate: replace(candidate, score=candidate.score + 1))
+    lines: list[str] = []
+    tuned = search.tune_all([scored(-0.5), scored(-0.2)], None, None, None, 12.33, jobs=1, echo=lines.append)
+    assert [candidate.score for candidate in tuned] == [0.5, 0.8]
+    assert lines[-1] == "  tuned 2 of 2, score 0.800"

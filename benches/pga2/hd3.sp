@@ -9,7 +9,7 @@ inext NEXT NIBIAS dc 5u
 
 * INPUT
 * One source drives both inputs through ideal halves, so v(in) is the differential input.
-vin IN 0 dc 0 sin(0 1m 4e6)
+vin IN 0 dc 0 ac 0 sin(0 1m 4e6)
 einp INP VCM IN 0 0.5
 einn INN VCM IN 0 -0.5
 
@@ -39,15 +39,23 @@ xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 + @m.xnext.xmirror.xm2p.msky130_fd_pr__nfet_01v8_lvt[id] @m.xnext.xmirror.xm2n.msky130_fd_pr__nfet_01v8_lvt[id]
 
 .control
-* Each pair makes exactly three transient runs. Each run settles for 0.25 us and then scales the input by 300 mVpp
-* over the differential fundamental it reached, read over one period in the first two runs and over two in the
-* last. The first two runs only set the input, so they take steps and a grid of 5 ns; at tt_27 and 18 dB that read
-* the fundamental 0.12% low in 40% less time (one-off run). The last run keeps 2.5 ns. Over its first two periods
-* the judged waveforms of the CI run of 35b9ff1 gave HD3 within 0.04 dB of all four at every code and corner, so it
-* now stops after two. The command judges its waveform, and ngspice's own fourier of that waveform goes to the log as a second reading. The load stage's M2
-* currents are written at the simulator's own time points, so that the least current is not smoothed by the grid.
+* Each pair makes an AC run and exactly two transient runs. The input of the first transient comes from the
+* small-signal gain at 4 MHz. The second takes the input at which a fundamental bent as in the first run reaches
+* 300 mVpp. A run settles for 0.25 us and reads one period in the first run and two in the second. The first run only
+* sets the input, so it takes steps and a grid of 5 ns; at tt_27 and 18 dB that read the fundamental 0.12% low in
+* 40% less time (one-off run). The second run keeps 2.5 ns. Over its first two periods the judged waveforms of the CI
+* run of 35b9ff1 gave HD3 within 0.04 dB of all four at every code and corner. The command judges the second run's
+* waveform, and ngspice's own fourier of it goes to the log as a second reading. The load stage's M2 currents are
+* written at the simulator's own time points, so that the least current is not smoothed by the grid.
 let target = 0.3
 let tone = 4e6
+* Figures carried from one analysis to the next must exist before the first one, so that they live in the constant
+* plot, which every later plot can read and which destroy leaves in place.
+let small = 0
+let amplitude = 0
+let bend = 0
+let guess = 0
+let next = 0
 foreach code 0 1 2 3 4
   let dut = $code
   alter vg2 dc = @vdd[dc] * floor(dut / 4)
@@ -58,17 +66,23 @@ foreach code 0 1 2 3 4
     alter vn2 dc = @vdd[dc] * floor(load / 4)
     alter vn1 dc = @vdd[dc] * (floor(load / 2) - 2 * floor(load / 4))
     alter vn0 dc = @vdd[dc] * (load - 2 * floor(load / 2))
-    let amplitude = target / 2 / 10^((2 + 4 * dut) / 20)
+    alter @vin[acmag] = 1
+    ac lin 1 4e6 4e6
+    let small = mag(v(outp) - v(outn))
+    let amplitude = target / 2 / small
+    echo "small-signal gain at code $code, load stage code $next: $&small"
+    destroy all
+    alter @vin[acmag] = 0
     let attempt = 0
-    repeat 3
+    repeat 2
       let attempt = attempt + 1
       alter @vin[sin] = [ 0 $&amplitude $&tone ]
-      if attempt lt 3
+      if attempt eq 1
         tran 5n 0.5u 0.25u
       else
         tran 2.5n 0.75u 0.25u
       end
-      if attempt eq 3
+      if attempt eq 2
         let m2p = @m.xnext.xmirror.xm2p.msky130_fd_pr__nfet_01v8_lvt[id]
         let m2n = @m.xnext.xmirror.xm2n.msky130_fd_pr__nfet_01v8_lvt[id]
         wrdata m2p_{$code}_{$next}.txt m2p
@@ -83,13 +97,27 @@ foreach code 0 1 2 3 4
       let quadrature = 2 * mean(window * cos(phase))
       let reached = 2 * sqrt(inphase^2 + quadrature^2)
       echo "run $&attempt at code $code, load stage code $next: input $&amplitude V peak, output fundamental $&reached Vpp"
-      if attempt eq 3
+      if attempt eq 2
         wrdata hd3_{$code}_{$next}.txt vd
         let vnext = v(noutp) - v(noutn)
         wrdata next_{$code}_{$next}.txt vnext
         fourier $&tone vd
       end
-      let amplitude = amplitude * target / reached
+      * The fundamental bends as s a (1 - k a^2) from the small-signal gain s. Run 1 gives k, and the input for run 2
+      * solves that cubic by fixed-point steps from the proportional guess; past the bend's peak the guess stands.
+      let bend = (1 - reached / (2 * small * amplitude)) / amplitude^2
+      let guess = amplitude * target / reached
+      let next = guess
+      repeat 8
+        if 1 - bend * next^2 gt 0.2
+          let next = target / 2 / (small * (1 - bend * next^2))
+        end
+      end
+      if next gt 0 and 1 - bend * next^2 gt 0.2
+        let amplitude = next
+      else
+        let amplitude = guess
+      end
       destroy all
     end
   end
