@@ -34,7 +34,7 @@ The look-up (`mosaic_gain.tables`) takes a device, corner, L from the table and 
 
 ## Sizing
 
-`mosaic-gain size` (`make size`) sizes the whole stage. It searches the grid of the [sizing] table of designs/pga2.toml, biases each candidate from the gm/ID tables and the kit facts at every corner, and refuses one with less than 100 mV of saturation margin on any biased device that is not diode-connected (M1 and MI1 less the swing of S at 2 dB), less than 100 mV of overdrive on a signal switch, S more than 250 mV from its target, or a gm-boost term 1/(gm1 gm2 ro1) above a tenth of the code's RS with half its switch, at any corner and code. The best survivor gets its CS sized code by code and is predicted whole by a nodal model (numpy) at every code, loaded by a full copy of the next stage at each of its codes. The command prints the devices, the passives, the gm-boost term and VCM per corner, the least margin of every device and the predicted table, and writes build/sizing/pga2.json and pga2.md. It runs again only when one of its inputs changes. `make sizing-doc` writes the same tables to doc/sizing.md, which is committed.
+`mosaic-gain search` (`make search`, outside CI) screens the grid of the [search] table of designs/pga2.toml on every core with a progress line, sizes CS of the ten best candidates and of the front of noise against bandwidth within the supply-current row, and writes the best of them into [sizing], with a note of the command and commit that chose it. It also writes build/search/pga2.md (refusals, the front, the shortlist) and build/search/candidates.csv. `mosaic-gain size` (`make size`, in CI) sizes the one point of [sizing] and searches no more; a list in [sizing] is refused. Both bias each candidate from the gm/ID tables and the kit facts at every corner, and refuses one with less than 100 mV of saturation margin on any biased device that is not diode-connected (M1 and MI1 less the swing of S at 2 dB), less than 100 mV of overdrive on a signal switch, S more than 250 mV from its target, or a gm-boost term 1/(gm1 gm2 ro1) above a tenth of the code's RS with half its switch, at any corner and code. The point gets its CS sized code by code and is predicted whole by a nodal model (numpy) at every code, loaded by a full copy of the next stage at each of its codes. The command prints the devices, the passives, the gm-boost term and VCM per corner, the least margin of every device and the predicted table, and writes build/sizing/pga2.json and pga2.md. It runs again only when one of its inputs changes. `make sizing-doc` writes the same tables to doc/sizing.md, which is committed.
 
 The stage as written has these parts besides the matched groups:
 
