@@ -452,30 +452,30 @@ XRL18N_37_A RL18N_36 RL18N_37 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
 XRL18N_37_B RL18N_36 RL18N_37 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
 XRL18N_38_A RL18N_37 CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
 XRL18N_38_B RL18N_37 CMS VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
-XRDEGP_1 SINKP VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
-XRDEGN_1 SINKN VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
-XRDEGB_1 SINKB RDEGB_1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
-XRDEGB_2 RDEGB_1 RDEGB_2 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
-XRDEGB_3 RDEGB_2 RDEGB_3 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
-XRDEGB_4 RDEGB_3 RDEGB_4 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
-XRDEGB_5 RDEGB_4 RDEGB_5 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
-XRDEGB_6 RDEGB_5 RDEGB_6 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
-XRDEGB_7 RDEGB_6 RDEGB_7 VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
-XRDEGB_8 RDEGB_7 VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=3.79
-XRHEAD_1 REPS RHEAD_1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.62
-XRHEAD_2 RHEAD_1 RHEAD_2 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.62
-XRHEAD_3 RHEAD_2 RHEAD_3 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.62
-XRHEAD_4 RHEAD_3 REPD VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.62
+XRDEGP_1 SINKP VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.07
+XRDEGN_1 SINKN VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.07
+XRDEGB_1 SINKB RDEGB_1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.07
+XRDEGB_2 RDEGB_1 RDEGB_2 VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.07
+XRDEGB_3 RDEGB_2 RDEGB_3 VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.07
+XRDEGB_4 RDEGB_3 RDEGB_4 VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.07
+XRDEGB_5 RDEGB_4 RDEGB_5 VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.07
+XRDEGB_6 RDEGB_5 RDEGB_6 VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.07
+XRDEGB_7 RDEGB_6 RDEGB_7 VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.07
+XRDEGB_8 RDEGB_7 VSS VSS sky130_fd_pr__res_xhigh_po_1p41 L=5.07
+XRHEAD_1 REPS RHEAD_1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.64
+XRHEAD_2 RHEAD_1 RHEAD_2 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.64
+XRHEAD_3 RHEAD_2 RHEAD_3 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.64
+XRHEAD_4 RHEAD_3 REPD VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.64
 XCS2P SP C2P sky130_fd_pr__cap_mim_m3_1 W=6.95 L=6.95
 XCS2N SN C2N sky130_fd_pr__cap_mim_m3_1 W=6.95 L=6.95
-XCS6P SP C6P sky130_fd_pr__cap_mim_m3_1 W=3.89 L=3.89
-XCS6N SN C6N sky130_fd_pr__cap_mim_m3_1 W=3.89 L=3.89
+XCS6P SP C6P sky130_fd_pr__cap_mim_m3_1 W=5.19 L=5.19
+XCS6N SN C6N sky130_fd_pr__cap_mim_m3_1 W=5.19 L=5.19
 XCS10P SP C10P sky130_fd_pr__cap_mim_m3_1 W=4.91 L=4.91
 XCS10N SN C10N sky130_fd_pr__cap_mim_m3_1 W=4.91 L=4.91
 XCS14P SP C14P sky130_fd_pr__cap_mim_m3_1 W=6.32 L=6.32
 XCS14N SN C14N sky130_fd_pr__cap_mim_m3_1 W=6.32 L=6.32
-XCS18P SP C18P sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
-XCS18N SN C18N sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+XCS18P SP C18P sky130_fd_pr__cap_mim_m3_1 W=11.02 L=11.02
+XCS18N SN C18N sky130_fd_pr__cap_mim_m3_1 W=11.02 L=11.02
 .ends
 * pga2_decoder, written by mosaic-gain
 .subckt pga2_decoder G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SEL18 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS

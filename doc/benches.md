@@ -60,25 +60,26 @@ With the load stage at code 0 (2 dB) the analysis keeps a summary at its one poi
 
 Each source is named as the sizing model names it. A transistor takes its instance name in pga2 (the devices of XPAIR and XMIRROR their own), a resistor string its element, with the heads of its units and the edit's body-noise resistors added in, and the decoder counts as one source. The load stage's sources carry the prefix X. Only a device's own total is added, never the generators inside it (.id, .1overf and the like of BSIM4, _thermal and _1overf of a resistor). The command fails when the file is missing or garbled, when a source lies outside both stages, and when the devices do not add up to onoise_spectrum within 1e-6 of the power. The summary costs no time that we could measure: the deck at tt_27 on one core took 15.5 to 17.2 s with it and 15.6 to 18.7 s without it (three runs each beside other work, not kept).
 
-At tt_27 and 18/2 dB the model, without its layout estimates, splits the noise as the bench does. The bench figures are those of `signoff sim signoff/pga2.toml noise --schematic --corner tt_27` on the recorded sizing, whose log tests/test_noise.py keeps.
+At tt_27 and 18/2 dB the model, without its layout estimates, splits the noise as the bench does. The bench figures are those of `signoff sim signoff/pga2.toml noise --schematic --corner tt_27` on the sizing of the point that `make search` wrote (MI2 drop 0.2 V), whose log tests/test_noise.py keeps.
 
 | Group | Model (nV/rtHz) | Model share (%) | Bench (nV/rtHz) | Bench share (%) |
 |---|---|---|---|---|
-| M1 pair | 9.30 | 32.35 | 9.31 | 32.27 |
-| MI2 degeneration (RDEGP, RDEGN) | 6.84 | 17.51 | 6.85 | 17.46 |
-| RS | 5.90 | 13.03 | 5.90 | 12.94 |
-| MI2 sinks | 5.72 | 12.25 | 5.81 | 12.55 |
-| M3 output copies | 4.67 | 8.15 | 4.68 | 8.13 |
-| M2 mirror | 4.21 | 6.63 | 4.22 | 6.61 |
-| MI1 sources | 3.92 | 5.74 | 3.92 | 5.71 |
-| ML loads | 2.65 | 2.63 | 2.66 | 2.63 |
-| RL | 2.12 | 1.69 | 2.12 | 1.68 |
-| bias and replica | 0.01 | 0.00 | 0.19 | 0.01 |
+| M1 pair | 9.31 | 34.52 | 9.33 | 34.44 |
+| MI2 degeneration | 6.43 | 16.45 | 6.44 | 16.42 |
+| RS | 5.90 | 13.87 | 5.90 | 13.77 |
+| M3 output copies | 4.68 | 8.73 | 4.69 | 8.72 |
+| MI2 sinks | 4.64 | 8.58 | 4.73 | 8.86 |
+| M2 mirror | 4.22 | 7.10 | 4.23 | 7.09 |
+| MI1 sources | 3.92 | 6.11 | 3.92 | 6.07 |
+| ML loads | 2.66 | 2.82 | 2.67 | 2.82 |
+| RL | 2.12 | 1.80 | 2.12 | 1.78 |
 | load stage | 0.16 | 0.01 | 0.16 | 0.01 |
-| switches | 0.07 | 0.00 | 0.05 | 0.00 |
-| total | 16.35 | 100 | 16.40 | 100 |
+| switches | 0.07 | 0.00 | 0.04 | 0.00 |
+| bias and replica | 0.01 | 0.00 | 0.19 | 0.01 |
+| CMFB | 0.00 | 0.00 | 0.00 | 0.00 |
+| total | 15.85 | 100 | 15.90 | 100 |
 
-The MI2 sinks differ most, the model's share 2.4% under the bench's. The bias lines reach the differential output on the bench only through the small imbalance of its two halves (M1N gives 6.596 and M1P 6.577 nV/rtHz), which the symmetric model cannot have, and they stay under 0.01% of the power. The model gives each open CS switch the noise of the tables' VGS = 0 row, although it sets its conductance to 1 pS a finger. At ff_125 MSC2 to MSC14 add 0.51 nV/rtHz each in the model (0.3% of the power), where the bench gives each of them under 0.001 nV/rtHz at tt_27.
+The MI2 sinks differ most, the model's share 3% under the bench's. The bias lines reach the differential output on the bench only through the small imbalance of its two halves (M1N gives 6.606 and M1P 6.587 nV/rtHz), which the symmetric model cannot have, and they stay under 0.01% of the power. The model gives each open CS switch the noise of the tables' VGS = 0 row, although it sets its conductance to 1 pS a finger. At ff_125 MSC2 to MSC14 add 0.51 nV/rtHz each in the model (0.3% of the power), where the bench gives each of them under 0.001 nV/rtHz at tt_27.
 
 ### op
 
