@@ -284,15 +284,20 @@ failure of hd3_18db itself. The hd3 bench fails at the codes that clip, which
 leaves only the hd3 row open, as DR10 expects. Its best figures at those codes
 are taken from the study of step 7.
 
-Two departures followed when the benches outgrew the CI budget on two cores
-(see "PGA2 testbenches"). The stb bench that signoff runs holds the load stage
+Three departures followed when the benches outgrew the CI budget on two cores
+(see "PGA2 testbenches"). The HD3 benches make an AC run and two transient
+runs in place of three transient runs: the first input comes from the
+small-signal gain, and the second from a cubic fit of the first run, and the
+judged run holds two periods in place of four. The stb bench that signoff runs holds the load stage
 at code 0 (short form). Code 0 is not the worst load code at every point: in
 the full form of the CI signoff run of 35b9ff1 it stood up to 0.10 deg
 (pm_local) and 0.02 deg (pm_cm) above the least of the five, so the short form
 can read a margin up to 0.10 deg high. The full form stays as ``make
 stb-full``, outside CI. The offset and psrr benches run without the load
 stage, whose input draws no current at DC; at tt_27 with a fixed imbalance the
-load stage moved the offset by under 0.01 uV and psrr_db by under 0.04 dB.
+load stage moved the offset by under 0.01 uV and psrr_db by under 0.04 dB. The
+op bench runs without it too; its code steps then read the glitch a few
+percent high and the held figure within 0.005 mV.
 
 Review of the stage as the sizing writes it
 -------------------------------------------

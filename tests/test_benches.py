@@ -337,6 +337,16 @@ def test_hd3_max_gain_reaches_300_mvpp_and_hand_hd3(tmp_path, standin) -> None:
         assert -52 < tone.hd3_dbc < -48
 
 
+@pytest.mark.parametrize("offset, refused", [(-6.1, True), (-5.9, False), (6.1, True), (5.9, False)])
+def test_hd3_small_signal_gain_far_off_nominal_is_not_taken(tmp_path, offset, refused) -> None:
+    log = run_bench("hd3_max_gain", tmp_path, Standin(gain_offset=offset))
+    tones, problems = hd3.judge(tmp_path / "hd3_max_gain", LOADED)
+
+    assert ("refused, nominal gain taken" in log) is refused
+    assert problems == []
+    assert tones[0].fundamental_pp == pytest.approx(0.3, rel=0.01)
+
+
 def test_hd3_against_ngspice_fourier_of_the_same_waveform(tmp_path) -> None:
     standin = Standin(cubic=HD3_CUBIC)
     log = run_bench("hd3_max_gain", tmp_path, standin)

@@ -52,6 +52,8 @@ let tone = 4e6
 * Figures carried from one analysis to the next must exist before the first one, so that they live in the constant
 * plot, which every later plot can read and which destroy leaves in place.
 let small = 0
+let nominal = 0
+let refused = 0
 let amplitude = 0
 let bend = 0
 let guess = 0
@@ -69,6 +71,15 @@ foreach code 4
     alter @vin[acmag] = 1
     ac lin 1 4e6 4e6
     let small = mag(v(outp) - v(outn))
+    * At ss_m40 the AC run after code 3 once settled on another operating point and gave 0.13 at 18 dB, so a gain
+    * more than 6 dB off the code's nominal one is not taken, and the first input then comes from the nominal gain.
+    let nominal = 10^((2 + 4 * dut) / 20)
+    let refused = 0
+    if small lt nominal / 2 or small gt nominal * 2
+      echo "small-signal gain at code $code, load stage code $next: $&small refused, nominal gain taken"
+      let small = nominal
+      let refused = 1
+    end
     let amplitude = target / 2 / small
     echo "small-signal gain at code $code, load stage code $next: $&small"
     destroy all
@@ -105,6 +116,10 @@ foreach code 4
       end
       * The fundamental bends as s a (1 - k a^2) from the small-signal gain s. Run 1 gives k, and the input for run 2
       * solves that cubic by fixed-point steps from the proportional guess; past the bend's peak the guess stands.
+      * Without a small-signal gain of its own the second run scales the first in proportion.
+      if refused eq 1
+        let small = reached / (2 * amplitude)
+      end
       let bend = (1 - reached / (2 * small * amplitude)) / amplitude^2
       let guess = amplitude * target / reached
       let next = guess

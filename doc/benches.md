@@ -37,7 +37,7 @@ The edit writes numbers, not the kit's parameter names, because a kit parameter 
 | stb | loop gain by Tian's method in a copy of the netlist, 1 kHz to 10 GHz, every code of xdut with xnext at code 0 (short form, 5 pairs); `make stb-full` runs all 25 pairs outside CI | pm_local_deg, pm_cm_deg, pm_differential_deg, pm_common_deg per pair | pm_local, pm_cm |
 | noise | .noise at 4 MHz, 18 dB code, xnext at each of its five codes | vn_in_nv, vn_out_nv per pair; each source's input density and share of the power at 18/2 dB | noise |
 | op | operating point at all eight codes, then a transient through the codes, no xnext | idd_ua, vsd_m1p_mv, vsd_m1n_mv, vsd_mi1p_mv, vsd_mi1n_mv, output_cm_mv, vcm_mv, v_sp_mv, v_sn_mv, rs_switch_ohm per code; cm_held_mv, cm_glitch_mv | supply_current |
-| hd3_max_gain | transient at 4 MHz, 18 dB code, load stage at 2 dB, three runs with the input corrected, then `python3 -m mosaic_gain.hd3` on the waveforms | hd3_dbc, vout_pp_mv, hd2_dbc, load_vout_pp_mv, load_m2_least_ua | hd3_18db |
+| hd3_max_gain | transient at 4 MHz, 18 dB code, load stage at 2 dB, an AC run and two transient runs with the input corrected, then `python3 -m mosaic_gain.hd3` on the waveforms | hd3_dbc, vout_pp_mv, hd2_dbc, load_vout_pp_mv, load_m2_least_ua | hd3_18db |
 | hd3 | the same at codes 0 to 4 | the same per code | hd3 |
 | offset | three operating points at the 18 dB code and three at 2 dB, one mismatch sample a run, no xnext | vos_18db_mv at 18 dB, vos_mv at 2 dB, dc_gain_db and output_offset_mv at both | offset (vos_mv only) |
 | psrr | AC at 1 MHz from the input and from the xdut supply, codes 0 to 4, one mismatch sample a run, no xnext | psrr_db, supply_gain_db per code | psrr (stretch) |
@@ -91,7 +91,7 @@ Today's netlist has no RS switch, so the op bench fails under the command until 
 
 ### hd3_max_gain and hd3
 
-Each pair of codes makes exactly three transient runs, as review finding SR3 asks. The first run drives the input for 300 mVpp at the code's nominal gain, and each run scales the input by 300 mVpp over the differential fundamental it reached. A run settles for 0.25 us from the operating point and reads the fundamental by a DFT, over one period of 4 MHz in the first two runs and over two in the last. The first two runs only set the input, so they take 5 ns steps and a 5 ns grid, and the judged last run 2.5 ns. At tt_27 and 18 dB (one-off run on the netlist of 35b9ff1, not kept) the coarse run read the fundamental 0.12% below the fine one (295.20 against 295.56 mVpp) in 10.6 s against 18.1 s, and the last run still landed at 300.36 mVpp, inside the 1% window. The judged run held four periods until the CI budget called for less. Cut to its first two periods, every judged waveform of the CI signoff run of 35b9ff1 (hd3 and hd3_max_gain, seven corners) gave HD3 within 0.04 dB of the four-period figure, and within 0.001 dB at the codes that reach 300 mVpp, and its fundamental within 0.08%. The HD3 reader now needs two whole periods, where it needed four. The deck writes the last run's differential output (`wrdata`, hd3_CODE_LOAD.txt) and prints ngspice's own `fourier` of it to the log.
+Each pair of codes makes an AC run at 4 MHz and exactly two transient runs, so that the judged run reaches 300 mVpp as review finding SR3 asks. The first transient drives the input for 300 mVpp at the small-signal gain of the AC run. The fundamental is taken to bend as s a (1 - k a^2) with the input a and that gain s, the first run gives k, and the second run takes the input that solves the cubic for 300 mVpp (eight fixed-point steps from the proportional guess, which stands where the solution would pass the bend's peak). A small-signal gain more than 6 dB off the code's nominal one is refused, because at ss_m40 in the CI run of fafde4b the AC run after code 3 settled on another operating point and gave 0.13 at 18 dB. The first input then comes from the nominal gain and the second scales it in proportion. A run settles for 0.25 us from the operating point and reads the fundamental by a DFT, over one period of 4 MHz in the first run and over two in the second. The first run only sets the input, so it takes 5 ns steps and a 5 ns grid, and the judged run 2.5 ns. At tt_27 and 18 dB (one-off run on the netlist of 35b9ff1, not kept) the coarse run read the fundamental 0.12% below the fine one (295.20 against 295.56 mVpp) in 10.6 s against 18.1 s, and the judged run of the new scheme landed at 300.30 mVpp, with HD3 -35.01 dBc against -35.02 dBc from three runs. The judged run held four periods until the CI budget called for less. Cut to its first two periods, every judged waveform of the CI signoff run of 35b9ff1 (hd3 and hd3_max_gain, seven corners) gave HD3 within 0.04 dB of the four-period figure, and within 0.001 dB at the codes that reach 300 mVpp, and its fundamental within 0.08%. The HD3 reader now needs two whole periods, where it needed four. The deck writes the judged run's differential output (`wrdata`, hd3_CODE_LOAD.txt) and prints ngspice's own `fourier` of it to the log.
 
 With `--hd3-codes` and `--loads` the command, after ngspice, reads each waveform (mosaic_gain/hd3.py), takes the DFT over the whole periods from its first sample, and prints hd3_dbc, the fundamental reached as vout_pp_mv, and hd2_dbc per pair. A waveform that is missing or garbled, or whose fundamental lies outside 300 mVpp +-1% (297 to 303 mVpp), fails the run after every pair has been printed, so a code that cannot reach 300 mVpp voids its run and the figures of the other codes stay in command.log. The amplitude comes from a fixed count of runs, so no measure is expected to fail and neither bench lists any under may_fail. hd3_max_gain carries only the 18 dB code, so a clipping code cannot void hd3_18db (review finding DR10).
 
@@ -182,7 +182,7 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 | tests/test_prediction.py | The bench log readers (the stb log with its corner taken from ngspice's log beside it), the tolerances on both sides, the printed cells, and the model's gain, bandwidth and noise at 18/18 dB and local-loop margin at 18/2 dB against tt_27 logs of the signoff run of the recorded sizing. The stb logs hold the short form's five pairs, cut from that run's full form, and a full-form log is refused. |
 | tests/test_noise.py | The raw-file reader on a written file of five sources, and cut, garbled, doubled or missing files, which fail. The source names of devices, resistor units and heads, body-noise resistors, the decoder and the load stage, and a source outside both stages, which fails. Devices that add up to onoise_spectrum and devices that do not. The printed block read back, largest first from either order, and blocks that are missing, printed twice, garbled, negative, short, repeated or without their total, which fail, with the total against the sources just inside and just past 0.1% of the power. The report's groups and its table against the predicted figure. The model's sources at tt_27 and 18/2 dB, named after every biased device and resistor of both stages and adding up to the total, and the shares of the M1 pair, MI2, its degeneration and RS within 10% of the bench's and in the bench's order, from the tt_27 log of the signoff run of the recorded sizing. The same comparison catches the M1 pair doubled, RS 12% or 40% larger and MI2 swapped with its resistor, and passes RS 8% larger. |
 | tests/test_gain_hand.py | The model's gain at 10 dB and tt_27 against RL/(RS + 1/(gm1 gm2 rD)) from the model's own device figures, within 2%. |
-| tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in three runs from gains 0.7 dB off, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the HD3 reader. The stand-in's XMIRROR holds two level-1 nfets in triode, whose drains follow the stage's input, under the kit's device name: the load stage's output agrees with the 2 dB gain within 0.1%, the least M2 current with its closed form within 1%, and the bench fails with the current just below zero (-2.0 uA) and passes just above it (+2.5 uA). vos_18db_mv and vos_mv agree with the offset at both codes and vos_mv is printed once; psrr_db and supply_gain_db agree with their closed forms. |
+| tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in their two runs from gains 0.7 dB off, a small-signal gain 6.1 dB off the nominal is refused and 5.9 dB taken, in both senses, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the HD3 reader. The stand-in's XMIRROR holds two level-1 nfets in triode, whose drains follow the stage's input, under the kit's device name: the load stage's output agrees with the 2 dB gain within 0.1%, the least M2 current with its closed form within 1%, and the bench fails with the current just below zero (-2.0 uA) and passes just above it (+2.5 uA). vos_18db_mv and vos_mv agree with the offset at both codes and vos_mv is printed once; psrr_db and supply_gain_db agree with their closed forms. |
 | tests/test_resistors.py | One 1.41 x 10 um unit through the edit against the kit's formula within 0.5% at -40, 27 and 125 C (11.566 kOhm at 125 C), which fails if ngspice or the kit ever apply the body's coefficient as well; the same unit unedited at its room value, which shows the fault; .noise of the unit, fixed-width and generic, equal to sqrt(4kTR) within 1% at -40 and 125 C with R from the same run; a 5.73 x 0.55 um unit keeping the kit's capacitance within 0.5% at -40 and 125 C (the edit without its capacitors misses by 3.2 and 4.1%); the coefficient at high and low sheet resistance; two units with mismatch whose draws the edit leaves equal; unknown, garbled and parallel resistor lines and a changed kit, which fail. |
 | tests/test_bench.py | The bench command around the stand-in with a kit header: the deck runs on the edited copy and prints the same figures, --noise adds the body noise, --sources prints the noise block that adds up to vn_in_nv and fails for a pair that the deck did not summarize, the HD3 reader judges the waveforms, the op deck gets one switch line per branch with the pfet only where it exists, and a branch without its switch, an unknown gain, a twice-named or short switch line, a missing or doubled pga2 and a doubled marker fail, signoff's start-up file is used where it gives one, and a missing or garbled setting, an unknown resistor, an analysis at another temperature, a missing deck and a deck without a title fail. |
 | tests/test_hd3.py | The HD3 reader on built tones: HD3 at -40, -50 and -75 dBc within 0.5 dB, the fundamental as peak to peak, the window just inside and just past 1% on both sides, and missing, garbled, uneven, off-grid or short waveforms, which fail. The load stage: its output, least and mean M2 current, the least at 1.02 and 0.98 of the cut-off (a hundredth of the mean), at 0 and below, the lesser of XM2P and XM2N in both orders, a dip before the judged span left out, and missing, garbled, cut, falling or off-grid records, which fail. |

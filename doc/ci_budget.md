@@ -2,41 +2,46 @@
 
 CI must end within 60 minutes on a 2-core machine. We time every stage of `.ci/run`, which prints the seconds of each, on a clean clone with an empty HOME, held to two cores with `taskset`.
 
-| Stage | 7bb4e7e (s) | 7b787a7 (s) | 3a67516, cores 0 and 1 (s) | Content |
-|---|---|---|---|---|
-| setup | 8 | 3 | 8 | pip install of requirements.txt, already satisfied, and of the package, editable |
-| spec | 1 | 1 | 1 | limits and design read, single-pole rule |
-| tables | 139 | 521 | 126 | 126 ngspice runs (2 devices, 7 corners, 10 or 8 lengths), 4530 bias points each with .noise, and the kit facts (9 runs) |
-| table-check | 3 | 45 | 4 | 14 direct simulations against the tables |
-| sizing | 869 | 868 | 282 | 96 candidates at 7 corners, CS code by code, and the chosen point predicted at 25 code pairs and 7 corners |
-| op-check | 19 | 19 | 20 | the operating point of the written netlist at 7 corners |
-| views | 9 | 9 | 7 | GDS, SPICE and LEF of the two group cells, and the netlist of pga2 |
-| guard-rings | 1 | 0 | 1 | our guard-ring check on both cells |
-| tests | 192 | 184 | 234 | pytest, 1010 tests and 5 listed misses (919 and 6 before) |
-| signoff | 2000 | 1481 | not measured | signoff run: lock, rebuilt, drc, lvs, pex, lef, the eight benches (below), and three faults (the RS fault rebuilds the views and runs the ac bench at 7 corners) |
-| code-steps | 1 | 1 | not measured | our check of the op bench's code-step transient at 7 corners |
-| prediction | 24 | 22 | not measured | the model at 3 corners and 25 code pairs against the ac and noise logs, and its offset against the 40 samples |
-| whole run | 3266 | 3154 | not measured | |
+| Stage | 7bb4e7e (s) | 3a67516 (s) | 536c371, shared (s) | fafde4b (s) | Content |
+|---|---|---|---|---|---|
+| setup | 8 | 8 | 8 | 5 | pip install of requirements.txt, already satisfied, and of the package, editable |
+| spec | 1 | 1 | 1 | 0 | limits and design read, single-pole rule |
+| tables | 139 | 126 | 139 | 106 | 126 ngspice runs (2 devices, 7 corners, 10 or 8 lengths), 4530 bias points each with .noise, and the kit facts |
+| table-check | 3 | 4 | 5 | 4 | 14 direct simulations against the tables |
+| sizing | 869 | 282 | 263 | 90 | until 536c371 a search of 96 candidates; since, the one point of [sizing], CS code by code, and the prediction at 25 code pairs and 7 corners |
+| op-check | 19 | 20 | 20 | 15 | the operating point of the written netlist at 7 corners |
+| views | 9 | 7 | 7 | 6 | GDS, SPICE and LEF of the two group cells, and the netlist of pga2 |
+| guard-rings | 1 | 1 | 1 | 1 | our guard-ring check on both cells |
+| tests | 192 | 234 | 259 | 123 | pytest |
+| signoff | 2000 | not measured | 3875 | 2584 | lock, rebuilt, drc, lvs, pex, lef, the eight benches (below) and three faults |
+| code-steps | 1 | not measured | 0 | 1 | our check of the op bench's code-step transient |
+| prediction | 24 | not measured | 15 | 12 | the model against the ac, noise, stb and offset logs |
+| whole run | 3266 | not measured | 4593 | 2947 | |
 
-Every column is `.ci/run` on a clean clone held to two cores. The run of commit 7bb4e7e had cores 2 and 3 of the machine, while another two-core run used cores 0 and 1 for its first 33 minutes, so its figures lean high. The whole run took 54.4 of its 60 minutes.
+Every column is `.ci/run` on a clean clone with an empty HOME, held to cores 0 and 1 with `taskset`. The run of fafde4b had the machine to itself and took 49.1 minutes, 5.9 under the 55 that we keep as our bound. The run of 536c371 shared the machine with a search on the other six cores and with a stale ngspice process, so its figures lean high, and they showed the 25-pair stb bench, the load stage in every bench and the four-period HD3 run to be too slow for two cores. 3a67516's run was stopped in its signoff stage.
 
-The tables, the table check and the decoder check now include the files of the kit's library section directly, where they used its `.lib`. ngspice read the combined library through `.lib` in 8 to 10 s in one-off runs and reads the same files as includes in under half a second, so the tables fell from 521 to 139 s with the same data (every array of the 756 table files equal). That bought back what the corrected benches cost.
+Signoff's spec check took 2008 s and its faults 576 s in the run of fafde4b, with the fs_125 corner added to the seven of the limits. The benches share the two cores, so the time each run of a bench took is close to its cost in processor time:
 
-Signoff's spec check took 1785 s and its faults 213 s. The benches share the cores, so the time each run of a bench took on 2 cores is close to its cost in CPU:
+| Bench | Runs | 7bb4e7e (s) | 536c371, shared (s) | fafde4b (s) | Form in fafde4b |
+|---|---|---|---|---|---|
+| hd3 | 7 or 8 | 1002 | 2226 | 1292 | 5 codes, an AC run and two transient runs each, the judged run over two periods |
+| stb | 7 or 8 | 1096 | 731 | 645 | short form, 5 pairs (load stage at code 0); `make stb-full` runs 25 |
+| ac | 7 or 8 | 225 | 598 | 515 | 25 code pairs, from 1 MHz |
+| op | 7 or 8 | 408 | 1276 | 477 | 8 operating points and the code-step transient, without the load stage |
+| psrr | 40 | 444 | 581 | 415 | 5 codes, two AC points each, at tt_27, without the load stage |
+| offset | 40 | 172 | 602 | 275 | two codes, three operating points each, at tt_27, without the load stage |
+| hd3_max_gain | 7 or 8 | 169 | 440 | 258 | the 18 dB code |
+| noise | 7 or 8 | 44 | 136 | 123 | 5 load codes, with the source summary at 18/2 dB |
 
-| Bench | Runs | 7bb4e7e, all runs (s) | 7b787a7, all runs (s) | Content |
-|---|---|---|---|---|
-| stb | 7 | 1096 | 861 | 150 AC runs a corner, each after an operating point |
-| hd3 | 7 | 1002 | 803 | 5 codes, three transient runs each |
-| psrr | 40 | 444 | 236 | 5 codes, two AC points each, at tt_27 |
-| op | 7 | 408 | 335 | 8 operating points and the code-step transient |
-| ac | 7 | 225 | 146 | 25 code pairs |
-| offset | 40 | 172 | 85 | three operating points at tt_27 |
-| hd3_max_gain | 7 | 169 | 141 | the 18 dB code, three transient runs |
-| noise | 7 | 44 | 27 | 5 load codes |
+The RS fault reruns the ac bench at every corner, 1058 s of runs in the faults stage of fafde4b.
 
-The benches cost 35% more than before. Each run now starts Python, reads the kit's models for the resistor edit and writes the edited copy, and every operating point comes from source stepping (finding BR7 of the design review). The sample benches, with one short simulation a run, gained the most. The sizing is now the largest stage after signoff, and it spends most of its time in the final prediction, which solves the nodal model of both stages at about 150 frequencies for every pair of codes at every corner. A later run on an unchanged tree simulates and sizes nothing, because the manifests mark the tables, the kit facts and the sizing up to date, but CI starts from a clean clone and always builds them.
+The benches cost four to five times what they did at 7bb4e7e before these cuts. The resistor units went from about 90 to 418 bodies a stage once RS and RL became whole counts of one unit, each body is a behavioural element in ngspice, and every bench carries a second stage as its load. At tt_27 an operating point by source stepping took 2.2 s with the load stage and 0.7 s without it (one core, not kept). We cut the time without easing a figure:
 
-The margin is 5.6 minutes on two cores. The layout of the whole stage, its extraction and the faults of the CS array are still ahead, and each step that adds a stage adds its row here.
+- stb runs its short form, the load stage at code 0, with the full form as `make stb-full` (doc/benches.md says why code 0).
+- op, offset and psrr run without the load stage, which none of their figures sees beyond 0.04 dB or a few percent of a glitch (doc/benches.md).
+- The HD3 benches set their input from an AC run and one coarse transient, and judge two periods, which read HD3 within 0.04 dB of four on the waveforms of 35b9ff1.
+- The ac sweep starts at 1 MHz, where its first figure is read.
+- CI sizes the one point that `make search` wrote into designs/pga2.toml. The search itself (3456 candidates) took about 24 minutes on eight cores outside CI. On two cores the sizing stage fell from 263 s (536c371, shared) to 90 s.
+- The two HD3 refusal tests run on a stand-in that bends over near 220 mVpp, which fails in a second where the old one took over a minute, and the tests stage fell to 123 s.
 
-The two-core run of this change (3a67516) had cores 0 and 1 while a six-core run of the same commit used cores 2 to 7. It was stopped in its signoff stage to free the cores for the final run, so the signoff, code-step and prediction stages and the whole run were not measured on two cores, and this change's total against the 55 minutes is not known. The sizing fell from 869 to 282 s, because each search process now keeps its linear algebra on one thread. In the six-core run signoff's spec check took 1816 s and its faults 316 s, and in an eight-core run of the same point shared with pytest 1406 and 308 s, against 617 s for the whole signoff stage of b1358ad on eight cores. The offset bench now measures two codes. The short form of the benches that a run over 55 minutes calls for (stb with the load stage at its least-margin code, the full form as a make target) is not built.
+The layout of the whole stage, its extraction and the faults of the CS array are still ahead, and each step that adds a stage adds its row here.

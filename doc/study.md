@@ -1,6 +1,6 @@
 # PGA2 study
 
-We record here each attempt at closing the rows of the specification on the schematic: what was changed, what the sizing model predicted and what the benches gave. Figures name the run that made them. The crossing runs, the reference partition's three HD3 attempts and the front of noise against bandwidth will be added here as they are made.
+We record here each attempt at closing the rows of the specification on the schematic: what was changed, what the sizing model predicted and what the benches gave. Figures name the run that made them. The reference partition's three HD3 attempts and the run of the other library's resistor coefficient will be added here as they are made.
 
 ## Gain partition
 
@@ -69,3 +69,36 @@ The committed point keeps RS fixed (one branch shared by every code, no RS switc
 | offset | 6.89 mV (ss_m40) | 6.85 mV at tt_27, both codes |
 
 The code steps hold the output common mode within 0.10 mV, and `mosaic-gain compare` found the model within tolerance at all 180 comparisons and at both offset codes (largest offset error -13.0% at 2 dB).
+
+## Attempt 3: the search outside CI
+
+`make search` screened the grid of [search] in designs/pga2.toml at commit febf5ca: RS 900, 1000 and 1200 Ohm, M1 at 22, 26, 30 and 34 uA, L 1.0 and 1.5 um and 150 and 200 um2 of gate, M2 at 12, 14 and 16 uA, 0.5 and 0.75 um and gm/ID 16 and 20, S at 0.9, 1.0 and 1.1 V and the MI2 drop at 0.15 and 0.2 V, on the reference partition, 3456 points on eight processes in about 24 minutes. The screening predicts the 2 and 18 dB codes against an 18 dB load at the seven locked corners, with CS at its starting value. The search then sized CS code by code for the ten best screened points and the front below, and chose the best of those twelve. Its report is build/search/pga2.md of that run (not kept).
+
+Only 66 points were admitted. The first refusal of the others was M1's saturation margin (996), no operating point (768, mostly the CMFB tail at the cold slow corner), the gm-boost term at ff_125 (705), and the saturation margins of the CMFB pair and of MI1. Among the admitted points the least noise was 16.8 nV/rtHz (at 160.0 uA) and the widest bandwidth 53.3 MHz (at 174 uA, 19.2 nV/rtHz). No admitted point reaches the 15 nV/rtHz of the noise row.
+
+Front of noise against the least bandwidth within 150 uA, from the model, worst corner:
+
+| Point | RS (Ohm) | M1 (uA, um, um2) | M2 (uA, um) | MI2 drop (V) | Noise (nV/rtHz) | Bandwidth (MHz) | Supply (uA) |
+|---|---|---|---|---|---|---|---|
+| F1 | 1000 | 26, 1.5, 200 | 14, 0.5 | 0.2 | 17.52 | 43.4 | 145.7 |
+| F2 | 1000 | 26, 1.5, 200 | 14, 0.5 | 0.15 | 18.15 | 44.1 | 145.5 |
+
+Only 15 admitted points draw 150 uA or less, and these two beat the other 13 on both figures. With CS sized, F1 and F2 still score -1.93 and -1.99, on peaking. The chosen point is the committed one with the MI2 drop raised from 0.15 to 0.2 V (score -0.378, the same as before to three places, and 0.7 nV/rtHz less noise in the model).
+
+Both front points were run on the benches (`signoff sim signoff/pga2.toml` ac, noise, op and stb on the schematic, eight corners with fs_125, clones of febf5ca, not kept):
+
+| Row | F1 | F2 |
+|---|---|---|
+| gain_error | +2.05 dB (fs_125) | +2.10 dB (fs_125) |
+| bandwidth | 43.1 MHz (ss_125) | 43.8 MHz (ss_125) |
+| band_flatness | +0.588 dB (fs_125) | +0.587 dB (fs_125) |
+| peaking | 3.01 dB (ss_m40) | 3.05 dB (ss_m40) |
+| noise | 17.73 nV/rtHz (fs_125) | 18.43 nV/rtHz (fs_125) |
+| supply_current | 145.8 uA (ff_125), met | 145.6 uA (ff_125), met |
+| pm_local | 63.3 deg (ss_m40), met | 63.1 deg (ss_m40), met |
+| pm_cm | 63.5 deg (ff_m40), met | 63.3 deg (ff_m40), met |
+
+At the seven locked corners F1's benches agree with the model: noise 17.56 nV/rtHz (ss_125) against 17.52 predicted, bandwidth 43.07 against 43.4 MHz and supply 145.8 against 145.7 uA. fs_125, which the sizing does not see, is now the worst corner for gain_error, flatness and noise. At fs_125 the nfet load switches lose their overdrive, as the crossing of the earlier sizing showed, and the codes read up to 2 dB high (the 2 dB code of F1 gives 4.02 dB there).
+
+What the three attempts show: within 150 uA and with the gm-boost refusal in force, the model finds nothing below 17.5 nV/rtHz or above 44 MHz on this grid, against 15 nV/rtHz and 51 MHz. The levers outside the grid are the currents of the bias, the replica and the CMFB, the partition with RS switched (unstable in common mode, attempt 1), and load switches that keep their overdrive at fs_125.
+
