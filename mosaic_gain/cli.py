@@ -233,6 +233,7 @@ def search_design(design_path: Path, out: Path, jobs: int | None) -> int:
     searched = {key: values[key] for key in design.search}
     best_front = search.front(screened, current_limit)
     keys = list(design.search)
+    columns = (*keys, "Noise (nV/rtHz)", "Bandwidth (MHz)", "Supply (uA)", "Score")
 
     def cells(candidate) -> list[str]:
         figures = candidate.prediction.figures
@@ -246,13 +247,10 @@ def search_design(design_path: Path, out: Path, jobs: int | None) -> int:
         "Refusals\n", report.table(("Reason", "Candidates"), sorted(reasons.items())) if reasons else "None.\n",
         f"Front of noise against the least bandwidth within {current_limit:g} uA (screening codes "
         f"{', '.join(str(gain) for gain in search.SCREEN_GAINS)} dB against an 18 dB load, worst corner)\n",
-        report.table((*keys, "Noise (nV/rtHz)", "Bandwidth (MHz)", "Supply (uA)", "Score"),
-                     [cells(candidate) for candidate in best_front]) if best_front else "No admitted candidate.\n",
+        report.table(columns, [cells(candidate) for candidate in best_front]) if best_front else "None.\n",
         f"Shortlist with CS sized code by code (the {search.SHORTLIST} best screened and the front)\n",
-        report.table((*keys, "Noise (nV/rtHz)", "Bandwidth (MHz)", "Supply (uA)", "Score"),
-                     [cells(candidate) for candidate in tuned]),
-        "Chosen point (best score with CS sized)\n", report.table((*keys, "Noise (nV/rtHz)", "Bandwidth (MHz)",
-                                                                  "Supply (uA)", "Score"), [cells(chosen)])])
+        report.table(columns, [cells(candidate) for candidate in tuned]),
+        "Chosen point (best score with CS sized)\n", report.table(columns, [cells(chosen)])])
     folder = out / "search"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "pga2.md").write_text(text)

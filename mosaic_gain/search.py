@@ -220,33 +220,37 @@ def _screen(choice: Choice) -> Candidate:
     return evaluate(choice, shared["tables"], shared["facts"], shared["limits"], shared["edge"])
 
 
+def _mapped(function, items: list, tables, facts, limits, band_edge: float, jobs: int):
+    """The function over the items in their order, on forked workers that find the tables here without pickling
+    them."""
+    _SHARED.update(tables=tables, facts=facts, limits=limits, edge=band_edge)
+    try:
+        with contextlib.ExitStack() as stack:
+            if jobs > 1:
+                pool = stack.enter_context(ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")))
+                yield from pool.map(function, items, chunksize=1)
+            else:
+                yield from map(function, items)
+    finally:
+        _SHARED.clear()
+
+
 def screen(choices: list[Choice], tables, facts, limits, band_edge: float, jobs: int = 1,
            echo=print) -> list[Candidate]:
     """Every candidate evaluated at the screening codes, in the order given, with a progress line every 2%."""
     echo(f"search: {len(choices)} candidates on {jobs} processes")
     step = max(1, len(choices) // 50)
-    # The workers are forked, so they find the tables here without pickling them.
-    _SHARED.update(tables=tables, facts=facts, limits=limits, edge=band_edge)
     screened: list[Candidate] = []
     admitted = 0
     top = -math.inf
-    try:
-        with contextlib.ExitStack() as stack:
-            if jobs > 1:
-                pool = stack.enter_context(ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")))
-                results = pool.map(_screen, choices, chunksize=1)
-            else:
-                results = map(_screen, choices)
-            for candidate in results:
-                screened.append(candidate)
-                if not candidate.reasons:
-                    admitted += 1
-                    top = max(top, candidate.score)
-                if len(screened) % step == 0 or len(screened) == len(choices):
-                    echo(f"  screened {len(screened)} of {len(choices)}, {admitted} admitted, best score "
-                         + (f"{top:.3f}" if admitted else "none yet"))
-    finally:
-        _SHARED.clear()
+    for candidate in _mapped(_screen, choices, tables, facts, limits, band_edge, jobs):
+        screened.append(candidate)
+        if not candidate.reasons:
+            admitted += 1
+            top = max(top, candidate.score)
+        if len(screened) % step == 0 or len(screened) == len(choices):
+            echo(f"  screened {len(screened)} of {len(choices)}, {admitted} admitted, best score "
+                 + (f"{top:.3f}" if admitted else "none yet"))
     return screened
 
 
@@ -269,20 +273,10 @@ def tune_all(candidates: list[Candidate], tables, facts, limits, band_edge: floa
              echo=print) -> list[Candidate]:
     """Each candidate with its CS sized code by code and scored again, since the screening holds CS at its start."""
     echo(f"search: sizing CS of {len(candidates)} shortlisted candidates on {jobs} processes")
-    _SHARED.update(tables=tables, facts=facts, limits=limits, edge=band_edge)
     tuned: list[Candidate] = []
-    try:
-        with contextlib.ExitStack() as stack:
-            if jobs > 1:
-                pool = stack.enter_context(ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")))
-                results = pool.map(_tune, candidates, chunksize=1)
-            else:
-                results = map(_tune, candidates)
-            for candidate in results:
-                tuned.append(candidate)
-                echo(f"  tuned {len(tuned)} of {len(candidates)}, score {candidate.score:.3f}")
-    finally:
-        _SHARED.clear()
+    for candidate in _mapped(_tune, candidates, tables, facts, limits, band_edge, jobs):
+        tuned.append(candidate)
+        echo(f"  tuned {len(tuned)} of {len(candidates)}, score {candidate.score:.3f}")
     return tuned
 
 

@@ -57,7 +57,7 @@ let refused = 0
 let amplitude = 0
 let bend = 0
 let guess = 0
-let next = 0
+let solved = 0
 foreach code 4
   let dut = $code
   alter vg2 dc = @vdd[dc] * floor(dut / 4)
@@ -122,14 +122,14 @@ foreach code 4
       end
       let bend = (1 - reached / (2 * small * amplitude)) / amplitude^2
       let guess = amplitude * target / reached
-      let next = guess
+      let solved = guess
       repeat 8
-        if 1 - bend * next^2 gt 0.2
-          let next = target / 2 / (small * (1 - bend * next^2))
+        if 1 - bend * solved^2 gt 0.2
+          let solved = target / 2 / (small * (1 - bend * solved^2))
         end
       end
-      if next gt 0 and 1 - bend * next^2 gt 0.2
-        let amplitude = next
+      if solved gt 0 and 1 - bend * solved^2 gt 0.2
+        let amplitude = solved
       else
         let amplitude = guess
       end
