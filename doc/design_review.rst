@@ -714,3 +714,21 @@ the signoff run of the tree of commit f86c9a4 (switched partition) in
        to 293 mVpp and its M2 fell to 0.1 nA or less.
      - tests/test_hd3.py (cut-off just above and below); the hd3 benches of
        every CI run.
+
+The CS array and the documents
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - CA2
+     - Schematic bandwidth and flatness could be read as post-layout.
+     - minor
+     - Pending rows and README say the extracted groups miss by more.
+     - None run here.

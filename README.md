@@ -152,7 +152,7 @@ The RS fault moves every gain by 3.7 to 3.9 dB, but gain_error already misses on
 
 ## Status
 
-The run ends in SIGNOFF OPEN: drc, lvs, pex, lef, lock and rebuilt pass, and spec and faults are open. Every binding row has its bench, judged at the seven corners of the limits and at fs_125, which signoff/pga2.toml adds. On the schematic peaking, pm_local and pm_cm meet their rows, and gain_error, bandwidth, band_flatness, noise, supply_current and offset miss them; the hd3 benches fail their runs, because the load stage at its 2 dB code cuts off with RS fixed. The stretch row psrr is met on the schematic. Every row is open because the stage is not drawn. signoff/pending lists each open item with its figure, and `make signoff` prints it before the run. doc/study.md records the attempts and the search's front of noise against bandwidth.
+The run ends in SIGNOFF OPEN: drc, lvs, pex, lef, lock and rebuilt pass, and spec and faults are open. Every binding row has its bench, judged at the seven corners of the limits and at fs_125, which signoff/pga2.toml adds. On the schematic peaking, pm_local and pm_cm meet their rows, and gain_error, bandwidth, band_flatness, noise, supply_current and offset miss them; the hd3 benches fail their runs, because the load stage at its 2 dB code cuts off with RS fixed. The stretch row psrr is met on the schematic. Every row is open because the stage is not drawn. The schematic's figures are not post-layout ones: with the two drawn groups extracted and in the stage in place of their schematics, bandwidth and band flatness miss by more than on the schematic. signoff/pending lists each open item with its figure, and `make signoff` prints it before the run. doc/study.md records the attempts and the search's front of noise against bandwidth.
 
 ## Predicted misses
 
