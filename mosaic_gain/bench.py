@@ -7,7 +7,7 @@ import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Mapping, Sequence
+from typing import Callable, Mapping, Sequence
 
 from mosaic_gain import hd3, ngspice, noise, resistors
 from mosaic_gain.hd3 import WaveformError
@@ -24,6 +24,10 @@ RS_SWITCH_MARKER = "*@rs_switch_gds"
 UNSWITCHED = "1e12"  # S, the conductance written for an RS without a switch
 RS_GAINS = (2, 6, 10, 14, 18)  # dB, the RS branches of codes 0 to 4
 RS_SWITCH = re.compile(r"XMSR(\d+)(Q?)", re.IGNORECASE)  # the nfet of a branch, and its pfet where it is a gate
+# A deck line that the command replaces with the overdrive of each code's CS switches and of the other codes' keepers.
+CS_SWITCH_MARKER = "*@cs_switch_overdrive"
+# A CS switch (C) or keeper (K) of a gain: its plate side where it has one, and Q for the pfet of a gate.
+CS_DEVICE = re.compile(r"XMS([CK])(\d+)([PN]?)(Q?)", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
@@ -138,14 +142,103 @@ def rs_switch_lines(text: str, cell: str = CELL, instance: str = DUT, source: st
 
 def fill_rs_switches(deck: str, netlist_text: str, source: str = "netlist") -> str:
     """The deck with its RS switch marker, where it has one, replaced by the lines that read the switches."""
-    lines = deck.split("\n")
-    places = [index for index, line in enumerate(lines) if line.strip() == RS_SWITCH_MARKER]
+    return fill_marker(deck, RS_SWITCH_MARKER, lambda: rs_switch_lines(netlist_text, source=source))
+
+
+# CS SWITCHES AND KEEPERS
+def cs_devices(text: str, cell: str = CELL, source: str = "netlist") -> dict[str, dict[int, dict[str, list[tuple[str, str]]]]]:
+    """The CS switches ("C") and keepers ("K") of each gain by side, as (instance, subcircuit): XMS<C|K><gain><side>
+    first, then its Q where it is a transmission gate. A switch without a side joins the two plates. Every gain of
+    RS_GAINS must have a switch and a keeper on each side."""
+    found: dict[str, dict[int, dict[str, dict[str, tuple[str, str]]]]] = {"C": {}, "K": {}}
+    for line in cell_lines(text, cell, source):
+        words = line.split()
+        if not words or not (match := CS_DEVICE.fullmatch(words[0])):
+            continue
+        if len(words) < 6 or "=" in words[5]:
+            raise SimulationError(f"{source}: '{line}' is not a CS switch or keeper with four pins and a device")
+        role, gain, side, kind = match[1].upper(), int(match[2]), match[3].upper(), match[4].upper()
+        if gain not in RS_GAINS:
+            raise SimulationError(f"{source}: {words[0]} belongs to a {gain} dB code, which the stage does not have")
+        if role == "K" and not side:
+            raise SimulationError(f"{source}: the keeper {words[0]} names no plate side P or N")
+        halves = found[role].setdefault(gain, {}).setdefault(side, {})
+        if kind in halves:
+            raise SimulationError(f"{source}: {words[0]} appears twice")
+        halves[kind] = (words[0], words[5])
+    devices: dict[str, dict[int, dict[str, list[tuple[str, str]]]]] = {"C": {}, "K": {}}
+    for role, what, wanted in (("C", "CS switch", None), ("K", "keeper", {"P", "N"})):
+        for gain in RS_GAINS:
+            sides = found[role].get(gain, {})
+            if not sides or (wanted is not None and set(sides) != wanted):
+                raise SimulationError(f"{source}: the subcircuit {cell} lacks a {what} of the {gain} dB code"
+                                      + (" on each plate side" if wanted else ""))
+            if "" in sides and len(sides) > 1:
+                raise SimulationError(f"{source}: the {gain} dB code has a CS switch across its plates and one on a side")
+            for side, halves in sides.items():
+                if "" not in halves:
+                    raise SimulationError(f"{source}: {halves['Q'][0]} has no nfet beside it")
+            devices[role][gain] = {side: [halves[kind] for kind in ("", "Q") if kind in halves]
+                                   for side, halves in sorted(sides.items())}
+    return devices
+
+
+def overdrive(instance: str, name: str, model: str) -> str:
+    """VGS - VTH of a kit transistor, from whichever end gives the larger VGS. ngspice gives vgs, vds and vth in
+    the device's own sense (positive for an on pfet too), vgs and vds from the netlist's source pin and vth from
+    the end that acts as the source."""
+    device = f"@m.{instance}.{name}.m{model}".lower()
+    vgs, vgd = f"{device}[vgs]", f"{device}[vgs] - {device}[vds]"
+    return f"(({vgs}) + ({vgd}) + abs(({vgs}) - ({vgd}))) / 2 - {device}[vth]"
+
+
+def folded(target: str, terms: Sequence[str], sign: str) -> list[str]:
+    """ngspice lines that leave in target the least (sign "-") or greatest (sign "+") of the terms, one term a
+    line, so that no line grows with their count."""
+    lines = [f"let {target} = {terms[0]}"]
+    for term in terms[1:]:
+        lines += [f"let cs_term = {term}",
+                  f"let {target} = ({target} + cs_term {sign} abs({target} - cs_term)) / 2"]
+    return lines
+
+
+def cs_switch_lines(text: str, cell: str = CELL, instance: str = DUT, source: str = "netlist") -> str:
+    """ngspice lines that set cs_switch_od[k], the least overdrive of code k's CS switches (the larger of a gate's
+    two halves), and cs_keeper_od[k], the least overdrive of the keepers of every other code, in V."""
+    devices = cs_devices(text, cell, source)
+    lines = [f"* written by the bench command from the CS switches and keepers of {cell} in {Path(source).name}",
+             f"let cs_switch_od = vector({len(RS_GAINS)})", f"let cs_keeper_od = vector({len(RS_GAINS)})"]
+    # Each switch or keeper, the larger of its halves, by role and gain.
+    conducting: dict[tuple[str, int], list[str]] = {}
+    for role in ("C", "K"):
+        for gain in RS_GAINS:
+            for side, halves in devices[role][gain].items():
+                target = f"cs_{role.lower()}{gain}{side.lower()}"
+                lines += folded(target, [overdrive(instance, name, model) for name, model in halves], "+")
+                conducting.setdefault((role, gain), []).append(target)
+    for index, gain in enumerate(RS_GAINS):
+        keepers = [target for other in RS_GAINS if other != gain for target in conducting[("K", other)]]
+        lines += folded("cs_least", conducting[("C", gain)], "-") + [f"let cs_switch_od[{index}] = cs_least"]
+        lines += folded("cs_least", keepers, "-") + [f"let cs_keeper_od[{index}] = cs_least"]
+    return "\n".join(lines)
+
+
+def fill_marker(deck: str, marker: str, lines: Callable[[], str]) -> str:
+    """The deck with its marker line, where it has one, replaced by the lines that lines() writes."""
+    text = deck.split("\n")
+    places = [index for index, line in enumerate(text) if line.strip() == marker]
     if not places:
         return deck
     if len(places) > 1:
-        raise SimulationError(f"the deck has {len(places)} lines '{RS_SWITCH_MARKER}', where one is read")
-    lines[places[0]] = rs_switch_lines(netlist_text, source=source)
-    return "\n".join(lines)
+        raise SimulationError(f"the deck has {len(places)} lines '{marker}', where one is read")
+    text[places[0]] = lines()
+    return "\n".join(text)
+
+
+def fill_switches(deck: str, netlist_text: str, source: str = "netlist") -> str:
+    """The deck with its RS and CS switch markers replaced by the lines that read those devices."""
+    deck = fill_rs_switches(deck, netlist_text, source)
+    return fill_marker(deck, CS_SWITCH_MARKER, lambda: cs_switch_lines(netlist_text, source=source))
 
 
 def startup(environment: Mapping[str, str]) -> str | None:
@@ -157,7 +250,7 @@ def run(deck: Path, environment: Mapping[str, str], noise: bool = False) -> tupl
     chosen = settings(environment)
     netlist = edited_netlist(chosen, noise)
     folder = chosen.folder / RUN
-    text = fill_rs_switches(deck_text(deck, chosen.header, netlist, chosen.corner), netlist.read_text(), str(netlist))
+    text = fill_switches(deck_text(deck, chosen.header, netlist, chosen.corner), netlist.read_text(), str(netlist))
     log = ngspice.run(text, folder, RUN, startup(environment))
     check_temperature(log, chosen.temperature, str(folder / f"{RUN}.log"))
     return log, folder

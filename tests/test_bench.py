@@ -228,6 +228,56 @@ def test_garbled_switches_fail(edit, message) -> None:
         bench.rs_switch_lines(edit(STANDIN))
 
 
+# CS SWITCHES AND KEEPERS
+def test_op_deck_reads_the_cs_switches_and_keepers_of_the_netlist(tmp_path, capsys) -> None:
+    environment = signoff_folder(tmp_path)
+
+    assert bench.main([str(BENCHES / "op.sp")], environment) == 0
+    out = capsys.readouterr().out
+    assert out.count("cs_switch_od_mv = ") == 8 and out.count("cs_keeper_od_mv = ") == 8
+    assert bench.CS_SWITCH_MARKER not in (Path(environment["SIGNOFF_DIR"]) / "run" / "run.sp").read_text()
+
+
+def test_cs_devices_by_code_and_side() -> None:
+    devices = bench.cs_devices(STANDIN)
+
+    assert devices["C"][6] == {"N": [("XMSC6N", "standin_switch_nfet")],
+                               "P": [("XMSC6P", "standin_switch_nfet"), ("XMSC6PQ", "standin_switch_pfet")]}
+    assert devices["K"][10]["N"] == [("XMSK10N", "standin_switch_nfet"), ("XMSK10NQ", "standin_switch_pfet")]
+    assert list(devices["K"]) == [2, 6, 10, 14, 18]
+
+
+def test_cs_switch_across_the_plates_is_read() -> None:
+    """The array as it stood before its plates had a level: one switch from plate to plate."""
+    text = without(STANDIN, "XMSC2N").replace("XMSC2P swnode", "XMSC2 swnode")
+
+    assert bench.cs_devices(text)["C"][2] == {"": [("XMSC2", "standin_switch_nfet")]}
+    assert "let cs_c2 = " in bench.cs_switch_lines(text)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: without(without(text, "XMSC10P"), "XMSC10N"), "lacks a CS switch of the 10 dB code"),
+    (lambda text: without(text, "XMSK14N"), "lacks a keeper of the 14 dB code on each plate side"),
+    (lambda text: without(text, "XMSC6P"), "XMSC6PQ has no nfet beside it"),
+    (lambda text: text.replace("XMSC14P swnode", "XMSC7P swnode"), "a 7 dB code, which the stage does not have"),
+    (lambda text: text.replace("XMSK18P swnode", "XMSK18N swnode"), "XMSK18N appears twice"),
+    (lambda text: text.replace("XMSK2P swnode", "XMSK2 swnode"), "the keeper XMSK2 names no plate side"),
+    (lambda text: text.replace("XMSC2N swnode", "XMSC2 swnode"), "a CS switch across its plates and one on a side"),
+    (lambda text: text.replace("XMSC10N swnode gxmsc10n swnode VSS standin_switch_nfet", "XMSC10N swnode gxmsc10n"),
+     "is not a CS switch or keeper with four pins and a device"),
+])
+def test_garbled_cs_devices_fail(edit, message) -> None:
+    with pytest.raises(bench.SimulationError, match=re.escape(message)):
+        bench.cs_switch_lines(edit(STANDIN))
+
+
+def test_cs_marker_twice_fails() -> None:
+    deck = f"* title\n{bench.CS_SWITCH_MARKER}\n{bench.CS_SWITCH_MARKER}\n.end\n"
+
+    with pytest.raises(bench.SimulationError, match="2 lines"):
+        bench.fill_switches(deck, STANDIN)
+
+
 def test_deck_without_the_marker_is_left_alone() -> None:
     assert bench.fill_rs_switches("* title\n.end\n", "no netlist") == "* title\n.end\n"
 

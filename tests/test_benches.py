@@ -27,6 +27,7 @@ TIME_STEP = 2e-9  # s, the op bench's largest transient step
 HEADROOMS = {"vsd_m1p": 0.20, "vsd_m1n": 0.22, "vsd_mi1p": 0.30, "vsd_mi1n": 0.31}  # V
 STANDIN_VTO = 0.4  # V, of the stand-in's level-1 devices
 STANDIN_KP = 100e-6  # A/V^2
+STANDIN_SWITCH_VTH = 0.4358  # V, vth that ngspice gives the stand-in's BSIM4 switches, read from one op run
 SWITCH_LEVEL = 0.7  # V, both ends of every RS switch
 SWITCH_WIDTHS = {2: (2.0, 3.0), 6: (4.0, 5.0), 10: (6.0, None), 14: (8.0, None), 18: (10.0, None)}  # um, n and Q
 MIRROR_BETA = STANDIN_KP * 10  # A/V^2, W/L of 10 for XM2P and XM2N
@@ -34,7 +35,7 @@ MIRROR_BETA = STANDIN_KP * 10  # A/V^2, W/L of 10 for XM2P and XM2N
 AC_FIGURES = ("gain_db", "gain_error_db", "bw_mhz", "band_flatness_db", "peaking_db")
 NOISE_FIGURES = ("vn_in_nv", "vn_out_nv")
 OP_FIGURES = ("idd_ua", "vsd_m1p_mv", "vsd_m1n_mv", "vsd_mi1p_mv", "vsd_mi1n_mv", "output_cm_mv", "vcm_mv",
-              "v_sp_mv", "v_sn_mv", "rs_switch_ohm")
+              "v_sp_mv", "v_sn_mv", "rs_switch_ohm", "cs_switch_od_mv", "cs_keeper_od_mv")
 STEP_FIGURES = ("cm_held_mv", "cm_glitch_mv")
 HEADER = re.compile(r"^code (\d+)(?:, load stage code (\d+))?$")
 
@@ -75,7 +76,7 @@ class Standin:
                   "cubic": self.cubic, "input_offset": self.input_offset,
                   "supply_coupling": self.supply_coupling, "m2_drain": self.m2_drain, "m2_swing": self.m2_swing,
                   "m2_gate": self.m2_gate, "switch_level": SWITCH_LEVEL, "standin_vto": STANDIN_VTO,
-                  "standin_kp": STANDIN_KP} | HEADROOMS
+                  "standin_kp": STANDIN_KP, "standin_switch_vth": STANDIN_SWITCH_VTH} | HEADROOMS
         return "\n".join(f".param {name}={value!r}" for name, value in values.items())
 
 
@@ -90,7 +91,7 @@ def run_bench(bench: str, folder: Path, standin: Standin = FLAT, case: str = "pg
     title, body = (BENCHES / f"{bench}.sp").read_text().split("\n", 1)
     deck = "\n".join([title, f".param vdd={SUPPLY}", f".temp {TEMPERATURE}", standin.parameters(),
                       (CASES / case).read_text(), body])
-    deck = command.fill_rs_switches(deck, (CASES / "pga2_standin.sp").read_text(), "pga2_standin.sp")
+    deck = command.fill_switches(deck, (CASES / "pga2_standin.sp").read_text(), "pga2_standin.sp")
     return ngspice.run(deck, folder / bench, bench)
 
 
@@ -237,6 +238,16 @@ def test_op_figures(tmp_path) -> None:
         assert figures["v_sp_mv"] == pytest.approx((SUPPLY - HEADROOMS["vsd_mi1p"]) * 1e3, abs=0.01)
         assert figures["v_sn_mv"] == pytest.approx((SUPPLY - HEADROOMS["vsd_mi1n"]) * 1e3, abs=0.01)
         assert figures["rs_switch_ohm"] == pytest.approx(switch_resistance(min(code, 4)), rel=1e-4)
+        assert figures["cs_switch_od_mv"] == pytest.approx(CS_SWITCH_OVERDRIVE[min(code, 4)], abs=1.0)
+        assert figures["cs_keeper_od_mv"] == pytest.approx(CS_KEEPER_OVERDRIVE[min(code, 4)], abs=1.0)
+
+
+# The least overdrive in mV that the stand-in's gate sources set, by code: of the code's CS switches, with a
+# gate's larger half (6 dB: the pfet's 520 over its nfet's 420, then N's 480 under it), and of every other code's
+# keepers, of which the 18 dB code's N (120) is least unless the code is 18 dB, where the 14 dB code's P is, at
+# 140 from its drain (-60 from its source pin).
+CS_SWITCH_OVERDRIVE = (300.0, 480.0, 560.0, 250.0, 640.0)
+CS_KEEPER_OVERDRIVE = (120.0, 120.0, 120.0, 120.0, 140.0)
 
 
 def switch_resistance(code: int) -> float:

@@ -1,4 +1,4 @@
-* PGA2 op bench: supply current at every code, M1 and MI1 headroom, S and the RS switch, and the output common mode through code steps
+* PGA2 op bench: supply current at every code, M1 and MI1 headroom, S, the RS and CS switches, and the output common mode through code steps
 
 * SUPPLIES
 * IBIAS is drawn from the stage's own supply, so idd_ua counts the reference current.
@@ -50,8 +50,15 @@ foreach code 0 1 2 3 4 5 6 7
 *@rs_switch_gds
   let branch = word - (word - 4) * (word gt 4)
   let rs_switch_ohm = 1 / rs_switch_gds[branch]
+* The command writes here, from the netlist, cs_switch_od and cs_keeper_od: for codes 0 to 4 in order, the least
+* VGS - VTH of the code's CS switches, and that of the keepers of every other code, each from the end of the
+* device that gives the larger VGS.
+*@cs_switch_overdrive
+  let cs_switch_od_mv = cs_switch_od[branch] * 1e3
+  let cs_keeper_od_mv = cs_keeper_od[branch] * 1e3
   echo "code $code"
   print idd_ua vsd_m1p_mv vsd_m1n_mv vsd_mi1p_mv vsd_mi1n_mv output_cm_mv vcm_mv v_sp_mv v_sn_mv rs_switch_ohm
+  print cs_switch_od_mv cs_keeper_od_mv
 end
 
 * CODE STEPS

@@ -63,6 +63,57 @@ XMSR10 swnode SEL10 swnode VSS standin_nfet W=6 L=1
 XMSR14 swnode SEL14 swnode VSS standin_nfet W=8 L=1
 XMSR18 swnode SEL18 swnode VSS standin_nfet W=10 L=1
 
+* CS SWITCHES AND KEEPERS
+* The op deck reads VGS - VTH of each code's CS switches XMSC<gain><side> and of the keepers XMSK<gain><side>,
+* and of the pfet half Q of a gate (XMSC6PQ, XMSK10NQ). Each is a BSIM4 device without body effect or DIBL, and
+* the last term of its gate source is its overdrive in V. Both ends sit on swnode, except XMSK14P, whose drain
+* sits 0.2 V lower, so that its larger VGS is the one from its drain, and its VGS from its source pin gives -60 mV.
+vcskdrain cskdrain VSS dc 0.5
+vgxmsc2p gxmsc2p VSS dc {switch_level + standin_switch_vth + 0.3}
+XMSC2P swnode gxmsc2p swnode VSS standin_switch_nfet
+vgxmsc2n gxmsc2n VSS dc {switch_level + standin_switch_vth + 0.35}
+XMSC2N swnode gxmsc2n swnode VSS standin_switch_nfet
+vgxmsc6p gxmsc6p VSS dc {switch_level + standin_switch_vth + 0.42}
+XMSC6P swnode gxmsc6p swnode VSS standin_switch_nfet
+vgxmsc6pq gxmsc6pq VSS dc {switch_level - standin_switch_vth - 0.52}
+XMSC6PQ swnode gxmsc6pq swnode swnode standin_switch_pfet
+vgxmsc6n gxmsc6n VSS dc {switch_level + standin_switch_vth + 0.48}
+XMSC6N swnode gxmsc6n swnode VSS standin_switch_nfet
+vgxmsc10p gxmsc10p VSS dc {switch_level + standin_switch_vth + 0.6}
+XMSC10P swnode gxmsc10p swnode VSS standin_switch_nfet
+vgxmsc10n gxmsc10n VSS dc {switch_level + standin_switch_vth + 0.56}
+XMSC10N swnode gxmsc10n swnode VSS standin_switch_nfet
+vgxmsc14p gxmsc14p VSS dc {switch_level + standin_switch_vth + 0.25}
+XMSC14P swnode gxmsc14p swnode VSS standin_switch_nfet
+vgxmsc14n gxmsc14n VSS dc {switch_level + standin_switch_vth + 0.27}
+XMSC14N swnode gxmsc14n swnode VSS standin_switch_nfet
+vgxmsc18p gxmsc18p VSS dc {switch_level + standin_switch_vth + 0.7}
+XMSC18P swnode gxmsc18p swnode VSS standin_switch_nfet
+vgxmsc18n gxmsc18n VSS dc {switch_level + standin_switch_vth + 0.64}
+XMSC18N swnode gxmsc18n swnode VSS standin_switch_nfet
+vgxmsk2p gxmsk2p VSS dc {switch_level + standin_switch_vth + 0.18}
+XMSK2P swnode gxmsk2p swnode VSS standin_switch_nfet
+vgxmsk2n gxmsk2n VSS dc {switch_level + standin_switch_vth + 0.15}
+XMSK2N swnode gxmsk2n swnode VSS standin_switch_nfet
+vgxmsk6p gxmsk6p VSS dc {switch_level + standin_switch_vth + 0.21}
+XMSK6P swnode gxmsk6p swnode VSS standin_switch_nfet
+vgxmsk6n gxmsk6n VSS dc {switch_level + standin_switch_vth + 0.2}
+XMSK6N swnode gxmsk6n swnode VSS standin_switch_nfet
+vgxmsk10p gxmsk10p VSS dc {switch_level + standin_switch_vth + 0.33}
+XMSK10P swnode gxmsk10p swnode VSS standin_switch_nfet
+vgxmsk10n gxmsk10n VSS dc {switch_level + standin_switch_vth + 0.32}
+XMSK10N swnode gxmsk10n swnode VSS standin_switch_nfet
+vgxmsk10nq gxmsk10nq VSS dc {switch_level - standin_switch_vth - 0.28}
+XMSK10NQ swnode gxmsk10nq swnode swnode standin_switch_pfet
+vgxmsk14p gxmsk14p VSS dc {0.5 + standin_switch_vth + 0.14}
+XMSK14P cskdrain gxmsk14p swnode VSS standin_switch_nfet
+vgxmsk14n gxmsk14n VSS dc {switch_level + standin_switch_vth + 0.39}
+XMSK14N swnode gxmsk14n swnode VSS standin_switch_nfet
+vgxmsk18p gxmsk18p VSS dc {switch_level + standin_switch_vth + 0.13}
+XMSK18P swnode gxmsk18p swnode VSS standin_switch_nfet
+vgxmsk18n gxmsk18n VSS dc {switch_level + standin_switch_vth + 0.12}
+XMSK18N swnode gxmsk18n swnode VSS standin_switch_nfet
+
 * SUPPLY
 rbias IBIAS VSS 20k
 rsupply VDD VSS {supply_resistance}
@@ -91,5 +142,17 @@ mstandin_nfet d g s b standin_nmos W={W * 1u} L={L * 1u}
 mstandin_pfet d g s b standin_pmos W={W * 1u} L={L * 1u}
 .ends
 
+.subckt standin_switch_nfet d g s b
+mstandin_switch_nfet d g s b standin_nmos4 W=3u L=1u
+.ends
+
+.subckt standin_switch_pfet d g s b
+mstandin_switch_pfet d g s b standin_pmos4 W=3u L=1u
+.ends
+
 .model standin_nmos nmos level=1 vto={standin_vto} kp={standin_kp} gamma=0 lambda=0
 .model standin_pmos pmos level=1 vto={-standin_vto} kp={standin_kp} gamma=0 lambda=0
+* BSIM4 without body effect (k1, k2), short-channel shift (dvt0) or DIBL (eta0), so that vth stays near
+* standin_switch_vth at every bias; level 1 gives no vth.
+.model standin_nmos4 nmos level=54 version=4.5 vth0=0.4 k1=0 k2=0 dvt0=0 eta0=0
+.model standin_pmos4 pmos level=54 version=4.5 vth0=-0.4 k1=0 k2=0 dvt0=0 eta0=0
