@@ -727,6 +727,12 @@ The CS array and the documents
      - Severity
      - Fix, or reason for none
      - Covering test or run
+   * - CA1
+     - Selected CS plates had no DC path; nfet keepers could not reach S.
+     - serious
+     - Plate switches to the RS centre, keepers of the switches' kind, one
+       CS scale over every pair; review CR2 open.
+     - op rows cs_switch_overdrive, cs_keeper_overdrive.
    * - CA2
      - Schematic bandwidth and flatness could be read as post-layout.
      - minor

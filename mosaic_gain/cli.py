@@ -248,7 +248,7 @@ def search_design(design_path: Path, out: Path, jobs: int | None) -> int:
         f"Front of noise against the least bandwidth within {current_limit:g} uA (screening codes "
         f"{', '.join(str(gain) for gain in search.SCREEN_GAINS)} dB against an 18 dB load, worst corner)\n",
         report.table(columns, [cells(candidate) for candidate in best_front]) if best_front else "None.\n",
-        f"Shortlist with CS sized code by code (the {search.SHORTLIST} best screened and the front)\n",
+        f"Shortlist with CS sized (the {search.SHORTLIST} best screened and the front)\n",
         report.table(columns, [cells(candidate) for candidate in tuned]),
         "Chosen point (best score with CS sized)\n", report.table(columns, [cells(chosen)])])
     folder = out / "search"

@@ -98,12 +98,15 @@ def _degenerated(table, device: Device, gate: float, drain: float, ohms: float) 
 
 
 def _measured(facts, corner: str, device: Device) -> bool:
-    """Whether the kit facts hold a switch drawn like this one."""
+    """Whether the kit facts hold a switch drawn like this one: whole fingers of the measured one, or a single
+    finger narrowed from it at its length, whose conductance goes with its width."""
     try:
         measured = facts.switch(corner, device.model)
     except KitFactsError:
         return False
-    return (abs(measured.finger - device.finger_width) < 1e-6 and abs(measured.length - device.length) < 1e-6)
+    whole = abs(measured.finger - device.finger_width) < 1e-6
+    narrowed = device.fingers == 1 and device.finger_width < measured.finger
+    return (whole or narrowed) and abs(measured.length - device.length) < 1e-6
 
 
 def operating(stage: Stage, tables, facts, corner) -> Operating:
@@ -222,7 +225,7 @@ def operating(stage: Stage, tables, facts, corner) -> Operating:
         on = model.biased(item.length, item.width, SWITCH_VDS, min(max(drive, 0.0), 1.5))
         if facts is not None and _measured(facts, name, item):
             measured = facts.switch(name, item.model)
-            on = replace(on, gds=measured.at(level, item.fingers))
+            on = replace(on, gds=measured.at(level) * item.width / measured.finger)
             drives[item.name] = measured.drive(level)
         switches[(item.name, True)] = on
         # An open switch has its gate at the far rail from a channel near mid-supply, so it conducts far less than

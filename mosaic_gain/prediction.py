@@ -30,6 +30,7 @@ PM_TOLERANCE = 5.0  # deg, model less bench
 
 CODE_LINE = re.compile(r"code (\d+), load stage code (\d+)")
 FIGURE_LINE = re.compile(r"(\w+)\s*=\s*(.*)")
+RELOAD = "Reset re-loads circuit "  # ngspice's line before the title that a reset prints again
 TITLE = re.compile(r"Circuit: \* .* at ([\w.+-]+)", re.IGNORECASE)  # a bench title ends in its corner
 MODEL_CODE = re.compile(r"(\d+)/(\d+)(?: (?:differential|common mode))?")  # pm_local adds the loop of its margin
 
@@ -84,7 +85,16 @@ def corners(limits, names: Sequence[str] = CORNERS) -> list:
 
 
 def check_corner(lines: list[str], path: Path, corner) -> None:
-    titles = [line.strip() for line in lines if line.startswith("Circuit:")]
+    """The log's title names the corner, and so do its analyses' temperatures. A deck that resets its circuit
+    prints the title again after ngspice's line of the reset, so a title is counted once with its repeats."""
+    places = [index for index, line in enumerate(lines) if line.startswith("Circuit:")]
+    titles = [lines[index].strip() for index in places]
+    for index, title in zip(places[1:], titles[1:]):
+        before = [line.strip() for line in lines[:index] if line.strip()][-1:]
+        if title != titles[0] or before != [RELOAD + title.removeprefix("Circuit: ")]:
+            break
+    else:
+        titles = titles[:1]
     if len(titles) != 1:
         raise PredictionError(f"{path}: {len(titles)} title lines ('Circuit: ...'), where one names the corner")
     match = TITLE.fullmatch(titles[0])

@@ -220,8 +220,8 @@ the outputs off VCM by its pair's imbalance. It is refused at any corner for les
 margin on a biased device that is not diode-connected (M1 and MI1 less the swing of S at 2 dB), less than 100 mV
 of overdrive on a signal switch, S more than 250 mV from its target, or a gm-boost term 1/(gm1 gm2 ro1) above a
 tenth of a code's RS with half its switch. The survivors are scored on their least margin against the
-specification, each row in units of its own limit. The best one gets its CS sized code by code on the rows that
-CS moves, and is then predicted at every code of the DUT against every code of the next stage, which loads the
+specification, each row in units of its own limit. The best one gets one scale of CS for every code, judged at
+every code against every code of the next stage on the rows that CS moves, and is then predicted at every code of the DUT against every code of the next stage, which loads the
 output with its own input.
 
 The nodal model holds every device of both stages with gm, gds, gmb, its full capacitance matrix and its drain

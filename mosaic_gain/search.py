@@ -22,11 +22,12 @@ from mosaic_gain.tables import TableError
 # out of reach at the low codes whatever the sizing (review finding DR10); it is still predicted.
 SCALE = {"gain_error": 0.7, "bandwidth": 51.0, "band_flatness": 0.25, "peaking": 1.0, "pm_local": 45.0,
          "pm_cm": 45.0, "noise": 15.0, "supply_current": 150.0, "offset": 5.0, "hd3_18db": 50.0}
-CAPACITANCE_SCALES = (0.2, 0.35, 0.5, 0.65, 0.8, 1.0)
+CAPACITANCE_SCALES = (0.05, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 1.0)
 # The rows that CS moves. The common-mode local loop does not see CS, so only its differential margin counts.
 RESPONSE_ROWS = {"gain_error": "gain_error", "bandwidth": "bandwidth", "band_flatness": "band_flatness",
                  "peaking": "peaking", "pm_differential": "pm_local", "pm_cm": "pm_cm"}  # figure: its row
 SCREEN_GAINS = (2, 18)
+NEXT_GAINS = (18,)  # codes of the next stage in the screening
 SHORTLIST = 10  # best screened candidates whose CS the search sizes before it chooses
 FRONT_ROWS = ("noise", "bandwidth", "supply_current")  # the front trades the first two within a limit on the third
 FOLD_HZ = np.array([1e3])  # the typical gain that the third pass of the build corrects
@@ -167,7 +168,7 @@ def settle(choice: Choice, tables, facts, corners) -> Stage:
     return sizing.build(choice, tables, facts, correction=tuple(correction), switch_type=stage.switch_type, **settings)
 
 
-def evaluate(choice: Choice, tables, facts, limits, band_edge: float, gains=SCREEN_GAINS, next_gains=(18,),
+def evaluate(choice: Choice, tables, facts, limits, band_edge: float, gains=SCREEN_GAINS, next_gains=NEXT_GAINS,
              per_decade: int = 15) -> Candidate:
     try:
         stage = settle(choice, tables, facts, limits.corners)
@@ -193,22 +194,28 @@ def best(candidates: list[Candidate]) -> Candidate:
 
 
 def tune_capacitors(candidate: Candidate, tables, facts, limits, band_edge: float, echo=print) -> Candidate:
-    """CS of each code on its own, from CAPACITANCE_SCALES, for the best least margin of that code's response
-    rows. The other rows do not move with CS, so they would only tie the choice."""
-    scales = list(candidate.choice.capacitance_scale)
-    for position, gain in enumerate(GAINS):
-        trials = []
-        for scale in CAPACITANCE_SCALES:
-            trial = replace(candidate.choice, capacitance_scale=tuple(scales[:position] + [scale] + scales[position + 1:]))
-            result = evaluate(trial, tables, facts, limits, band_edge, gains=(gain,))
-            if result.prediction is not None:
-                margins = [margin(result.prediction.figures[name], limits.row(row)) for name, row in RESPONSE_ROWS.items()]
-                result = replace(result, score=min(margins), tiebreak=sum(margins))
-            trials.append(result)
-        chosen = best(trials)
-        scales[position] = chosen.choice.capacitance_scale[position]
-        echo(f"  CS at {gain} dB: {scales[position]:g} of the cancelling value (response score {chosen.score:.3f})")
-    return evaluate(replace(candidate.choice, capacitance_scale=tuple(scales)), tables, facts, limits, band_edge)
+    """One scale of CS for every code, from CAPACITANCE_SCALES, judged at every code against every code of the
+    next stage: the scale that meets the most response rows, then the best least margin of them. Each code's CS
+    also sets how much of the next stage's input the DUT sees, so no code's CS can be sized alone. A row that
+    misses at every scale, such as a bandwidth that CS cannot bring to its limit, does not pull CS past a row
+    that it could meet. The other rows do not move with CS, so they would only tie the choice."""
+    trials = []
+    for scale in CAPACITANCE_SCALES:
+        trial = replace(candidate.choice, capacitance_scale=(scale,) * len(GAINS))
+        result = evaluate(trial, tables, facts, limits, band_edge, gains=GAINS, next_gains=GAINS)
+        met = -1
+        if result.prediction is not None:
+            margins = [margin(result.prediction.figures[name], limits.row(row)) for name, row in RESPONSE_ROWS.items()]
+            met = sum(value >= 0 for value in margins)
+            result = replace(result, score=min(margins), tiebreak=sum(margins))
+        echo(f"  CS at {scale:g} of the cancelling value: "
+             + (f"{met} of {len(RESPONSE_ROWS)} response rows met, response score {result.score:.3f}" if met >= 0
+                else "; ".join(result.reasons[:1])))
+        trials.append((met, result))
+    most = max(met for met, _ in trials)
+    chosen = best([result for met, result in trials if met == most])
+    echo(f"  CS at every code: {chosen.choice.capacitance_scale[0]:g} of the cancelling value")
+    return evaluate(chosen.choice, tables, facts, limits, band_edge)
 
 
 # WHOLE SEARCH
@@ -271,7 +278,7 @@ def shortlist(screened: list[Candidate], current_limit: float, count: int = SHOR
 
 def tune_all(candidates: list[Candidate], tables, facts, limits, band_edge: float, jobs: int = 1,
              echo=print) -> list[Candidate]:
-    """Each candidate with its CS sized code by code and scored again, since the screening holds CS at its start."""
+    """Each candidate with its CS sized and scored again, since the screening holds CS at its start."""
     echo(f"search: sizing CS of {len(candidates)} shortlisted candidates on {jobs} processes")
     tuned: list[Candidate] = []
     for candidate in _mapped(_tune, candidates, tables, facts, limits, band_edge, jobs):
@@ -310,11 +317,11 @@ def front(candidates: list[Candidate], current_limit: float) -> list[Candidate]:
 
 
 def size_point(choice: Choice, tables, facts, limits, band_edge: float, echo=print) -> Candidate:
-    """One point held to the refusals, its CS sized code by code, and predicted whole."""
+    """One point held to the refusals, its CS sized, and predicted whole."""
     screened = evaluate(choice, tables, facts, limits, band_edge)
     if screened.reasons:
         raise SizingError("the point of [sizing] is refused: " + "; ".join(screened.reasons))
-    echo(f"sizing: the point of [sizing], screened score {screened.score:.3f}; sizing CS code by code")
+    echo(f"sizing: the point of [sizing], screened score {screened.score:.3f}; sizing CS at every code pair")
     tuned = tune_capacitors(screened, tables, facts, limits, band_edge, echo)
     echo("  predicting every code against every code of the next stage at every corner")
     final = evaluate(tuned.choice, tables, facts, limits, band_edge, gains=GAINS, next_gains=GAINS,

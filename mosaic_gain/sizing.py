@@ -198,7 +198,8 @@ HEADROOM_WIDTH = 1.41  # um, replica
 SHORTEST_RESISTOR = 0.5  # um
 MIM_SIDE_LIMIT = 30.0  # um, longest plate side of the kit's generator
 SWITCH_LENGTH = {NFET: MINIMUM_LENGTH[NFET], PFET: MINIMUM_LENGTH[PFET]}
-KEEPER_WIDTH = 0.42  # um
+KEEPER_WIDTH = 0.42  # um, also the narrowest switch
+GRID = 0.005  # um, of every drawn width
 SOURCE_LEVEL = 0.75  # V, S assumed before the first operating point
 GATE_LEVEL = 0.5  # V, D likewise
 MOST_SOURCE_UNITS = 12  # units in the RS branch of the highest gain
@@ -270,15 +271,30 @@ def choose_switch(facts, levels: dict[str, float]) -> str:
     return min(units, key=lambda unit: unit.worst * unit.area).kind
 
 
-def switch_devices(name: str, kind: str, plus: str, minus: str, gain: int, fingers: int) -> list[Device]:
-    """The nfet takes the select line and the pfet its complement, with its well on the plus side."""
+def switch_devices(name: str, kind: str, plus: str, minus: str, gain: int, fingers: int, share: float = 1.0,
+                   well: str | None = None) -> list[Device]:
+    """The nfet takes the select line and the pfet its complement, with its well on the plus side unless another
+    node is given. A switch of one finger may be narrowed to a share of it, down to the narrowest device."""
     devices = []
     for model in SWITCH_MODELS[kind]:
         finger = LONGEST_FINGER[model]
+        width = finger * fingers if fingers > 1 or share >= 1 else max(KEEPER_WIDTH, math.ceil(finger * share / GRID) * GRID)
         suffix = "Q" if kind == "transmission" and model == PFET else ""
-        gate, bulk = (f"SEL{gain}", "VSS") if model == NFET else (f"SELB{gain}", plus)
-        devices.append(Device(name + suffix, "switch", model, plus, gate, minus, bulk, round(finger * fingers, 6),
+        gate, bulk = (f"SEL{gain}", "VSS") if model == NFET else (f"SELB{gain}", well or plus)
+        devices.append(Device(name + suffix, "switch", model, plus, gate, minus, bulk, round(width, 6),
                               SWITCH_LENGTH[model], fingers, 0.0, "switch", (gain,)))
+    return devices
+
+
+def keeper_devices(name: str, kind: str, plate: str, level: str, gain: int) -> list[Device]:
+    """Keepers of a switch type that tie a plate to a level while the code is off: the nfet takes the select
+    line's complement and the pfet the line itself, with its well on the level."""
+    devices = []
+    for model in SWITCH_MODELS[kind]:
+        suffix = "Q" if kind == "transmission" and model == PFET else ""
+        gate, bulk = (f"SELB{gain}", "VSS") if model == NFET else (f"SEL{gain}", level)
+        devices.append(Device(name + suffix, "keeper", model, plate, gate, level, bulk, KEEPER_WIDTH,
+                              SWITCH_LENGTH[model], 1, 0.0, "switch", tuple(other for other in GAINS if other != gain)))
     return devices
 
 
@@ -551,8 +567,12 @@ def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: f
                           tuple(resistors))
 
     # DEGENERATION CAPACITORS
-    # Each CS branch is S+, CS(k), switch, CS(k), S-, with CS(k) the half-circuit value that puts the zero
-    # 1/(2 pi RS CS) on the output pole RL CL, scaled. Keepers short each plate pair to its S while the code is off.
+    # Each CS branch is S+, CS(k), switch, centre, switch, CS(k), S-, with CS(k) the half-circuit value that puts
+    # the zero 1/(2 pi RS CS) on the output pole RL CL, scaled. The centre is that of the code's RS branch, which
+    # carries no DC current and so sits at S: the selected code's plates take S through their own switches. While
+    # the code is off, keepers of the switches' kind tie each plate to its own S. Through its CS each plate of a
+    # code that is off loads S, so no pfet well sits on a plate: the switches' wells are on the centre, the
+    # keepers' on S, and a switch that needs less than one finger of the measured one is narrowed to what it needs.
     plates, farads, capacitors = [], [], []
     for gain, scale in zip(GAINS, c.capacitance_scale):
         tap, branch = array.tap(gain), array.branch(gain)
@@ -562,12 +582,14 @@ def build(choice: Choice, tables, facts, decoder: Decoder | None = None, load: f
         value = facts.capacitance(DESIGN_CORNER, *side)
         farads.append(value)
         capacitors += [Capacitor(f"CS{gain}P", "SP", f"C{gain}P", *side), Capacitor(f"CS{gain}N", "SN", f"C{gain}N", *side)]
-        fingers = max(1, math.ceil(unit.worst * 2 * math.pi * SWITCH_POLE * value - 1e-9))
-        devices += switch_devices(f"MSC{gain}", switch_type, f"C{gain}P", f"C{gain}N", gain, fingers)
-        for side in "PN":
-            devices.append(Device(f"MSK{gain}{side}", "keeper", NFET, f"C{gain}{side}", f"SELB{gain}", f"S{side}",
-                                  "VSS", KEEPER_WIDTH, SWITCH_LENGTH[NFET], 1, 0.0, "switch",
-                                  tuple(other for other in GAINS if other != gain)))
+        share = unit.worst * 2 * math.pi * SWITCH_POLE * value  # fingers of the measured switch that the pole needs
+        fingers = max(1, math.ceil(share - 1e-9))
+        centres = (f"B{branch}P", f"B{branch}P" if branch in always else f"B{branch}N")
+        for side_name, centre in zip("PN", centres):
+            devices += switch_devices(f"MSC{gain}{side_name}", switch_type, f"C{gain}{side_name}", centre, gain,
+                                      fingers, share, well=centre)
+            devices += keeper_devices(f"MSK{gain}{side_name}", switch_type, f"C{gain}{side_name}", f"S{side_name}",
+                                      gain)
 
     # COMPENSATION AT D
     # The local loop's unity-gain frequency grows with RS(k), so each code with a larger RS than the highest gain

@@ -249,7 +249,10 @@ def deck(header: Path, netlist: Path, text: str, vdd: float, corner: str, loads:
     state: dict[str, tuple[int, int]] = {}
     for code in CODES:
         for load in loads:
-            lines += ["", f"* CODE {code}, LOAD STAGE CODE {load}"]
+            # Each pair solves its operating point from the deck's own state, as in the ac deck, so every source
+            # is set again after the reset.
+            lines += ["", f"* CODE {code}, LOAD STAGE CODE {load}", "reset"]
+            state = {}
             for prefix, value in (("vg", code), ("vn", load)):
                 levels = code_levels(value, vdd)
                 lines += [f"alter {prefix}{bit} dc = {level:g}" for bit, level in zip((2, 1, 0), levels)]

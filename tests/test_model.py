@@ -326,8 +326,8 @@ def test_switch_overdrive_just_over_limit_is_accepted(typical) -> None:
 def test_switch_without_measured_resistance_is_refused(typical) -> None:
     stage, operating, _ = typical
     op = operating["tt_27"]
-    unmeasured = replace(op, drives={name: value for name, value in op.drives.items() if name != "MSC6"})
-    assert model.refusals(stage, [unmeasured]) == ["switch MSC6 at tt_27 has no measured on-resistance, under 100 mV"]
+    unmeasured = replace(op, drives={name: value for name, value in op.drives.items() if name != "MSC6P"})
+    assert model.refusals(stage, [unmeasured]) == ["switch MSC6P at tt_27 has no measured on-resistance, under 100 mV"]
 
 
 @pytest.mark.parametrize("better, kept", [(0.101, True), (0.099, False)])

@@ -288,8 +288,8 @@ def test_model_names_every_source(model_sources) -> None:
 
 def test_sizing_log_read(bench_sources) -> None:
     assert (bench_sources.code, bench_sources.load) == (4, 0)
-    assert bench_sources.total == pytest.approx(15.8972, rel=1e-5)
-    assert bench_sources.densities["M1P"] == pytest.approx(6.58697, rel=1e-5)
+    assert bench_sources.total == pytest.approx(15.8974, rel=1e-5)
+    assert bench_sources.densities["M1P"] == pytest.approx(6.59572, rel=1e-5)
     assert sum(bench_sources.shares.values()) == pytest.approx(100.0, rel=1e-3)
 
 
@@ -299,7 +299,7 @@ def test_sizing_log_read_for_its_figures() -> None:
     log = prediction.read_log(SIZED_LOG, "noise", corner)
 
     assert sorted(log.blocks) == [(4, load) for load in range(5)]
-    assert log.blocks[(4, 0)]["vn_in_nv"] == pytest.approx(15.897211613)
+    assert log.blocks[(4, 0)]["vn_in_nv"] == pytest.approx(15.897383053)
 
 
 def test_sizing_log_of_another_corner(bench_sources) -> None:

@@ -131,6 +131,32 @@ def test_log_of_its_own_corner(corners) -> None:
     assert log.blocks[(4, 4)]["gain_error_db"] == pytest.approx(-0.24407)
 
 
+RESET_TITLE = "* pga2 ac bench: gain, bandwidth, flatness and peaking at every code against every code of the load stage at tt_27"
+
+
+def test_title_printed_again_by_a_reset_is_one_title(corners) -> None:
+    """The sized log holds the title three times, twice after ngspice's line of a reset."""
+    assert (CASES / "prediction_ac_sized.txt").read_text().count("Circuit: ") == 3
+
+    log = read_log(CASES / "prediction_ac_sized.txt", "ac", corners["tt_27"], ((4, 4),))
+    assert set(log.blocks) == {(4, 4)}
+
+
+@pytest.mark.parametrize("edit, count", [
+    (lambda text: text.replace(f"Reset re-loads circuit {RESET_TITLE}\n", "", 1), 3),
+    (lambda text: text.replace(f"Reset re-loads circuit {RESET_TITLE}",
+                               f"Reset re-loads circuit {RESET_TITLE.replace('tt_27', 'ss_m40')}", 1), 3),
+    (lambda text: text.replace(f"Circuit: {RESET_TITLE}", f"Circuit: {RESET_TITLE.replace('tt_27', 'ss_m40')}", 2)
+     .replace(f"Circuit: {RESET_TITLE.replace('tt_27', 'ss_m40')}", f"Circuit: {RESET_TITLE}", 1), 3),
+], ids=["title_without_reset", "reset_of_another_circuit", "title_of_another_corner_after_reset"])
+def test_title_repeated_without_its_reset_fails(corners, tmp_path, edit, count) -> None:
+    path = tmp_path / "ac.log"
+    path.write_text(edit((CASES / "prediction_ac_sized.txt").read_text()))
+
+    with pytest.raises(PredictionError, match=f"{count} title lines"):
+        read_log(path, "ac", corners["tt_27"], ((4, 4),))
+
+
 def noise_log_at_every_load(folder: Path) -> Path:
     """The sized noise log at tt_27 with its one block, code 4 (18 dB), repeated for every code of the load
     stage as the bench prints them, each with its own vn_in_nv (16 + load stage code)."""

@@ -301,10 +301,19 @@ def test_degeneration_capacitor_by_hand(text, stage, gain) -> None:
         assert words[1:4] == [f"S{side}", f"C{gain}{side}", f"{KIT_PREFIX}cap_mim_m3_1"]
         width, length = (float(word.split("=")[1]) for word in words[4:6])
         plates.append(2e-15 * width * length + 0.04e-15 * 2 * (width + length))
-    switch = lines[f"XMSC{gain}"]
-    assert (switch[1], switch[3]) == (f"C{gain}P", f"C{gain}N")
+    # Each plate has its own switch to the centre of the code's RS branch, well on the centre, and a keeper of
+    # the switches' kind to its own S, well on S, that conducts while the code is off.
+    branch = stage.resistors.branch(gain)
+    shared = sum(code == branch for code in stage.resistors.code_branches) == len(sizing.GAINS)
     for side in "PN":
-        assert lines[f"XMSK{gain}{side}"][1:4] == [f"C{gain}{side}", f"SELB{gain}", f"S{side}"]
+        centre = f"B{branch}P" if shared else f"B{branch}{side}"
+        switch, keeper = lines[f"XMSC{gain}{side}"], lines[f"XMSK{gain}{side}"]
+        device = stage.device(f"MSC{gain}{side}")
+        gate, bulk = (f"SEL{gain}", "VSS") if device.model == sizing.NFET else (f"SELB{gain}", centre)
+        assert switch[1:5] == [f"C{gain}{side}", gate, centre, bulk]
+        gate, bulk = (f"SELB{gain}", "VSS") if device.model == sizing.NFET else (f"SEL{gain}", f"S{side}")
+        assert keeper[1:5] == [f"C{gain}{side}", gate, f"S{side}", bulk]
+    assert f"XMSC{gain}" not in lines
 
     half_circuit = stage.capacitors.farads[sizing.GAINS.index(gain)]
     assert plates[0] == pytest.approx(half_circuit, rel=1e-9)

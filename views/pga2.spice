@@ -33,21 +33,26 @@ XMSL10P L10P SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25 nf=10 ad=4.5 
 XMSL10N L10N SEL10 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=25 nf=10 ad=4.5 as=4.5 pd=28.6 ps=28.6
 XMSL14P L14P SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=6 ad=2.7 as=2.7 pd=17.16 ps=17.16
 XMSL14N L14N SEL14 CMS VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=6 ad=2.7 as=2.7 pd=17.16 ps=17.16
-XMSC2 C2P SELB2 C2N C2P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
-XMSK2P C2P SELB2 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSK2N C2N SELB2 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSC6 C6P SELB6 C6N C6P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
-XMSK6P C6P SELB6 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSK6N C6N SELB6 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSC10 C10P SELB10 C10N C10P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
-XMSK10P C10P SELB10 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSK10N C10N SELB10 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSC14 C14P SELB14 C14N C14P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
-XMSK14P C14P SELB14 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSK14N C14N SELB14 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSC18 C18P SELB18 C18N C18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.08 as=1.08 pd=6.36 ps=6.36
-XMSK18P C18P SELB18 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
-XMSK18N C18N SELB18 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC2P C2P SELB2 B18P B18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK2P C2P SEL2 SP SP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC2N C2N SELB2 B18P B18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK2N C2N SEL2 SN SN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC6P C6P SELB6 B18P B18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK6P C6P SEL6 SP SP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC6N C6N SELB6 B18P B18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK6N C6N SEL6 SN SN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC10P C10P SELB10 B18P B18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK10P C10P SEL10 SP SP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC10N C10N SELB10 B18P B18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSK10N C10N SEL10 SN SN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC14P C14P SELB14 B18P B18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.685 nf=1 ad=0.1233 as=0.1233 pd=1.045 ps=1.045
+XMSK14P C14P SEL14 SP SP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC14N C14N SELB14 B18P B18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.685 nf=1 ad=0.1233 as=0.1233 pd=1.045 ps=1.045
+XMSK14N C14N SEL14 SN SN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC18P C18P SELB18 B18P B18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.16 nf=1 ad=0.2088 as=0.2088 pd=1.52 ps=1.52
+XMSK18P C18P SEL18 SP SP sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
+XMSC18N C18N SELB18 B18P B18P sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.16 nf=1 ad=0.2088 as=0.2088 pd=1.52 ps=1.52
+XMSK18N C18N SEL18 SN SN sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.0756 as=0.0756 pd=0.78 ps=0.78
 XRS18P_1_A SP RS18P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
 XRS18P_1_B SP RS18P_1 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
 XRS18P_2_A RS18P_1 RS18P_2 VSS sky130_fd_pr__res_xhigh_po_5p73 L=0.57
@@ -466,16 +471,16 @@ XRHEAD_1 REPS RHEAD_1 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.64
 XRHEAD_2 RHEAD_1 RHEAD_2 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.64
 XRHEAD_3 RHEAD_2 RHEAD_3 VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.64
 XRHEAD_4 RHEAD_3 REPD VSS sky130_fd_pr__res_xhigh_po_1p41 L=22.64
-XCS2P SP C2P sky130_fd_pr__cap_mim_m3_1 W=6.95 L=6.95
-XCS2N SN C2N sky130_fd_pr__cap_mim_m3_1 W=6.95 L=6.95
-XCS6P SP C6P sky130_fd_pr__cap_mim_m3_1 W=5.19 L=5.19
-XCS6N SN C6N sky130_fd_pr__cap_mim_m3_1 W=5.19 L=5.19
-XCS10P SP C10P sky130_fd_pr__cap_mim_m3_1 W=4.91 L=4.91
-XCS10N SN C10N sky130_fd_pr__cap_mim_m3_1 W=4.91 L=4.91
-XCS14P SP C14P sky130_fd_pr__cap_mim_m3_1 W=6.32 L=6.32
-XCS14N SN C14N sky130_fd_pr__cap_mim_m3_1 W=6.32 L=6.32
-XCS18P SP C18P sky130_fd_pr__cap_mim_m3_1 W=11.02 L=11.02
-XCS18N SN C18N sky130_fd_pr__cap_mim_m3_1 W=11.02 L=11.02
+XCS2P SP C2P sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
+XCS2N SN C2N sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1
+XCS6P SP C6P sky130_fd_pr__cap_mim_m3_1 W=2.71 L=2.71
+XCS6N SN C6N sky130_fd_pr__cap_mim_m3_1 W=2.71 L=2.71
+XCS10P SP C10P sky130_fd_pr__cap_mim_m3_1 W=3.43 L=3.43
+XCS10N SN C10N sky130_fd_pr__cap_mim_m3_1 W=3.43 L=3.43
+XCS14P SP C14P sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XCS14N SN C14N sky130_fd_pr__cap_mim_m3_1 W=4.43 L=4.43
+XCS18P SP C18P sky130_fd_pr__cap_mim_m3_1 W=5.82 L=5.82
+XCS18N SN C18N sky130_fd_pr__cap_mim_m3_1 W=5.82 L=5.82
 .ends
 * pga2_decoder, written by mosaic-gain
 .subckt pga2_decoder G2 G1 G0 SEL2 SEL6 SEL10 SEL14 SEL18 SELB2 SELB6 SELB10 SELB14 SELB18 VDD VSS

@@ -31,6 +31,10 @@ xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 .control
 foreach code 0 1 2 3 4
   foreach next 0 1 2 3 4
+    * Each pair solves its operating point from the deck's own state, since one solved from the pair before can
+    * land on a root of the kit's resistor ends far outside the rails: at ss_m40, after 18/2, the load stage at
+    * 6 dB settled with its RS centre at 1.3 kV (one-off run).
+    reset
     let dut = $code
     let load = $next
     alter vg2 dc = @vdd[dc] * floor(dut / 4)

@@ -60,10 +60,13 @@ let guess = 0
 let solved = 0
 foreach code 0 1 2 3 4
   let dut = $code
-  alter vg2 dc = @vdd[dc] * floor(dut / 4)
-  alter vg1 dc = @vdd[dc] * (floor(dut / 2) - 2 * floor(dut / 4))
-  alter vg0 dc = @vdd[dc] * (dut - 2 * floor(dut / 2))
   foreach next 0
+    * Each pair solves its operating point from the deck's own state, as in the ac deck, so the codes are set
+    * after the reset.
+    reset
+    alter vg2 dc = @vdd[dc] * floor(dut / 4)
+    alter vg1 dc = @vdd[dc] * (floor(dut / 2) - 2 * floor(dut / 4))
+    alter vg0 dc = @vdd[dc] * (dut - 2 * floor(dut / 2))
     let load = $next
     alter vn2 dc = @vdd[dc] * floor(load / 4)
     alter vn1 dc = @vdd[dc] * (floor(load / 2) - 2 * floor(load / 4))

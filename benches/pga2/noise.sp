@@ -33,6 +33,8 @@ xnext NEXT VSS OUTP OUTN NOUTP NOUTN NVCM NIBIAS N2 N1 N0 pga2
 .control
 set filetype=ascii
 foreach next 0 1 2 3 4
+  * Each pair solves its operating point from the deck's own state, as in the ac deck.
+  reset
   let load = $next
   alter vn2 dc = @vdd[dc] * floor(load / 4)
   alter vn1 dc = @vdd[dc] * (floor(load / 2) - 2 * floor(load / 4))

@@ -34,7 +34,7 @@ The look-up (`mosaic_gain.tables`) takes a device, corner, L from the table and 
 
 ## Sizing
 
-`mosaic-gain search` (`make search`, outside CI) screens the grid of the [search] table of designs/pga2.toml on every core with a progress line, sizes CS of the ten best candidates and of the front of noise against bandwidth within the supply-current row, and writes the best of them into [sizing], with a note of the command and commit that chose it. It also writes build/search/pga2.md (refusals, the front, the shortlist) and build/search/candidates.csv. `mosaic-gain size` (`make size`, in CI) sizes the one point of [sizing] and searches no more; a list in [sizing] is refused. Both bias each candidate from the gm/ID tables and the kit facts at every corner, and refuses one with less than 100 mV of saturation margin on any biased device that is not diode-connected (M1 and MI1 less the swing of S at 2 dB), less than 100 mV of overdrive on a signal switch, S more than 250 mV from its target, or a gm-boost term 1/(gm1 gm2 ro1) above a tenth of the code's RS with half its switch, at any corner and code. The point gets its CS sized code by code and is predicted whole by a nodal model (numpy) at every code, loaded by a full copy of the next stage at each of its codes. The command prints the devices, the passives, the gm-boost term and VCM per corner, the least margin of every device and the predicted table, and writes build/sizing/pga2.json and pga2.md. It runs again only when one of its inputs changes. `make sizing-doc` writes the same tables to doc/sizing.md, which is committed.
+`mosaic-gain search` (`make search`, outside CI) screens the grid of the [search] table of designs/pga2.toml on every core with a progress line, sizes CS of the ten best candidates and of the front of noise against bandwidth within the supply-current row, and writes the best of them into [sizing], with a note of the command and commit that chose it. It also writes build/search/pga2.md (refusals, the front, the shortlist) and build/search/candidates.csv. `mosaic-gain size` (`make size`, in CI) sizes the one point of [sizing] and searches no more; a list in [sizing] is refused. Both bias each candidate from the gm/ID tables and the kit facts at every corner, and refuses one with less than 100 mV of saturation margin on any biased device that is not diode-connected (M1 and MI1 less the swing of S at 2 dB), less than 100 mV of overdrive on a signal switch, S more than 250 mV from its target, or a gm-boost term 1/(gm1 gm2 ro1) above a tenth of the code's RS with half its switch, at any corner and code. The point gets one scale of CS for every code, judged at every code against every code of the next stage (each code's CS also sets how much of the next stage's input the DUT sees), and is predicted whole by a nodal model (numpy) at every code, loaded by a full copy of the next stage at each of its codes. The command prints the devices, the passives, the gm-boost term and VCM per corner, the least margin of every device and the predicted table, and writes build/sizing/pga2.json and pga2.md. It runs again only when one of its inputs changes. `make sizing-doc` writes the same tables to doc/sizing.md, which is committed.
 
 The stage as written has these parts besides the matched groups:
 
@@ -46,7 +46,7 @@ The stage as written has these parts besides the matched groups:
 | CMFB | pair MC1 (CMS) and MC2 (VCM) on tail MCT, diodes MCA and MCB, MCN into the diode MCP | sets the ML gate line CMG |
 | RS branches | per code, S+, RS(k), switch, RS(k), S-, from one unit of res_xhigh_po; the switch (MSR) selected by the code | RS by code, gain partition of designs/pga2.toml |
 | load string | one res_xhigh_po string from each output to CMS, tapped only where a code of the partition uses a tap of its own, with an nfet from each such tap to CMS | RL; every code of the switched partition uses the whole string |
-| CS array | per code, S+, CS(k), switch (MSC), CS(k), S-, with two nfet keepers (MSK) that short the plates to S while the code is off | degeneration zero by code |
+| CS array | per code, two cap_mim_m3_1 plates CS(k) from S+ and S-, each switched (MSC) to the centre of the code's RS branch, which sets their level, with keepers (MSK) of the switches' kind that tie each plate to its S while the code is off; switch wells on the centre, keeper wells on S | degeneration zero by code |
 | compensation | per code with a larger RS than at 18 dB, D+, CD(k), switch (MSD), CD(k), D-, with keepers (MSE) to D | holds the local loop's unity-gain frequency of the 18 dB code |
 | decoder | pga2_decoder, 42 transistors | G2 G1 G0 into SEL2 to SEL18 and SELB2 to SELB18 |
 
@@ -152,7 +152,7 @@ The RS fault moves every gain by 3.7 to 3.9 dB, but gain_error already misses on
 
 ## Status
 
-The run ends in SIGNOFF OPEN: drc, lvs, pex, lef, lock and rebuilt pass, and spec and faults are open. Every binding row has its bench, judged at the seven corners of the limits and at fs_125, which signoff/pga2.toml adds. On the schematic peaking, pm_local and pm_cm meet their rows, and gain_error, bandwidth, band_flatness, noise, supply_current and offset miss them; the hd3 benches fail their runs, because the load stage at its 2 dB code cuts off with RS fixed. The stretch row psrr is met on the schematic. Every row is open because the stage is not drawn. The schematic's figures are not post-layout ones: with the two drawn groups extracted and in the stage in place of their schematics, bandwidth and band flatness miss by more than on the schematic. signoff/pending lists each open item with its figure, and `make signoff` prints it before the run. doc/study.md records the attempts and the search's front of noise against bandwidth.
+The run ends in SIGNOFF OPEN: drc, lvs, pex, lef, lock and rebuilt pass, and spec and faults are open. Every binding row has its bench, judged at the seven corners of the limits and at fs_125, which signoff/pga2.toml adds. On the schematic peaking, pm_local and pm_cm meet their rows, as do the project's own rows of signoff/pga2.toml on the overdrive of the selected code's CS switches and of the other codes' keepers, and gain_error, bandwidth, band_flatness, noise, supply_current and offset miss them; the hd3 benches fail their runs, because the load stage at its 2 dB code cuts off with RS fixed. The stretch row psrr is met on the schematic. Every row is open because the stage is not drawn. The schematic's figures are not post-layout ones: with the two drawn groups extracted and in the stage in place of their schematics, bandwidth and band flatness miss by more than on the schematic. signoff/pending lists each open item with its figure, and `make signoff` prints it before the run. doc/study.md records the attempts and the search's front of noise against bandwidth.
 
 ## Predicted misses
 

@@ -15,7 +15,7 @@ Each bench places the stage as xdut and loads it with a second instance, xnext, 
 | vg2, vg1, vg0 | code of xdut | 0 or the supply |
 | vn2, vn1, vn0 | code of xnext, apart from that of xdut | 0 or the supply |
 
-Codes 0 to 4 give 2, 6, 10, 14 and 18 dB, and codes 5 to 7 give 18 dB as well. The decks set the codes with `alter` inside one ngspice run per corner. Every bench finds its operating points by source stepping alone (`.option noopiter gminsteps=0`). Direct Newton iteration has ended on points with the outputs outside the rails at ss_125, ff_m40 and ff_125, and once the resistors were edited gmin stepping ended on other wrong points (finding BR7 of the design review). At ff_m40 and 18 dB it left the load stage with the sources of its input pair at 92 mV and its outputs at 72 mV, so the stage's bandwidth read 34 MHz against 80 MHz and its CMFB margin 81 deg against 61 deg. At ss_m40 and 2 dB it put CMS at 1.87 V, above the supply. The body of the kit's res_xhigh_po turns negative above about 3.6 V across a short unit, so the solver can meet states that the circuit never reaches, and a nodeset on CMS did not keep it off them. Source stepping found the normal point in every case, on the ac bench at ff_m40 in 16% more time and on the stb bench at ff_m40 in about the same time (one-off runs, not kept). A singular step, which ngspice retries, is no failure. A step that stays singular ends in an error line, which is.
+Codes 0 to 4 give 2, 6, 10, 14 and 18 dB, and codes 5 to 7 give 18 dB as well. The decks set the codes with `alter` inside one ngspice run per corner. Every bench finds its operating points by source stepping alone (`.option noopiter gminsteps=0`). Direct Newton iteration has ended on points with the outputs outside the rails at ss_125, ff_m40 and ff_125, and once the resistors were edited gmin stepping ended on other wrong points (finding BR7 of the design review). At ff_m40 and 18 dB it left the load stage with the sources of its input pair at 92 mV and its outputs at 72 mV, so the stage's bandwidth read 34 MHz against 80 MHz and its CMFB margin 81 deg against 61 deg. At ss_m40 and 2 dB it put CMS at 1.87 V, above the supply. The body of the kit's res_xhigh_po turns negative above about 3.6 V across a short unit, so the solver can meet states that the circuit never reaches, and a nodeset on CMS did not keep it off them. Source stepping found the normal point in every case, on the ac bench at ff_m40 in 16% more time and on the stb bench at ff_m40 in about the same time (one-off runs, not kept). A singular step, which ngspice retries, is no failure. A step that stays singular ends in an error line, which is. The decks with xnext (ac, noise, hd3, hd3_max_gain and stb) reset the circuit before each code pair, so that each pair's operating point is solved from the deck's own state and not from the pair before: at ss_m40 the ac deck without the reset left the load stage at 6 dB with the centre of its RS at 1.3 kV after the 18/2 pair (one-off run of the ac deck at 18/0 and 18/6 on the stage with the CS array mended, not kept). The log then prints the circuit's title again after each `Reset re-loads circuit` line, and `mosaic-gain compare` counts such a title once.
 
 ## Resistor edit
 
@@ -36,7 +36,7 @@ The edit writes numbers, not the kit's parameter names, because a kit parameter 
 | ac | AC from 1 MHz to 3 GHz, 40 points a decade, every code of xdut against every code of xnext (25 pairs) | gain_db, gain_error_db, bw_mhz, band_flatness_db, peaking_db per pair | gain_error, bandwidth, band_flatness, peaking |
 | stb | loop gain by Tian's method in a copy of the netlist, 1 kHz to 10 GHz, every code of xdut with xnext at code 0 (short form, 5 pairs); `make stb-full` runs all 25 pairs outside CI | pm_local_deg, pm_cm_deg, pm_differential_deg, pm_common_deg per pair | pm_local, pm_cm |
 | noise | .noise at 4 MHz, 18 dB code, xnext at each of its five codes | vn_in_nv, vn_out_nv per pair; each source's input density and share of the power at 18/2 dB | noise |
-| op | operating point at all eight codes, then a transient through the codes, no xnext | idd_ua, vsd_m1p_mv, vsd_m1n_mv, vsd_mi1p_mv, vsd_mi1n_mv, output_cm_mv, vcm_mv, v_sp_mv, v_sn_mv, rs_switch_ohm per code; cm_held_mv, cm_glitch_mv | supply_current |
+| op | operating point at all eight codes, then a transient through the codes, no xnext | idd_ua, vsd_m1p_mv, vsd_m1n_mv, vsd_mi1p_mv, vsd_mi1n_mv, output_cm_mv, vcm_mv, v_sp_mv, v_sn_mv, rs_switch_ohm, cs_switch_od_mv, cs_keeper_od_mv per code; cm_held_mv, cm_glitch_mv | supply_current; cs_switch_overdrive and cs_keeper_overdrive of signoff/pga2.toml |
 | hd3_max_gain | transient at 4 MHz, 18 dB code, load stage at 2 dB, an AC run and two transient runs with the input corrected, then `python3 -m mosaic_gain.hd3` on the waveforms | hd3_dbc, vout_pp_mv, hd2_dbc, load_vout_pp_mv, load_m2_least_ua | hd3_18db |
 | hd3 | the same at codes 0 to 4 | the same per code | hd3 |
 | offset | three operating points at the 18 dB code and three at 2 dB, one mismatch sample a run, no xnext | vos_18db_mv at 18 dB, vos_mv at 2 dB, dc_gain_db and output_offset_mv at both | offset (vos_mv only) |
@@ -84,6 +84,8 @@ The MI2 sinks differ most, the model's share 3% under the bench's. The bias line
 ### op
 
 idd_ua is the current of the xdut supply, IBIAS included. The headroom of M1 is the source-drain voltage SP - DP (and SN - DN), that of MI1 is VDD - SP, both printed at every code (review finding DR1). The transient holds each code for 0.5 us, from 0 up to 7 and back to 0, with 1 ns edges. cm_held_mv is the largest move of the output common mode, less VCM, from its value before the first step, counted from 100 ns after each edge to the next edge. cm_glitch_mv is the same over the whole transient. `mosaic-gain check-codes` (`make check-codes`, a CI stage after signoff) reads the op logs of the signoff run and fails when cm_held_mv exceeds 50 mV at any corner (review finding DR9). Signoff can't hold this figure, because it is no row of the specification.
+
+cs_switch_od_mv is the least VGS - VTH of the selected code's CS switches (XMSC<gain>P and N, the larger of a gate's two halves), and cs_keeper_od_mv the least of the keepers of every other code (XMSK<gain>P and N), each from the end of the device that gives the larger VGS, since ngspice gives vgs and vds from the netlist's source pin and vth from the end that acts as the source. The command writes their lines from the netlist at the marker `*@cs_switch_overdrive`, and fails before ngspice where a code lacks its switch or a keeper on each side, or an instance names another gain, appears twice or is short of four pins and a device.
 
 v_sp_mv and v_sn_mv are the sources of M1 (S), where the selected RS switch sits, since no DC current flows in RS. rs_switch_ohm is 1/gds of the selected branch's switch: XMSR<gain> (nfet), plus XMSR<gain>Q (pfet) where the branch is a transmission gate; codes 5 to 7 take the 18 dB branch (review finding RV3). ngspice has no test for whether a device exists, and a probe of a missing one is an error, so the deck holds a marker line `*@rs_switch_gds` and the command replaces it with one `let` per branch, read from the pga2 subcircuit of the netlist copy. The command fails before ngspice when a branch of 2, 6, 10, 14 or 18 dB has no XMSR<gain>, when an XMSR line names another gain, appears twice or is short of four pins and a device. The probe names the kit's device inside each instance, `@m.xdut.xmsr2.msky130_fd_pr__nfet_01v8_lvt[gds]`.
 
@@ -176,7 +178,7 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 
 | Test | What it holds |
 |---|---|
-| tests/test_benches.py | Each deck run by ngspice on a stand-in pga2 of ideal elements with a known second-order response, noise resistors, a code-dependent supply current and known common-mode steps and glitches. Every printed figure agrees with its closed-form value (bandwidth within 0.5%, gains within 0.002 dB), and a stand-in without the pin or the cell fails the run. The stand-in's RS switches are level-1 devices, transmission gates at 2 and 6 dB and nfets alone elsewhere, and rs_switch_ohm agrees with kp W/L (VGS - VT) at every code within 0.01%. The noise deck's sources on the stand-in: each input resistor's 4kTR at the input and the filter resistor's behind the 18 dB gain within 1%, and every other element of both stand-ins under 1e-6 of the power. |
+| tests/test_benches.py | Each deck run by ngspice on a stand-in pga2 of ideal elements with a known second-order response, noise resistors, a code-dependent supply current and known common-mode steps and glitches. Every printed figure agrees with its closed-form value (bandwidth within 0.5%, gains within 0.002 dB), and a stand-in without the pin or the cell fails the run. The stand-in's RS switches are level-1 devices, transmission gates at 2 and 6 dB and nfets alone elsewhere, and rs_switch_ohm agrees with kp W/L (VGS - VT) at every code within 0.01%. Its CS switches and keepers are BSIM4 devices without body effect or DIBL (level 1 gives no vth), each at its own overdrive, with a pfet half on one switch and one keeper and one keeper whose drain sits below its source: cs_switch_od_mv and cs_keeper_od_mv agree with the overdrive that the gate sources set within 1 mV at every code, which picks the least in both orders, the larger half of a gate and the VGS from the drain. The noise deck's sources on the stand-in: each input resistor's 4kTR at the input and the filter resistor's behind the 18 dB gain within 1%, and every other element of both stand-ins under 1e-6 of the power. |
 | tests/test_stb.py | The break editor, the phase-margin reader just above and below 45 deg, the worst of several crossings in both orders, refused loop data, Tian's formula in ngspice on a two-half loop of ideal transconductors against its hand loop gain (within 2% and 1 deg), the short form's five pairs with the load stage at code 0, and a missing, unknown or garbled form, which fails. |
 | tests/test_codesteps.py | The op log reader and the 50 mV limit just inside and just past it, with garbled, missing and wrong-corner logs. |
 | tests/test_prediction.py | The bench log readers (the stb log with its corner taken from ngspice's log beside it), the tolerances on both sides, the printed cells, and the model's gain, bandwidth and noise at 18/18 dB and local-loop margin at 18/2 dB against tt_27 logs of the signoff run of the recorded sizing. The stb logs hold the short form's five pairs, cut from that run's full form, and a full-form log is refused. |
@@ -184,7 +186,7 @@ The output common mode holds within 0.10 mV once 100 ns have passed after a code
 | tests/test_gain_hand.py | The model's gain at 10 dB and tt_27 against RL/(RS + 1/(gm1 gm2 rD)) from the model's own device figures, within 2%. |
 | tests/test_benches.py (HD3, offset, psrr) | The stand-in with a cubic gain, an input offset and a supply coupling. The hd3 decks reach 300 mVpp within 1% in their two runs from gains 0.7 dB off, a small-signal gain 6.1 dB off the nominal is refused and 5.9 dB taken, in both senses, HD3 agrees with the cubic's closed form within 0.5 dB and with ngspice's fourier of the same waveform within 0.2 dB, and a stand-in that cannot reach 300 mVpp fails the HD3 reader. The stand-in's XMIRROR holds two level-1 nfets in triode, whose drains follow the stage's input, under the kit's device name: the load stage's output agrees with the 2 dB gain within 0.1%, the least M2 current with its closed form within 1%, and the bench fails with the current just below zero (-2.0 uA) and passes just above it (+2.5 uA). vos_18db_mv and vos_mv agree with the offset at both codes and vos_mv is printed once; psrr_db and supply_gain_db agree with their closed forms. |
 | tests/test_resistors.py | One 1.41 x 10 um unit through the edit against the kit's formula within 0.5% at -40, 27 and 125 C (11.566 kOhm at 125 C), which fails if ngspice or the kit ever apply the body's coefficient as well; the same unit unedited at its room value, which shows the fault; .noise of the unit, fixed-width and generic, equal to sqrt(4kTR) within 1% at -40 and 125 C with R from the same run; a 5.73 x 0.55 um unit keeping the kit's capacitance within 0.5% at -40 and 125 C (the edit without its capacitors misses by 3.2 and 4.1%); the coefficient at high and low sheet resistance; two units with mismatch whose draws the edit leaves equal; unknown, garbled and parallel resistor lines and a changed kit, which fail. |
-| tests/test_bench.py | The bench command around the stand-in with a kit header: the deck runs on the edited copy and prints the same figures, --noise adds the body noise, --sources prints the noise block that adds up to vn_in_nv and fails for a pair that the deck did not summarize, the HD3 reader judges the waveforms, the op deck gets one switch line per branch with the pfet only where it exists, and a branch without its switch, an unknown gain, a twice-named or short switch line, a missing or doubled pga2 and a doubled marker fail, signoff's start-up file is used where it gives one, and a missing or garbled setting, an unknown resistor, an analysis at another temperature, a missing deck and a deck without a title fail. |
+| tests/test_bench.py | The bench command around the stand-in with a kit header: the deck runs on the edited copy and prints the same figures, --noise adds the body noise, --sources prints the noise block that adds up to vn_in_nv and fails for a pair that the deck did not summarize, the HD3 reader judges the waveforms, the op deck gets one switch line per branch with the pfet only where it exists and the CS switches and keepers of every code (a switch across the plates is read too), and a code without its CS switch or a keeper on each side, a pfet half without its nfet, a branch without its switch, an unknown gain, a twice-named or short switch line, a missing or doubled pga2 and a doubled marker fail, signoff's start-up file is used where it gives one, and a missing or garbled setting, an unknown resistor, an analysis at another temperature, a missing deck and a deck without a title fail. |
 | tests/test_hd3.py | The HD3 reader on built tones: HD3 at -40, -50 and -75 dBc within 0.5 dB, the fundamental as peak to peak, the window just inside and just past 1% on both sides, and missing, garbled, uneven, off-grid or short waveforms, which fail. The load stage: its output, least and mean M2 current, the least at 1.02 and 0.98 of the cut-off (a hundredth of the mean), at 0 and below, the lesser of XM2P and XM2N in both orders, a dip before the judged span left out, and missing, garbled, cut, falling or off-grid records, which fail. |
 | tests/test_offset.py | The sample reader by code (vos_mv at 2 dB, vos_18db_mv at 18 dB) and its statistics (sample sigma, the side of mean +- 3 sigma further from zero), the 30% tolerance just inside and past on both sides, the largest error in both orders, missing, extra, garbled and wrong-corner samples, which fail, the model's offset against the input pair alone, and the model against 40 committed samples at 18 dB (vos_18db_mv) from the signoff run of the reference partition's sizing. |
 
