@@ -8,7 +8,7 @@ CI must end within 60 minutes on a 2-core machine. We time every stage of `.ci/r
 | spec | 1 | 1 | 1 | 0 | limits and design read, single-pole rule |
 | tables | 139 | 126 | 139 | 106 | 126 ngspice runs (2 devices, 7 corners, 10 or 8 lengths), 4530 bias points each with .noise, and the kit facts |
 | table-check | 3 | 4 | 5 | 4 | 14 direct simulations against the tables |
-| sizing | 869 | 282 | 263 | 90 | until 536c371 a search of 96 candidates; since, the one point of [sizing], CS code by code (since 2d544b9, one CS scale of 8 judged at 25 code pairs, not timed on two cores), and the prediction at 25 code pairs and 7 corners |
+| sizing | 869 | 282 | 263 | 90 | until 536c371 a search of 96 candidates; since, the one point of [sizing], CS code by code (since 198b5cd, one CS scale of 8 judged at 25 code pairs, not timed on two cores), and the prediction at 25 code pairs and 7 corners |
 | op-check | 19 | 20 | 20 | 15 | the operating point of the written netlist at 7 corners |
 | views | 9 | 7 | 7 | 6 | GDS, SPICE and LEF of the two group cells, and the netlist of pga2 |
 | guard-rings | 1 | 1 | 1 | 1 | our guard-ring check on both cells |
