@@ -484,3 +484,21 @@ def test_supply_current_is_sum_of_branches(typical) -> None:
                if device.model == sizing.NFET and (device.source == "VSS" or device.source.startswith("SINK")))
     # The mirror currents come from iterations that stop within about 1e-8 of each other.
     assert op.supply == pytest.approx(sunk, rel=1e-6)
+
+
+def test_narrowed_switch_takes_the_measured_conductance_by_width(typical) -> None:
+    """A CS switch narrowed below one measured finger conducts in proportion to its width, and one of whole
+    fingers as that many fingers; both at the level of S, where the centre that carries their wells sits."""
+    stage, operating, facts = typical
+    op = operating["tt_27"]
+    narrowed = [item for item in stage.devices if item.name.startswith("MSC") and item.fingers == 1
+                and item.width < sizing.LONGEST_FINGER[item.model]]
+    whole = [item for item in stage.devices if item.name.startswith("MSC") and item.fingers > 1]
+    assert narrowed and whole, "the typical stage lacks a narrowed or a whole-finger CS switch"
+    for item in narrowed + whole:
+        measured = facts.switch("tt_27", item.model)
+        conductance = measured.at(op.voltages[item.source]) * item.width / measured.finger
+        assert op.switches[(item.name, True)].gds == pytest.approx(conductance, rel=1e-12)
+        assert op.drives[item.name] == pytest.approx(measured.drive(op.voltages[item.source]), rel=1e-12)
+    for item in whole:
+        assert item.width == pytest.approx(item.fingers * measured.finger)

@@ -230,3 +230,51 @@ def test_tune_all_keeps_the_order(monkeypatch) -> None:
     tuned = search.tune_all([scored(-0.5), scored(-0.2)], None, None, None, 12.33, jobs=1, echo=lines.append)
     assert [candidate.score for candidate in tuned] == [0.5, 0.8]
     assert lines[-1] == "  tuned 2 of 2, score 0.800"
+
+
+# CS SIZING
+class Rows:
+    """Stand-in limits: the rows are only handed to margin, which the tests replace."""
+    def row(self, name):
+        return name
+
+
+def tuned_scale(monkeypatch, figures_by_scale: dict[float, dict[str, float]]) -> tuple[float, list[str]]:
+    """The scale that tune_capacitors chooses where the model gives these figures (missing rows at 0.5)."""
+    judged = []
+
+    def evaluate(choice, tables, facts, limits, band_edge, gains=search.SCREEN_GAINS, next_gains=search.NEXT_GAINS,
+                 per_decade=15):
+        scale = choice.capacitance_scale[0]
+        judged.append((gains, next_gains))
+        values = {name: 0.5 for name in search.RESPONSE_ROWS} | figures_by_scale.get(scale, {})
+        figures = {name: Figure(name, value, "tt_27", "18/18") for name, value in values.items()}
+        return search.Candidate(choice, None, (), Prediction(figures, [], [], {}), 0.0)
+
+    monkeypatch.setattr(search, "evaluate", evaluate)
+    monkeypatch.setattr(search, "margin", lambda figure, row: min(figure.value, 1.0 - figure.value))
+    lines: list[str] = []
+    chosen = search.tune_capacitors(scored(0.0), None, None, Rows(), 12.33, echo=lines.append)
+    assert all(pair == (sizing.GAINS, sizing.GAINS) for pair in judged[:-1])
+    return chosen.choice.capacitance_scale, lines
+
+
+@pytest.mark.parametrize("low, high, chosen", [(0.05, 1.0, 0.05), (1.0, 0.05, 1.0)])
+def test_cs_scale_meets_most_rows_before_margin(monkeypatch, low, high, chosen) -> None:
+    """Both scales miss the bandwidth; one meets peaking, the other misses it but has the better least margin, which
+    the count of rows met overrules."""
+    figures = {low: {"bandwidth": -0.3}, high: {"bandwidth": -0.1, "peaking": -0.05}}
+    figures |= {scale: {"bandwidth": -0.5, "peaking": -0.5} for scale in search.CAPACITANCE_SCALES
+                if scale not in (low, high)}
+    scales, lines = tuned_scale(monkeypatch, figures)
+    assert scales == (chosen,) * len(sizing.GAINS)
+    assert lines[-1] == f"  CS at every code: {chosen:g} of the cancelling value"
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.2), (0.2, 0.1)])
+def test_cs_scale_takes_the_best_least_margin_among_equal_counts(monkeypatch, first, second) -> None:
+    figures = {scale: {"peaking": -0.3} for scale in search.CAPACITANCE_SCALES}
+    figures[first] = {"peaking": -0.1}
+    figures[second] = {"peaking": -0.2}
+    scales, _ = tuned_scale(monkeypatch, figures)
+    assert scales == (first,) * len(sizing.GAINS)
