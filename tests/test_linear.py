@@ -142,7 +142,9 @@ def typical_circuit(sizing_inputs) -> Circuit:
 
 
 def test_pga2_agrees_with_model(typical_circuit, tmp_path) -> None:
-    hertz, gain = linear.simulate(typical_circuit, tmp_path)
+    # Ten points a decade: ngspice takes 0.3 s an AC run of this circuit (one run a frequency), so the model's own
+    # grid cost 226 s in CI.
+    hertz, gain = linear.simulate(typical_circuit, tmp_path, model.frequencies(per_decade=10))
     expected = model.differential_gain(typical_circuit, hertz)
 
     assert hertz[0] == pytest.approx(1e5) and hertz[-1] == pytest.approx(3e9)
