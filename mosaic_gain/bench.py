@@ -146,7 +146,8 @@ def fill_rs_switches(deck: str, netlist_text: str, source: str = "netlist") -> s
 
 
 # CS SWITCHES AND KEEPERS
-def cs_devices(text: str, cell: str = CELL, source: str = "netlist") -> dict[str, dict[int, dict[str, list[tuple[str, str]]]]]:
+def cs_devices(text: str, cell: str = CELL,
+               source: str = "netlist") -> dict[str, dict[int, dict[str, list[tuple[str, str]]]]]:
     """The CS switches ("C") and keepers ("K") of each gain by side, as (instance, subcircuit): XMS<C|K><gain><side>
     first, then its Q where it is a transmission gate. A switch without a side joins the two plates. Every gain of
     RS_GAINS must have a switch and a keeper on each side."""
@@ -174,7 +175,8 @@ def cs_devices(text: str, cell: str = CELL, source: str = "netlist") -> dict[str
                 raise SimulationError(f"{source}: the subcircuit {cell} lacks a {what} of the {gain} dB code"
                                       + (" on each plate side" if wanted else ""))
             if "" in sides and len(sides) > 1:
-                raise SimulationError(f"{source}: the {gain} dB code has a CS switch across its plates and one on a side")
+                raise SimulationError(f"{source}: the {gain} dB code has a CS switch across its plates and one on "
+                                      "a side")
             for side, halves in sides.items():
                 if "" not in halves:
                     raise SimulationError(f"{source}: {halves['Q'][0]} has no nfet beside it")

@@ -90,8 +90,8 @@ def check_corner(lines: list[str], path: Path, corner) -> None:
     places = [index for index, line in enumerate(lines) if line.startswith("Circuit:")]
     titles = [lines[index].strip() for index in places]
     for index, title in zip(places[1:], titles[1:]):
-        before = [line.strip() for line in lines[:index] if line.strip()][-1:]
-        if title != titles[0] or before != [RELOAD + title.removeprefix("Circuit: ")]:
+        before = next((line.strip() for line in reversed(lines[:index]) if line.strip()), "")
+        if title != titles[0] or before != RELOAD + title.removeprefix("Circuit: "):
             break
     else:
         titles = titles[:1]

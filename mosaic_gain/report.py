@@ -221,8 +221,8 @@ margin on a biased device that is not diode-connected (M1 and MI1 less the swing
 of overdrive on a signal switch, S more than 250 mV from its target, or a gm-boost term 1/(gm1 gm2 ro1) above a
 tenth of a code's RS with half its switch. The survivors are scored on their least margin against the
 specification, each row in units of its own limit. The best one gets one scale of CS for every code, judged at
-every code against every code of the next stage on the rows that CS moves, and is then predicted at every code of the DUT against every code of the next stage, which loads the
-output with its own input.
+every code against every code of the next stage on the rows that CS moves, and is then predicted at every code
+of the DUT against every code of the next stage, which loads the output with its own input.
 
 The nodal model holds every device of both stages with gm, gds, gmb, its full capacitance matrix and its drain
 noise from the tables, every switch by its state with the on-resistance of the kit facts, the resistors with

@@ -278,7 +278,9 @@ def switch_devices(name: str, kind: str, plus: str, minus: str, gain: int, finge
     devices = []
     for model in SWITCH_MODELS[kind]:
         finger = LONGEST_FINGER[model]
-        width = finger * fingers if fingers > 1 or share >= 1 else max(KEEPER_WIDTH, math.ceil(finger * share / GRID) * GRID)
+        width = finger * fingers
+        if fingers == 1 and share < 1:
+            width = max(KEEPER_WIDTH, math.ceil(finger * share / GRID) * GRID)
         suffix = "Q" if kind == "transmission" and model == PFET else ""
         gate, bulk = (f"SEL{gain}", "VSS") if model == NFET else (f"SELB{gain}", well or plus)
         devices.append(Device(name + suffix, "switch", model, plus, gate, minus, bulk, round(width, 6),

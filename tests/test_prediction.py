@@ -131,7 +131,8 @@ def test_log_of_its_own_corner(corners) -> None:
     assert log.blocks[(4, 4)]["gain_error_db"] == pytest.approx(-0.24407)
 
 
-RESET_TITLE = "* pga2 ac bench: gain, bandwidth, flatness and peaking at every code against every code of the load stage at tt_27"
+RESET_TITLE = ("* pga2 ac bench: gain, bandwidth, flatness and peaking at every code against every code of the load "
+               "stage at tt_27")
 
 
 def test_title_printed_again_by_a_reset_is_one_title(corners) -> None:
